@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+SCHEMATICS := $(wildcard sch/*.sch)
+NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCHEMATICS))
+
+LOGIC := $(wildcard logic/*.sv)
+LOGIC_TESTS := $(patsubst tests/logic/%.sv,%,$(wildcard tests/logic/tb_*.sv))
+
+.PHONY: all netlist logic test test-logic test-python clean
+
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so an empty subcircuit counts as a failure
+build/sch/%.spice: sch/%.sch
+	@mkdir -p build/sch $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/sch -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@grep -qiE '^[xmc]' $@ || { echo "no devices in $@"; rm -f $@; exit 1; }
+
+logic: build/logic/watgro_logic.vvp
+
+build/logic/watgro_logic.vvp: $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -s watgro_logic -o $@ $(LOGIC)
+
+# each testbench prints its own 'N passed, M failed' line and stops with $$fatal on a miss
+test-logic: $(LOGIC)
+	@mkdir -p build/logic
+	@set -e; for tb in $(LOGIC_TESTS); do \
+	  iverilog -g2012 -s $$tb -o build/logic/$$tb.vvp $(LOGIC) tests/logic/$$tb.sv; \
+	  vvp -n build/logic/$$tb.vvp | tee build/logic/$$tb.log; \
+	  grep -qE '^$$tb: [0-9]+ passed, 0 failed' build/logic/$$tb.log; \
+	done
+
+test-python:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
