@@ -8,7 +8,7 @@ NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCHEMATICS))
 LOGIC := $(wildcard logic/*.sv)
 LOGIC_TESTS := $(patsubst tests/logic/%.sv,%,$(wildcard tests/logic/tb_*.sv))
 
-.PHONY: all netlist logic test test-logic test-python clean
+.PHONY: all netlist logic test test-logic test-python signoff lock clean
 
 all: netlist logic
 
@@ -34,11 +34,24 @@ test-logic: $(LOGIC)
 	@set -e; for tb in $(LOGIC_TESTS); do \
 	  iverilog -g2012 -s $$tb -o build/logic/$$tb.vvp $(LOGIC) tests/logic/$$tb.sv; \
 	  vvp -n build/logic/$$tb.vvp | tee build/logic/$$tb.log; \
-	  grep -qE '^$$tb: [0-9]+ passed, 0 failed' build/logic/$$tb.log; \
+	  grep -qE "^$$tb: [0-9]+ passed, 0 failed" build/logic/$$tb.log; \
 	done
 
 test-python:
 	python3 -m pytest -q tests
+
+# the verdict is the last line; only SIGNOFF PASS is signed off
+signoff: netlist
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	signoff run signoff/watgro.toml
+
+test: test-python test-logic signoff
+
+# the typical-corner lock on transistors, with its lock-transient plot
+lock: netlist
+	signoff sim signoff/watgro.toml loop --corner tt
+	PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 clean:
 	rm -rf build

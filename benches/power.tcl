@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# power bench: every analog block on transistors with the dco at 1.1 GHz (divider at 22),
+# the tdc in fixed plain mode, the output buffer into 200 fF, for 10 reference cycles
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "power: $name is not set"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+# the dco alone runs about 0.3% faster than with its loads in the top, so the preset aims 1% high
+set f_target 1.111e9
+set modulus 22
+set cycles 10
+
+set bench power
+source [file join $root benches loop_decks.tcl]
+
+lassign [dco_preset $f_target] band fine_code fine_gain
+
+set half [expr {$vdd / 2}]
+set deck [deck_head "watgro analog blocks at 1.1 GHz"]
+append deck "xtop vdd 0 ref rst en en en band5 band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mod4 mod3 mod2 mod1 mod0
++ vmode fixed realign trim2 trim1 trim0
++ ckv sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 clk_out watgro_analog
+cload clk_out 0 200f
+vref ref_src 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+xref ref_src ref vdd 0 bench_driver
+ven en_drive 0 pwl(0 0 1n 0 1.06n {vdd})
+ren en_drive en 2k
+vrst rst_drive 0 pwl(0 {vdd} 45n {vdd} 45.06n 0)
+rrst rst_drive rst 2k
+"
+foreach name {band5 band4 band3 band2 band1 band0} value [bits $band 6] {
+    append deck [control_source $name [expr {$value * $vdd}]]
+}
+foreach name {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} value [bits $fine_code 10] {
+    append deck [control_source $name [expr {$value * $vdd}]]
+}
+foreach name {mod4 mod3 mod2 mod1 mod0} value [bits $modulus 5] {
+    append deck [control_source $name [expr {$value * $vdd}]]
+}
+foreach name {vmode realign} {
+    append deck [control_source $name 0]
+}
+append deck [control_source fixed $vdd]
+foreach name {trim2 trim1 trim0} value [bits $tdc_trim 3] {
+    append deck [control_source $name [expr {$value * $vdd}]]
+}
+foreach node {sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0} {
+    append deck "c$node $node 0 5f\n"
+}
+
+# the first 50 ns start the blocks, the next 10 reference cycles are measured
+set from 50
+set to [expr {$from + 20 * $cycles}]
+append deck ".control
+set num_threads=1
+tran 20p ${to}n 0 20p
+meas tran supply avg i(vdd) from=${from}n to=${to}n
+meas tran early when v(xtop.dco_out)=$half rise=1 td=${from}n
+meas tran late when v(xtop.dco_out)=$half rise=201 td=${from}n
+let total_mw = -supply * $vdd * 1000
+let dco_ghz = 200 / (late - early) / 1e9
+print total_mw dco_ghz
+.endc
+.end
+"
+set values [run_deck power $deck]
+set power [need $values total_mw]
+set frequency [need $values dco_ghz]
+if {$frequency < 1.1} {
+    fail "the dco ran at $frequency GHz, below 1.1 GHz"
+}
+puts "total_mw = [format %.3f $power]"
+puts "dco_ghz = [format %.4f $frequency]"

@@ -1,0 +1,28 @@
+.subckt tdc vdd vss ref ckv ckv_late rst vmode fixed realign trim2 trim1 trim0 sign
++ lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
+
+xarbiter vdd vss ref ckv ckv_late rst vmode fixed catch sgo sgo_b fgo fgo_b stop stop_b clr sign
++ tdc_arbiter
+
+xcore vdd vss rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign
++ vss vss vss vss vss vss vss vss vss
++ killb0 killb1 killb2 killb3 killb4 killb5 killb6 killb7 killb8
++ n0 n1 n2 n3 n4 n5 n6 n7 n8
++ f0 f1 f2 f3 f4 f5 f6 f7 f8
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8
++ fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8
++ gro_core
+
+xsampler vdd vss rst clr vmode
++ n0 n1 n2 n3 n4 n5 n6 n7 n8
++ f0 f1 f2 f3 f4 f5 f6 f7 f8
++ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8
++ killb0 killb1 killb2 killb3 killb4 killb5 killb6 killb7 killb8
++ catch
++ tdc_sampler
+
+xcounter vdd vss rst nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
++ lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ tdc_counter
+
+.ends tdc

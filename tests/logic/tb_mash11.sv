@@ -1,0 +1,129 @@
+`timescale 1ps/1ps
+
+module tb_mash11;
+
+  int passed = 0, failed = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  logic        ckv = 1'b0, rst_n = 1'b0;
+  logic [4:0]  int_word;
+  logic [15:0] frac_word;
+  logic [4:0]  div_mod;
+  logic signed [19:0] prediction;
+  logic [15:0] index;
+
+  mash11 dut (.*);
+
+  // behavioural dco and divider under the contract: div_mod moves 300 ps after ckv, is loaded at the next ckv edge
+  localparam int TDCO = 1000;
+  logic       dco = 1'b0, dco_run = 1'b0;
+  logic [4:0] mod_late;
+  int         count, modulus;
+  longint     edge_time [$];
+  longint     edge_prediction [$];
+  int         edge_index [$];
+  int         edges_seen;
+
+  assign #300 mod_late = div_mod;
+
+  always begin
+    wait (dco_run);
+    #(TDCO / 2) dco = 1'b1;
+    #(TDCO / 2) dco = 1'b0;
+  end
+
+  always @(posedge dco) begin
+    count++;
+    if (count >= modulus) begin
+      count   = 0;
+      modulus = mod_late;
+      edge_time.push_back($time);
+      edge_prediction.push_back(prediction);
+      edge_index.push_back(index);
+      edges_seen++;
+      ckv = 1'b1;
+    end else if (count == modulus / 2)
+      ckv = 1'b0;
+  end
+
+  // full sequence: the mean modulus is exactly N + (2 frac + 1) / 2^17
+  task automatic run_period(input int word, input int fraction);
+    longint sum = 0;
+    int low = 99, high = 0;
+    longint pred_low = 0, pred_high = 0;
+    int_word = word;
+    frac_word = fraction;
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    for (int k = 0; k < (1 << 18); k++) begin
+      sum += div_mod - word;
+      low = div_mod < low ? div_mod : low;
+      high = div_mod > high ? div_mod : high;
+      #10 ckv = 1'b1;
+      #10 ckv = 1'b0;
+      pred_low = prediction < pred_low ? prediction : pred_low;
+      pred_high = prediction > pred_high ? prediction : pred_high;
+    end
+    check(sum == 2 * (2 * fraction + 1), $sformatf("mean modulus at %0d.%0d: sum %0d", word, fraction, sum));
+    check(prediction == 2 * fraction + 1, $sformatf("prediction back to its reset value after a full sequence at %0d.%0d: %0d", word, fraction, prediction));
+    check(low >= word - 1 && high <= word + 2, $sformatf("moduli %0d to %0d at %0d.%0d", low, high, word, fraction));
+    check(pred_low > -(1 << 17) && pred_high < (1 << 17),
+          $sformatf("prediction %0d to %0d inside one period at %0d.%0d", pred_low, pred_high, word, fraction));
+    check(index == 16'((1 << 18)), $sformatf("index %0d after 2^18 edges", index));
+  endtask
+
+  // the prediction of each edge equals the phase of the moduli that the divider actually applied
+  task automatic run_divider(input int word, input int fraction, input int edges);
+    int errors = 0, index_errors = 0;
+    longint ratio, phase;
+    int_word = word;
+    frac_word = fraction;
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    edge_time.delete();
+    edge_prediction.delete();
+    edge_index.delete();
+    edges_seen = 0;
+    count = 1000;
+    modulus = word;
+    #20 rst_n = 1'b1;
+    dco_run = 1'b1;
+    wait (edges_seen == edges + 1);
+    dco_run = 1'b0;
+    #(2 * TDCO);
+    ckv = 1'b0;
+    ratio = longint'(word) * 131072 + 2 * fraction + 1;
+    for (int k = 1; k <= edges; k++) begin
+      phase = (edge_time[k] - edge_time[0]) / TDCO * 131072 - k * ratio;
+      if (phase != edge_prediction[k] - edge_prediction[0]) errors++;
+      if (edge_index[k] != 16'(edge_index[0] + k)) index_errors++;
+    end
+    check(errors == 0, $sformatf("%0d of %0d predictions differ from the applied moduli at %0d.%0d", errors, edges, word, fraction));
+    check(index_errors == 0, $sformatf("%0d index steps other than one at %0d.%0d", index_errors, word, fraction));
+  endtask
+
+  initial begin
+    run_period(20, 6554);
+    run_period(15, 0);
+    run_period(22, 65535);
+    run_period(17, 32768);
+
+    run_divider(20, 6554, 3000);
+    run_divider(15, 0, 1000);
+    run_divider(22, 65535, 1000);
+    run_divider(20, 24248, 2000);
+
+    $display("tb_mash11: %0d passed, %0d failed", passed, failed);
+    if (failed > 0) $fatal(1, "tb_mash11 failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,235 @@
+`timescale 1ps/1fs
+
+module tb_watgro_logic #(
+  // defaults are the required case
+  parameter int  INT_WORD    = 20,
+  parameter int  FRAC_WORD   = 6554,
+  parameter real STAGE       = 80.0,
+  parameter real GAIN_ERROR  = 1.0,
+  parameter int  FINE_OFFSET = 0
+);
+
+  int passed = 0, failed = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  // 50 MHz reference, dco period from N.f
+  localparam real   RATIO     = INT_WORD + (2.0 * FRAC_WORD + 1.0) / 131072.0;
+  localparam real   TREF      = 20000.0;
+  localparam real   TDCO      = TREF / RATIO;
+  localparam real   KDCO      = 85.0e3;
+  localparam int    FINE_INIT = 512;
+  localparam real   F_ZERO    = 1.0e12 / TDCO - KDCO * GAIN_ERROR * (FINE_INIT + FINE_OFFSET);
+  localparam real   LATE_CQ   = 50.0;
+  localparam real   START_ERROR = 200.0;
+  localparam int    CYCLES    = 200;
+
+  localparam real KP   = 2.0 * 3.141592653589793 * 2.0e6 / KDCO;
+  localparam real KI   = KP * 2.0 * 3.141592653589793 * 0.5e6 / 50.0e6;
+  localparam real POLE = 1.0 - $exp(-2.0 * 3.141592653589793 * 8.0e6 / 50.0e6);
+
+  logic       ref_clk = 1'b0, ckv = 1'b0, ckv_late = 1'b0, rst_n = 1'b1;
+  logic       sign = 1'b1;
+  logic [4:0] lap = '0;
+  logic [8:0] ph = 9'b010101010;
+  logic [5:0] band;
+  logic [9:0] fine;
+  logic [4:0] div_mod, mod_late;
+  logic       vmode, fixed, realign, tdc_rst;
+
+  watgro_logic #(
+    .INT_WORD        (INT_WORD),
+    .FRAC_WORD       (FRAC_WORD),
+    .FINE_INIT       (FINE_INIT),
+    .KP              (KP),
+    .KI              (KI),
+    .POLE            (POLE),
+    .STAGE_PS        (STAGE),
+    .TDCO_PS         (TDCO),
+    .FIXED_OFFSET_PS (2.0 * TDCO + LATE_CQ)
+  ) dut (.*);
+
+  // d_cosim output delay
+  assign #300 mod_late = div_mod;
+
+  // reference
+  initial forever begin
+    #(TREF / 2) ref_clk = 1'b0;
+    #(TREF / 2) ref_clk = 1'b1;
+  end
+
+  // dco, frequency f0 + kdco * fine, with the gain error that the loop does not know
+  real dco_next;
+  logic dco = 1'b0;
+
+  // the first valid window opens on the ref edge at 100 ns and takes the fifth ckv edge, after four
+  // periods of INT_WORD, with a prediction of minus one fraction; start so that it reads START_ERROR
+  initial begin
+    dco_next = 5.0 * TREF + START_ERROR - (4.0 * INT_WORD + RATIO - INT_WORD) * TDCO;
+    #(dco_next);
+    forever begin
+      dco = !dco;
+      dco_next += 0.5e12 / (F_ZERO + KDCO * GAIN_ERROR * fine);
+      #(dco_next - $realtime);
+    end
+  end
+
+  // divider: loads the modulus at each output rising edge, out_late two dco edges later
+  int  count = 1000, modulus = INT_WORD, late_count = -1;
+  real phase_tb = 0.0;
+  real ckv_time [$];
+  real ckv_phase [$];
+
+  always @(posedge dco) begin
+    count++;
+    if (late_count >= 0) late_count++;
+    if (late_count == 2) begin
+      ckv_late <= #(LATE_CQ) 1'b1;
+      late_count = -1;
+    end
+    if (count >= modulus) begin
+      count = 0;
+      ckv_time.push_back($realtime);
+      ckv_phase.push_back(phase_tb);
+      phase_tb += mod_late - RATIO;
+      modulus = mod_late;
+      ckv = 1'b1;
+      late_count = 0;
+    end else if (count == modulus / 2) begin
+      ckv = 1'b0;
+      ckv_late <= #(LATE_CQ) 1'b0;
+    end
+  end
+
+  // tdc: ideal slow ring of 80 ps stages, fixed order from ref to ckv_late
+  bit [8:0] nodes;
+  int       next_node, laps, window_errors = 0;
+  real      ring_phase;
+
+  task automatic ring_reset();
+    nodes = 9'b010101010;
+    next_node = 0;
+    laps = 0;
+    ring_phase = 0.0;
+  endtask
+
+  task automatic ring_run(input real length);
+    int steps;
+    steps = $rtoi($floor(ring_phase + length / STAGE)) - $rtoi($floor(ring_phase));
+    ring_phase += length / STAGE;
+    repeat (steps) begin
+      nodes[next_node] = !nodes[next_node];
+      if (next_node == 0 && nodes[0]) laps++;
+      next_node = (next_node + 1) % 9;
+    end
+  endtask
+
+  initial ring_reset();
+
+  always @(posedge ref_clk) begin
+    real start;
+    if (tdc_rst) begin
+      ring_reset();
+      lap = '0;
+      ph = nodes;
+    end else if (fixed) begin
+      start = $realtime;
+      lap = 'x;
+      ph = 'x;
+      @(posedge ckv_late);
+      if ($realtime - start > 8000.0) window_errors++;
+      ring_run($realtime - start);
+      sign = 1'b1;
+      lap = 5'(laps);
+      ph = nodes;
+    end else
+      window_errors++;
+  end
+
+  // ref edges by the decoder's own count
+  real ref_time [0:4095];
+
+  always @(posedge ref_clk) begin
+    #1;
+    ref_time[dut.decoder.ref_count] = $realtime - 1.0;
+  end
+
+  function automatic int ckv_at(input int window);
+    foreach (ckv_time[k])
+      if (ckv_time[k] > ref_time[window] - TREF / 2 && ckv_time[k] < ref_time[window] + TREF / 2)
+        return k;
+    return -1;
+  endfunction
+
+  // residue as the figure defines it: ckv less ref less the applied moduli's phase
+  function automatic real residue_at(input int window);
+    int k;
+    k = ckv_at(window);
+    return k < 0 ? 1.0e9 : ckv_time[k] - ref_time[window] - ckv_phase[k] * TDCO;
+  endfunction
+
+  function automatic real deviation(input int first, input int last);
+    real mean = 0.0, sum = 0.0;
+    for (int w = first; w <= last; w++) mean += residue_at(w);
+    mean /= (last - first + 1);
+    for (int w = first; w <= last; w++) sum += $abs(residue_at(w) - mean);
+    return sum / (last - first + 1);
+  endfunction
+
+  // each window must subtract the prediction of its own ckv edge
+  int  windows = 0, first_window = -1, prediction_errors = 0, mode_errors = 0, clamps = 0;
+  real prediction_offset, first_logic_residue;
+
+  always @(negedge ref_clk) begin
+    int window;
+    real offset;
+    if (dut.residue_valid) begin
+      window = dut.window_ref;
+      if (first_window < 0) first_window = window;
+      offset = ckv_at(window) < 0 ? 1.0e9 : dut.window_prediction / 131072.0 - ckv_phase[ckv_at(window)];
+      if (windows == 0) begin
+        prediction_offset = offset;
+        first_logic_residue = dut.residue * TDCO / 4096.0;
+      end
+      else if ($abs(offset - prediction_offset) > 1.0e-9) prediction_errors++;
+      if (dut.window_mode != 2'd2) mode_errors++;
+      if (dut.clamped) clamps++;
+      windows++;
+    end
+  end
+
+  real first_residue;
+
+  initial begin
+    #1000 rst_n = 1'b0;
+    #4000 rst_n = 1'b1;
+    wait (windows == CYCLES);
+    #(TREF);
+
+    first_residue = residue_at(first_window) - prediction_offset * TDCO;
+    $display("first window %0d, residue %.1f ps, deviation over windows %0d to %0d: %.2f ps, last 16: %.2f ps",
+             first_window, first_residue, first_window + 25, first_window + 40,
+             deviation(first_window + 25, first_window + 40),
+             deviation(first_window + CYCLES - 20, first_window + CYCLES - 5));
+    check($abs(first_residue - START_ERROR) < 1.0, $sformatf("starting phase error %.2f ps", first_residue));
+    check($abs(first_logic_residue - START_ERROR) < STAGE, $sformatf("first residue read %.1f ps", first_logic_residue));
+    check(deviation(first_window + 25, first_window + 40) < 5.0, "deviation under 5 ps within 40 cycles");
+    check(deviation(first_window + CYCLES - 20, first_window + CYCLES - 5) < 5.0, "deviation under 5 ps at the end");
+    check(prediction_errors == 0, $sformatf("%0d windows subtracted another window's prediction", prediction_errors));
+    check(dut.mismatches == 0, $sformatf("%0d mismatched pairs", dut.mismatches));
+    check(mode_errors == 0, $sformatf("%0d windows not in fixed mode", mode_errors));
+    check(window_errors == 0, $sformatf("%0d tdc windows out of range", window_errors));
+    check(clamps == 0, $sformatf("%0d clamped fine words", clamps));
+
+    $display("tb_watgro_logic: %0d passed, %0d failed", passed, failed);
+    if (failed > 0) $fatal(1, "tb_watgro_logic failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,122 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import dco
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def band_table(top=1.3e9, step=0.02, fine=0.09):
+    """Bands whose fine-0 frequency falls as 1/(1 + step*code), each with the same relative fine range."""
+    code = np.arange(dco.BAND_COUNT)
+    low = top / (1 + step * code)
+    return low, low * (1 + fine)
+
+
+def write_bands(path, low, high):
+    lines = []
+    for code, (f0, f1) in enumerate(zip(low, high)):
+        lines += [f"band = {code:.6e}", f"fine0_hz = {f0:.9e}", f"fine1023_hz = {f1:.9e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_points(path, **changes):
+    points = {"gain_band": 36, "power_band": 9, "power_code": 600, "fine256_hz": 0.99e9, "fine512_hz": 1.0e9,
+              "fine768_hz": 1.04e9, "temp_c": 27, "step512_hz": 0.998e9, "step_temp_c": 47, "power_hz": 1.1003e9,
+              "power_w": 1.4e-3, "bias_power_w": 0.2e-3, "failures": 0}
+    points.update(changes)
+    path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in points.items()))
+
+
+def test_overlap_known_answer():
+    low, high = band_table(top=1.1e9)
+    # adjacent codes b and b+1: (1 + fine) * (1 + step*b) / (1 + step*(b+1)) - 1, least at b = 0
+    assert dco.overlap_pct(low, high) == pytest.approx(100 * (1.09 / 1.02 - 1), rel=1e-9)
+    assert dco.band_step_max_pct(low) == pytest.approx(2.0, rel=1e-9)
+    assert dco.fine_range_pct(low, high) == pytest.approx(9.0, rel=1e-9)
+
+
+def test_pairs_outside_the_used_range_do_not_count():
+    low, high = band_table(top=2.0e9)
+    used = [(b, b + 1) for b in range(63) if max(high[b], high[b + 1]) >= 0.75e9 and min(low[b], low[b + 1]) <= 1.1e9]
+    first = used[0][0]
+    expected = 100 * (1.09 * (1 + 0.02 * first) / (1 + 0.02 * (first + 1)) - 1)
+    assert first > 0
+    assert dco.overlap_pct(low, high) == pytest.approx(expected, rel=1e-9)
+
+
+def test_swapped_pair_of_bands():
+    low, high = band_table(top=1.1e9)
+    low[[10, 11]] = low[[11, 10]]
+    high[[10, 11]] = high[[11, 10]]
+    # code 10 now holds the old band 11, two steps below code 9
+    expected = 100 * (1.09 * (1 + 0.02 * 9) / (1 + 0.02 * 11) - 1)
+    assert dco.overlap_pct(low, high) == pytest.approx(expected, rel=1e-9)
+    assert dco.band_step_max_pct(low) == pytest.approx(100 * ((1 + 0.02 * 11) / (1 + 0.02 * 9) - 1), rel=1e-9)
+    assert dco.adjacent_pairs(low, high)[10] == (10, 11)
+
+
+@pytest.mark.parametrize("weak", [3, 40])
+def test_worst_pair_in_either_position(weak):
+    low, high = band_table(top=1.1e9, step=0.01)
+    high[weak] = low[weak] * 1.025
+    expected = 100 * (1.025 * low[weak] / low[weak - 1] - 1)
+    assert dco.overlap_pct(low, high) == pytest.approx(expected, rel=1e-9)
+    assert dco.fine_range_pct(low, high) == pytest.approx(2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("wide", [2, 50])
+def test_largest_step_in_either_position(wide):
+    code = np.arange(dco.BAND_COUNT, dtype=float)
+    code[wide + 1:] += 2
+    low = 1.3e9 / (1 + 0.005 * code)
+    assert dco.band_step_max_pct(low) == pytest.approx(100 * (low[wide] / low[wide + 1] - 1), rel=1e-9)
+    assert dco.band_step_max_pct(low[::-1]) == pytest.approx(100 * (low[wide] / low[wide + 1] - 1), rel=1e-9)
+
+
+def test_fine_gain_and_its_sign():
+    assert dco.fine_khz_per_lsb(1.0e9, 1.05e9) == pytest.approx(50e6 / 512 / 1e3)
+    assert dco.fine_khz_per_lsb(1.05e9, 1.0e9) == pytest.approx(-50e6 / 512 / 1e3)
+
+
+def test_temperature_coefficient_both_directions():
+    assert dco.tc_ppm_per_c(1.0e9, 27, 0.998e9, 47) == pytest.approx(-100.0)
+    assert dco.tc_ppm_per_c(1.0e9, 125, 1.002e9, 105) == pytest.approx(-100.0)
+    with pytest.raises(dco.DataError):
+        dco.tc_ppm_per_c(1.0e9, 27, 1.0e9, 27)
+
+
+def test_clean_case_through_main(capsys):
+    assert dco.main(["dco", str(CASES / "dco_clean")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["fmin_ghz"]) == pytest.approx(1.3 / 1.63, abs=1e-4)
+    assert float(printed["fmax_ghz"]) == pytest.approx(1.3 * 1.09, abs=1e-4)
+    assert float(printed["fine_khz_per_lsb"]) == pytest.approx(50e6 / 512 / 1e3, abs=1e-3)
+    assert float(printed["tc_ppm_per_c"]) == pytest.approx(-100.0, abs=1e-3)
+    assert float(printed["power_mw"]) == pytest.approx(1.4, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["dco_garbled", "dco_short", "dco_failed", "dco_missing"])
+def test_bad_cases_fail(case):
+    result = subprocess.run([sys.executable, "-m", "measure.dco", str(CASES / case)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_missing_folder_fails(tmp_path):
+    assert dco.main(["dco", str(tmp_path / "absent")]) != 0
+
+
+def test_wrong_gain_band_or_power_point_fails(tmp_path):
+    shutil.copy(CASES / "dco_clean" / dco.BANDS_FILE, tmp_path)
+    write_points(tmp_path / dco.POINTS_FILE, gain_band=16)
+    assert dco.main(["dco", str(tmp_path)]) != 0
+    write_points(tmp_path / dco.POINTS_FILE, power_hz=1.05e9)
+    assert dco.main(["dco", str(tmp_path)]) != 0
