@@ -8,11 +8,16 @@ NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCHEMATICS))
 LOGIC := $(wildcard logic/*.sv)
 LOGIC_TESTS := $(patsubst tests/logic/%.sv,%,$(wildcard tests/logic/tb_*.sv))
 
-.PHONY: all netlist logic test test-logic test-python signoff lock clean
+.PHONY: all netlist schematics logic test test-logic test-python signoff lock clean
 
 all: netlist logic
 
 netlist: $(NETLISTS)
+
+# the leaf schematics are written by their generators; only this target changes them
+GENERATED := bias outbuf dco divider gro_core tdc_arbiter tdc_sampler tdc_counter
+schematics:
+	python3 scripts/schematics/make.py $(GENERATED)
 
 # xschem exits 0 on a missing symbol, so an empty subcircuit counts as a failure
 build/sch/%.spice: sch/%.sch

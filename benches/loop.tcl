@@ -18,6 +18,13 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
+# the whole transistor loop takes about 50 minutes a corner, so only the typical corner runs it;
+# the other corners wait for the two-run scheme (behavioural settling run, ten cycles on transistors)
+if {$mode eq "loop" && $env(SIGNOFF_CORNER) ne "tt"} {
+    puts stderr "loop: the two-run scheme that serves the corners other than tt is not built"
+    exit 1
+}
+
 # frequency plan; the modulator's input carries a constant 17th bit of one
 set f_ref 50e6
 set t_ref [expr {1.0 / $f_ref}]

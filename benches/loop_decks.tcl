@@ -20,7 +20,11 @@ proc run_deck {name text} {
     set values [dict create]
     set in [open $log r]
     while {[gets $in line] >= 0} {
-        if {[regexp -nocase {^\s*error\b|\mfailed\M|out of interval} $line]} {
+        # gmin stepping may fail on the way to an operating point that source stepping then finds
+        if {[regexp -nocase {^\s*warning\y} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|\mfailed\M|out of interval} $line]} {
             close $in
             fail "$name.sp: $line"
         }
@@ -96,9 +100,9 @@ ren en_drive en 2k
         foreach name {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} value [bits $fine 10] {
             append deck "alter v$name dc = [expr {$value * $vdd}]\n"
         }
-        append deck "tran 20p 40n 0 20p
-meas tran early when v(dco_out)=$half rise=5
-meas tran late when v(dco_out)=$half rise=21
+        append deck "tran 20p 55n 0 20p
+meas tran early when v(dco_out)=$half rise=4
+meas tran late when v(dco_out)=$half rise=20
 let dco_period = (late - early) / 16
 print dco_period
 destroy all
@@ -141,11 +145,9 @@ let dco_period = (late - early) / 40
 print dco_period
 meas tran ckv_edge when v(ckv)=$half rise=1
 meas tran ckv_edge when v(ckv)=$half rise=2
-meas tran ckv_edge when v(ckv)=$half rise=3
 meas tran late_edge when v(ckv_late)=$half rise=1
 meas tran late_edge when v(ckv_late)=$half rise=2
 meas tran late_edge when v(ckv_late)=$half rise=3
-meas tran late_edge when v(ckv_late)=$half rise=4
 .endc
 .end
 "
@@ -566,8 +568,8 @@ proc dco_preset {f_target} {
 # out_late left from power-up comes before any ckv edge and pairs with none
 proc retiming_delay {values} {
     set delays {}
-    foreach ckv [need $values ckv_edge 3] {
-        foreach late [need $values late_edge 4] {
+    foreach ckv [need $values ckv_edge 2] {
+        foreach late [need $values late_edge 3] {
             if {$late > $ckv} {
                 lappend delays [expr {$late - $ckv}]
                 break

@@ -28,3 +28,124 @@ Loop and benches
    * - Ten loop cycles at ss_hot ran at 1,149 s with a 10 ps step.
      - The bridges to the logic cut the truncation tolerance to a seventh for the whole circuit, and a 10 ps step is five times finer than 50 steps a DCO cycle need.
      - ``xtrtol=7`` keeps the default tolerance that the calibration decks use, and the loop bench's decks use a 20 ps step and KLU. The same ten cycles then took 611 s.
+   * - A check of ngspice's log took "Warning: Dynamic gmin stepping failed" at ff_cold for an error, and a ``\b`` in the pattern never matched a word boundary.
+     - In Tcl regular expressions ``\b`` is a backspace. The warning comes before source stepping finds the operating point.
+     - Warnings are skipped and word boundaries are written ``\y``.
+   * - The DCO alone, loaded with 15 fF, ran about 0.3% faster than in the top with the divider and output buffer on its output. The power bench's DCO then ran at 1.097 GHz, and the loop would have started with a frequency error of about 38 ps a cycle.
+     - The divider's clock input and the buffer's input load the level restorer more than the estimate.
+     - The loop bench corrects the fine preset by the DCO period measured in an open-loop run of the whole loop. The power bench aims 1% high and checks the measured frequency.
+
+DCO
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first ring with L = 0.3 µm inverters ran at 0.63 GHz at band 0.
+     - With 63 off band units a node carries about 2.4 times the fixed load, which L = 0.3 µm inverters cannot drive to 1.2 GHz at ss_hot.
+     - L = 0.15 µm inverters, with long (L = 0.5 µm) starve devices instead.
+   * - The heavily starved first version drifted by +2,170 to +3,490 ppm/°C and missed the range at the crossings (0.80 GHz at ss, -40 °C).
+     - The starving current follows the constant-gm bias, whose current rises with temperature.
+     - Light starving, a fixed MOS-capacitor load and a DAC full scale of 35%. The coefficient is now 306 ppm/°C at tt.
+   * - The fine word stepped backwards from 31 to 32 (41 kHz at tt) and lost about 5 LSB from 511 to 512.
+     - The low-bit mirror chain carried about 4% more than intended, and the switches were not scaled with their cells.
+     - The low-bit diode has 33 units instead of 32, and each switch is scaled with its cell.
+   * - A run started with the ring at its metastable point sat there for 10 ns.
+     - No kick at start-up in a noiseless simulation.
+     - Every run starts with ``en`` low and raises it at 0.5 ns.
+
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``out`` pulsed twice a cycle at tt with a constant modulus of 8.
+     - Cell 1's mod-out reached cell 0 about 40 ps after the clock edge that must sample it (840 ps against 800 ps).
+     - The run gating moved into cell 0's flop, cell 1's mod-out taken from its flop without an inverter, and cell 1's clock given its own buffer. Clock to mod-out is now 300 ps at tt and 370 ps at ss_hot.
+   * - At ss_hot and modulus 31 a stage-1 node of cell 0 rose only 150 ps before the next edge.
+     - Its pull-up can act only in the clock's low phase.
+     - Stage-1 pull-up widened from 1.0 to 1.5 µm: 230 ps of margin.
+   * - The first full bench hit the sign-off time-out.
+     - 2,150 ns of the divider at one core.
+     - Two periods a modulus and 20 random moduli (1,400 ns).
+
+TDC
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fast ring's period moved by 10% with the slow ring's phase.
+     - The realignment drivers had their input devices on the output side, so the fast node shared charge with the driver's inner node.
+     - Enable devices on the output side of every realignment driver. The period is now constant to 0.1%.
+   * - A fixed-mode read caught a ring node still crossing the tap threshold.
+     - Minimum run gates cut the cells in 150 to 250 ps, so the next nodes kept moving, and the held stack node shared charge into them.
+     - Wider run gates and enable drivers (cut in about 100 ps), and the read moved to 4 ns after the window.
+   * - Moving the enable devices to the output side slowed the stage from 72 to 117 ps.
+     - The inner node then swings at every transition.
+     - Enable devices stay at the rails.
+   * - The stage delay grew from 70 to 110 ps with the sampler, tap, realignment and wire loads on the nodes.
+     - Heavier node load.
+     - Input devices 5/2.5 µm, enable devices 8/4 µm.
+   * - A flip-flop sampler clocked by the slow node never fired.
+     - Its data tap and three-pfet first stage needed 70 to 100 ps of setup.
+     - Replaced by a NAND latch a stage pair.
+   * - At ss_hot the plain range read 0.
+     - The lap counter was still rippling when it was read.
+     - Faster counter devices and the read 5 ns after the window.
+   * - Vernier windows read 0 to 448 stages at 0 and ±10 ps, with order errors.
+     - The NAND latch fires only when the fast ring leads by about 30 ps, and its kill falls about 100 ps after the fast edge, so the next rising edge passes. A window with no catch-up runs until ``ref`` falls and leaves the rings apart.
+     - Not fixed. A symmetric latch is the next step. The rows ``tdc_order``, ``tdc_kill_margin`` and ``vernier_step`` are pending.
+
+Bias and output buffer
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first start-up circuit held the bias at a second stable state at ss, -40 °C, 1.71 V.
+     - The start-up device tied ``pbias`` to ``nbias`` at 0.59 V.
+     - The start-up device pulls ``pbias`` to ground, and the device that turns it off was widened.
+   * - The kit's model stopped an operating point at ss with "Pclm is not positive".
+     - A pfet of W = 0.42 µm and L = 20 µm.
+     - L = 10 µm.
+   * - The output buffer made runt pulses when ``en`` changed near a clock edge (21 at ss_hot with small clock gates), and one version stopped gating at ss, -40 °C.
+     - A single latch could stay near mid-rail for up to 500 ps, and slow clock edges opened it twice.
+     - Two flip-flops on the falling edge of ``in`` ahead of the gate latch, separate output inverters on each latch, weaker keepers and buffered clocks. Sweeps of ``en`` over a whole period in 3 ps steps give no runt.
+   * - The output duty was 44.7%.
+     - The series pfets of the NOR gate were too narrow.
+     - Widened to 5.5 µm.
+
+Logic and model
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The window-to-fine-word path missed the slow corner by about 12 ns in a rough synthesis run.
+     - The path was split into two half-cycle stages.
+     - The filter takes the stage count, the gain select and the window's offset, so the path fits one reference cycle. It still misses by about 2.6 ns in that rough run; the flow is not built yet.
+   * - The plan's gains (kp 150, ki 9.42) gave 3.5 to 4.2 MHz and up to 3.5 dB of peaking in the model.
+     - ``kp`` set from the crossover ignores the 8 MHz pole and the loop delay of 1.5 reference cycles.
+     - The loop bench takes the gains from the model for 2 MHz at the measured fine-word gain and delay.

@@ -14,7 +14,32 @@ ref -> tdc_arbiter -> gro_core -> tdc_sampler, tdc_counter     dco -> outbuf -> 
 bias (constant-gm) -> dco
 ```
 
-@@RESULTS@@
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/watgro.toml BENCH --corner CORNER`, the bench named in the first column, at tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C). Model figures come from the loop model fitted to the block benches at the same corner. The pending list in signoff/pending holds every row that is not met yet, with its reason.
+
+| Bench: figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| dco: lowest frequency (GHz) | at most 0.75 | 0.571 | 0.480 | 0.693 | schematic |
+| dco: highest frequency (GHz) | at least 1.1 | 1.461 | 1.199 | 1.938 | schematic |
+| dco: least band overlap (%) | at least 3 | 8.8 | 4.2 | 17.6 | schematic |
+| dco: fine-word gain (kHz per LSB) | | 99.3 | 62.1 | 172.0 | schematic |
+| divider: modulus errors, moduli 8 to 31 at 1.25 GHz | 0 | 0 | 0 | 0 | schematic |
+| divider: runt pulses | 0 | 0 | 0 | 0 | schematic |
+| bias: start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 0 | schematic |
+| outbuf: 20-80% edge into 200 fF (ps) | at most 200 | 101 | 118 | 87 | schematic |
+| outbuf: duty cycle at 1.1 GHz (%) | 45 to 55 | 50.0 | 50.4 | 49.6 | schematic |
+| tdc: plain range (ns) | at least 8 | 9.0 | 9.0 | not run | schematic |
+| tdc: slow-ring stage (ps) | | 81.6 | 103.5 | 60.8 (loop bench) | schematic |
+| tdc: order errors | 0 | 8 | 10 | not run | schematic, Vernier mode does not work yet |
+| power: analog blocks at 1.1 GHz, buffer included (mW) | at most 22 | 4.55 | | | schematic |
+| model: bandwidth (MHz) | 1.6 to 2.4 | 2.00 | 2.00 | 2.00 | model |
+| model: peaking (dB) | at most 1.5 | 1.16 | 1.16 | 1.16 | model |
+| loop: phase error, last 16 cycles (ps) | at most 30 | @@LOCK@@ | | | schematic, whole transistor loop |
+| loop: model agreement (%) | at most 20 | @@AGREE@@ | | | schematic against model |
+
+The loop bench measures the DCO, divider and TDC at the corner, presets the band, fine word, integrator and TDC gain and offset from those measurements, designs the gains for 2 MHz with the model, and closes the whole transistor loop at N.f = 20 + 6554/65536 with the logic in d_cosim, starting from a 200 ps phase error. Its lock transient, from the run of `make lock`, is in doc/plots/lock_tt.png. Band search, LMS calibration, lock detection and standby are not built yet. Presets stand in for them, and lock detection is held off, so the loop runs in fixed plain TDC mode. Ten loop cycles on transistors at ss_hot took 611 s on one core of the shared machine, so the whole loop runs at the typical corner alone and the every-corner row waits for the two-run scheme.
+
 
 ## Use
 
