@@ -34,6 +34,12 @@ Loop and benches
    * - The DCO alone, loaded with 15 fF, ran about 0.3% faster than in the top with the divider and output buffer on its output. The power bench's DCO then ran at 1.097 GHz, and the loop would have started with a frequency error of about 38 ps a cycle.
      - The divider's clock input and the buffer's input load the level restorer more than the estimate.
      - The loop bench corrects the fine preset by the DCO period measured in an open-loop run of the whole loop. The power bench aims 1% high and checks the measured frequency.
+   * - The loop bench's first whole run at tt stopped at the bench's 30-minute time-out.
+     - The closed loop alone takes about 50 minutes of one core on a loaded machine.
+     - The bench's time-out is 90 minutes. The deck of that run was run alone with ngspice to read the loop back.
+   * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt.
+     - The fixed-mode offset is measured on the TDC alone, with ideal-edged sources through inverter drivers, and differs in the loop, where ``ref`` and ``ckv_late`` come from the real blocks. The loop holds the TDC's reading at zero, so the edges settle at the offset's error.
+     - Open. The offset must be measured in the loop (from the open-loop run's TDC samples against the edges at the transistor nodes) or fed to the model.
 
 DCO
 ---

@@ -14,10 +14,11 @@ from measure import loop
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 scripts/plot_lock.py RUN_FOLDER OUTPUT.png [LABEL]", file=sys.stderr)
         return 2
-    run, output = argv
+    run, output = argv[:2]
+    label = argv[2] if len(argv) == 3 else os.path.normpath(run)
     try:
         record = loop.read_record(os.path.join(run, "loop_record.txt"))
         residue = loop.residue_ps(record["ref_s"], record["ckv_s"], record["pred_periods"], record["tdco_s"])
@@ -36,7 +37,7 @@ def main(argv):
                  label=f"last {loop.SETTLE_CYCLES} cycles: {error:.1f} ps mean deviation")
     axes.set_xlabel("reference cycle after the loop closes")
     axes.set_ylabel("residual phase error (ps)")
-    axes.set_title(f"watgro lock at N.f 20.1, {os.path.basename(os.path.normpath(run))}", fontsize=10)
+    axes.set_title(f"watgro lock at N.f 20.1, tt, schematic: {label}", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
