@@ -37,7 +37,7 @@ build/logic/watgro_logic.vvp: $(LOGIC)
 test-logic: $(LOGIC)
 	@mkdir -p build/logic
 	@set -e; for tb in $(LOGIC_TESTS); do \
-	  iverilog -g2012 -s $$tb -o build/logic/$$tb.vvp $(LOGIC) tests/logic/$$tb.sv; \
+	  iverilog -g2012 -I tests/logic -s $$tb -o build/logic/$$tb.vvp $(LOGIC) tests/logic/$$tb.sv; \
 	  vvp -n build/logic/$$tb.vvp | tee build/logic/$$tb.log; \
 	  grep -qE "^$$tb: [0-9]+ passed, 0 failed" build/logic/$$tb.log; \
 	done

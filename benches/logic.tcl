@@ -10,7 +10,7 @@ set dir $env(SIGNOFF_DIR)
 set image [file join $dir tb_reset.vvp]
 set sources [lsort [glob [file join $root logic *.sv]]]
 
-if {[catch {exec iverilog -g2012 -s tb_reset -o $image {*}$sources [file join $root tests logic tb_reset.sv] 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I [file join $root tests logic] -s tb_reset -o $image {*}$sources [file join $root tests logic tb_reset.sv] 2>@1} message]} {
     puts stderr "logic: iverilog: $message"
     exit 1
 }

@@ -287,6 +287,18 @@ proc compile_logic {parameters output {record ""}} {
 set analog_controls {band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mod4 mod3 mod2 mod1 mod0 vmode fixed realign tdc_rst}
 set analog_readings {sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0}
 
+# the analog top into 200 fF, with the reference through its driver
+proc analog_top {rst en_dco en_div en_out} {
+    return "xtop vdd 0 ref $rst $en_dco $en_div $en_out band5 band4 band3 band2 band1 band0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mod4 mod3 mod2 mod1 mod0
++ vmode fixed realign trim2 trim1 trim0
++ ckv sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 clk_out watgro_analog
+cload clk_out 0 200f
+vref ref_src 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+xref ref_src ref vdd 0 bench_driver
+"
+}
+
 proc enable_ns {} {
     return 30.0
 }
@@ -299,14 +311,8 @@ proc loop_deck {vvp cycles shift_ns} {
     set stop [expr {10.0 + 20.0 * $cycles + 12.0}]
     set enable [expr {[enable_ns] + $shift_ns}]
     set deck [deck_head "watgro loop on transistors"]
-    append deck "xtop vdd 0 ref tdc_rst en_dco en_div en_out band5 band4 band3 band2 band1 band0
-+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mod4 mod3 mod2 mod1 mod0
-+ vmode fixed realign trim2 trim1 trim0
-+ ckv sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 clk_out watgro_analog
-cload clk_out 0 200f
-vref ref_src 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
-xref ref_src ref vdd 0 bench_driver
-ven en_drive 0 pwl(0 0 ${enable}n 0 [expr {$enable + 0.06}]n {vdd})
+    append deck [analog_top tdc_rst en_dco en_div en_out]
+    append deck "ven en_drive 0 pwl(0 0 ${enable}n 0 [expr {$enable + 0.06}]n {vdd})
 ren en_drive en_dco 2k
 "
     append deck [control_source en_div $vdd]

@@ -23,14 +23,8 @@ lassign [dco_preset $f_target] band fine_code fine_gain
 
 set half [expr {$vdd / 2}]
 set deck [deck_head "watgro analog blocks at 1.1 GHz"]
-append deck "xtop vdd 0 ref rst en en en band5 band4 band3 band2 band1 band0
-+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mod4 mod3 mod2 mod1 mod0
-+ vmode fixed realign trim2 trim1 trim0
-+ ckv sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 clk_out watgro_analog
-cload clk_out 0 200f
-vref ref_src 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
-xref ref_src ref vdd 0 bench_driver
-ven en_drive 0 pwl(0 0 1n 0 1.06n {vdd})
+append deck [analog_top rst en en en]
+append deck "ven en_drive 0 pwl(0 0 1n 0 1.06n {vdd})
 ren en_drive en 2k
 vrst rst_drive 0 pwl(0 {vdd} 45n {vdd} 45.06n 0)
 rrst rst_drive rst 2k

@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+from .waveform import crossings
+
 DATA_FILE = "divider.dat"
 BITS = ("v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)")
 COLUMNS = ("time", "v(clk)", "v(en)") + BITS + ("v(out)", "v(out_late)", "i(vdut)")
@@ -28,17 +30,6 @@ def read_table(path):
     if np.any(np.diff(table["time"]) < 0):
         raise ValueError(f"{path}: time runs backwards")
     return table
-
-
-def crossings(time, value, level, rising=True):
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def pulses(time, value, level):

@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .waveform import crossings
+
 STAGES = 9
 POSITIONS = 2 * STAGES
 LAPS = 32
@@ -295,17 +297,6 @@ def bad_start_errors(windows, results, stage, offset_stages, reset_ok):
         if result is None or abs(result[0] - expected) > 2:
             errors += 1
     return errors
-
-
-def crossings(time, value, level, rising=True):
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def edges_in(edges, name, begin, end, vdd, rising=True):

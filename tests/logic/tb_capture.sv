@@ -2,15 +2,7 @@
 
 module tb_capture;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   localparam int TREF  = 20000;
   localparam int SWING = 1330;

@@ -2,15 +2,7 @@
 
 module tb_mash11;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   logic        ckv = 1'b0, rst_n = 1'b0;
   logic [4:0]  int_word;

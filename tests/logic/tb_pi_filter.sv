@@ -2,15 +2,7 @@
 
 module tb_pi_filter;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   logic ref_clk = 1'b0, rst_n = 1'b1;
   logic signed [10:0] signed_count = '0;

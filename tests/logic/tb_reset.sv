@@ -2,15 +2,7 @@
 
 module tb_reset;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   logic       ref_clk = 1'b0, ckv = 1'b0, rst_n, sign;
   logic [4:0] lap;

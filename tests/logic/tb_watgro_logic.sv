@@ -9,15 +9,7 @@ module tb_watgro_logic #(
   parameter int  FINE_OFFSET = 0
 );
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit condition, input string what);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // 50 MHz reference, dco period from N.f
   localparam real   RATIO     = INT_WORD + (2.0 * FRAC_WORD + 1.0) / 131072.0;
