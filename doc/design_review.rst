@@ -107,4 +107,4 @@ Findings of the second review
      - The plan's ``loop.step_mismatch_pct`` divides the rms difference over 40 cycles by the full 200 ps. A model decaying as exp(-k/4) against transistors decaying as exp(-k/8) gives 13% and passes the 20% limit, so a twofold error in DCO or TDC gain could ship.
      - high
      - The rms difference is divided by the rms of the model's own response over the same 40 cycles.
-     - Fixed in measure/loop.py; its tests give 52% for that case (and show 13% for the plan's normalisation). The loop run at tt gives 105%, a miss listed in signoff/pending: the transistor loop settles about 120 ps below the model.
+     - Fixed in measure/loop.py; its tests give 52% for that case (and show 13% for the plan's normalisation). The loop run at tt gives 105%, a miss listed in signoff/pending: the loop started about 850 kHz fast, not the 43 kHz the model was given, and settles about 120 ps below the model.

@@ -38,8 +38,8 @@ Loop and benches
      - The closed loop alone takes about 50 minutes of one core on a loaded machine.
      - The bench's time-out is 90 minutes. The deck of that run was run alone with ngspice to read the loop back.
    * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt.
-     - The fixed-mode offset is measured on the TDC alone, with ideal-edged sources through inverter drivers, and differs in the loop, where ``ref`` and ``ckv_late`` come from the real blocks. The loop holds the TDC's reading at zero, so the edges settle at the offset's error.
-     - Open. The offset must be measured in the loop (from the open-loop run's TDC samples against the edges at the transistor nodes) or fed to the model.
+     - The TDC's readings agree with the edges at the transistor nodes to 20 ps (37 ps rms, about its LSB). The fine word settles 9 LSB below its preset, so the closed loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path (its zero near 0.2 MHz) still holds that error as a phase offset. The fine gain near the preset can differ from the secant between codes 256 and 768, and the DCO may still settle during the short open-loop run.
+     - Open. The open-loop run must run longer, or a second correction must follow it, and the model must take the frequency error measured in the loop.
 
 DCO
 ---

@@ -38,7 +38,7 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | loop: phase error, last 16 cycles (ps) | at most 30 | 27.3 | | | schematic, whole transistor loop, see below |
 | loop: model agreement (%) | at most 20 | 105 | | | schematic against model, see below |
 
-The loop bench measures the DCO, divider and TDC at the corner, presets the band, fine word, integrator and TDC gain and offset from those measurements, designs the gains for 2 MHz with the model, and closes the whole transistor loop at N.f = 20 + 6554/65536 with the logic in d_cosim, starting from a 200 ps phase error. The loop figures come from the closed-loop deck that the loop bench wrote at tt, run alone with ngspice after the bench's own run reached its time-out, and read back with the bench's own record writer and measure/loop.py. The loop locks from a 210 ps start with no mismatched pair, and settles about 120 ps below the model's response with a wander of about ±40 ps, so the model agreement fails. The offset comes from the fixed-mode offset, which is measured on the TDC alone and differs in the loop. Its lock transient is in doc/plots/lock_tt.png, made by scripts/plot_lock.py from that run; `make lock` makes it again from a fresh run. Band search, LMS calibration, lock detection and standby are not built yet. Presets stand in for them, and lock detection is held off, so the loop runs in fixed plain TDC mode. Ten loop cycles on transistors at ss_hot took 611 s on one core of the shared machine, so the whole loop runs at the typical corner alone and the every-corner row waits for the two-run scheme.
+The loop bench measures the DCO, divider and TDC at the corner, presets the band, fine word, integrator and TDC gain and offset from those measurements, designs the gains for 2 MHz with the model, and closes the whole transistor loop at N.f = 20 + 6554/65536 with the logic in d_cosim, starting from a 200 ps phase error. The loop figures come from the closed-loop deck that the loop bench wrote at tt, run alone with ngspice after the bench's own run reached its time-out, and read back with the bench's own record writer and measure/loop.py. The loop locks from a 210 ps start with no mismatched pair, but it settles about 120 ps below the model's response with a wander of about ±40 ps, so the model agreement fails. The TDC's readings agree with the edges at the transistor nodes to 20 ps. The fine word settles 9 LSB below its preset, so the loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path still holds that error as a phase offset at the end of the run. Its lock transient is in doc/plots/lock_tt.png, made by scripts/plot_lock.py from that run; `make lock` makes it again from a fresh run. Band search, LMS calibration, lock detection and standby are not built yet. Presets stand in for them, and lock detection is held off, so the loop runs in fixed plain TDC mode. Ten loop cycles on transistors at ss_hot took 611 s on one core of the shared machine, so the whole loop runs at the typical corner alone and the every-corner row waits for the two-run scheme.
 
 
 ## Use
