@@ -30,7 +30,7 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | outbuf: 20-80% edge into 200 fF (ps) | at most 200 | 101 | 118 | 87 | schematic |
 | outbuf: duty cycle at 1.1 GHz (%) | 45 to 55 | 50.0 | 50.4 | 49.6 | schematic |
 | tdc: plain range (ns) | at least 8 | 9.0 | 9.0 | not run | schematic |
-| tdc: slow-ring stage (ps) | | 81.6 | 103.5 | 60.8 (loop bench) | schematic |
+| tdc: slow-ring stage (ps) | | 81.6 | 103.5 | 60.8 (model bench) | schematic |
 | tdc: order errors | 0 | 8 | 10 | not run | schematic, Vernier mode does not work yet |
 | power: analog blocks at 1.1 GHz, buffer included (mW) | at most 22 | 4.55 | | | schematic |
 | model: bandwidth (MHz) | 1.6 to 2.4 | 2.00 | 2.00 | 2.00 | model |
