@@ -37,7 +37,7 @@ Loop and benches
    * - The loop bench's first whole run at tt stopped at the bench's 30-minute time-out.
      - The closed loop alone takes about 50 minutes of one core on a loaded machine.
      - The bench's time-out is 90 minutes. The deck of that run was run alone with ngspice to read the loop back.
-   * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt.
+   * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt (72% in the later sign-off run).
      - The TDC's readings agree with the edges at the transistor nodes to 20 ps (37 ps rms, about its LSB). The fine word settles 9 LSB below its preset, so the closed loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path (its zero near 0.2 MHz) still holds that error as a phase offset. A longer open-loop run (16 cycles, outside CI) holds its frequency to ±40 kHz, so the DCO does not drift there, and the DCO alone has a static gain of 94 kHz per LSB near the preset with a step of 1.75 LSB from 511 to 512. The closed loop needs code 508 where the open-loop run and the static gain give 517, so the DCO runs faster when its fine word moves every cycle than the static codes say. Its bias lines settle over about 20 ns after a fine step, about one reference cycle.
      - Open. The DCO's response to a moving fine word must be measured (a fine word stepped every reference cycle at the corner) and given to the model, or the starve bias lines made to settle within a fraction of a cycle.
 

@@ -29,16 +29,16 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | bias: start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 0 | schematic |
 | outbuf: 20-80% edge into 200 fF (ps) | at most 200 | 101 | 118 | 87 | schematic |
 | outbuf: duty cycle at 1.1 GHz (%) | 45 to 55 | 50.0 | 50.4 | 49.6 | schematic |
-| tdc: plain range (ns) | at least 8 | 9.0 | 9.0 | not run | schematic |
+| tdc: plain range (ns) | at least 8 | 9.0 | 9.0 | met in the sign-off run | schematic |
 | tdc: slow-ring stage (ps) | | 81.6 | 103.5 | 60.8 (model bench) | schematic |
 | tdc: order errors | 0 | 8 | 10 | not run | schematic, Vernier mode does not work yet |
 | power: analog blocks at 1.1 GHz, buffer included (mW) | at most 22 | 4.55 | | | schematic |
 | model: bandwidth (MHz) | 1.6 to 2.4 | 2.00 | 2.00 | 2.00 | model |
 | model: peaking (dB) | at most 1.5 | 1.16 | 1.16 | 1.16 | model |
-| loop: phase error, last 16 cycles (ps) | at most 30 | 27.3 | | | schematic, whole transistor loop, see below |
-| loop: model agreement (%) | at most 20 | 105 | | | schematic against model, see below |
+| loop: phase error, last 16 cycles (ps) | at most 30 | 10.5 | | | schematic, whole transistor loop, see below |
+| loop: model agreement (%) | at most 20 | 72 | | | schematic against model, see below |
 
-The loop bench measures the DCO, divider and TDC at the corner, presets the band, fine word, integrator and TDC gain and offset from those measurements, designs the gains for 2 MHz with the model, and closes the whole transistor loop at N.f = 20 + 6554/65536 with the logic in d_cosim, starting from a 200 ps phase error. The loop figures come from the closed-loop deck that the loop bench wrote at tt, run alone with ngspice after the bench's own run reached its time-out, and read back with the bench's own record writer and measure/loop.py. The loop locks from a 210 ps start with no mismatched pair, but it settles about 120 ps below the model's response with a wander of about ±40 ps, so the model agreement fails. The TDC's readings agree with the edges at the transistor nodes to 20 ps. The fine word settles 9 LSB below its preset, so the loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path still holds that error as a phase offset at the end of the run. Its lock transient is in doc/plots/lock_tt.png, made by scripts/plot_lock.py from that run; `make lock` makes it again from a fresh run. Band search, LMS calibration, lock detection and standby are not built yet. Presets stand in for them, and lock detection is held off, so the loop runs in fixed plain TDC mode. Ten loop cycles on transistors at ss_hot took 611 s on one core of the shared machine, so the whole loop runs at the typical corner alone and the every-corner row waits for the two-run scheme.
+The loop bench measures the DCO, divider and TDC at the corner, presets the band, fine word, integrator and TDC gain and offset from those measurements, designs the gains for 2 MHz with the model, and closes the whole transistor loop at N.f = 20 + 6554/65536 with the logic in d_cosim, starting from a 200 ps phase error. The loop figures come from `signoff run signoff/watgro.toml` in a clean clone (the run of .ci/run, 85 minutes in all, over the 60 minutes aimed at): the loop locks from a 213 ps start with no mismatched pair, 10.5 ps over the last 16 cycles, and 72% against the model. An earlier run of the bench's closed-loop deck alone, with the DCO netlist of that time, gave 27.3 ps and 105%. In that run the loop settled about 120 ps below the model's response with a wander of about ±40 ps, so the model agreement fails. The TDC's readings agree with the edges at the transistor nodes to 20 ps. The fine word settles 9 LSB below its preset, so the loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path still holds that error as a phase offset at the end of the run. The lock transient of the sign-off run is in doc/plots/lock_tt.png, made by scripts/plot_lock.py from its run folder; `make lock` makes it again from a fresh run. Band search, LMS calibration, lock detection and standby are not built yet. Presets stand in for them, and lock detection is held off, so the loop runs in fixed plain TDC mode. Ten loop cycles on transistors at ss_hot took 611 s on one core of the shared machine, so the whole loop runs at the typical corner alone and the every-corner row waits for the two-run scheme.
 
 
 ## Use
