@@ -1,4 +1,6 @@
 import sys
+
+from sheet import HEADER
 P = dict(mpdac=3, cf=4, lcf=0.5, wn=6, wp=12, ls=0.5, k=30, dscale=0.965, wsn=2, wsp=4, wc=0.42, lc=0.68, mnb=2, mdac=7, wpdac=0.84,
          r1n=0.65, r1p=1, r2n=1.5, r2p=3.3)
 for a in sys.argv[2:]:
@@ -113,12 +115,5 @@ for j, net in enumerate(wired):
     lab(x, y - 30, net); lab(x, y + 30, 'vss')
     out.append(f"T {{wire load}} {x + 20} {y - 10} 0 0 0.2 0.2 {{}}")
 
-header = """v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"}
-V {}
-S {}
-E {}"""
+header = HEADER.rstrip("\n")
 open(sys.argv[1], 'w').write(header + "\n" + "\n".join(out) + "\n")

@@ -2,6 +2,8 @@
 """Writes the divider schematic as flat xschem text."""
 import sys
 
+from sheet import HEADER
+
 class Sch:
     def __init__(s):
         s.lines = []
@@ -134,14 +136,7 @@ class Sch:
 
 def build(P):
     s = Sch()
-    hdr = """v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"}
-V {}
-S {}
-E {}"""
+    hdr = HEADER.rstrip("\n")
     pins = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'clk'), ('ipin', 'en')] + \
            [('ipin', f'mod{i}') for i in (4, 3, 2, 1, 0)] + [('opin', 'out'), ('opin', 'out_late')]
     for i, (kind, name) in enumerate(pins):

@@ -1,14 +1,6 @@
 """Tiny writer of flat xschem schematics: devices with lab_pin on every terminal."""
 
-HEADER = """v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"}
-V {}
-S {}
-E {}
-"""
+from sheet import HEADER
 
 PDK = "sky130_fd_pr/"
 AD = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
