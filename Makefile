@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+VENV ?= .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
@@ -8,11 +10,19 @@ NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCHEMATICS))
 LOGIC := $(wildcard logic/*.sv)
 LOGIC_TESTS := $(patsubst tests/logic/%.sv,%,$(wildcard tests/logic/tb_*.sv))
 
-.PHONY: all netlist schematics logic test test-logic test-python signoff lock clean
+.PHONY: all venv netlist schematics logic test test-logic test-python signoff lock clean
 
 all: netlist logic
 
 netlist: $(NETLISTS)
+
+# pinned Python packages in an environment of the project's own
+venv: $(VENV)/bin/activate
+
+$(VENV)/bin/activate: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@
 
 # the leaf schematics are written by their generators; only this target changes them
 GENERATED := bias outbuf dco divider gro_core tdc_arbiter tdc_sampler tdc_counter
