@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# logic bench: the reset test of the top in Icarus; every output must be known after reset
+# logic bench: the reset test of the top in Icarus, then the logic closed around the plant in cocotb
 
 set root [pwd]
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -7,6 +7,12 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 2
 }
 set dir $env(SIGNOFF_DIR)
+set python python3
+if {[info exists env(LOGIC_PYTHON)]} {
+    set python $env(LOGIC_PYTHON)
+}
+
+# reset test
 set image [file join $dir tb_reset.vvp]
 set sources [lsort [glob [file join $root logic *.sv]]]
 
@@ -28,3 +34,23 @@ if {![regexp -line {^tb_reset: (\d+) passed, (\d+) failed$} $output -> passed fa
     exit 1
 }
 puts "unknown_outputs = $unknown"
+
+# cases around the plant; the log keeps cocotb's own output
+set log [file join $dir logic_bench.log]
+if {[catch {exec $python [file join $root tests logic_bench run.py] --work [file join $dir logic_bench] >$log 2>@1} message]} {
+    puts stderr "logic: the bench around the plant did not run: $message"
+    exit 1
+}
+set handle [open $log]
+set output [read $handle]
+close $handle
+foreach line [split $output \n] {
+    if {[string match "case *" $line]} {
+        puts $line
+    }
+}
+if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+    puts stderr "logic: the bench around the plant printed no count of failures"
+    exit 1
+}
+puts "failures = $failures"

@@ -1,0 +1,286 @@
+import json
+import math
+import os
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+import plant
+
+# inputs that the analog top drives into the logic
+TDC_OUTPUTS = ("sign", "lap", "ph")
+
+
+def read(handle):
+    """Integer value of a signal, None while any bit is unknown."""
+    value = handle.value
+    if not value.is_resolvable:
+        return None
+    return value.integer
+
+
+@dataclass
+class WindowRecord:
+    cycle: int
+    ref_ps: float
+    mode: str
+    delay_ps: float
+    residual_ps: float
+    stages: int
+    sign: int
+    lap: int
+    ph: int
+    saturated: bool
+    lock: int
+    fine: int
+    band: int
+    trim: int
+
+
+class Bench:
+    """The logic in Icarus, closed around the plant's DCO, divider and TDC.
+
+    Time runs in ps of simulation. One loop serves every case: it steps from one plant event to
+    the next (ref edges, ckv edges, the TDC's outputs, and a read-back after each ref edge).
+    """
+
+    def __init__(self, dut, case, parameters=None, seed=1, trim_reset=4):
+        self.dut = dut
+        self.case = case
+        self.p = parameters or plant.default_parameters()
+        self.oscillator = plant.Oscillator(self.p, seed=seed)
+        self.tdc = plant.Tdc(self.p.tdc, trim_reset=trim_reset)
+        self.period = self.p.reference_period_ps
+        self.now = 0
+        self.cycle = 0
+        self.checks = []
+        self.windows = []
+        self.unknown = 0
+        self.ref_skew_ps = 0.0
+
+        self.ref_rises = []
+        self.ckv_rises = []      # (time, ckv_late time, phase excess in DCO periods, period ps)
+        self.ckv_level = 0
+        self.ckv_fall = None
+        self.loaded = None
+        self.tracker = plant.PhaseTracker(20.0)
+        self.window_mode = "fixed"
+        self.realign_seen = 0
+        self.codes = {}
+        self.queue = []
+        self._cycle_done = False
+
+        self.has = {name: hasattr(dut, name) for name in (
+            "lock", "lol", "cfg_error", "cal_fail", "trim", "dco_enable", "divider_enable",
+            "int_word", "frac_word", "mode", "standby_req", "integ_q", "clk_gate")}
+
+    # stimulus
+
+    def set_word(self, int_word, frac_word, mode=1):
+        if self.has["int_word"]:
+            self.dut.int_word.value = int_word
+            self.dut.frac_word.value = frac_word
+        if self.has["mode"]:
+            self.dut.mode.value = mode
+        self.tracker = plant.PhaseTracker(plant.exact_ratio(int_word, frac_word) if mode == 1 else int_word)
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
+        cocotb.log.info("%s %s: %s %s", self.case, "pass" if passed else "FAIL", name, detail)
+        return passed
+
+    async def start(self, int_word, frac_word, mode=1, reset_cycles=4):
+        dut = self.dut
+        dut.ref_clk.value = 0
+        dut.ckv.value = 0
+        dut.rst_n.value = 0
+        dut.sign.value = 1
+        dut.lap.value = self.tdc.lap
+        dut.ph.value = self.tdc.ph
+        if self.has["standby_req"]:
+            dut.standby_req.value = 0
+        self.set_word(int_word, frac_word, mode)
+        await Timer(1, units="ps")
+        self.now = 1
+        self._apply_codes()
+        self.oscillator.start(self.now)
+        self.oscillator.release_divider(self.now, self._div_mod())
+        await self.run(reset_cycles)
+        dut.rst_n.value = 1
+
+    def _div_mod(self):
+        value = read(self.dut.div_mod)
+        if value is None:
+            self.unknown += 1
+            return self.loaded or 20
+        return value
+
+    def _apply_codes(self):
+        dut = self.dut
+        band, fine = read(dut.band), read(dut.fine)
+        if band is None or fine is None:
+            self.unknown += 1
+            return
+        if (band, fine) != (self.oscillator.band, self.oscillator.fine):
+            self.oscillator.advance(self.now)
+            self.oscillator.set_code(band, fine)
+        if self.has["dco_enable"]:
+            enable = read(dut.dco_enable)
+            if enable == 1 and not self.oscillator.running:
+                self.oscillator.start(self.now)
+            elif enable == 0 and self.oscillator.running:
+                self.oscillator.stop(self.now)
+        if self.has["divider_enable"]:
+            enable = read(dut.divider_enable)
+            if enable == 1 and not self.oscillator.divider_running and self.oscillator.running:
+                self.oscillator.release_divider(self.now, self._div_mod())
+            elif enable == 0 and self.oscillator.divider_running:
+                self.oscillator.divider_running = False
+                self.oscillator.next_edge_phase = None
+        self.codes = {"band": band, "fine": fine}
+
+    # events
+
+    async def run(self, cycles, stop=None):
+        """Run whole reference cycles; stop(bench) may end the run early after any cycle."""
+        end_cycle = self.cycle + cycles
+        while self.cycle < end_cycle:
+            await self._next_event()
+            if stop is not None and self._cycle_done and stop(self):
+                return True
+        return False
+
+    def _ref_events(self):
+        rise = self.cycle * self.period
+        fall = rise + self.p.duty * self.period
+        return [(rise, "ref_rise"), (rise + 500, "after_rise"), (fall - 500, "tdc"),
+                (fall, "ref_fall"), (fall + 500, "after_fall")]
+
+    async def _next_event(self):
+        self._cycle_done = False
+        if not self.queue:
+            self.queue = self._ref_events()
+        candidates = [self.queue[0]]
+        edge = self.oscillator.next_edge_time()
+        if edge is not None:
+            candidates.append((edge, "ckv_rise"))
+        if self.ckv_fall is not None:
+            candidates.append((self.ckv_fall, "ckv_fall"))
+        when, name = min(candidates)
+        when = max(round(when), self.now)
+        if when > self.now:
+            await Timer(when - self.now, units="ps")
+            self.now = when
+        if name == self.queue[0][1]:
+            self.queue.pop(0)
+        getattr(self, "_on_" + name)()
+
+    def _on_ref_rise(self):
+        self.dut.ref_clk.value = 1
+        self.ref_rises.append(self.now)
+
+    def _on_after_rise(self):
+        self._apply_codes()
+
+    def _on_ref_fall(self):
+        self.dut.ref_clk.value = 0
+
+    def _on_after_fall(self):
+        self._apply_codes()
+        dut = self.dut
+        vmode, fixed, realign = read(dut.vmode), read(dut.fixed), read(dut.realign)
+        if None in (vmode, fixed, realign):
+            self.unknown += 1
+            vmode, fixed, realign = 0, 1, 0
+        self.window_mode = "fixed" if fixed else "vernier" if vmode else "signed"
+        if realign != self.realign_seen and self.window_mode == "vernier":
+            self.tdc.realign()
+        self.realign_seen = realign
+        self.cycle += 1
+        self._cycle_done = True
+
+    def _on_ckv_rise(self):
+        modulus = self._div_mod()
+        self.oscillator.advance(self.now)
+        period = self.oscillator.period_ps()
+        if self.loaded is not None:
+            self.tracker.add(self.loaded)
+        self.oscillator.edge(self.now, modulus)
+        if not 8 <= modulus <= 31:
+            self.check("divider modulus in 8 to 31", False, f"{modulus} at {self.now} ps")
+        self.loaded = modulus
+        self.dut.ckv.value = 1
+        late = self.now + 2 * period + self.p.late_delay_ps
+        self.ckv_rises.append((self.now, late, self.tracker.excess, period))
+        del self.ckv_rises[:-8]
+        self.ckv_fall = self.now + (modulus // 2) * period
+
+    def _on_ckv_fall(self):
+        self.dut.ckv.value = 0
+        self.ckv_fall = None
+
+    def _on_tdc(self):
+        dut = self.dut
+        tdc_rst = read(dut.tdc_rst)
+        if tdc_rst != 0:
+            if tdc_rst is None:
+                self.unknown += 1
+            self.tdc.reset()
+            self._drive_tdc()
+            return
+        trim = read(dut.trim) if self.has["trim"] else self.tdc.trim_reset
+        if trim is None:
+            self.unknown += 1
+            trim = self.tdc.trim_reset
+        # the tdc's reference edge may be skewed from the logic's ref_clk to move ckv about ref_clk
+        ref = self.ref_rises[-1] + self.ref_skew_ps
+        armed = ref - (1 - self.p.duty) * self.period + 1000
+        paired = next((entry for entry in self.ckv_rises if armed <= entry[0] <= self.now), None)
+        delay = None if paired is None else paired[0] - ref
+        late = next((entry[1] for entry in self.ckv_rises if entry[1] >= ref), None)
+        fixed_stop = None if late is None else late - ref
+        if self.window_mode == "fixed" and fixed_stop is None:
+            fixed_stop = self.p.tdc.range_ps + 1
+        window = self.tdc.measure(self.window_mode, delay, fixed_stop, trim)
+        self._drive_tdc()
+
+        residual = float("nan") if paired is None else delay - paired[2] * paired[3]
+        lock = read(dut.lock) if self.has["lock"] else 0
+        self.windows.append(WindowRecord(
+            self.cycle, ref, window.mode, window.delay_ps, residual, window.stages, window.sign,
+            window.lap, window.ph, window.saturated, lock if lock is not None else -1,
+            self.codes.get("fine", -1), self.codes.get("band", -1), trim))
+
+    def _drive_tdc(self):
+        self.dut.sign.value = self.tdc.sign
+        self.dut.lap.value = self.tdc.lap
+        self.dut.ph.value = self.tdc.ph
+
+    # results
+
+    def save(self, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / f"{self.case}.json", "w") as handle:
+            json.dump({"case": self.case, "checks": self.checks,
+                       "unknown_reads": self.unknown}, handle, indent=1)
+        with open(folder / f"{self.case}.windows", "w") as handle:
+            names = list(WindowRecord.__dataclass_fields__)
+            handle.write(" ".join(names) + "\n")
+            for record in self.windows:
+                row = asdict(record)
+                handle.write(" ".join(_text(row[name]) for name in names) + "\n")
+
+
+def _text(value):
+    if isinstance(value, float):
+        return "nan" if math.isnan(value) else f"{value:.1f}"
+    if isinstance(value, bool):
+        return str(int(value))
+    return str(value)
+
+
+def results_folder():
+    return os.environ.get("LOGIC_RESULTS", "logic_results")
