@@ -1,3 +1,3 @@
-from .loop import (LoopParams, bandwidth_hz, bandwidth_mhz, closed_loop, design_gains,
-                   error_transfer, mash11, open_loop, peaking_db, prediction, simulate,
-                   step_response_ps, transfer_step_ps)
+from .loop import LoopParams, mash11, prediction, simulate, step_response_ps
+from .transfer import (bandwidth_hz, bandwidth_mhz, closed_loop, design_gains, error_transfer,
+                       fine_transfer, open_loop, peaking_db, transfer_step_ps)
