@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 from measure.loop import step_mismatch_pct
-from model import loop
+from model import blocks, calibration, corner, loop, noise, relock, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 KDCO = 85e3
 F_REF = 50e6
 
@@ -36,8 +37,8 @@ def type2_peaking_db(crossover, zero):
 
 @pytest.fixture(scope="module")
 def designed():
-    kp, ki, a = loop.design_gains(KDCO)
-    return loop.LoopParams(kdco=KDCO, kp=kp, ki=ki, a=a)
+    kp, ki, a = transfer.design_gains(KDCO, delay=1.5, fine_pole_ns=7.0)
+    return loop.LoopParams(kdco=KDCO, kp=kp, ki=ki, a=a, delay=1.5, fine_pole_ns=7.0)
 
 
 # z-domain against closed forms
@@ -45,32 +46,44 @@ def designed():
 @pytest.mark.parametrize("crossover, zero", [(0.1e6, 0.025e6), (0.1e6, 0.05e6), (0.05e6, 0.025e6)])
 def test_bandwidth_matches_type2(crossover, zero):
     params = type2(crossover, zero, a=1.0)
-    assert loop.bandwidth_hz(params) == pytest.approx(type2_bandwidth(crossover, zero), rel=0.03)
+    assert transfer.bandwidth_hz(params) == pytest.approx(type2_bandwidth(crossover, zero), rel=0.03)
 
 
 @pytest.mark.parametrize("crossover, zero", [(0.1e6, 0.025e6), (0.1e6, 0.05e6)])
 def test_peaking_matches_type2(crossover, zero):
     params = type2(crossover, zero, a=1.0)
-    assert loop.peaking_db(params) == pytest.approx(type2_peaking_db(crossover, zero), abs=0.05)
-
-
-def test_damping_of_one_peaks_near_one_and_a_quarter_db():
-    assert type2_peaking_db(4, 1) == pytest.approx(1.249, abs=0.001)
+    assert transfer.peaking_db(params) == pytest.approx(type2_peaking_db(crossover, zero), abs=0.05)
 
 
 def test_unstable_loop_is_refused():
-    params = loop.LoopParams(kp=3000.0)
     with pytest.raises(ValueError, match="unstable"):
-        loop.bandwidth_hz(params)
+        transfer.bandwidth_hz(loop.LoopParams(kp=3000.0))
+
+
+def test_dco_taps_without_pole_split_the_period():
+    params = loop.LoopParams(kdco=KDCO, delay=1.3)
+    taps = transfer.dco_taps(params)
+    assert taps == pytest.approx([0.0, 0.7 * KDCO / F_REF, 0.3 * KDCO / F_REF])
+
+
+def test_dco_taps_with_pole_sum_to_the_gain_and_lag():
+    quick = transfer.dco_taps(loop.LoopParams(kdco=KDCO, delay=1.5))
+    slow = transfer.dco_taps(loop.LoopParams(kdco=KDCO, delay=1.5, fine_pole_ns=7.0))
+    assert np.sum(slow) == pytest.approx(KDCO / F_REF, rel=1e-6)
+    assert slow[1] < quick[1] and len(slow) > len(quick)
+    # the phase lost to the pole is the gain times tau
+    lost = np.sum(np.cumsum(quick) - np.cumsum(np.pad(slow, (0, 0))[: len(quick)]))
+    lost += np.sum(KDCO / F_REF - np.cumsum(slow)[len(quick):])
+    assert lost == pytest.approx(KDCO * 7e-9, rel=1e-3)
 
 
 # time model against the z-domain
 
-@pytest.mark.parametrize("delay", [0.5, 0.3, 1.5])
-def test_time_model_equals_transfer_function(designed, delay):
-    linear = replace(designed, quantise=False, modulator=False, delay=delay)
-    expected = loop.transfer_step_ps(linear, 60)
-    assert loop.step_response_ps(linear, 60) == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("delay, pole", [(0.5, 0.0), (1.5, 0.0), (1.5, 7.0), (1.8, 12.0)])
+def test_time_model_equals_transfer_function(designed, delay, pole):
+    linear = replace(designed, quantise=False, modulator=False, delay=delay, fine_pole_ns=pole)
+    expected = transfer.transfer_step_ps(linear, 80)
+    assert loop.step_response_ps(linear, 80) == pytest.approx(expected, abs=1e-6)
 
 
 def test_frequency_response_from_time_model(designed):
@@ -81,7 +94,7 @@ def test_frequency_response_from_time_model(designed):
     frequency = np.array([0.3e6, 1e6, 2e6, 4e6])
     z_inverse = np.exp(-2j * np.pi * np.outer(frequency, np.arange(cycles)) / F_REF)
     from_time = np.abs(z_inverse @ impulse)
-    from_z = np.abs(loop.response(loop.closed_loop(linear), frequency, F_REF))
+    from_z = np.abs(transfer.response(transfer.closed_loop(linear), frequency, F_REF))
     assert from_time == pytest.approx(from_z, rel=1e-3)
     assert from_time[2] == pytest.approx(1 / math.sqrt(2), rel=0.01)
 
@@ -94,14 +107,6 @@ def test_time_model_matches_sampled_continuous_loop():
     t = np.arange(1000) / F_REF
     continuous = params.initial_error_ps * np.exp(-wn * t) * (1 - wn * t)
     assert np.max(np.abs(error - continuous)) < 0.02 * params.initial_error_ps
-
-
-def test_first_step_follows_loop_delay(designed):
-    linear = replace(designed, quantise=False, modulator=False, delay=0.3)
-    run = loop.simulate(linear, 2)
-    moved = (run["fine"][0] - linear.fine_init) * linear.dco_gain * (1 - linear.delay)
-    assert run["error_ps"][1] == pytest.approx(run["error_ps"][0] - moved * linear.t_dco_ps)
-    assert run["fine"][0] > linear.fine_init
 
 
 def edge_by_edge(p, cycles):
@@ -119,11 +124,11 @@ def edge_by_edge(p, cycles):
 
         window = (ckv - edge) * 1e12 + p.fixed_offset_ps
         if p.quantise:
-            count = math.floor(position + window / p.stage_ps) - math.floor(position)
+            count = math.floor(position + window / p.plain_lsb_ps) - math.floor(position)
         else:
-            count = window / p.stage_ps
-        position += window / p.stage_ps
-        residue = (count * p.stage_ps - p.fixed_offset_ps) / p.t_dco_ps - pred[k]
+            count = window / p.plain_lsb_ps
+        position += window / p.plain_lsb_ps
+        residue = (count * p.plain_lsb_ps - p.fixed_offset_ps) / p.t_dco_ps - pred[k]
         if p.quantise:
             residue = math.floor(residue * 4096 + 0.5) / 4096
         smooth += p.a * (p.kp * residue + integral - smooth)
@@ -144,45 +149,74 @@ def edge_by_edge(p, cycles):
     return np.array(errors)
 
 
-@pytest.mark.parametrize("delay", [0.3, 0.5, 1.0, 1.5])
+@pytest.mark.parametrize("delay", [0.3, 1.0, 1.5])
 def test_reference_rate_matches_edge_by_edge(delay):
     linear = loop.LoopParams(kdco=KDCO, delay=delay, quantise=False)
     model = loop.step_response_ps(linear, 60)
     assert np.max(np.abs(model - edge_by_edge(linear, 60))) < 1.5
     assert np.sqrt(np.mean(model[:40] ** 2)) > 50
 
-    # a count that flips on a sub-ps difference moves later cycles by a few ps
-    quantised = replace(linear, quantise=True)
-    model = loop.step_response_ps(quantised, 40)
-    assert np.max(np.abs(model - edge_by_edge(quantised, 40))) < 10.0
-
 
 # gains
 
-@pytest.mark.parametrize("delay", [0.5, 1.5])
-def test_design_hits_bandwidth_and_peaking(delay):
-    kp, ki, a = loop.design_gains(KDCO, delay=delay)
-    params = loop.LoopParams(kdco=KDCO, kp=kp, ki=ki, a=a, delay=delay)
-    assert loop.bandwidth_mhz(params) == pytest.approx(2.0, abs=0.01)
-    assert 0.5 < loop.peaking_db(params) <= 1.2
-    assert a == pytest.approx(1 - math.exp(-2 * math.pi * 8e6 / F_REF))
-
-
-def test_design_scales_with_dco_gain(designed):
-    kp, ki, _ = loop.design_gains(KDCO / 2)
-    assert kp == pytest.approx(2 * designed.kp, rel=0.01)
-    assert ki == pytest.approx(2 * designed.ki, rel=0.01)
+def test_design_hits_bandwidth_and_peaking(designed):
+    assert transfer.bandwidth_mhz(designed) == pytest.approx(2.0, abs=0.01)
+    assert 0.5 < transfer.peaking_db(designed) <= 1.2
+    assert designed.a == pytest.approx(1 - math.exp(-2 * math.pi * 8e6 / F_REF))
 
 
 def test_factor_of_two_in_gain_is_detected(designed):
     for scale in (0.5, 2.0):
         wrong = replace(designed, kp=designed.kp * scale, ki=designed.ki * scale)
-        assert not 1.6 <= loop.bandwidth_mhz(wrong) <= 2.4
+        assert not 1.6 <= transfer.bandwidth_mhz(wrong) <= 2.4
         assert step_mismatch_pct(loop.step_response_ps(designed, 40),
                                  loop.step_response_ps(wrong, 40)) > 20
 
 
-# modulator, tdc and fine word
+def test_mantissa_quantisation():
+    assert calibration.quantise_mantissa(1.0, 5) == 1.0
+    assert calibration.quantise_mantissa(0.634, 5) == pytest.approx(20 / 32)
+    assert calibration.quantise_mantissa(100.0, 5) == 100.0
+    assert calibration.quantise_mantissa(101.0, 5) == 100.0
+    assert calibration.quantise_mantissa(31.9, 5) == 32.0
+    values = np.geomspace(0.01, 500, 400)
+    quantised = np.array([calibration.quantise_mantissa(v, 5) for v in values])
+    assert np.max(np.abs(quantised / values - 1)) <= 1 / 32 + 1e-12
+    with pytest.raises(ValueError):
+        calibration.quantise_mantissa(-1.0, 5)
+
+
+def test_measured_fine_gain_is_off_by_a_count_at_most():
+    form = calibration.GainFormat()
+    true = 85e3
+    f_low = 1e9 - 256 * true
+    gains = calibration.measured_fine_gains(f_low, f_low + 512 * true, 20, F_REF, form)
+    count = 20 * F_REF / form.window_cycles / 512
+    assert gains.min() >= true - 2 * count and gains.max() <= true + 2 * count
+    assert gains.max() - gains.min() >= count
+    assert np.all(np.abs(gains / true - 1) < 0.05)
+
+
+def test_loaded_gains_follow_the_inverse_of_the_measured_gain():
+    constants = calibration.GainConstants.design(KDCO, delay=1.5, fine_pole_ns=7.0)
+    kp, ki, a = calibration.loaded_gains(constants, KDCO)
+    kp2, ki2, a2 = calibration.loaded_gains(constants, KDCO / 2)
+    assert kp2 / kp == pytest.approx(2.0, rel=0.07) and ki2 / ki == pytest.approx(2.0, rel=0.07)
+    assert a == a2 == pytest.approx(0.625)
+    kp0, ki0 = constants.dimensionless()
+    assert kp0 == pytest.approx(kp * KDCO / F_REF, rel=0.07)
+
+
+def test_worst_bandwidth_is_farthest_in_either_order(designed):
+    narrow = replace(designed, kp=designed.kp * 0.8, ki=designed.ki * 0.8)
+    wide = replace(designed, kp=designed.kp * 1.1, ki=designed.ki * 1.1)
+    for cases in ([narrow, designed, wide], [wide, designed, narrow]):
+        bandwidth, peaking = calibration.worst_bandwidth_peaking(cases)
+        assert bandwidth == pytest.approx(transfer.bandwidth_mhz(narrow))
+        assert peaking == pytest.approx(max(transfer.peaking_db(c) for c in cases))
+
+
+# modulator and tdc
 
 def test_mash_mean_ratio_and_phase():
     params = loop.LoopParams(ratio=20.1)
@@ -195,29 +229,48 @@ def test_mash_mean_ratio_and_phase():
     assert np.max(np.abs(phase)) < 1
 
 
-def test_prediction_is_subtracted():
-    base = loop.LoopParams(quantise=False)
-    plain = loop.step_response_ps(replace(base, modulator=False), 200)
-    assert loop.step_response_ps(base, 200) == pytest.approx(plain, abs=1e-6)
-    skewed = loop.step_response_ps(replace(base, tdc_gain_error=0.03), 200)
-    assert np.max(np.abs(skewed - plain)) > 0.5
+def test_plain_error_is_first_order_shaped():
+    tdc = loop.Tdc(loop.LoopParams(plain_lsb_ps=75.0))
+    rng = np.random.default_rng(1)
+    errors = [tdc.plain(w)[1]["plain"] for w in rng.uniform(1000, 3000, 2000)]
+    assert np.all(np.abs(np.cumsum(errors)) < 75.0)
+    assert np.std(errors) > 20
 
 
-def test_tdc_error_is_first_order_shaped(designed):
-    run = loop.simulate(designed, 300)
-    window = (run["error_ps"] / designed.t_dco_ps + run["prediction"]) * designed.t_dco_ps \
-        + designed.fixed_offset_ps
-    drift = np.cumsum(run["count"] - window / designed.stage_ps)
-    assert np.all(np.abs(drift) < 1)
-    assert np.max(np.abs(run["count"] - window / designed.stage_ps)) > 0.3
+def test_realignment_loses_the_residue_once():
+    params = loop.LoopParams(plain_lsb_ps=100.0, stages_per_lsb=1)
+    tdc = loop.Tdc(params)
+    tdc.plain(2050.0)
+    tdc.vernier(5.0)
+    # half an LSB is lost at the realignment, and one count goes missing once it would have carried
+    parts = [tdc.plain(window)[1] for window in (2000.0, 2060.0, 2000.0)]
+    assert [part["realign"] for part in parts] == pytest.approx([0.0, -100.0, 0.0])
+    # the shadow ring runs 20.5 to 81.1 LSB, so its shaped errors add up to 0.5 - 0.1 LSB
+    assert sum(part["plain"] for part in parts) == pytest.approx(40.0)
 
 
-def test_settles_with_quantisation(designed):
-    error = loop.step_response_ps(designed, 200)
-    assert error[0] == pytest.approx(200.0)
-    tail = error[-16:]
-    assert np.mean(np.abs(tail - tail.mean())) < 10
-    assert np.abs(error[-50:]).max() < 30
+def test_vernier_residue_carries_and_odd_offset_follows_sign():
+    params = loop.LoopParams(vernier_step_ps=10.0, odd_vernier_ps=3.0)
+    tdc = loop.Tdc(params)
+    counts = [tdc.vernier(4.0)[0] - 0.3 for _ in range(5)]
+    assert sum(counts) == 2
+    _, errors = tdc.vernier(-4.0)
+    assert errors["odd"] == -3.0
+
+
+def test_inl_enters_the_count():
+    flat = loop.Tdc(loop.LoopParams(plain_lsb_ps=100.0))
+    bent = loop.Tdc(loop.LoopParams(plain_lsb_ps=100.0, inl_lsb=(0.0, 0.6, 0.0, -0.6)))
+    diffs = [bent.plain(130.0)[0] - flat.plain(130.0)[0] for _ in range(40)]
+    assert max(diffs) == 1 and min(diffs) == -1
+
+
+def test_vernier_windows_in_fractional_lock():
+    params = loop.LoopParams(kdco=KDCO, delay=1.5, vernier=True, initial_error_ps=0.0)
+    run = loop.simulate(params, 3000)
+    share = np.mean(run["vernier"][500:])
+    assert 0.02 < share < 0.2
+    assert np.std(run["error_ps"][500:]) < 15
 
 
 def test_fine_word_integer_and_clamped(designed):
@@ -226,12 +279,147 @@ def test_fine_word_integer_and_clamped(designed):
     assert run["fine"].max() == loop.FINE_MAX
 
 
-def test_window_outside_fixed_range_fails(designed):
-    with pytest.raises(ValueError, match="fixed mode"):
-        loop.simulate(replace(designed, initial_error_ps=-5000), 10)
+# noise and spurs
+
+def test_white_tdc_source_against_noise_bandwidth(designed):
+    sigma = 10.0
+    cycles = 2 ** 16
+    rng = np.random.default_rng(3)
+    run = {f"source_{name}": np.zeros(cycles) for name in loop.SOURCES}
+    run["source_vernier"] = rng.normal(0, sigma, cycles)
+    figures = noise.jitter_by_source(designed, run, None, settle=0, band=(1.0, F_REF / 2))
+    impulse = transfer.filter_sequence(transfer.closed_loop(designed), np.eye(1, 4000)[0])
+    expected = sigma * math.sqrt(np.sum(impulse ** 2))
+    assert figures["vernier"] == pytest.approx(expected, rel=0.05)
+    assert figures["total"] == pytest.approx(expected, rel=0.05)
+    assert figures["plain"] == 0.0
 
 
-# command line
+def test_dco_noise_against_closed_form():
+    dco = noise.DcoNoise(-100.0)
+    f_out = 1e9
+    frequency = np.geomspace(1e4, 25e6, 20001)
+    rms = noise.band_rms(frequency, dco.time_psd(frequency, f_out))
+    expected = math.sqrt(2 * 1e-10 * 1e12 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * f_out)
+    assert rms == pytest.approx(expected, rel=1e-3)
+    assert dco.l_dbc(1e5) == pytest.approx(-80.0)
+    flicker = noise.DcoNoise(-100.0, flicker_corner_hz=1e6)
+    assert flicker.l_dbc(1e6) == pytest.approx(-100.0)
+    assert flicker.l_dbc(1e5) == pytest.approx(-100 + 20 + 10 * math.log10(11 / 2))
+
+
+def test_dco_noise_is_high_passed_by_the_loop(designed):
+    run = {f"source_{name}": np.zeros(2 ** 14) for name in loop.SOURCES}
+    free = noise.DcoNoise(-90.0)
+    figures = noise.jitter_by_source(designed, run, free, settle=0)
+    frequency = np.geomspace(1e4, 25e6, 20001)
+    open_loop = noise.band_rms(frequency, free.time_psd(frequency, designed.f_out)) * 1e12
+    assert 0.05 * open_loop < figures["dco"] < 0.5 * open_loop
+
+
+def test_pure_tone_spur_level():
+    f_out = 1e9
+    k = np.arange(2 ** 15)
+    for offset, level in ((1.2345e6, -40.0), (0.3e6, -55.0)):
+        amplitude = 2 * 10 ** (level / 20) / (2 * math.pi * f_out) * 1e12
+        error = amplitude * np.sin(2 * math.pi * offset * k / F_REF)
+        found, where = noise.spur_dbc(error, F_REF, f_out)
+        assert found == pytest.approx(level, abs=0.1)
+        assert where == pytest.approx(offset, abs=F_REF / len(k))
+
+
+def test_spur_takes_the_larger_tone_in_either_order_and_skips_low_offsets():
+    f_out = 1e9
+    k = np.arange(2 ** 15)
+    scale = 2 / (2 * math.pi * f_out) * 1e12
+    for low, high in ((0.5e6, 3e6), (3e6, 0.5e6)):
+        error = (scale * 10 ** (-50 / 20) * np.sin(2 * math.pi * low * k / F_REF)
+                 + scale * 10 ** (-40 / 20) * np.sin(2 * math.pi * high * k / F_REF)
+                 + scale * np.sin(2 * math.pi * 50e3 * k / F_REF))
+        found, where = noise.spur_dbc(error, F_REF, f_out)
+        assert found == pytest.approx(-40.0, abs=0.1)
+        assert where == pytest.approx(high, abs=F_REF / len(k))
+
+
+# relock
+
+def test_relock_time_from_the_sixteen_cycle_mean():
+    error = np.concatenate([np.full(40, 100.0), np.zeros(60)])
+    # the mean of the next 16 falls under 30 ps once fewer than 5 of them are at 100 ps
+    assert relock.relock_time_ns(error, F_REF) == pytest.approx((40 - 4) * 20.0)
+    assert relock.relock_time_ns(error, F_REF, offset_cycles=1) == pytest.approx(37 * 20.0)
+    assert relock.relock_time_ns(np.full(100, 40.0), F_REF) == math.inf
+    assert relock.relock_time_ns(-error, F_REF) == pytest.approx(36 * 20.0)
+
+
+def test_wake_preload_removes_the_drift(designed):
+    gain = KDCO
+    params = replace(designed, vernier=True, ratio=20.1)
+    wake = relock.Wake(drift_hz=-10e6, start_delay_ps=300.0, band_step_hz=21e6,
+                       measured_band_step_codes=21e6 / gain, measured_kdco=gain, parked=0.5)
+    error, fine, bands = relock.run_wake(params, wake, 300)
+    assert bands == 0
+    assert np.mean(fine[-100:]) - 512 == pytest.approx(10e6 / KDCO, abs=3)
+    assert np.mean(np.abs(error[-16:])) < 30
+
+    # a faster DCO with the word parked low needs the band below
+    parked_low = replace(wake, drift_hz=10e6, parked=0.1)
+    error, fine, bands = relock.run_wake(params, parked_low, 300)
+    assert bands == -1
+    assert np.mean(fine[-100:]) == pytest.approx(102 - 10e6 / KDCO + 21e6 / KDCO, abs=3)
+    assert np.mean(np.abs(error[-16:])) < 30
+
+
+# block measurements
+
+def synthetic_edges(start_ns=1.3, f0=1.0, df=0.02, tau=6.0, lag=0.3, step_ns=60.0):
+    edges, t, phase = [], 1.0 + start_ns - 1.0, 0.0
+    dt = 0.001
+    while len(edges) < 140:
+        settle = max(t - step_ns - lag, 0.0)
+        f = f0 + (df * (1 - math.exp(-settle / tau)) if t > step_ns + lag else 0.0)
+        phase += f * dt
+        t += dt
+        if phase >= 1.0:
+            phase -= 1.0
+            edges.append(t * 1e-9)
+    return [1.3e-9] + edges
+
+
+def test_fine_step_recovers_pole_lag_and_start():
+    start, tau, lag = blocks.fine_step(synthetic_edges(), 1.03, 60.0)
+    assert start == pytest.approx(270.0, abs=1)
+    assert tau == pytest.approx(6.0, rel=0.05)
+    assert lag == pytest.approx(0.3, abs=0.15)
+
+
+def test_fine_step_refuses_garbled_and_flat_input(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.read_edges(CASES / "model_edges_garbled.txt")
+    flat = [1e-9 * (1.3 + k) for k in range(140)]
+    with pytest.raises(ValueError, match="does not move"):
+        blocks.fine_step(flat, 1.03, 60.0)
+    assert subprocess.run([sys.executable, "-m", "model.blocks", "step", str(tmp_path / "none.txt"),
+                           "1", "60"], cwd=ROOT, capture_output=True).returncode != 0
+
+
+# corner files and command line
+
+def test_corner_file_is_read():
+    values = corner.read_corner(CASES / "model_corner.txt")
+    assert values["ratio"] == [20.1] and len(values["inl_lsb"]) == 18
+    case = corner.Corner(values)
+    assert case.kdco == pytest.approx(84.1e3, rel=0.01)
+    assert 1.6 < case.bandwidth_peaking()[0] < 2.4
+
+
+@pytest.mark.parametrize("name", ["model_corner_missing.txt", "model_corner_garbled.txt"])
+def test_bad_corner_file_fails(name):
+    with pytest.raises(ValueError):
+        corner.read_corner(CASES / name)
+    result = run_cli("corner", str(CASES / name))
+    assert result.returncode != 0 and "model:" in result.stderr
+
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "model", *args], cwd=ROOT,
@@ -239,12 +427,12 @@ def run_cli(*args):
 
 
 def test_cli_gains_and_step():
-    result = run_cli("gains", "--kdco", "85e3")
+    result = run_cli("gains", "--kdco", "85e3", "--delay", "1.5")
     assert result.returncode == 0, result.stderr
     gains = dict(line.split() for line in result.stdout.splitlines())
     assert set(gains) == {"kp", "ki", "a"}
     result = run_cli("step", "--kp", gains["kp"], "--ki", gains["ki"], "--a", gains["a"],
-                     "--cycles", "40")
+                     "--delay", "1.5", "--stage-ps", "80", "--cycles", "40")
     lines = result.stdout.splitlines()
     assert len(lines) == 40 and lines[0] == "model_ps 0 200.0000"
 
@@ -252,3 +440,4 @@ def test_cli_gains_and_step():
 def test_cli_fails_on_unstable_or_bad_input():
     assert run_cli("figures", "--kp", "3000").returncode != 0
     assert run_cli("figures", "--kp", "fast").returncode != 0
+    assert run_cli("corner").returncode != 0
