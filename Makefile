@@ -30,10 +30,13 @@ schematics:
 	python3 scripts/schematics/make.py $(GENERATED)
 
 # xschem exits 0 on a missing symbol, so an empty subcircuit counts as a failure
-build/sch/%.spice: sch/%.sch
+# a block's schematic instantiates the hand-drawn cells beside it in sch/
+build/sch/%.spice: sch/%.sch $(wildcard sch/*.sym sch/*.sch)
 	@mkdir -p build/sch $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/sch -N $*.spice $<
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/sch' \
+	  -o build/sch -N $*.spice $<
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@grep -qiE '^[xmc]' $@ || { echo "no devices in $@"; rm -f $@; exit 1; }
 
