@@ -1,55 +1,71 @@
 `timescale 1ps/1ps
 
-module mash11 #(
-  parameter int PRED_WIDTH = 20,
-  parameter int INDEX_WIDTH = 16
-) (
-  input  logic                          ckv,
-  input  logic                          rst_n,
-  input  logic [4:0]                    int_word,
-  input  logic [15:0]                   frac_word,
-  output logic [4:0]                    div_mod,
-  output logic signed [PRED_WIDTH-1:0]  prediction,
-  output logic [INDEX_WIDTH-1:0]        index
+module mash11 (
+  input  logic               ckv,
+  input  logic               rst_n,
+  input  logic               hold,
+  input  logic [4:0]         int_word,
+  input  logic [15:0]        frac_word,
+  output logic [4:0]         div_mod,
+  output logic signed [19:0] prediction,
+  output logic [15:0]        index
 );
 
   // a constant 17th lsb of one keeps the sequence long and sets the mean to (2 frac + 1) / 2^17
   logic [16:0] fraction;
-  assign fraction = {frac_word, 1'b1};
+  assign fraction = hold ? 17'd0 : {frac_word, 1'b1};
 
   logic [16:0] acc1, acc2;
-  logic        carry2_prev;
-  logic signed [2:0] offset;
-
+  logic        carry1, carry2, carry2_prev;
   logic [17:0] sum1, sum2;
+
   assign sum1 = {1'b0, acc1} + {1'b0, fraction};
   assign sum2 = {1'b0, acc2} + {1'b0, sum1[16:0]};
 
-  // modulus loaded by the divider at the next ckv edge
-  assign div_mod = int_word + {{2{offset[2]}}, offset};
+  // offsets in flight: ahead is applied to the phase now, next goes to the divider now
+  logic signed [2:0]  offset_ahead, offset_next;
+  logic signed [19:0] phase, phase_next;
 
-  // the phase register lags the prediction by one fraction, which centres the prediction in +-1 period
-  logic signed [PRED_WIDTH-1:0] phase;
-  assign prediction = phase + $signed({{(PRED_WIDTH-17){1'b0}}, fraction});
+  assign offset_next = $signed({2'b00, carry1}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_prev});
+  assign phase_next  = phase + ($signed({{17{offset_ahead[2]}}, offset_ahead}) <<< 17)
+                             - $signed({3'b000, fraction});
 
+  // After edge j, div_mod is the modulus of the divider cycle from edge j+1 and the prediction is
+  // that of edge j+2, so the ref domain reads a register that is a whole divider cycle old.
   always_ff @(posedge ckv or negedge rst_n) begin
     if (!rst_n) begin
-      acc1        <= '0;
-      acc2        <= '0;
-      carry2_prev <= 1'b0;
-      offset      <= '0;
-      phase       <= '0;
-      index       <= '0;
+      acc1         <= '0;
+      acc2         <= '0;
+      carry1       <= 1'b0;
+      carry2       <= 1'b0;
+      carry2_prev  <= 1'b0;
+      offset_ahead <= '0;
+      div_mod      <= 5'd20;
+      phase        <= '0;
+      prediction   <= '0;
+      index        <= '0;
+    end else if (hold) begin
+      acc1         <= '0;
+      acc2         <= '0;
+      carry1       <= 1'b0;
+      carry2       <= 1'b0;
+      carry2_prev  <= 1'b0;
+      offset_ahead <= '0;
+      div_mod      <= int_word;
+      phase        <= '0;
+      prediction   <= '0;
+      index        <= index + 1'b1;
     end else begin
-      acc1        <= sum1[16:0];
-      acc2        <= sum2[16:0];
-      carry2_prev <= sum2[17];
-      offset      <= $signed({2'b00, sum1[17]}) + $signed({2'b00, sum2[17]}) - $signed({2'b00, carry2_prev});
-
-      // the divider loads offset at this edge, so it sets the period to the next edge
-      phase       <= phase + ($signed({{(PRED_WIDTH-3){offset[2]}}, offset}) <<< 17)
-                           - $signed({{(PRED_WIDTH-17){1'b0}}, fraction});
-      index       <= index + 1'b1;
+      acc1         <= sum1[16:0];
+      acc2         <= sum2[16:0];
+      carry1       <= sum1[17];
+      carry2       <= sum2[17];
+      carry2_prev  <= carry2;
+      offset_ahead <= offset_next;
+      div_mod      <= int_word + {{2{offset_ahead[2]}}, offset_ahead};
+      phase        <= phase_next;
+      prediction   <= phase_next + $signed({3'b000, fraction});
+      index        <= index + 1'b1;
     end
   end
 

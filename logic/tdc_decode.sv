@@ -1,21 +1,17 @@
 `timescale 1ps/1ps
 
-module tdc_decode #(
-  parameter real STAGE_PS          = 80.0,
-  parameter real VERNIER_PS        = 10.0,
-  parameter real TDCO_PS           = 995.0,
-  parameter real FIXED_OFFSET_PS   = 2040.0,
-  parameter real T_OFF_PS          = 40.0,
-  parameter real PLAIN_ODD_PS      = 0.0,
-  parameter real VERNIER_ODD_PS    = 0.0,
-  parameter real FIXED_MARGIN_PS   = 200.0,
-  parameter real PLAIN_RANGE_PS    = 8000.0,
-  parameter real VERNIER_WINDOW_PS = 40.0,
-  parameter bit  LOCKED            = 1'b0
-) (
+module tdc_decode (
   input  logic               ref_clk,
   input  logic               rst_n,
   input  logic               clear,
+  input  logic               locked,
+  input  logic               plain_only,
+  input  logic [20:0]        ratio,
+  input  logic [15:0]        gain_plain,
+  input  logic [15:0]        gain_vernier,
+  input  logic signed [15:0] offset_fixed,
+  input  logic signed [15:0] offset_plain,
+  input  logic signed [15:0] offset_vernier,
   input  logic               sign,
   input  logic [4:0]         lap,
   input  logic [8:0]         ph,
@@ -24,67 +20,71 @@ module tdc_decode #(
   output logic               fixed,
   output logic               vmode,
   output logic               realign,
-  output logic signed [10:0] signed_count,
+  output logic [9:0]         count,
+  output logic               negative,
   output logic               vernier,
-  output logic signed [31:0] bias,
   output logic               window_valid,
+  output logic signed [21:0] bias_plus_next,
+  output logic signed [21:0] bias_minus_next,
+  output logic               capture,
   output logic signed [17:0] residue,
   output logic               residue_valid,
   output logic               saturated,
+  output logic signed [21:0] residue_sum,
+  output logic signed [19:0] residue_prediction,
+  output logic               residue_negative,
+  output logic [1:0]         residue_mode,
   output logic [9:0]         sample,
   output logic [15:0]        window_ref,
   output logic [15:0]        window_index,
-  output logic [1:0]         window_mode,
   output logic [4:0]         window_lap,
   output logic [8:0]         window_ph,
-  output logic signed [19:0] window_prediction,
   output logic [15:0]        mismatches
 );
-
-  localparam int STAGES = 18 * 32;
-
-  // gains and offsets in 2^-20 dco periods, rounded to nearest
-  localparam logic signed [31:0] STAGE_GAIN     = STAGE_PS / TDCO_PS * 1048576.0;
-  localparam logic signed [31:0] VERNIER_GAIN   = VERNIER_PS / TDCO_PS * 1048576.0;
-  localparam logic signed [31:0] FIXED_OFFSET   = FIXED_OFFSET_PS / TDCO_PS * 1048576.0;
-  localparam logic signed [31:0] PLAIN_OFFSET   = (T_OFF_PS + PLAIN_ODD_PS) / TDCO_PS * 1048576.0;
-  localparam logic signed [31:0] VERNIER_OFFSET = (T_OFF_PS + VERNIER_ODD_PS) / TDCO_PS * 1048576.0;
-
-  // mode thresholds in 2^-17 dco periods
-  localparam logic signed [31:0] VERNIER_LIMIT = VERNIER_WINDOW_PS / TDCO_PS * 131072.0;
-  localparam logic signed [31:0] FIXED_LOW     = -(FIXED_OFFSET_PS - FIXED_MARGIN_PS) / TDCO_PS * 131072.0;
-  localparam logic signed [31:0] FIXED_HIGH    = (PLAIN_RANGE_PS - FIXED_OFFSET_PS) / TDCO_PS * 131072.0;
 
   localparam logic [1:0] MODE_SIGNED  = 2'd0;
   localparam logic [1:0] MODE_VERNIER = 2'd1;
   localparam logic [1:0] MODE_FIXED   = 2'd2;
 
-  // window registers
-  logic               sign_q, valid_q;
-  logic [4:0]         lap_q;
-  logic [8:0]         ph_q;
-  logic [1:0]         mode_q;
-  logic signed [19:0] prediction_q, prediction_next;
-  logic [15:0]        index_q, index_next, ref_count, ref_q;
-  logic               have_index;
-  logic signed [31:0] bias_plus, bias_minus;
+  assign capture = 1'b1;
 
-  // mean residue over 16 windows
-  logic signed [17:0] history [16];
-  logic signed [21:0] residue_sum;
+  // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (40 ps, 200 ps and 8 ns at 20 ns / N.f)
+  logic [31:0]        ratio_wide;
+  logic signed [31:0] vernier_limit, fixed_low, fixed_high;
+
+  assign ratio_wide = 32'(ratio);
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      vernier_limit <= '0;
+      fixed_low     <= '0;
+      fixed_high    <= '0;
+    end else begin
+      vernier_limit <= $signed(32'((48'(ratio_wide) * 48'd262) >> 16));
+      fixed_low     <= $signed(32'((48'(ratio_wide) * 48'd1311) >> 16)) - (32'(offset_fixed) <<< 5);
+      fixed_high    <= $signed(32'((48'(ratio_wide) * 48'd52429) >> 16)) - (32'(offset_fixed) <<< 5);
+    end
+
+  // prediction pipeline: captured two windows ahead, then one window ahead
+  logic signed [19:0] prediction_ahead, prediction_next, prediction_q;
+  logic [15:0]        index_ahead, index_next, index_q, ref_count, ref_q;
+  logic               have_index;
+
+  // mode of the window after next, from the captured copy and the 16-window mean residue
   logic signed [31:0] expected;
   logic               vernier_ok, fixed_ok;
   logic [1:0]         mode_next;
 
-  assign expected   = 32'(prediction) + (32'(residue_sum >>> 4) <<< 5);
-  assign vernier_ok = LOCKED && expected > -VERNIER_LIMIT && expected < VERNIER_LIMIT;
-  assign fixed_ok   = LOCKED || (expected >= FIXED_LOW && expected <= FIXED_HIGH);
+  assign expected   = 32'(prediction_ahead) + (32'(residue_sum >>> 4) <<< 5);
+  assign vernier_ok = locked && !plain_only && expected > -vernier_limit && expected < vernier_limit;
+  assign fixed_ok   = locked || (expected >= fixed_low && expected <= fixed_high);
   assign mode_next  = vernier_ok ? MODE_VERNIER : fixed_ok ? MODE_FIXED : MODE_SIGNED;
 
-  // window bias for each sign, rounding half included
-  logic signed [31:0] offset_now, prediction_scaled;
-  assign offset_now = fixed ? FIXED_OFFSET : vmode ? VERNIER_OFFSET : PLAIN_OFFSET;
-  assign prediction_scaled = (32'(prediction_next) <<< 3) - 32'sd128;
+  // bias of the next window for each sign, in 2^-17 dco periods
+  logic signed [15:0] offset_next;
+  assign offset_next     = fixed ? offset_fixed : vmode ? offset_vernier : offset_plain;
+  assign bias_plus_next  = 22'(prediction_next) + (22'(offset_next) <<< 5);
+  assign bias_minus_next = 22'(prediction_next) - (22'(offset_next) <<< 5);
 
   // The realign pulse runs from the falling edge to the next rising edge of ref. Its tail can overlap
   // a Vernier window that ckv opens before ref, which is safe only if the tdc acts on its rising edge.
@@ -95,100 +95,114 @@ module tdc_decode #(
     if (!rst_n) realign_clear <= 1'b0;
     else        realign_clear <= realign_set;
 
-  // ring position, 18 stages a lap
-  logic [8:0] wave;
-  logic [3:0] ones;
-  logic [4:0] stage, lap_base;
-  logic [9:0] position, position_prev, count;
-  logic       wrap, negative;
+  // window registers
+  logic               sign_q, valid_q;
+  logic [4:0]         lap_q;
+  logic [8:0]         ph_q;
+  logic [1:0]         mode_q;
+  logic signed [21:0] bias_plus, bias_minus;
+  logic [9:0]         position_prev;
+  logic               previous_valid;
 
-  assign wave = ph_q ^ 9'b010101010;
+  // ring position, 18 stages a lap; the table keeps the popcount rule, so a bubble moves it by one stage
+  function automatic logic [2559:0] stage_table();
+    logic [8:0] wave;
+    int         ones;
+    stage_table = '0;
+    for (int pattern = 0; pattern < 512; pattern++) begin
+      wave = 9'(pattern) ^ 9'b010101010;
+      ones = $countones(wave);
+      stage_table[pattern * 5 +: 5] = wave == '0 ? 5'd0 : wave[0] ? 5'(ones) : 5'(18 - ones);
+    end
+  endfunction
 
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 9; i++)
-      ones = ones + wave[i];
-  end
+  localparam logic [2559:0] STAGES = stage_table();
 
-  // a stage past n0's rise belongs to the lap before it, and the 5-bit lap wraps with the counter
-  assign stage    = wave == '0 ? 5'd0 : wave[0] ? {1'b0, ones} : 5'd18 - {1'b0, ones};
-  assign lap_base = stage == '0 ? lap_q : lap_q - 5'd1;
-  assign position = 10'd18 * lap_base + stage;
+  logic [4:0]  stage;
+  logic [9:0]  position;
+  logic [10:0] difference;
 
-  // stages run in the window, signed by the window's direction
-  assign wrap     = position < position_prev;
-  assign count    = 10'(position - position_prev + (wrap ? 10'(STAGES) : 10'd0));
-  assign negative = mode_q != MODE_FIXED && !sign_q;
+  // a stage past n0's rise belongs to the lap before it
+  assign stage      = STAGES[ph_q * 5 +: 5];
+  assign position   = 10'd18 * (stage == 5'd0 ? lap_q : lap_q - 5'd1) + 10'(stage);
+  assign difference = {1'b0, position} - {1'b0, position_prev};
+  assign count      = difference[10] ? 10'(difference + 11'd576) : difference[9:0];
 
-  assign signed_count = negative ? $signed({1'b0, position_prev}) - $signed({1'b0, position}) - (wrap ? 11'sd576 : 11'sd0)
-                                 : $signed({1'b0, position}) - $signed({1'b0, position_prev}) + (wrap ? 11'sd576 : 11'sd0);
+  assign negative     = mode_q != MODE_FIXED && !sign_q;
   assign vernier      = mode_q == MODE_VERNIER;
-  assign bias         = negative ? bias_minus : bias_plus;
-  assign window_valid = valid_q;
+  assign window_valid = valid_q && previous_valid;
 
-  // residue in 2^-20 periods, then 2^-12
-  logic signed [31:0] gain, error_q20;
-  logic signed [23:0] error_q12;
+  // residue in 2^-17 periods, rounded to 2^-12
+  logic [15:0]        gain;
+  logic signed [31:0] measured, error_q17;
+  logic signed [26:0] error_q12;
 
-  assign gain      = vernier ? VERNIER_GAIN : STAGE_GAIN;
-  assign error_q20 = signed_count * gain - bias;
-  assign error_q12 = 24'(error_q20 >>> 8);
+  assign gain      = vernier ? gain_vernier : gain_plain;
+  assign measured  = $signed({1'b0, 31'(count * gain)}) <<< 1;
+  assign error_q17 = (negative ? -measured : measured) - 32'(negative ? bias_minus : bias_plus);
+  assign error_q12 = 27'((error_q17 + 32'sd16) >>> 5);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      sign_q            <= 1'b0;
-      valid_q           <= 1'b0;
-      lap_q             <= '0;
-      ph_q              <= 9'b010101010;
-      mode_q            <= MODE_FIXED;
-      bias_plus         <= '0;
-      bias_minus        <= '0;
-      prediction_q      <= '0;
-      prediction_next   <= '0;
-      index_q           <= '0;
-      index_next        <= '0;
-      ref_count         <= '0;
-      ref_q             <= '0;
-      have_index        <= 1'b0;
-      mismatches        <= '0;
-      fixed             <= 1'b1;
-      vmode             <= 1'b0;
-      realign_set       <= 1'b0;
-      position_prev     <= '0;
-      residue           <= '0;
-      residue_valid     <= 1'b0;
-      saturated         <= 1'b0;
-      sample            <= '0;
-      window_ref        <= '0;
-      window_index      <= '0;
-      window_mode       <= MODE_FIXED;
-      window_lap        <= '0;
-      window_ph         <= '0;
-      window_prediction <= '0;
+      sign_q             <= 1'b0;
+      valid_q            <= 1'b0;
+      lap_q              <= '0;
+      ph_q               <= 9'b010101010;
+      mode_q             <= MODE_FIXED;
+      bias_plus          <= '0;
+      bias_minus         <= '0;
+      position_prev      <= '0;
+      previous_valid     <= 1'b0;
+      prediction_ahead   <= '0;
+      prediction_next    <= '0;
+      prediction_q       <= '0;
+      index_ahead        <= '0;
+      index_next         <= '0;
+      index_q            <= '0;
+      ref_count          <= '0;
+      ref_q              <= '0;
+      fixed              <= 1'b1;
+      vmode              <= 1'b0;
+      realign_set        <= 1'b0;
+      residue            <= '0;
+      residue_valid      <= 1'b0;
+      saturated          <= 1'b0;
+      residue_prediction <= '0;
+      residue_negative   <= 1'b0;
+      residue_mode       <= MODE_FIXED;
+      sample             <= '0;
+      window_ref         <= '0;
+      window_index       <= '0;
+      window_lap         <= '0;
+      window_ph          <= '0;
+      have_index         <= 1'b0;
+      mismatches         <= '0;
     end else begin
       // window read one cycle ago
-      position_prev <= valid_q ? position : '0;
-      residue_valid <= valid_q;
-      sample        <= valid_q ? count : '0;
-      if (!valid_q) begin
+      position_prev  <= position;
+      previous_valid <= valid_q;
+      residue_valid  <= window_valid;
+      sample         <= count;
+      if (!window_valid) begin
         residue   <= '0;
         saturated <= 1'b0;
-      end else if (error_q12 > 24'sd131071) begin
+      end else if (error_q12 > 27'sd131071) begin
         residue   <= 18'sd131071;
         saturated <= 1'b1;
-      end else if (error_q12 < -24'sd131072) begin
+      end else if (error_q12 < -27'sd131072) begin
         residue   <= -18'sd131072;
         saturated <= 1'b1;
       end else begin
         residue   <= 18'(error_q12);
         saturated <= 1'b0;
       end
-      window_ref        <= ref_q;
-      window_index      <= index_q;
-      window_mode       <= mode_q;
-      window_lap        <= lap_q;
-      window_ph         <= ph_q;
-      window_prediction <= prediction_q;
+      residue_prediction <= prediction_q;
+      residue_negative   <= negative;
+      residue_mode       <= mode_q;
+      window_ref         <= ref_q;
+      window_index       <= index_q;
+      window_lap         <= lap_q;
+      window_ph          <= ph_q;
 
       // window just closed
       sign_q       <= sign;
@@ -196,19 +210,23 @@ module tdc_decode #(
       ph_q         <= ph;
       valid_q      <= !clear;
       mode_q       <= {fixed, vmode & !fixed};
-      bias_plus    <= prediction_scaled + offset_now;
-      bias_minus   <= prediction_scaled - offset_now;
+      bias_plus    <= bias_plus_next;
+      bias_minus   <= bias_minus_next;
       prediction_q <= prediction_next;
       index_q      <= index_next;
       ref_q        <= ref_count;
       ref_count    <= ref_count + 16'd1;
 
-      // prediction and index for the next window
-      prediction_next <= prediction;
-      index_next      <= index;
-      have_index      <= !clear;
-      if (have_index && !clear && index != index_next + 16'd1 && mismatches != 16'hffff)
+      // every captured prediction must follow the one before it by one divider cycle
+      have_index <= !clear;
+      if (have_index && !clear && index != index_ahead + 16'd1 && mismatches != 16'hffff)
         mismatches <= mismatches + 16'd1;
+
+      // predictions of the next window and of the one after
+      prediction_next  <= prediction_ahead;
+      index_next       <= index_ahead;
+      prediction_ahead <= prediction;
+      index_ahead      <= index;
 
       if (clear) begin
         fixed <= 1'b1;
@@ -221,6 +239,9 @@ module tdc_decode #(
       end
     end
   end
+
+  // mean residue over 16 windows
+  logic signed [17:0] history [16];
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

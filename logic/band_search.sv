@@ -1,0 +1,332 @@
+`timescale 1ps/1ps
+
+module band_search (
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               ckv,
+  input  logic               ckv_rst_n,
+  input  logic               start,
+  input  logic               abort,
+  input  logic [4:0]         int_word,
+  input  logic [20:0]        ratio,
+  output logic               busy,
+  output logic               done,
+  output logic               out_of_range,
+  output logic               gain_out_of_range,
+  output logic               band_load,
+  output logic [5:0]         band_value,
+  output logic               fine_load,
+  output logic [9:0]         fine_value,
+  output logic               gains_load,
+  output logic [8:0]         proportional_value,
+  output logic [8:0]         integral_value,
+  output logic               fine_gain_load,
+  output logic [15:0]        fine_gain_value,
+  output logic               band_step_load,
+  output logic [9:0]         band_step_value
+);
+
+  `include "reset_defaults.svh"
+  `include "gain_code.svh"
+
+  localparam int SETTLE         = 8;
+  localparam int SEARCH_WINDOW  = 256;
+  localparam int GAIN_WINDOW    = 4096;
+
+  // ckv edges, counted in their own domain and read through a gray code
+  logic [13:0] ckv_count, ckv_gray, gray_meta, gray_sync, edges_now;
+
+  always_ff @(posedge ckv or negedge ckv_rst_n)
+    if (!ckv_rst_n) begin
+      ckv_count <= '0;
+      ckv_gray  <= '0;
+    end else begin
+      ckv_count <= ckv_count + 14'd1;
+      ckv_gray  <= (ckv_count + 14'd1) ^ ((ckv_count + 14'd1) >> 1);
+    end
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= ckv_gray;
+      gray_sync <= gray_meta;
+    end
+
+  for (genvar i = 0; i < 14; i++) begin : gray_to_binary
+    assign edges_now[i] = ^gray_sync[13:i];
+  end
+
+  // steps
+  typedef enum logic [3:0] {
+    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I, DIVIDE_STEP, DIVIDE_FINE, FINISH
+  } step_t;
+
+  step_t       step;
+  logic [12:0] timer;
+  logic        counting;
+  logic [13:0] edges_start;
+  logic [13:0] edges;
+  logic [2:0]  bit_index;
+  logic [5:0]  code;
+  logic [18:0] cycles, cycles_near, cycles_next, cycles_low;
+  logic [12:0] window;
+
+  // DCO cycles in the window and its target, N.f times the window, both in 2^-16 cycles
+  logic [34:0] target_search, measured;
+  assign target_search = 35'(ratio) << 8;
+  assign edges         = edges_now - edges_start;
+  assign cycles        = 19'(edges * int_word);
+  assign measured      = 35'(cycles) << 16;
+
+  logic signed [35:0] difference_near, difference_next;
+  logic [35:0]        error_near, error_next;
+
+  assign difference_near = $signed({1'b0, 35'(cycles_near) << 16}) - $signed({1'b0, target_search});
+  assign difference_next = $signed({1'b0, measured}) - $signed({1'b0, target_search});
+  assign error_near      = difference_near[35] ? 36'(-difference_near) : 36'(difference_near);
+  assign error_next      = difference_next[35] ? 36'(-difference_next) : 36'(difference_next);
+
+  // restoring division, one quotient bit a cycle
+  logic [39:0] dividend, quotient;
+  logic [16:0] remainder;
+  logic [15:0] divisor;
+  logic [5:0]  division_bit;
+  logic        dividing;
+  logic [16:0] trial;
+
+  assign trial = {remainder[15:0], dividend[39]};
+
+  logic [15:0]        fine_gain;
+  logic [18:0]        step_cycles;
+  logic signed [26:0] fine_offset;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step               <= IDLE;
+      timer              <= '0;
+      counting           <= 1'b0;
+      edges_start        <= '0;
+      bit_index          <= '0;
+      code               <= '0;
+      window             <= '0;
+      cycles_near        <= '0;
+      cycles_next        <= '0;
+      cycles_low         <= '0;
+      busy               <= 1'b0;
+      done               <= 1'b0;
+      out_of_range       <= 1'b0;
+      gain_out_of_range  <= 1'b0;
+      band_load          <= 1'b0;
+      band_value         <= '0;
+      fine_load          <= 1'b0;
+      fine_value         <= 10'd512;
+      gains_load         <= 1'b0;
+      proportional_value <= '0;
+      integral_value     <= '0;
+      fine_gain_load     <= 1'b0;
+      fine_gain_value    <= '0;
+      band_step_load     <= 1'b0;
+      band_step_value    <= '0;
+      fine_gain          <= '0;
+      step_cycles        <= '0;
+      fine_offset        <= '0;
+      dividend           <= '0;
+      quotient           <= '0;
+      remainder          <= '0;
+      divisor            <= '0;
+      division_bit       <= '0;
+      dividing           <= 1'b0;
+    end else begin
+      band_load      <= 1'b0;
+      fine_load      <= 1'b0;
+      gains_load     <= 1'b0;
+      fine_gain_load <= 1'b0;
+      band_step_load <= 1'b0;
+      done           <= 1'b0;
+
+      // a measurement: set the codes, let them settle, count over the window
+      if (timer != '0) begin
+        timer <= timer - 13'd1;
+        if (timer == 13'd1 && !counting) begin
+          counting    <= 1'b1;
+          edges_start <= edges_now;
+          timer       <= window + 13'd1;
+        end else if (timer == 13'd1)
+          counting <= 1'b0;
+      end
+
+      if (dividing) begin
+        remainder <= trial >= {1'b0, divisor} ? trial - {1'b0, divisor} : trial;
+        quotient  <= {quotient[38:0], trial >= {1'b0, divisor}};
+        dividend  <= {dividend[38:0], 1'b0};
+        division_bit <= division_bit - 6'd1;
+        if (division_bit == 6'd1)
+          dividing <= 1'b0;
+      end
+
+      if (abort) begin
+        step     <= IDLE;
+        busy     <= 1'b0;
+        timer    <= '0;
+        counting <= 1'b0;
+        dividing <= 1'b0;
+      end else case (step)
+        IDLE:
+          if (start) begin
+            busy              <= 1'b1;
+            out_of_range      <= 1'b0;
+            gain_out_of_range <= 1'b0;
+            code              <= '0;
+            bit_index         <= 3'd5;
+            step              <= SEARCH;
+            band_load         <= 1'b1;
+            band_value        <= 6'd32;
+            fine_load         <= 1'b1;
+            fine_value        <= 10'd512;
+            window            <= 13'(SEARCH_WINDOW);
+            timer             <= 13'(SETTLE);
+          end
+
+        // successive approximation: keep a band bit when the band still runs at or above N.f
+        SEARCH:
+          if (timer == 13'd1 && counting) begin
+            if (measured >= target_search)
+              code <= band_value;
+            if (bit_index == 3'd0) begin
+              step       <= NEAR;
+              band_load  <= 1'b1;
+              band_value <= measured >= target_search ? band_value : code;
+            end else begin
+              bit_index  <= bit_index - 3'd1;
+              band_load  <= 1'b1;
+              band_value <= (measured >= target_search ? band_value : code) | (6'd1 << (bit_index - 3'd1));
+            end
+            timer <= 13'(SETTLE);
+          end
+
+        // the band found and the next slower one: take the one nearer N.f at mid-code
+        NEAR:
+          if (timer == 13'd1 && counting) begin
+            cycles_near <= cycles;
+            if (band_value == 6'd63) begin
+              cycles_next <= '0;
+              step        <= GAIN_LOW;
+              fine_load   <= 1'b1;
+              fine_value  <= 10'd256;
+              window      <= 13'(GAIN_WINDOW);
+            end else begin
+              step       <= NEXT;
+              band_load  <= 1'b1;
+              band_value <= band_value + 6'd1;
+            end
+            timer <= 13'(SETTLE);
+          end
+
+        NEXT:
+          if (timer == 13'd1 && counting) begin
+            cycles_next <= cycles;
+            if (error_near <= error_next) begin
+              band_load  <= 1'b1;
+              band_value <= band_value - 6'd1;
+            end
+            step       <= GAIN_LOW;
+            fine_load  <= 1'b1;
+            fine_value <= 10'd256;
+            window     <= 13'(GAIN_WINDOW);
+            timer      <= 13'(SETTLE);
+          end
+
+        // fine gain from codes 256 and 768
+        GAIN_LOW:
+          if (timer == 13'd1 && counting) begin
+            cycles_low <= cycles;
+            step       <= GAIN_HIGH;
+            fine_load  <= 1'b1;
+            fine_value <= 10'd768;
+            timer      <= 13'(SETTLE);
+          end
+
+        GAIN_HIGH:
+          if (timer == 13'd1 && counting) begin
+            fine_load  <= 1'b1;
+            fine_value <= 10'd512;
+            if (cycles <= cycles_low || cycles - cycles_low < 19'd512 || cycles - cycles_low > 19'd65535) begin
+              gain_out_of_range <= 1'b1;
+              busy              <= 1'b0;
+              step              <= IDLE;
+            end else begin
+              fine_gain       <= 16'(cycles - cycles_low);
+              fine_gain_load  <= 1'b1;
+              fine_gain_value <= 16'(cycles - cycles_low);
+              step_cycles     <= cycles_near > cycles_next ? cycles_near - cycles_next : '0;
+              fine_offset     <= $signed({6'd0, ratio}) - $signed({4'd0, cycles_low, 4'd0});
+              dividend        <= 40'(LOOP_PROPORTIONAL) << 16;
+              divisor         <= 16'(cycles - cycles_low);
+              remainder       <= '0;
+              quotient        <= '0;
+              division_bit    <= 6'd40;
+              dividing        <= 1'b1;
+              step            <= DIVIDE_P;
+            end
+          end
+
+        // PROPORTIONAL and INTEGRAL are LOOP * 2^21 / FINE_GAIN, band step and fine preload follow
+        DIVIDE_P:
+          if (!dividing) begin
+            proportional_value <= gain_code(quotient, 6'd19);
+            dividend           <= 40'(LOOP_INTEGRAL) << 16;
+            remainder          <= '0;
+            quotient           <= '0;
+            division_bit       <= 6'd40;
+            dividing           <= 1'b1;
+            step               <= DIVIDE_I;
+          end
+
+        DIVIDE_I:
+          if (!dividing) begin
+            integral_value <= gain_code(quotient, 6'd19);
+            gains_load     <= 1'b1;
+            dividend       <= 40'(step_cycles) << 13;
+            remainder      <= '0;
+            quotient       <= '0;
+            division_bit   <= 6'd40;
+            dividing       <= 1'b1;
+            step           <= DIVIDE_STEP;
+          end
+
+        DIVIDE_STEP:
+          if (!dividing) begin
+            if (cycles_next != '0) begin
+              band_step_load  <= 1'b1;
+              band_step_value <= quotient > 40'd1023 ? 10'd1023 : quotient[9:0];
+            end
+            dividend     <= 40'(fine_offset[26] ? -fine_offset : fine_offset) << 5;
+            remainder    <= '0;
+            quotient     <= '0;
+            division_bit <= 6'd40;
+            dividing     <= 1'b1;
+            step         <= DIVIDE_FINE;
+          end
+
+        // fine word that puts the chosen band on N.f
+        DIVIDE_FINE:
+          if (!dividing) begin
+            step <= IDLE;
+            busy <= 1'b0;
+            if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767)
+              out_of_range <= 1'b1;
+            else begin
+              done       <= 1'b1;
+              fine_load  <= 1'b1;
+              fine_value <= fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient);
+            end
+          end
+
+        default: step <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,159 @@
+`timescale 1ps/1ps
+
+module lms_cal (
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               load,
+  input  logic               enable,
+  input  logic               gain_enable,
+  input  logic [20:0]        ratio,
+  input  logic [2:0]         trim,
+  input  logic [15:0]        gain_plain,
+  input  logic [15:0]        gain_vernier,
+  input  logic signed [15:0] offset_plain,
+  input  logic signed [15:0] offset_vernier,
+  input  logic signed [15:0] vernier_trim_step,
+  input  logic signed [17:0] residue,
+  input  logic               residue_valid,
+  input  logic signed [19:0] residue_prediction,
+  input  logic               residue_negative,
+  input  logic [1:0]         residue_mode,
+  output logic               tdc_load,
+  output logic [2:0]         trim_value,
+  output logic [15:0]        gain_plain_value,
+  output logic [15:0]        gain_vernier_value,
+  output logic signed [15:0] offset_plain_value,
+  output logic signed [15:0] offset_vernier_value,
+  output logic               trim_step_load,
+  output logic signed [15:0] trim_step_value,
+  output logic               trim_exhausted,
+  output logic               gain_exhausted
+);
+
+  localparam logic [1:0] MODE_SIGNED  = 2'd0;
+  localparam logic [1:0] MODE_VERNIER = 2'd1;
+
+  // Vernier step window, 8.5 to 11.5 ps, in 2^-16 dco periods at 20 ns / N.f
+  logic [15:0] step_low, step_high;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      step_low  <= '0;
+      step_high <= '0;
+    end else begin
+      step_low  <= 16'((32'(ratio) * 32'd28) >> 16);
+      step_high <= 16'((32'(ratio) * 32'd75) >> 17);
+    end
+
+  // gains carry 10 extra fraction bits and offsets 8, so one window moves them by r / 2^14 and r / 2^8
+  logic [25:0]        plain_acc, vernier_acc;
+  logic signed [23:0] plain_offset_acc, vernier_offset_acc;
+  logic signed [25:0] correlation;
+  logic signed [23:0] odd;
+  logic [8:0]         vernier_updates;
+  logic [1:0]         measure;
+  logic [15:0]        measure_start;
+  logic               measure_down;
+
+  localparam logic [1:0] MEASURE_WAIT = 2'd0;
+  localparam logic [1:0] MEASURE_STEP = 2'd1;
+  localparam logic [1:0] MEASURE_DONE = 2'd2;
+
+  assign correlation = residue_prediction[19] ? 26'(residue) : -26'(residue);
+  assign odd         = residue_negative ? -24'(residue) : 24'(residue);
+
+  assign gain_plain_value     = plain_acc[25:10];
+  assign gain_vernier_value   = vernier_acc[25:10];
+  assign offset_plain_value   = plain_offset_acc[23:8];
+  assign offset_vernier_value = vernier_offset_acc[23:8];
+
+  logic [25:0] step_scaled;
+  assign step_scaled = 26'($signed(vernier_trim_step) <<< 10);
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      plain_acc          <= '0;
+      vernier_acc        <= '0;
+      plain_offset_acc   <= '0;
+      vernier_offset_acc <= '0;
+      trim_value         <= 3'd4;
+      vernier_updates    <= '0;
+      measure            <= MEASURE_WAIT;
+      measure_start      <= '0;
+      measure_down       <= 1'b0;
+      tdc_load           <= 1'b0;
+      trim_step_load     <= 1'b0;
+      trim_step_value    <= '0;
+      trim_exhausted     <= 1'b0;
+      gain_exhausted     <= 1'b0;
+    end else begin
+      tdc_load       <= 1'b0;
+      trim_step_load <= 1'b0;
+
+      if (load) begin
+        plain_acc          <= {gain_plain, 10'd0};
+        vernier_acc        <= {gain_vernier, 10'd0};
+        plain_offset_acc   <= {offset_plain, 8'd0};
+        vernier_offset_acc <= {offset_vernier, 8'd0};
+        trim_value         <= trim;
+        vernier_updates    <= '0;
+        measure            <= MEASURE_WAIT;
+        trim_exhausted     <= 1'b0;
+        gain_exhausted     <= 1'b0;
+      end else if (enable && residue_valid) begin
+        tdc_load <= 1'b1;
+
+        if (residue_mode == MODE_VERNIER) begin
+          if (gain_enable)
+            vernier_acc <= vernier_acc + 26'(correlation);
+          vernier_offset_acc <= vernier_offset_acc + odd;
+          vernier_updates    <= vernier_updates + 9'd1;
+        end else begin
+          if (gain_enable)
+            plain_acc <= plain_acc + 26'(correlation);
+          if (residue_mode == MODE_SIGNED)
+            plain_offset_acc <= plain_offset_acc + odd;
+        end
+
+        if (plain_acc[25:24] == 2'b11 || plain_acc[25:10] < 16'd16
+            || vernier_acc[25:24] == 2'b11 || vernier_acc[25:10] < 16'd16)
+          gain_exhausted <= 1'b1;
+
+        // every 512 Vernier windows: measure the trim step once, then keep the step inside its window
+        if (residue_mode == MODE_VERNIER && vernier_updates == 9'd511) begin
+          case (measure)
+            MEASURE_WAIT: begin
+              measure       <= MEASURE_STEP;
+              measure_start <= vernier_acc[25:10];
+              measure_down  <= trim_value == 3'd7;
+              trim_value    <= trim_value == 3'd7 ? 3'd6 : trim_value + 3'd1;
+            end
+            MEASURE_STEP: begin
+              measure         <= MEASURE_DONE;
+              trim_step_load  <= 1'b1;
+              trim_step_value <= measure_down ? $signed(measure_start - vernier_acc[25:10])
+                                              : $signed(vernier_acc[25:10] - measure_start);
+            end
+            default:
+              if (vernier_acc[25:10] > step_high) begin
+                if (trim_value == 3'd0)
+                  trim_exhausted <= 1'b1;
+                else begin
+                  trim_value  <= trim_value - 3'd1;
+                  vernier_acc <= vernier_acc - step_scaled;
+                end
+              end else if (vernier_acc[25:10] < step_low) begin
+                if (trim_value == 3'd7)
+                  trim_exhausted <= 1'b1;
+                else begin
+                  trim_value  <= trim_value + 3'd1;
+                  vernier_acc <= vernier_acc + step_scaled;
+                end
+              end
+          endcase
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,289 @@
+"""Bit-exact transcription of the logic's arithmetic (logic/*.sv).
+
+Every quantity is an integer in the logic's own format. `>>` is a floor shift,
+as the logic's arithmetic shifts are. The functions follow one window through
+decode and filter; `Loop` keeps the registers between windows in the order the
+logic updates them on the falling edge of ref.
+"""
+
+from dataclasses import dataclass, field
+
+# formats
+PREDICTION_BITS = 17          # prediction, 2^-17 DCO period, signed 20 bits
+RESIDUE_BITS = 12             # residue, 2^-12 DCO period, signed 18 bits
+GAIN_BITS = 16                # TDC gains, 2^-16 DCO period per count
+OFFSET_BITS = 12              # offsets, 2^-12 DCO period
+STATE_BITS = 10               # filter state and integrator, 2^-10 fine LSB
+FINE_MAX = 1023
+STATE_MAX = (FINE_MAX << STATE_BITS) + (1 << STATE_BITS) - 1
+RESIDUE_MAX = (1 << 17) - 1
+RESIDUE_MIN = -(1 << 17)
+LAP_STAGES = 18
+RING_POSITIONS = LAP_STAGES * 32
+RESET_PATTERN = 0b010101010
+
+# band search
+SEARCH_WINDOW = 256
+FINE_GAIN_WINDOW = 4096
+GAIN_FRACTION = 19
+
+# middle 80% of the fine range, where the filter re-centres by a band step
+RECENTRE_LOW = 102 << STATE_BITS
+RECENTRE_HIGH = 921 << STATE_BITS
+
+MODE_SIGNED, MODE_VERNIER, MODE_FIXED = 0, 1, 2
+
+
+# gain codes
+
+def gain_value(code):
+    """Value of a 9-bit gain code {e[3:0], m[4:0]}: m * 2^(e - 10)."""
+    if not 0 <= code < 512:
+        raise ValueError(f"gain code {code} is not 9 bits")
+    return (code & 31) * 2.0 ** ((code >> 5) - 10)
+
+
+def normalise(quotient, fraction):
+    """Gain code of quotient * 2^-fraction, as band search rounds it (gain_code.svh)."""
+    if quotient < 0:
+        raise ValueError("a gain is never negative")
+    if quotient == 0:
+        return 0
+    top = quotient.bit_length() - 1
+    exponent = top - 4 - fraction + 10
+    if exponent < 0:
+        shift = fraction - 10
+        rounded = (quotient + (1 << (shift - 1))) >> shift
+        return min(rounded, 31)
+    shift = top - 4
+    rounded = (quotient + (1 << (shift - 1))) >> shift if shift > 0 else quotient
+    if rounded == 32:
+        rounded = 16
+        exponent += 1
+    if exponent > 15:
+        return 511
+    return (exponent << 5) | rounded
+
+
+def gain_code(value):
+    """Nearest gain code to a value, rounded as the logic rounds its own gains."""
+    if value < 0:
+        raise ValueError("a gain is never negative")
+    return normalise(int(value * 2 ** 40), 40)
+
+
+def _fields(code, extra=0):
+    return code & 31, (code >> 5) + extra
+
+
+# decode
+
+def _stage(pattern):
+    wave = pattern ^ RESET_PATTERN
+    ones = bin(wave).count("1")
+    if wave == 0:
+        return 0
+    return ones if wave & 1 else LAP_STAGES - ones
+
+
+def ring_position(lap, ph):
+    """Counted ring's position, 0 to 575, from the lap counter and the 9-bit phase pattern."""
+    if not 0 <= lap < 32 or not 0 <= ph < 512:
+        raise ValueError(f"lap {lap} or phase pattern {ph} out of range")
+    stage = _stage(ph)
+    lap_base = lap if stage == 0 else (lap - 1) % 32
+    return (LAP_STAGES * lap_base + stage) % 1024
+
+
+def tdc_pattern(position):
+    """Lap counter and phase pattern of a ring position (the inverse of ring_position)."""
+    position %= RING_POSITIONS
+    lap, stage = divmod(position, LAP_STAGES)
+    if stage:
+        lap += 1
+    if stage <= 9:
+        wave = (1 << stage) - 1
+    else:
+        wave = 0x1FF ^ ((1 << (stage - 9)) - 1)
+    return lap % 32, wave ^ RESET_PATTERN
+
+
+def window_count(position, previous):
+    """Forward count of the counted ring over one window."""
+    difference = position - previous
+    return difference + RING_POSITIONS if difference < 0 else difference % 1024
+
+
+def bias(prediction, offset, negative):
+    """Prediction and offset of a window, 2^-17 DCO period."""
+    return prediction - (offset << 5) if negative else prediction + (offset << 5)
+
+
+def residue(count, negative, gain, prediction, offset):
+    """Residue of a window in 2^-12 DCO period, rounded and saturated as the logic does."""
+    measured = (count * gain) << 1
+    error = (-measured if negative else measured) - bias(prediction, offset, negative)
+    value = (error + 16) >> 5
+    return max(RESIDUE_MIN, min(RESIDUE_MAX, value))
+
+
+# filter
+
+def combine(code, tdc_gain, extra=0):
+    """Combined gain in 2^-10 fine LSB per count, saturating at 18 bits."""
+    mantissa, exponent = _fields(code, extra)
+    product = (mantissa * tdc_gain) << exponent
+    return min(product >> 16, (1 << 18) - 1)
+
+
+def scale_bias(code, value, extra=0):
+    """Gain times a bias in 2^-17 DCO period, in 2^-10 fine LSB."""
+    mantissa, exponent = _fields(code, extra)
+    product = value * mantissa
+    return product if exponent >= 17 else product >> (17 - exponent)
+
+
+@dataclass
+class Registers:
+    """The calibration registers that the window path reads."""
+    proportional: int
+    integral: int
+    pole: int
+    gain_plain: int
+    gain_vernier: int
+    offset_fixed: int
+    offset_plain: int
+    offset_vernier: int
+    band_step: int = 0
+
+    def gain(self, mode):
+        return self.gain_vernier if mode == MODE_VERNIER else self.gain_plain
+
+    def offset(self, mode):
+        return {MODE_FIXED: self.offset_fixed, MODE_VERNIER: self.offset_vernier}.get(mode, self.offset_plain)
+
+
+@dataclass
+class FilterState:
+    state: int = 512 << STATE_BITS       # S, 2^-10 fine LSB
+    integrator: int = 512 << STATE_BITS  # I, 2^-10 fine LSB
+    fine: int = 512
+    clamped: bool = False
+
+    @property
+    def integ_q(self):
+        return self.integrator >> 4
+
+
+def pole_term(code, state, integrator):
+    mantissa, exponent = _fields(code)
+    exponent = min(exponent, 10)
+    return ((integrator - state) * mantissa) >> (10 - exponent)
+
+
+def filter_step(filt, count, negative, p, q, bp, bi, pole, recentre=0):
+    """One window of the PI filter with its pole.
+
+    p and q are the combined gains, bp and bi the scaled bias of the window's
+    sign, all as the logic registered them a cycle before. recentre is the band
+    step correction in 2^-10 LSB (positive for a step to a slower band). Returns
+    the new FilterState.
+    """
+    sign = -1 if negative else 1
+    s_raw = filt.state + pole_term(pole, filt.state, filt.integrator) + sign * count * p - bp + recentre
+    i_raw = filt.integrator + sign * count * q - bi + recentre
+    low, high = s_raw < 0, s_raw > STATE_MAX
+    if low:
+        return FilterState(0, filt.integrator, 0, True)
+    if high:
+        return FilterState(STATE_MAX, filt.integrator, FINE_MAX, True)
+    fine = min((s_raw + 512) >> STATE_BITS, FINE_MAX)
+    integrator = max(0, min(i_raw, (1 << 20) - 1))
+    return FilterState(s_raw, integrator, fine, False)
+
+
+# modulator
+
+def mash11(int_word, frac_word, edges, hold=False):
+    """Moduli and predictions of the modulator, one pair per ckv edge after reset.
+
+    Element j is what the registers hold after edge j: div_mod[j] is the
+    modulus of the divider cycle that starts at edge j + 1, prediction[j] the
+    phase of edge j + 2 in 2^-17 DCO period.
+    """
+    size = 1 << 17
+    fraction = 0 if hold else 2 * frac_word + 1
+    acc1 = acc2 = 0
+    carry1 = carry2 = carry2_prev = 0
+    offset_ahead = 0
+    div_mod = 20
+    phase = 0
+    moduli, predictions = [], []
+    for _ in range(edges):
+        if hold:
+            acc1 = acc2 = carry1 = carry2 = carry2_prev = offset_ahead = phase = 0
+            div_mod, prediction = int_word, 0
+        else:
+            sum1 = acc1 + fraction
+            sum2 = acc2 + (sum1 % size)
+            offset_next = carry1 + carry2 - carry2_prev
+            phase_next = phase + offset_ahead * size - fraction
+            div_mod = int_word + offset_ahead
+            prediction = phase_next + fraction
+            acc1, acc2 = sum1 % size, sum2 % size
+            carry2_prev = carry2
+            carry1, carry2 = sum1 // size, sum2 // size
+            offset_ahead = offset_next
+            phase = phase_next
+        moduli.append(div_mod)
+        predictions.append(_wrap(prediction, 20))
+    return moduli, predictions
+
+
+def _wrap(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+# one window after another
+
+@dataclass
+class Loop:
+    """Decode and filter of the closed loop, one call a window.
+
+    A window is given by what the TDC reports (sign, lap, ph), its mode and its
+    prediction. The first window after a TDC reset only sets the previous
+    position. The combined gains and the scaled bias are taken from the
+    registers as they stood for that window, which is what the logic's
+    one-cycle-ahead registers hold when the registers are steady.
+    """
+    registers: Registers
+    filt: FilterState = field(default_factory=FilterState)
+    previous: int = None
+    wide: bool = False
+
+    def window(self, sign, lap, ph, mode, prediction):
+        position = ring_position(lap, ph)
+        if self.previous is None:
+            self.previous = position
+            return None
+        count = window_count(position, self.previous)
+        self.previous = position
+        negative = mode != MODE_FIXED and not sign
+        regs = self.registers
+        gain = regs.gain(mode)
+        offset = regs.offset(mode)
+        extra_p, extra_i = (1, 2) if self.wide else (0, 0)
+        p = combine(regs.proportional, gain, extra_p)
+        q = combine(regs.integral, gain, extra_i)
+        value = bias(prediction, offset, negative)
+        bp = scale_bias(regs.proportional, value, extra_p)
+        bi = scale_bias(regs.integral, value, extra_i)
+        self.filt = filter_step(self.filt, count, negative, p, q, bp, bi, regs.pole)
+        return {
+            "count": count,
+            "residue": residue(count, negative, gain, prediction, offset),
+            "fine": self.filt.fine,
+            "integrator": self.filt.integ_q,
+            "clamped": self.filt.clamped,
+        }
