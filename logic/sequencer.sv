@@ -59,6 +59,7 @@ module sequencer (
   localparam logic [3:0] FAIL_WAKE_TIME     = 4'd8;
 
   localparam int BIAS_CYCLES    = 50;
+  localparam int CLOSE_CYCLES   = 4;
   localparam int SEARCH_TIMEOUT = 16384;
   localparam int LOCK_TIMEOUT   = 8192;
   localparam int WAKE_TIMEOUT   = 64;
@@ -70,7 +71,7 @@ module sequencer (
   logic [7:0]  relock_count;
   logic        lock_seen;
 
-  assign tdc_clear       = state != CLOSE && state != TRACK && !(state == STANDBY && !standby);
+  assign tdc_clear       = state != TRACK && !(state == STANDBY && !standby);
   assign filter_enable   = state == TRACK;
   assign modulator_hold  = state == BIAS || state == SEARCH || state == FAILED || integer_mode;
   assign standby_allowed = state == TRACK || state == FAILED || state == STANDBY;
@@ -122,6 +123,7 @@ module sequencer (
 
       if (close && state != STANDBY) begin
         state         <= CLOSE;
+        timer         <= 15'(CLOSE_CYCLES);
         search_abort  <= 1'b1;
         codes_valid   <= 1'b1;
         cal_fail      <= 1'b0;
@@ -150,6 +152,7 @@ module sequencer (
             end
           end else if (search_done) begin
             state         <= CLOSE;
+            timer         <= 15'(CLOSE_CYCLES);
             codes_valid   <= 1'b1;
             cal_fail      <= 1'b0;
             fail_step     <= '0;
@@ -163,13 +166,15 @@ module sequencer (
                           : search_out_of_range ? FAIL_BAND_RANGE : FAIL_SEARCH_TIME;
           end
 
-        CLOSE: begin
-          state     <= TRACK;
-          lms_load  <= 1'b1;
-          closed    <= 1'b1;
-          timer     <= 15'(LOCK_TIMEOUT);
-          lock_seen <= 1'b0;
-        end
+        // the modulator runs for a few cycles before the tdc is released, so every window's prediction is live
+        CLOSE:
+          if (timer == '0) begin
+            state     <= TRACK;
+            lms_load  <= 1'b1;
+            closed    <= 1'b1;
+            timer     <= 15'(LOCK_TIMEOUT);
+            lock_seen <= 1'b0;
+          end
 
         TRACK: begin
           if (lock)

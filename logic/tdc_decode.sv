@@ -124,7 +124,10 @@ module tdc_decode (
 
   // a stage past n0's rise belongs to the lap before it
   assign stage      = STAGES[ph_q * 5 +: 5];
-  assign position   = 10'd18 * (stage == 5'd0 ? lap_q : lap_q - 5'd1) + 10'(stage);
+  logic [4:0] lap_base;
+
+  assign lap_base   = stage == 5'd0 ? lap_q : lap_q - 5'd1;
+  assign position   = 10'd18 * 10'(lap_base) + 10'(stage);
   assign difference = {1'b0, position} - {1'b0, position_prev};
   assign count      = difference[10] ? 10'(difference + 11'd576) : difference[9:0];
 

@@ -235,7 +235,7 @@ module watgro_logic (
       record_file = $fopen(record_name, "w");
       if (record_file == 0)
         $fatal(1, "watgro_logic: cannot open record file %s", record_name);
-      $fdisplay(record_file, "window ref mode lap ph sample prediction residue fine integrator mismatches saturated clamped time_ps");
+      $fdisplay(record_file, "window ref mode lap ph sample prediction residue fine integrator mismatches saturated clamped time_ps negative");
     end
   end
 
@@ -247,9 +247,10 @@ module watgro_logic (
     opened[1] = opened[0];
     opened[0] = $realtime;
     if (record_file != 0 && residue_valid)
-      $fdisplay(record_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0.1f",
+      $fdisplay(record_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0.1f %0d",
                window_index, window_ref, residue_mode, window_lap, window_ph, sample,
-               residue_prediction, residue, fine, integ_q, mismatches, saturated, clamped, opened[2]);
+               residue_prediction, residue, fine, integ_q, mismatches, saturated, clamped, opened[2],
+               residue_negative);
   end
 `endif
 
