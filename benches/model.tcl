@@ -307,7 +307,9 @@ inl_lsb $inl
 odd_plain_ps [need $tdc odd_offset_ps]
 odd_vernier_ps [need $tdc odd_offset_ps]
 dco_l1mhz_dbc [need $noise l1mhz_dbc]
-dco_flicker_corner_hz [expr {[need $noise flicker_corner_khz] * 1e3}]"
+dco_flicker_corner_hz [expr {[need $noise flicker_corner_khz] * 1e3}]
+dco_l_offsets_hz 1e4 1e5 1e6 1e7
+dco_l_dbc [need $noise l10khz_dbc] [need $noise l100khz_dbc] [need $noise l1mhz_dbc] [need $noise l10mhz_dbc]"
 close $out
 
 puts "note: the model's figures come from the loop model with the blocks measured at this corner"

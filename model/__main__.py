@@ -1,10 +1,12 @@
 import argparse
 import dataclasses
+import math
 import sys
 
 from .loop import LoopParams, step_response_ps
 from .transfer import bandwidth_mhz, design_gains, peaking_db
 
+RELOCK_CYCLES = 400
 NUMBERS = [field for field in dataclasses.fields(LoopParams) if field.type in (float, bool, int)]
 
 
@@ -63,7 +65,10 @@ def corner_figures(path, table):
     print(f"spur_offset_khz = {offset / 1e3:.1f}")
     print(f"spur_word = {word}")
 
-    time, drift, parked, bands = corner.relock()
+    time, drift, parked, bands = corner.relock(RELOCK_CYCLES)
+    if math.isinf(time):
+        time = RELOCK_CYCLES * 1e9 / corner.f_ref
+        print(f"note: the worst relock case had not settled when its run ended at {time:.0f} ns")
     print(f"relock_ns = {time:.0f}")
     print(f"relock_drift_c = {drift:+.0f}")
     print(f"relock_parked_pct = {parked * 100:.0f}")

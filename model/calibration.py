@@ -7,6 +7,13 @@ from .transfer import bandwidth_mhz, design_gains, peaking_db
 
 TARGET_MHZ = 2.0
 
+# the logic sets the fine word 1.5 reference periods after the window's ref edge
+LOGIC_DELAY = 1.5
+# the logic's gain constants are designed once, for the fine word's lag and pole measured at tt
+DESIGN_KDCO = 93e3
+DESIGN_LAG_NS = 0.75
+DESIGN_POLE_NS = 7.47
+
 
 @dataclass(frozen=True)
 class GainFormat:
@@ -90,3 +97,9 @@ def worst_bandwidth_peaking(cases):
     peakings = [peaking_db(case) for case in cases]
     worst = max(bandwidths, key=lambda value: abs(value / TARGET_MHZ - 1))
     return worst, max(peakings)
+
+
+def logic_constants(f_ref=50e6):
+    """The gain constants the logic holds, designed for the typical corner's fine word."""
+    return GainConstants.design(DESIGN_KDCO, LOGIC_DELAY + DESIGN_LAG_NS * 1e-9 * f_ref,
+                                DESIGN_POLE_NS, f_ref)

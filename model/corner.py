@@ -3,17 +3,14 @@ from dataclasses import replace
 
 import numpy as np
 
-from .calibration import (GainConstants, GainFormat, calibration_cases, measured_fine_gains,
-                          loaded_gains, worst_bandwidth_peaking)
+from .calibration import (LOGIC_DELAY, GainFormat, loaded_gains, logic_constants,
+                          measured_fine_gains, worst_bandwidth_peaking)
 from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
 from .relock import PARKED, Wake, relock_time_ns, run_wake
 
-# the logic sets the fine word 1.5 reference periods after the window's ref edge
-LOGIC_DELAY = 1.5
-# the gain constants are designed once for this fine gain and fine-word pole
-DESIGN_KDCO = 85e3
-DESIGN_POLE_NS = 7.0
+# decode adds nothing to the first plain count after a realignment
+REALIGN_CREDIT = 0.0
 
 LMS_GAIN_ERROR = 0.03
 LMS_ODD_RESIDUE_PS = 5.0
@@ -77,8 +74,14 @@ class Corner:
         self.kdco = float(np.polyval(np.polyder(self.fit), self.lock_code))
         self.f_low = float(np.polyval(self.fit, form.low_code))
         self.f_high = float(np.polyval(self.fit, form.high_code))
-        self.constants = GainConstants.design(DESIGN_KDCO, LOGIC_DELAY, DESIGN_POLE_NS, self.f_ref)
-        self.dco = DcoNoise(values["dco_l1mhz_dbc"][0], values["dco_flicker_corner_hz"][0])
+        self.constants = logic_constants(self.f_ref)
+        table = ()
+        if "dco_l_offsets_hz" in values:
+            offsets, levels = values["dco_l_offsets_hz"], values.get("dco_l_dbc", [])
+            if len(offsets) != len(levels) or len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
+                raise ValueError("dco_l_offsets_hz and dco_l_dbc do not make a table")
+            table = tuple(zip(offsets, levels))
+        self.dco = DcoNoise(values["dco_l1mhz_dbc"][0], values["dco_flicker_corner_hz"][0], table)
 
     def params(self, ratio=None, **changes):
         """The loop at a word, with the fine gain scaled to its frequency."""
@@ -87,7 +90,8 @@ class Corner:
         base = LoopParams(
             f_ref=self.f_ref, ratio=ratio, kdco=self.kdco * ratio / self.ratio,
             plain_lsb_ps=v["plain_lsb_ps"][0], delay=LOGIC_DELAY + v.get("fine_lag_ns", [0.0])[0] * 1e-9 * self.f_ref,
-            fine_pole_ns=v["fine_pole_ns"][0], stages_per_lsb=1,
+            fine_pole_ns=v["fine_pole_ns"][0], stages_per_lsb=1, fixed_point=True,
+            realign_credit=REALIGN_CREDIT,
             kp=1.0, ki=1.0, a=self.constants.pole, vernier=True,
             vernier_step_ps=v["vernier_step_ps"][0], inl_lsb=tuple(v["inl_lsb"]),
             odd_plain_ps=_residue(v["odd_plain_ps"][0]), odd_vernier_ps=_residue(v["odd_vernier_ps"][0]),
@@ -138,7 +142,7 @@ class Corner:
                     worst = (level, offset, word)
         return worst
 
-    def relock(self, cycles=150):
+    def relock(self, cycles=400):
         """Worst relock time over drift sign, parked word and calibration cases."""
         v = self.values
         band_step = v["band_step_hz"][0]

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import logic_fixed
 from .transfer import design_gains, dco_taps
 
 FRACTION_BITS = 16
@@ -39,8 +40,10 @@ class LoopParams:
     vernier_window_ps: float = 40.0   # Vernier only while the expected delay is inside this
     odd_plain_ps: float = 0.0         # odd offset left after decode, plain windows, times the sign
     odd_vernier_ps: float = 0.0       # the same for Vernier windows
-    stages_per_lsb: int = 2           # realignment keeps the counted ring's whole stages only
+    stages_per_lsb: int = 1           # realignment keeps the counted ring's whole stages only
+    realign_credit: float = 0.0       # LSB that decode adds to the first plain count after a realignment
     inl_lsb: tuple = field(default=())  # plain INL by ring position, LSB, one value per LSB of a lap
+    fixed_point: bool = False         # decode and filter in the logic's own integer arithmetic
 
     def __post_init__(self):
         if self.kp is None or self.ki is None:
@@ -128,14 +131,18 @@ class Tdc:
         return table[low] * (1 - share) + table[(low + 1) % size] * share
 
     def plain(self, window_ps):
-        """Count of a plain window (signed) and its errors: quantisation, INL, realignment."""
+        """Signed count of a plain window and its errors: quantisation, INL, realignment, odd offset.
+
+        The odd offset lengthens the window by its own sign before the count.
+        """
         p = self.p
-        span = abs(window_ps) / p.plain_lsb_ps
-        sign = 1.0 if window_ps >= 0 else -1.0
+        sign = 1 if window_ps >= 0 else -1
+        span = (abs(window_ps) + p.odd_plain_ps) / p.plain_lsb_ps
         if not p.quantise:
             return sign * span, {}
 
-        if self.last_vernier and p.stages_per_lsb:
+        realigned = self.last_vernier and p.stages_per_lsb
+        if realigned:
             self.position = math.floor(self.position * p.stages_per_lsb) / p.stages_per_lsb
         self.last_vernier = False
         before, after = self.position, self.position + span
@@ -145,16 +152,19 @@ class Tdc:
         self.position, self.shadow = after, self.shadow + span
 
         lsb = p.plain_lsb_ps
+        credit = p.realign_credit if realigned else 0.0
         errors = {"plain": sign * (shadow - span) * lsb,
-                  "realign": sign * (ideal - shadow) * lsb,
+                  "realign": sign * (ideal - shadow + credit) * lsb,
                   "inl": sign * (count - ideal) * lsb,
-                  "odd": sign * p.odd_plain_ps}
-        return sign * count + errors["odd"] / lsb, errors
+                  "odd": sign * p.odd_plain_ps,
+                  "credit": credit}
+        return sign * count, errors
 
     def vernier(self, delay_ps):
-        """Vernier count of a signed delay and its errors; the residue carries between Vernier windows."""
+        """Signed Vernier count of a delay and its errors; the residue carries between Vernier windows."""
         p = self.p
-        steps = delay_ps / p.vernier_step_ps
+        sign = 1 if delay_ps >= 0 else -1
+        steps = (delay_ps + sign * p.odd_vernier_ps) / p.vernier_step_ps
         if not p.quantise:
             return steps, {}
         if not self.last_vernier:
@@ -162,9 +172,55 @@ class Tdc:
         self.last_vernier = True
         count = math.floor(self.carry + steps) - math.floor(self.carry)
         self.carry += steps
-        sign = 1.0 if delay_ps >= 0 else -1.0
         errors = {"vernier": (count - steps) * p.vernier_step_ps, "odd": sign * p.odd_vernier_ps}
-        return count + errors["odd"] / p.vernier_step_ps, errors
+        return count, errors
+
+
+class FixedLogic:
+    """Decode and filter through the logic's integer arithmetic (model.logic_fixed)."""
+
+    def __init__(self, params):
+        p = params
+        scale = (1 + p.tdc_gain_error) / p.t_dco_ps
+        offset = (p.fixed_offset_ps + p.tdc_offset_error_ps) * scale
+        self.registers = logic_fixed.Registers(
+            proportional=logic_fixed.gain_code(p.a * p.kp), integral=logic_fixed.gain_code(p.ki),
+            pole=logic_fixed.gain_code(p.a),
+            gain_plain=round(p.plain_lsb_ps * scale * 2 ** logic_fixed.GAIN_BITS),
+            gain_vernier=round(p.vernier_step_ps * scale * 2 ** logic_fixed.GAIN_BITS),
+            offset_fixed=round(offset * 2 ** logic_fixed.OFFSET_BITS), offset_plain=0, offset_vernier=0)
+        self.preset(p.fine_init)
+
+    def preset(self, word):
+        state = round(word * 2 ** logic_fixed.STATE_BITS)
+        self.filt = logic_fixed.FilterState(state, state, min(max(round(word), 0), FINE_MAX))
+
+    def window(self, count, mode, prediction, credit=0.0, wide=False, closed=True):
+        """Residue in DCO periods; with closed, the filter takes the window too."""
+        regs = self.registers
+        negative = count < 0
+        magnitude = abs(count)
+        gain = regs.gain(mode)
+        offset = regs.offset(mode) - round(credit * gain / 2 ** (logic_fixed.GAIN_BITS - logic_fixed.OFFSET_BITS))
+        units = round(prediction * 2 ** logic_fixed.PREDICTION_BITS)
+        residue = logic_fixed.residue(magnitude, negative, gain, units, offset) / 2 ** logic_fixed.RESIDUE_BITS
+        if closed:
+            extra_p, extra_i = (1, 2) if wide else (0, 0)
+            p = logic_fixed.combine(regs.proportional, gain, extra_p)
+            q = logic_fixed.combine(regs.integral, gain, extra_i)
+            value = logic_fixed.bias(units, offset, negative)
+            bp = logic_fixed.scale_bias(regs.proportional, value, extra_p)
+            bi = logic_fixed.scale_bias(regs.integral, value, extra_i)
+            self.filt = logic_fixed.filter_step(self.filt, magnitude, negative, p, q, bp, bi, regs.pole)
+        return residue
+
+    @property
+    def smooth(self):
+        return self.filt.state / 2 ** logic_fixed.STATE_BITS
+
+    @property
+    def integral(self):
+        return self.filt.integrator / 2 ** logic_fixed.STATE_BITS
 
 
 SOURCES = ("plain", "vernier", "inl", "realign", "odd", "modulator", "fine")
@@ -178,6 +234,7 @@ class Loop:
         self.taps = list(dco_taps(p))
         self.words = [0.0] * len(self.taps)   # recent word deviations, newest first
         self.tdc = Tdc(p)
+        self.fixed = FixedLogic(p) if p.fixed_point and p.quantise else None
         self.dco_phase = 0.0                  # DCO periods gained over N.f since the first window
         self.start = p.initial_error_ps / p.t_dco_ps
         self.integral = self.smooth = float(p.fine_init)
@@ -187,6 +244,7 @@ class Loop:
         self.locked = False
         self.quiet = 0
         self.clamped = False
+        self.window = None
 
     def error_ps(self):
         return (self.start - self.dco_phase) * self.p.t_dco_ps
@@ -202,16 +260,24 @@ class Loop:
         if vernier:
             count, errors = self.tdc.vernier(delay)
             measured = count * p.vernier_step_ps
+            mode = logic_fixed.MODE_VERNIER
         else:
             count, errors = self.tdc.plain(delay + p.fixed_offset_ps)
             measured = count * p.plain_lsb_ps - p.fixed_offset_ps
+            mode = logic_fixed.MODE_FIXED if count >= 0 else logic_fixed.MODE_SIGNED
+        credit = errors.pop("credit", 0.0)
+        measured += credit * p.plain_lsb_ps
 
         # decode scales by its gain and removes its offset and the prediction
         decoded = (measured - p.tdc_offset_error_ps) * (1 + p.tdc_gain_error)
         errors["modulator"] = decoded - measured
-        residue = decoded / p.t_dco_ps - predicted
-        if p.quantise:
-            residue = math.floor(residue * RESIDUE_STEPS + 0.5) / RESIDUE_STEPS
+        if self.fixed:
+            self.window = (count, mode, predicted, credit)
+            residue = self.fixed.window(count, mode, predicted, credit, closed=False)
+        else:
+            residue = decoded / p.t_dco_ps - predicted
+            if p.quantise:
+                residue = math.floor(residue * RESIDUE_STEPS + 0.5) / RESIDUE_STEPS
         return residue, count, vernier, errors
 
     def judge_lock(self, residue):
@@ -222,8 +288,17 @@ class Loop:
             self.locked = True
 
     def filter(self, residue, proportional=1.0, integral=1.0):
-        """PI filter with one pole; the integral path acts a cycle late and holds while clamped."""
+        """PI filter with one pole; the integral path acts a cycle late and holds while clamped.
+
+        Returns the fine word's rounding, in LSB.
+        """
         p = self.p
+        if self.fixed:
+            count, mode, predicted, credit = self.window
+            self.fixed.window(count, mode, predicted, credit, wide=proportional != 1.0)
+            self.fine = self.fixed.filt.fine
+            self.smooth, self.integral = self.fixed.smooth, self.fixed.integral
+            return self.fine - self.smooth
         smooth = self.smooth + p.a * (proportional * p.kp * residue + self.integral - self.smooth)
         self.smooth = min(max(smooth, 0.0), FINE_MAX)
         if not self.clamped:
@@ -232,6 +307,16 @@ class Loop:
         self.fine = min(max(word, 0), FINE_MAX)
         self.clamped = smooth != self.smooth
         return self.fine - self.smooth
+
+    def preset_word(self, word):
+        """Filter state and integrator set to a word, as a register write does."""
+        if self.fixed:
+            self.fixed.preset(word)
+            self.fine = self.fixed.filt.fine
+            self.smooth, self.integral = self.fixed.smooth, self.fixed.integral
+            return
+        self.integral = self.smooth = word
+        self.fine = min(max(math.floor(word + 0.5), 0), FINE_MAX)
 
     def advance(self):
         """DCO over one reference period with the words in flight."""

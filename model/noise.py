@@ -12,12 +12,26 @@ SEGMENT = 8192
 
 @dataclass(frozen=True)
 class DcoNoise:
-    """Free-running DCO phase noise, L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz)."""
+    """Free-running DCO phase noise.
+
+    Either L(f) = L(1 MHz) (1 MHz / f)^2 (1 + fc / f) / (1 + fc / 1 MHz), or,
+    when a table of (offset, L) is given, straight lines between its points on
+    log axes, continued at the end slopes.
+    """
     l1mhz_dbc: float
     flicker_corner_hz: float = 0.0
+    table: tuple = ()
 
     def l_dbc(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
+        if self.table:
+            offsets = np.log10([point[0] for point in self.table])
+            levels = np.array([point[1] for point in self.table])
+            where = np.log10(frequency)
+            inside = np.interp(where, offsets, levels)
+            low = levels[0] + (where - offsets[0]) * (levels[1] - levels[0]) / (offsets[1] - offsets[0])
+            high = levels[-1] + (where - offsets[-1]) * (levels[-1] - levels[-2]) / (offsets[-1] - offsets[-2])
+            return np.where(where < offsets[0], low, np.where(where > offsets[-1], high, inside))
         shape = (1e6 / frequency) ** 2 * (1 + self.flicker_corner_hz / frequency)
         return self.l1mhz_dbc + 10 * np.log10(shape / (1 + self.flicker_corner_hz / 1e6))
 

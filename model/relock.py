@@ -80,6 +80,5 @@ def preload(loop, samples, wake):
         loop.offset_hz += step * wake.band_step_hz
         if abs(bands) > 8:
             raise ValueError("wake preload needs more than eight band steps")
-    loop.integral = loop.smooth = target
-    loop.fine = min(max(math.floor(target + 0.5), 0), FINE_MAX)
+    loop.preset_word(target)
     return bands

@@ -252,10 +252,12 @@ def test_realignment_loses_the_residue_once():
 def test_vernier_residue_carries_and_odd_offset_follows_sign():
     params = loop.LoopParams(vernier_step_ps=10.0, odd_vernier_ps=3.0)
     tdc = loop.Tdc(params)
-    counts = [tdc.vernier(4.0)[0] - 0.3 for _ in range(5)]
-    assert sum(counts) == 2
-    _, errors = tdc.vernier(-4.0)
+    # 4 ps read as 7 ps, so five windows carry 3.5 steps
+    counts = [tdc.vernier(4.0)[0] for _ in range(5)]
+    assert sum(counts) == 3 and set(counts) == {0, 1}
+    count, errors = tdc.vernier(-4.0)
     assert errors["odd"] == -3.0
+    assert count * 10.0 == pytest.approx(-4.0 + errors["odd"] + errors["vernier"])
 
 
 def test_inl_enters_the_count():
@@ -441,3 +443,34 @@ def test_cli_fails_on_unstable_or_bad_input():
     assert run_cli("figures", "--kp", "3000").returncode != 0
     assert run_cli("figures", "--kp", "fast").returncode != 0
     assert run_cli("corner").returncode != 0
+
+
+# the logic's own arithmetic
+
+def test_fixed_point_loop_follows_the_float_loop(designed):
+    params = replace(designed, ratio=20.1, vernier=True, initial_error_ps=300.0)
+    floating = loop.simulate(params, 400)["error_ps"]
+    fixed = loop.simulate(replace(params, fixed_point=True), 400)["error_ps"]
+    assert np.sqrt(np.mean((fixed[:60] - floating[:60]) ** 2)) < 10
+    assert np.std(fixed[200:]) < 15
+
+
+def test_fixed_point_fine_words_match_the_logic_transcription(designed):
+    from model import logic_fixed
+    params = replace(designed, ratio=20.1, vernier=True, fixed_point=True, initial_error_ps=300.0,
+                     frequency_error_hz=2e6)
+    run = loop.simulate(params, 600)
+    registers = loop.FixedLogic(params).registers
+    logic = logic_fixed.Loop(registers)
+    logic.filt = loop.FixedLogic(params).filt
+    position = 100
+    logic.window(1, *logic_fixed.tdc_pattern(position), logic_fixed.MODE_FIXED, 0)
+    words = []
+    for count, vernier, predicted in zip(run["count"], run["vernier"], run["prediction"]):
+        position += abs(int(count))
+        mode = logic_fixed.MODE_VERNIER if vernier else logic_fixed.MODE_FIXED
+        result = logic.window(int(count >= 0), *logic_fixed.tdc_pattern(position), mode,
+                              round(predicted * 2 ** 17))
+        words.append(result["fine"])
+    assert words == list(run["fine"].astype(int))
+    assert np.any(run["vernier"]) and len(set(words)) > 5
