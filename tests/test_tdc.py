@@ -6,9 +6,13 @@ import numpy as np
 import pytest
 
 from measure import tdc
+from measure import tdc_windows as plan
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 1.8
+VTH_N = 0.45
+VTH_P = -0.45
 
 
 def pattern(steps):
@@ -25,7 +29,7 @@ def laps(steps):
 
 def reads_table(positions, windows, signs=None):
     """Output levels held from each read time, with the reset read first."""
-    times = [tdc.RESET_END + tdc.GRID * 4] + [w.read for w in windows]
+    times = [plan.RESET_END + plan.GRID * 4] + [w.read for w in windows]
     signs = signs or [1] * len(windows)
     rows = []
     for time, steps, sign in zip(times, positions, [1] + list(signs)):
@@ -73,15 +77,14 @@ def test_multiple_transitions_rejected():
 
 
 def test_readings_and_stage_fit():
-    groups = [("fixed", "fixed_short", [1e-9] * 2, 4), ("fixed", "fixed_long", [4e-9] * 2, 4)]
-    windows = tdc.schedule(groups)
+    groups = [("fixed", "fixed_short", [1e-9] * 2), ("fixed", "fixed_long", [4e-9] * 2)]
+    windows = plan.schedule(groups)
     stage = 75e-12
     offset = -4 / 3
     steps = [0]
     for window in windows:
         steps.append(steps[-1] + int(round(window.delay / stage + offset)))
-    table = reads_table(steps, windows)
-    results = tdc.readings(table, windows, VDD)
+    results = tdc.readings(reads_table(steps, windows), windows, VDD)
     assert [r[0] for r in results] == [12, 12, 52, 52]
     figures = tdc.fixed_figures(windows, results)
     assert figures["stage_ps"] == pytest.approx(75, abs=0.5)
@@ -90,7 +93,7 @@ def test_readings_and_stage_fit():
 
 
 def test_fit_catches_factor_of_two_and_swapped_delays():
-    stage, offset = tdc.linear_fit([1e-9, 4e-9], [13.3, 53.3])
+    stage, _ = tdc.linear_fit([1e-9, 4e-9], [13.3, 53.3])
     assert stage == pytest.approx(75e-12, rel=0.01)
     stage_double, _ = tdc.linear_fit([1e-9, 4e-9], [26.6, 106.6])
     assert stage_double == pytest.approx(37.5e-12, rel=0.01)
@@ -101,97 +104,334 @@ def test_fit_catches_factor_of_two_and_swapped_delays():
 
 
 def test_bad_start_counts_misreads():
-    windows = tdc.schedule([("fixed", "bad_start", [2e-9] * 3, 4)])
+    windows = plan.schedule([("fixed", "bad_start", [2e-9] * 3)])
     results = [(27, 1), (80, 1), None]
     assert tdc.bad_start_errors(windows, results, 75e-12, -0.5, True) == 2
     assert tdc.bad_start_errors(windows, results[:1], 75e-12, -0.5, False) == 1
 
 
-def test_signed_sign_and_offsets():
+def signed_windows(range_delays):
+    groups = [("signed", plan.group_name("odd", d, 1e-9), [d, -d] * 2) for d in plan.ODD_DELAYS]
+    groups += [("signed", plan.group_name("range", d, 1e-9), [d, -d] * 2) for d in range_delays]
+    return plan.schedule(groups)
+
+
+def test_signed_offsets_and_range():
     stage = 75e-12
-    odd = 1.0
-    groups = [("signed", f"odd_{d * 1e9:g}", [d, -d], 4) for d in tdc.ODD_DELAYS]
-    groups += [("signed", f"range_{d * 1e9:g}", [d, -d], 4) for d in (0.2e-9, 1e-9, 9e-9)]
-    windows = tdc.schedule(groups)
+    windows = signed_windows((0.2e-9, 1e-9, 9e-9))
     results = []
     for window in windows:
-        counts = abs(window.delay) / stage + odd
-        if window.group == "range_9":
+        counts = abs(window.delay) / stage + 1.0 + 0.4 * (window.delay > 0)
+        if abs(window.delay) == 9e-9:
             counts += 5
         results.append((int(round(counts)), int(window.delay > 0)))
     figures = tdc.signed_figures(windows, results, stage)
-    assert figures["odd_offset_ps"] == pytest.approx(75, abs=20)
+    assert figures["odd_offset_ps"] == pytest.approx(90, abs=20)
+    assert figures["even_offset_ps"] == pytest.approx(30, abs=20)
     assert figures["plain_range_ns"] == pytest.approx(1.0)
 
     swapped = [(r[0], 1 - r[1]) for r in results]
     assert tdc.signed_figures(windows, swapped, stage)["plain_range_ns"] == 0
 
 
+def test_range_uses_the_mean_over_repeated_windows():
+    # shaped counts alternate around the delay, so single windows miss by up to a stage and the mean does not
+    stage = 100e-12
+    windows = signed_windows((4e-9, 8e-9))
+    results = []
+    flip = {}
+    for window in windows:
+        flip[window.delay] = 1 - flip.get(window.delay, 0)
+        ideal = abs(window.delay) / stage
+        counts = ideal + (2 if flip[window.delay] else -2) if window.group.startswith("range") else ideal
+        results.append((int(round(counts)), int(window.delay > 0)))
+    assert tdc.signed_figures(windows, results, stage)["plain_range_ns"] == pytest.approx(8.0)
+
+
+def test_signed_figures_fail_on_an_invalid_reading():
+    windows = signed_windows((1e-9,))
+    results = [(10, int(w.delay > 0)) for w in windows]
+    results[-1] = None
+    with pytest.raises(ValueError):
+        tdc.signed_figures(windows, results, 100e-12)
+
+
+def ring_table(times, transitions, names=tdc.SLOW):
+    """Ring node voltages from (time, stage) transitions, each toggling its node with a 10 ps ramp."""
+    table = {"time": times}
+    for stage, name in enumerate(names):
+        level = np.full(times.size, VDD * tdc.RESET_PATTERN[stage])
+        for when in sorted(t for t, s in transitions if s == stage):
+            ramp = np.clip((times - when) / 10e-12 + 0.5, 0, 1)
+            start = level[np.searchsorted(times, when - 10e-12)]
+            level = np.where(times >= when - 5e-12, start + (VDD - 2 * start) * ramp, level)
+        table[name] = level
+    return table
+
+
+def test_inl_by_position_finds_the_slow_stage():
+    stage = 80e-12
+    times = np.arange(0, 30e-9, 1e-12)
+    windows = [plan.Window(2e-9, 4e-9, "signed", "range_+4", 12e-9), plan.Window(18e-9, -4e-9, "signed", "range_-4", 28e-9)]
+    transitions = []
+    for window in windows:
+        begin = window.start + min(window.delay, 0.0)
+        when = begin
+        step = len(transitions)
+        while when < begin + 4e-9:
+            position = step % tdc.POSITIONS
+            # position 5 is 20 ps slower than the others
+            when += stage + (20e-12 if position == 5 else 0.0)
+            transitions.append((when, position % tdc.STAGES))
+            step += 1
+    figures = tdc.inl_figures(ring_table(times, transitions), windows, VDD)
+    inl = [figures[f"inl_position_{k}_ps"] for k in range(tdc.POSITIONS)]
+    assert max(np.abs(inl)) == pytest.approx(figures["inl_ps"])
+    assert 9 < figures["inl_ps"] < 12
+    jumps = np.diff(inl)
+    assert np.argmax(jumps) + 1 == 5
+    assert jumps[4] == pytest.approx(20 - 20 / 18, abs=1)
+
+
 def edges_table(times, traces):
     table = {"time": np.asarray(times)}
-    for ring in ("n", "f", "killb"):
-        for stage in range(tdc.STAGES):
-            table[f"v(xdut.{ring}{stage})"] = np.zeros(len(times)) + (VDD if ring == "killb" else 0)
+    for name in tdc.VERNIER_EDGE_COLUMNS[1:]:
+        held_high = name.startswith("xdut.killb") or name.startswith("xdut.xcore.") and name[11:].startswith(("sr", "fr"))
+        table[name] = np.zeros(len(times)) + (VDD if held_high else 0)
+    for stage in range(tdc.STAGES):
+        # run gates idle at run: footer on, header on
+        for ring in ("s", "f"):
+            table[f"xdut.xcore.{ring}r{stage}"] = np.full(len(times), VDD)
+            table[f"xdut.xcore.{ring}rb{stage}"] = np.zeros(len(times))
     table.update({name: np.asarray(values, dtype=float) for name, values in traces.items()})
     return table
 
 
-def step_trace(times, rise, fall=None):
-    trace = (np.asarray(times) >= rise).astype(float) * VDD
+def step_trace(times, rise, fall=None, low=0.0, high=VDD):
+    trace = np.where(np.asarray(times) >= rise, high, low).astype(float)
     if fall is not None:
-        trace[np.asarray(times) >= fall] = 0
+        trace[np.asarray(times) >= fall] = low
     return trace
 
 
+def ramp_trace(times, begin, end, low=0.0, high=VDD):
+    return low + (high - low) * np.clip((np.asarray(times) - begin) / (end - begin), 0, 1)
+
+
 def test_order_error_in_both_orders():
-    window = tdc.Window(1e-9, 0.0, "vernier", "vernier_+0", 3e-9)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3e-9)
     times = np.arange(0, 3e-9, 1e-12)
-    slow_first = edges_table(times, {"v(xdut.n2)": step_trace(times, 1.20e-9),
-                                     "v(xdut.f2)": step_trace(times, 1.25e-9)})
-    fast_first = edges_table(times, {"v(xdut.n2)": step_trace(times, 1.25e-9),
-                                     "v(xdut.f2)": step_trace(times, 1.20e-9)})
+    slow_first = edges_table(times, {"xdut.n2": step_trace(times, 1.20e-9), "xdut.f2": step_trace(times, 1.25e-9)})
+    fast_first = edges_table(times, {"xdut.n2": step_trace(times, 1.25e-9), "xdut.f2": step_trace(times, 1.20e-9)})
     assert not tdc.first_pair_order_error(slow_first, window, VDD)
     assert tdc.first_pair_order_error(fast_first, window, VDD)
 
 
-def test_kill_latency_takes_the_last_transition():
-    window = tdc.Window(1e-9, 0.0, "vernier", "vernier_+0", 4e-9)
+def kill_traces(times, offset, fired, slow_switch, fast_switch, cut):
+    """A kill at stage 5 fired by f3, the killed cells' inputs n4 and f4 falling, headers cut by a ramp."""
+    killed, pair = 5, 5 - tdc.KILL_REACH
+    off_level = VDD - abs(VTH_P)
+    ramp_begin = offset + cut - 50e-12 * off_level / VDD
+    return {
+        f"xdut.f{pair}": step_trace(times, offset + fired),
+        f"xdut.killb{killed}": VDD - step_trace(times, offset + fired + 100e-12),
+        "xdut.n4": VDD - step_trace(times, offset + slow_switch),
+        "xdut.f4": VDD - step_trace(times, offset + fast_switch),
+        f"xdut.xcore.srb{killed}": ramp_trace(times, ramp_begin, ramp_begin + 50e-12),
+        f"xdut.xcore.frb{killed}": ramp_trace(times, ramp_begin, ramp_begin + 50e-12),
+    }
+
+
+def test_kill_margin_known_answer_and_least_ring():
     times = np.arange(0, 4e-9, 1e-12)
-    table = edges_table(times, {"v(xdut.killb5)": VDD - step_trace(times, 2.0e-9),
-                                "v(xdut.n3)": step_trace(times, 1.9e-9),
-                                "v(xdut.f4)": step_trace(times, 1.5e-9, 2.06e-9),
-                                "v(xdut.n4)": step_trace(times, 1.5e-9, 2.02e-9)})
-    latency, stage = tdc.kill_latency(table, window, VDD)
-    assert stage == 5
-    assert latency == pytest.approx(60e-12, abs=2e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    edges = edges_table(times, kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.60e-9, 0.45e-9))
+    margins = tdc.kill_margins(edges, window, VDD, VTH_N, VTH_P)
+    found = {ring: margin for margin, _, ring, _ in margins}
+    assert found["slow"] == pytest.approx(200e-12, abs=3e-12)
+    assert found["fast"] == pytest.approx(150e-12, abs=3e-12)
+    assert {stage for *_, stage in margins} == {5}
 
 
-def test_trim_picks_step_nearest_ten_in_any_order():
-    times = np.arange(0, 80e-9, 1e-12)
-    traces = {"v(xdut.n0)": np.zeros(times.size), "v(xdut.f0)": np.zeros(times.size)}
-    windows = []
-    steps = [6, 7, 8, 9.4, 10.8, 12, 13, 14]
-    for code in (3, 0, 7, 1, 6, 2, 5, 4):
-        start = 1e-9 + len(windows) * 9e-9
-        windows.append(tdc.Window(start, 0.25e-9, "vernier", f"trim_{code}", start + 8e-9, False, code))
-        fast = 1.2e-9
-        slow = fast + 9 * steps[code] * 1e-12
-        for name, period in (("v(xdut.n0)", slow), ("v(xdut.f0)", fast)):
-            for lap in range(4):
-                edge = start + 0.2e-9 + lap * period
-                traces[name] += step_trace(times, edge, edge + period / 2)
-    figures = tdc.trim_figures(edges_table(times, traces), windows, VDD)
-    assert figures["trim_code"] == 3
-    assert figures["vernier_step_ps"] == pytest.approx(9.4, abs=0.1)
-    assert figures["trim_lsb_ps"] == pytest.approx(8 / 7, abs=0.05)
-    assert figures["fast_stage_ps"] == pytest.approx(1200 / 18, abs=0.5)
+def test_kill_margin_least_over_windows_in_both_orders():
+    times = np.arange(0, 8e-9, 1e-12)
+    first = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    second = plan.Window(4.5e-9, 0.0, "vernier", "vernier_+0", 7e-9)
+    for wide_first in (True, False):
+        switches = (0.75e-9, 0.49e-9) if wide_first else (0.49e-9, 0.75e-9)
+        early = kill_traces(times, first.start, 0.2e-9, switches[0], switches[0], 0.45e-9)
+        late = kill_traces(times, second.start, 0.2e-9, switches[1], switches[1], 0.45e-9)
+        traces = {name: np.where(times >= second.start - 0.1e-9, late[name], early[name]) for name in early}
+        figures = tdc.kill_figures(edges_table(times, traces), [first, second], VDD, VTH_N, VTH_P)
+        assert figures["kill_margin_ps"] == pytest.approx(40, abs=3)
+        assert figures["kills"] == 4
+
+
+def test_kill_too_late_is_negative():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    edges = edges_table(times, kill_traces(times, 1e-9, 0.2e-9, 0.40e-9, 0.40e-9, 0.45e-9))
+    assert tdc.kill_figures(edges, [window], VDD, VTH_N, VTH_P)["kill_margin_ps"] == pytest.approx(-50, abs=3)
+
+
+def test_killed_node_that_moves_counts_negative():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.65e-9, 0.45e-9)
+    # n5 creeps up by 0.3 V after its header is cut
+    traces["xdut.n5"] = ramp_trace(times, 1.8e-9, 2.2e-9, 0.0, 0.3)
+    margins = tdc.kill_margins(edges_table(times, traces), window, VDD, VTH_N, VTH_P)
+    assert min(margins)[0] < 0
+    assert {ring for margin, _, ring, _ in margins if margin < 0} == {"slow"}
+
+
+def test_no_kill_cannot_be_measured():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    with pytest.raises(ValueError):
+        tdc.kill_figures(edges_table(times, {}), [window], VDD, VTH_N, VTH_P)
+
+
+def shaping_results(windows, stage, shaped):
+    """Plain counts quantised with the residue carried into the next window, or dropped."""
+    results = []
+    residue = 0.0
+    for window in windows:
+        if window.mode == "vernier":
+            results.append((2, 1))
+            residue = 0.0
+            continue
+        exact = window.delay / stage + 3 + (residue if shaped else 0.0)
+        results.append((int(np.floor(exact)), 1))
+        residue = exact - np.floor(exact)
+    return results
+
+
+def test_shaping_error_known_answer():
+    # fractions of 0.9 and 0.1 stage in runs of four: dropped residues pile up over each run
+    stage = 100e-12
+    fractions = [0.9] * 4 + [0.1] * 4 + [0.9] * 4
+    delays = [(20 + k + fraction) * stage for k, fraction in enumerate(fractions)]
+    windows = plan.schedule([("fixed", "mash_fixed", delays)])
+    shaped, found_stage = tdc.shaping_error(windows, shaping_results(windows, stage, True))
+    assert found_stage == pytest.approx(stage, rel=0.05)
+    assert shaped < 0.7 * stage
+    unshaped, _ = tdc.shaping_error(windows, shaping_results(windows, stage, False))
+    assert unshaped > 1.2 * stage
+    order = plan.schedule(plan.order_plan())
+    assert tdc.shaping_error(order, shaping_results(order, stage, True))[0] <= stage
+
+
+def test_shaping_error_restarts_at_vernier_windows():
+    stage = 100e-12
+    groups = [("fixed", "mash_fixed", [2.05e-9, 2.15e-9, 2.25e-9]), ("vernier", "mash_vernier", [3e-12]),
+              ("fixed", "mash_fixed", [2.05e-9, 2.15e-9, 2.25e-9])]
+    windows = plan.schedule(groups)
+    # every plain window reads 0.5 stage high, a constant the fit cannot take for a slope
+    results = []
+    for window in windows:
+        results.append((2, 1) if window.mode == "vernier" else (int(round(window.delay / stage + 0.5 + 3)), 1))
+    worst, _ = tdc.shaping_error(windows, results)
+    assert worst < 1.6 * stage
+
+
+def test_shaping_error_fails_on_an_invalid_reading():
+    windows = plan.schedule(plan.order_plan())
+    results = shaping_results(windows, 100e-12, True)
+    results[3] = None
+    with pytest.raises(ValueError):
+        tdc.shaping_error(windows, results)
+
+
+def free_ring_table(steps_ps, fast_stage=75e-12):
+    segments = plan.trim_segments()
+    times = np.arange(0, segments[-1][2] + 1e-9, 1e-12)
+    traces = {"n0": np.zeros(times.size), "f0": np.zeros(times.size)}
+    for code, begin, end in segments:
+        for name, stage in (("n0", fast_stage + steps_ps[code] * 1e-12), ("f0", fast_stage)):
+            period = tdc.POSITIONS * stage
+            edge = begin + 0.1e-9
+            while edge < end:
+                inside = (times >= edge) & (times < edge + period / 2) & (times < end)
+                traces[name][inside] = VDD
+                edge += period
+    return dict(traces, time=times)
+
+
+def test_trim_steps_from_free_running_periods():
+    steps = [6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0]
+    figures = tdc.trim_figures(free_ring_table(steps), VDD)
+    for code, step in enumerate(steps):
+        assert figures[f"step_code_{code}_ps"] == pytest.approx(step, abs=0.2)
+    assert figures["trim_code"] == 4
+    assert figures["vernier_step_ps"] == pytest.approx(10.0, abs=0.2)
+    assert figures["trim_lsb_ps"] == pytest.approx(1.0, abs=0.05)
+    assert figures["fast_stage_ps"] == pytest.approx(75, abs=0.5)
+    assert figures["slow_stage_ps"] == pytest.approx(85, abs=0.5)
+
+
+def test_trim_step_sign_follows_the_rings():
+    # a fast ring slower than the slow one gives a negative step, never its magnitude
+    figures = tdc.trim_figures(free_ring_table([-4.0] * 8), VDD)
+    assert figures["vernier_step_ps"] == pytest.approx(-4.0, abs=0.2)
+
+
+def test_lms_code_steps_toward_the_window_either_way():
+    rising = {code: (6.0 + code) * 1e-12 for code in range(8)}
+    falling = {code: (13.0 - code) * 1e-12 for code in range(8)}
+    assert tdc.lms_code(rising) == 4
+    assert tdc.lms_code({c: v - 3e-12 for c, v in rising.items()}) == 6
+    assert tdc.lms_code({c: v + 4e-12 for c, v in rising.items()}) == 1
+    assert tdc.lms_code({c: v - 3e-12 for c, v in falling.items()}) == 1
+    assert tdc.lms_code({c: v + 9e-12 for c, v in rising.items()}) == 0
+    assert tdc.lms_code({c: v - 10e-12 for c, v in rising.items()}) == 7
+
+
+def test_trim_fails_when_a_ring_stops():
+    table = free_ring_table([10.0] * 8)
+    segment = plan.trim_segments()[5]
+    table["f0"][table["time"] >= segment[1]] = 0.0
+    with pytest.raises(ValueError):
+        tdc.trim_figures(table, VDD)
 
 
 def test_mash_phase_stays_bounded_and_repeats():
-    phases = tdc.mash_phases(20.1, 30)
+    phases = plan.mash_phases(20.1, 30)
     assert max(abs(p) for p in phases) < 2e-9
     assert phases[0] == 0
     assert phases[10] == pytest.approx(0, abs=1e-15)
+
+
+def test_plans_hold_their_groups():
+    vernier = plan.schedule(plan.vernier_plan())
+    for delay in plan.VERNIER_DELAYS:
+        assert sum(w.group == plan.group_name("vernier", delay) for w in vernier) == plan.VERNIER_REPEATS
+    assert vernier[0].realign and not any(w.realign for w in vernier[1:])
+    order = plan.schedule(plan.order_plan())
+    assert [w.mode for w in order].count("vernier") == 2
+    assert order[-1].mode == "vernier" and order[-1].realign
+    plain = plan.schedule(plan.plain_plan())
+    assert max(abs(w.delay) for w in plain) == pytest.approx(9e-9)
+    for window, following in zip(plain, plain[1:]):
+        assert following.start + min(following.delay, 0) > window.read
+
+
+def test_stimulus_covers_every_window():
+    for name in ("trim", "plain", "vernier", "order"):
+        text = tdc.stimulus(name, VDD)
+        assert text.rstrip().splitlines()[-1].startswith(".tran ")
+    windows = plan.schedule(plan.vernier_plan())
+    text, stop = plan.stimulus(windows, VDD)
+    assert stop > windows[-1].read
+    assert text.count("\n") == 10
+    with pytest.raises(ValueError):
+        tdc.stimulus("nothing", VDD)
+
+
+def run_measure(*arguments, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "measure.tdc", *arguments], env=environment,
+                          capture_output=True, cwd=ROOT)
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
@@ -199,8 +439,26 @@ def test_garbled_and_missing_files_fail(tmp_path):
         tdc.read_table(os.path.join(CASES, "tdc_garbled_reads.txt"), tdc.READ_COLUMNS)
     with pytest.raises(ValueError):
         tdc.read_table(os.path.join(CASES, "tdc_missing_column_reads.txt"), tdc.READ_COLUMNS)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    done = subprocess.run([sys.executable, "-m", "measure.tdc"], env=environment, capture_output=True,
-                          cwd=os.path.dirname(CASES) + "/..")
-    assert done.returncode != 0
-    assert b" = " not in done.stdout
+    with pytest.raises(ValueError):
+        tdc.read_table(os.path.join(CASES, "tdc_text_in_edges.txt"), tdc.TRIM_EDGE_COLUMNS)
+    for name in ("trim", "plain", "vernier", "order"):
+        done = run_measure(name, str(tmp_path), folder=tmp_path)
+        assert done.returncode != 0
+        assert b" = " not in done.stdout
+    assert run_measure("stimulus", "nothing", "1.8", folder=tmp_path).returncode != 0
+    assert run_measure(folder=tmp_path).returncode != 0
+
+
+def test_a_group_that_cannot_be_measured_fails(tmp_path):
+    # every column is there, but the run ends before the plan's later windows
+    columns = sorted(set(tdc.READ_COLUMNS[1:] + tdc.VERNIER_EDGE_COLUMNS[1:]))
+    times = np.arange(0, 12e-9, plan.GRID)
+    rows = np.column_stack([times] + [np.where(np.arange(times.size) % 2, VDD, 0.0)] * len(columns))
+    for name in ("tdc_reads.txt", "tdc_edges.txt"):
+        np.savetxt(tmp_path / name, rows, header=" ".join(["time"] + columns), comments="")
+    with open(tmp_path / "tdc_vernier.log", "w") as log:
+        log.write("vth_n = 4.5e-01\nvth_p = -4.5e-01\n")
+    for name in ("plain", "vernier", "order"):
+        done = run_measure(name, str(tmp_path), folder=tmp_path)
+        assert done.returncode != 0
+        assert b"tdc:" in done.stderr

@@ -1,0 +1,198 @@
+from typing import NamedTuple
+
+import numpy as np
+
+# bench timing; outputs are read on a 0.25 ns grid
+GRID = 0.25e-9
+RESET_START = 0.5e-9
+RESET_END = 2.5e-9
+FIRST_WINDOW = 5e-9
+SETTLE = 2.5e-9
+LEAD = 1.5e-9
+REF_TAIL = 1e-9
+MODE_LEAD = 0.75e-9
+PULSE = 1e-9
+EDGE = 60e-12
+
+# plain deck
+FIXED_SHORT = 1e-9
+FIXED_LONG = 4e-9
+BAD_START = 2e-9
+ODD_DELAYS = (0.3e-9, 0.8e-9, 1.3e-9)
+RANGE_DELAYS = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 9e-9)
+PLAIN_REPEATS = 2
+
+# Vernier deck
+VERNIER_DELAYS = (0.0, 2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12)
+VERNIER_REPEATS = 3
+SPREAD_DELAYS = tuple((-1) ** k * (2 * k + 0.5) * 1e-12 for k in range(5))
+
+# modulator-order deck
+MASH_RATIO = 20.1
+MASH_CYCLES = 11
+DCO_PERIOD = 1e-9
+MASH_RESIDUE = 3e-12
+VERNIER_WINDOW = 40e-12
+LATE_PERIODS = 2
+
+# trim deck
+TRIM_CODES = 8
+TRIM_SEGMENT = 5e-9
+TRIM_SETTLE = 1.5e-9
+GO_DELAY = 0.5e-9
+
+
+class Window(NamedTuple):
+    start: float
+    delay: float
+    mode: str
+    group: str
+    read: float
+    realign: bool = False
+    trim: int = 4
+
+
+def on_grid(time):
+    return round(np.ceil(time / GRID - 1e-6) * GRID, 15)
+
+
+def group_name(prefix, delay, unit=1e-12):
+    return f"{prefix}_{delay / unit:+g}"
+
+
+def mash_phases(ratio=MASH_RATIO, cycles=MASH_CYCLES, period=DCO_PERIOD):
+    """ckv less ref at each reference edge for a MASH 1-1 divider locked at the given ratio."""
+    integer = int(ratio)
+    fraction = ratio - integer
+    first = second = 0.0
+    carry_before = 0
+    elapsed = 0
+    phases = []
+    for cycle in range(cycles):
+        phases.append((elapsed - cycle * ratio) * period)
+        first += fraction
+        carry_first = int(first)
+        first -= carry_first
+        second += first
+        carry_second = int(second)
+        second -= carry_second
+        elapsed += integer + carry_first + carry_second - carry_before
+        carry_before = carry_second
+    return phases
+
+
+def plain_plan():
+    """Windows as (mode, group, delays); the delay is ckv (or ckv_late) less ref."""
+    groups = [("fixed", "bad_start", [BAD_START] * PLAIN_REPEATS),
+              ("fixed", "fixed_short", [FIXED_SHORT] * PLAIN_REPEATS),
+              ("fixed", "fixed_long", [FIXED_LONG] * PLAIN_REPEATS)]
+    for delay in ODD_DELAYS:
+        groups.append(("signed", group_name("odd", delay, 1e-9), [delay, -delay] * PLAIN_REPEATS))
+    for delay in RANGE_DELAYS:
+        groups.append(("signed", group_name("range", delay, 1e-9), [delay, -delay] * PLAIN_REPEATS))
+    return groups
+
+
+def vernier_plan():
+    groups = []
+    for delay in VERNIER_DELAYS:
+        groups.append(("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS))
+    groups.append(("vernier", "spread", list(SPREAD_DELAYS)))
+    return groups
+
+
+def order_plan():
+    groups = []
+    for phase in mash_phases():
+        delay = phase + MASH_RESIDUE
+        if abs(delay) < VERNIER_WINDOW:
+            groups.append(("vernier", "mash_vernier", [delay]))
+        else:
+            groups.append(("fixed", "mash_fixed", [delay + LATE_PERIODS * DCO_PERIOD]))
+    return groups
+
+
+PLANS = {"plain": plain_plan, "vernier": vernier_plan, "order": order_plan}
+
+
+def schedule(groups):
+    windows = []
+    start = FIRST_WINDOW
+    previous = "fixed"
+    for mode, group, delays in groups:
+        for delay in delays:
+            start += max(-delay, 0.0)
+            read = on_grid(start + max(delay, 0.0) + SETTLE)
+            # a Vernier window after a plain one starts from realigned rings
+            realign = mode == "vernier" and previous != "vernier"
+            windows.append(Window(start, delay, mode, group, read, realign))
+            start = read + LEAD
+            previous = mode
+    return windows
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:.4g}" for t, v in points) + ")"
+
+
+def _pulses(edges, high):
+    """edges: (rising, falling) pairs"""
+    points = [(0.0, 0.0)]
+    for rise, fall in sorted(edges):
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, high),
+                   (fall - EDGE / 2, high), (fall + EDGE / 2, 0.0)]
+    return points
+
+
+def _levels(changes, initial):
+    points = [(0.0, initial)]
+    level = initial
+    for time, value in changes:
+        if value != level:
+            points += [(time - EDGE / 2, level), (time + EDGE / 2, value)]
+            level = value
+    return points
+
+
+def stimulus(windows, vdd):
+    """Sources of the window decks and their .tran stop time (s); each source feeds a bench driver."""
+    # a Vernier window ends at the latest when ref falls; realignment follows the read
+    ref = [(w.start, w.read - REF_TAIL) for w in windows]
+    ckv = [(w.start + w.delay, w.start + w.delay + PULSE) for w in windows if w.mode != "fixed"]
+    late = [(w.start + w.delay, w.start + w.delay + PULSE) for w in windows if w.mode == "fixed"]
+    fixed = [(w.start - MODE_LEAD, vdd * (w.mode == "fixed")) for w in windows]
+    vmode = [(w.start - MODE_LEAD, vdd * (w.mode == "vernier")) for w in windows]
+    realign = [(w.start - LEAD + 0.2e-9, w.start - 0.3e-9) for w in windows if w.realign]
+    sources = {
+        "ref": _pulses(ref, vdd),
+        "ckv": _pulses(ckv, vdd),
+        "ckv_late": _pulses(late, vdd),
+        "rst": _pulses([(RESET_START, RESET_END)], vdd),
+        "fixed": _levels(fixed, fixed[0][1]),
+        "vmode": _levels(vmode, vmode[0][1]),
+        "realign": _pulses(realign, vdd),
+    }
+    for bit in range(3):
+        sources[f"trim{bit}"] = [(0.0, vdd * ((windows[0].trim >> bit) & 1))]
+    lines = [f"v{name}_s {name}_s 0 {_pwl(points)}" for name, points in sources.items()]
+    stop = on_grid(windows[-1].read + 1e-9)
+    return "\n".join(lines) + "\n", stop
+
+
+def trim_stimulus(vdd, codes=TRIM_CODES):
+    """Trim bits stepping through every code, one segment each, from the release of the rings' reset."""
+    changes = [[] for _ in range(3)]
+    for code, begin, _ in trim_segments(codes):
+        for bit in range(3):
+            changes[bit].append((begin - TRIM_SETTLE, vdd * ((code >> bit) & 1)))
+    lines = [f"vrst_s rst_s 0 {_pwl(_pulses([(RESET_START, RESET_END)], vdd))}",
+             f"vgo_s go_s 0 {_pwl(_levels([(RESET_END + GO_DELAY, vdd)], 0.0))}"]
+    for bit in range(3):
+        lines.append(f"vtrim{bit}_s trim{bit}_s 0 {_pwl(_levels(changes[bit], 0.0))}")
+    return "\n".join(lines) + "\n", RESET_END + codes * TRIM_SEGMENT
+
+
+def trim_segments(codes=TRIM_CODES):
+    """(code, begin, end) of the part of each segment in which the rings run at that code alone."""
+    return [(code, RESET_END + code * TRIM_SEGMENT + TRIM_SETTLE, RESET_END + (code + 1) * TRIM_SEGMENT)
+            for code in range(codes)]
