@@ -40,24 +40,28 @@ proc run_deck {name text} {
     puts $out $text
     close $out
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    set errors [file join $dir $name.err]
+    # stderr goes to a file of its own, because its notes land inside printed lines when mixed
+    if {[catch {exec ngspice -b $path > $log 2> $errors} message]} {
         fail "ngspice failed on $name.sp ($message); see $log"
     }
     set values [dict create]
-    set in [open $log r]
-    while {[gets $in line] >= 0} {
-        if {[regexp -nocase {^\s*warning\y} $line]} {
-            continue
+    foreach file [list $log $errors] {
+        set in [open $file r]
+        while {[gets $in line] >= 0} {
+            if {[regexp -nocase {^\s*warning\y} $line]} {
+                continue
+            }
+            if {[regexp -nocase {^\s*error\y|\mfailed\M|out of interval|timestep too small|aborted} $line]} {
+                close $in
+                fail "$name.sp: $line"
+            }
+            if {$file eq $log && [regexp {^([a-z_][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> key value]} {
+                dict lappend values $key $value
+            }
         }
-        if {[regexp -nocase {^\s*error\y|\mfailed\M|out of interval|timestep too small} $line]} {
-            close $in
-            fail "$name.sp: $line"
-        }
-        if {[regexp {^([a-z_][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> key value]} {
-            dict lappend values $key $value
-        }
+        close $in
     }
-    close $in
     return $values
 }
 
@@ -234,6 +238,8 @@ if {[llength $rows] != $phases} {
 }
 
 set held [concat $ring $starve]
+set capacitance_file [file join $dir dco_noise_capacitance.txt]
+file delete $capacitance_file
 set deck [circuit "dco noise at held operating points" "dc $vdd"]
 append deck [static_codes $band $fine]
 foreach node $held index {0 1 2 p n} value [lindex $rows 0] {
@@ -263,7 +269,7 @@ destroy all
 alter @vhold$index\[acmag\] = 1
 ac lin 1 1e9 1e9
 let capacitance = abs(imag(i(vhold$index))) / (2 * pi * 1e9)
-print capacitance
+print capacitance >> $capacitance_file
 alter @vhold$index\[acmag\] = 0
 destroy all
 "
@@ -279,14 +285,11 @@ destroy all
 append deck ".endc
 .end
 "
-set values [run_deck dco_noise_points $deck]
-set out [open [file join $dir dco_noise_capacitance.txt] w]
-foreach value [need $values capacitance [expr {3 * $phases}]] {
-    puts $out "capacitance = $value"
-}
-close $out
+run_deck dco_noise_points $deck
 
 if {[catch {exec python3 -m measure.dco_noise figures $dir 2>@1} output]} {
     fail "measure.dco_noise figures: $output"
 }
+puts "note: phase noise is an estimate from the schematic, by the impulse sensitivity of 3 fC kicks and .noise at\
+held operating points; supply, substrate and output-stage noise are left out"
 puts $output

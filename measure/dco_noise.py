@@ -70,7 +70,7 @@ def read_setup(path):
     return setup
 
 
-def read_columns(path, count=None):
+def read_columns(path, count=None, finite=True):
     """A wrdata table written with wr_singlescale and wr_vecnames: names, then one column a vector."""
     try:
         with open(path) as handle:
@@ -84,7 +84,7 @@ def read_columns(path, count=None):
         raise DataError(f"{path}: {len(header)} names for {data.shape[1] if data.size else 0} columns")
     if count is not None and len(header) != count:
         raise DataError(f"{path}: {len(header)} columns, expected {count}")
-    if not np.all(np.isfinite(data)):
+    if not np.all(np.isfinite(data if finite else data[:, 0])):
         raise DataError(f"{path}: values that are not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DataError(f"{path}: the first column does not rise")
@@ -272,8 +272,12 @@ def time_average(time, value, mask):
 
 
 def read_noise(path):
-    """Per-device noise densities (A/sqrt(Hz) through a 1 ohm sense) from a noise1 wrdata table."""
-    header, data = read_columns(path)
+    """Per-device noise densities (A/sqrt(Hz) through a 1 ohm sense) from a noise1 wrdata table.
+
+    The kit gives some cold devices a negative thermal noise, which ngspice prints as nan in
+    that device's own part (.id) while leaving its total finite, so only totals and 1/f parts
+    must be finite."""
+    header, data = read_columns(path, finite=False)
     if header[0] != "frequency":
         raise DataError(f"{path}: the first column is {header[0]}, not frequency")
     frequency = data[:, 0]
@@ -291,7 +295,10 @@ def read_noise(path):
             total[device] = column
     if not total:
         raise DataError(f"{path}: no per-device noise")
-    if any(np.any(column < 0) for column in total.values()):
+    used = list(total.values()) + list(flicker.values())
+    if not all(np.all(np.isfinite(column)) for column in used):
+        raise DataError(f"{path}: a device's noise is not finite")
+    if any(np.any(column < 0) for column in used):
         raise DataError(f"{path}: negative noise density")
     for device in total:
         flicker.setdefault(device, np.zeros_like(frequency))
@@ -402,14 +409,14 @@ def read_points(path):
     return data[:, 0]
 
 
-def read_capacitance(path):
+def read_capacitance(path, count):
     try:
         with open(path) as handle:
-            values = [float(line.split("=")[1]) for line in handle if line.strip().startswith("capacitance")]
+            values = [float(line.split("=")[1]) for line in handle if line.strip()]
     except (OSError, IndexError, ValueError) as error:
         raise DataError(f"cannot read {path}: {error}") from None
-    if not values or not all(math.isfinite(value) and value > 0 for value in values):
-        raise DataError(f"{path}: no positive node capacitance")
+    if len(values) != count or not all(math.isfinite(value) and value > 0 for value in values):
+        raise DataError(f"{path}: expected {count} positive node capacitances")
     return float(np.mean(values))
 
 
@@ -442,7 +449,7 @@ def figures(folder):
     white = ring_white / (2 * math.pi * FIT_OFFSET) ** 2 + starve_white[at] / FIT_OFFSET ** 2
     flicker = ring_flicker[at] / (2 * math.pi * FIT_OFFSET) ** 2 + starve_flicker[at] / FIT_OFFSET ** 2
 
-    capacitance = read_capacitance(os.path.join(folder, CAPACITANCE_FILE))
+    capacitance = read_capacitance(os.path.join(folder, CAPACITANCE_FILE), RING_NODES * len(times))
     charge_swing = capacitance * setup["vdd"]
     gamma_dc, gamma_rms = gamma_statistics(phases, h_samples * charge_swing)
 

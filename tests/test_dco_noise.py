@@ -142,7 +142,13 @@ def test_noise_table_reads_devices():
     assert flicker["m.xdco.xmp0.msky130_fd_pr__pfet_01v8"][0] == pytest.approx(3e-11)
 
 
-@pytest.mark.parametrize("name", ["dco_noise_table_garbled.txt", "dco_noise_table_short.txt", "no_such_table.txt"])
+def test_nan_in_a_part_is_ignored():
+    _, total, _ = dco_noise.read_noise(CASES / "dco_noise_table_cold.txt")
+    assert np.all(np.isfinite(total["m.xbias.xm1.msky130_fd_pr__nfet_01v8"]))
+
+
+@pytest.mark.parametrize("name", ["dco_noise_table_garbled.txt", "dco_noise_table_short.txt", "dco_noise_table_nan.txt",
+                                  "no_such_table.txt"])
 def test_bad_noise_table_fails(name):
     with pytest.raises(dco_noise.DataError):
         dco_noise.read_noise(CASES / name)
@@ -166,3 +172,14 @@ def test_kicks_too_close_fail(tmp_path):
     setup_path.write_text("\n".join(lines) + "\n")
     with pytest.raises(dco_noise.DataError):
         responses(tmp_path)
+
+
+def test_capacitance_count_must_match(tmp_path):
+    path = tmp_path / dco_noise.CAPACITANCE_FILE
+    path.write_text("capacitance = 1.0e-13\ncapacitance = 3.0e-13\n")
+    assert dco_noise.read_capacitance(path, 2) == pytest.approx(2e-13)
+    with pytest.raises(dco_noise.DataError):
+        dco_noise.read_capacitance(path, 3)
+    path.write_text("capacitance = Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(dco_noise.DataError):
+        dco_noise.read_capacitance(path, 1)
