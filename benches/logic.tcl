@@ -16,7 +16,7 @@ if {[info exists env(LOGIC_PYTHON)]} {
 set image [file join $dir tb_reset.vvp]
 set sources [lsort [glob [file join $root logic *.sv]]]
 
-if {[catch {exec iverilog -g2012 -I [file join $root tests logic] -s tb_reset -o $image {*}$sources [file join $root tests logic tb_reset.sv] 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -I [file join $root logic] -I [file join $root tests logic] -s tb_reset -o $image {*}$sources [file join $root tests logic tb_reset.sv] 2>@1} message]} {
     puts stderr "logic: iverilog: $message"
     exit 1
 }

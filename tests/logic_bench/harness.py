@@ -9,8 +9,8 @@ from cocotb.triggers import Timer
 
 import plant
 
-# inputs that the analog top drives into the logic
-TDC_OUTPUTS = ("sign", "lap", "ph")
+# outputs of the logic read once a reference cycle
+FLAGS = ("lock", "lol", "cfg_error", "cal_fail", "en_dco", "en_div", "en_out")
 
 
 def read(handle):
@@ -61,20 +61,22 @@ class Bench:
         self.ref_skew_ps = 0.0
 
         self.ref_rises = []
-        self.ckv_rises = []      # (time, ckv_late time, phase excess in DCO periods, period ps)
+        self.ckv_rises = []      # (time, ckv_late time, excess against N.f, period), all ps
         self.ckv_level = 0
         self.ckv_fall = None
         self.loaded = None
         self.tracker = plant.PhaseTracker(20.0)
         self.window_mode = "fixed"
-        self.realign_seen = 0
         self.codes = {}
+        self.tracing = False
+        self.trace = []
+        self.flags = {name: [] for name in FLAGS + ("band", "fine", "trim", "frequency")}
         self.queue = []
         self._cycle_done = False
 
         self.has = {name: hasattr(dut, name) for name in (
-            "lock", "lol", "cfg_error", "cal_fail", "trim", "dco_enable", "divider_enable",
-            "int_word", "frac_word", "mode", "standby_req", "integ_q", "clk_gate")}
+            "lock", "lol", "cfg_error", "cal_fail", "trim", "en_dco", "en_div", "en_out",
+            "int_word", "frac_word", "mode", "standby_req", "reg_write", "integ_q")}
 
     # stimulus
 
@@ -84,7 +86,7 @@ class Bench:
             self.dut.frac_word.value = frac_word
         if self.has["mode"]:
             self.dut.mode.value = mode
-        self.tracker = plant.PhaseTracker(plant.exact_ratio(int_word, frac_word) if mode == 1 else int_word)
+        self.tracker.ratio = plant.exact_ratio(int_word, frac_word) if mode in (1, 3) else int_word
 
     def check(self, name, passed, detail=""):
         self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
@@ -101,12 +103,18 @@ class Bench:
         dut.ph.value = self.tdc.ph
         if self.has["standby_req"]:
             dut.standby_req.value = 0
+        if self.has["reg_write"]:
+            dut.reg_write.value = 0
+            dut.reg_address.value = 0
+            dut.reg_data.value = 0
         self.set_word(int_word, frac_word, mode)
         await Timer(1, units="ps")
         self.now = 1
+        if not self.has["en_dco"]:
+            self.oscillator.start(self.now)
         self._apply_codes()
-        self.oscillator.start(self.now)
-        self.oscillator.release_divider(self.now, self._div_mod())
+        if not self.has["en_div"]:
+            self.oscillator.release_divider(self.now, self._div_mod())
         await self.run(reset_cycles)
         dut.rst_n.value = 1
 
@@ -126,14 +134,14 @@ class Bench:
         if (band, fine) != (self.oscillator.band, self.oscillator.fine):
             self.oscillator.advance(self.now)
             self.oscillator.set_code(band, fine)
-        if self.has["dco_enable"]:
-            enable = read(dut.dco_enable)
+        if self.has["en_dco"]:
+            enable = read(dut.en_dco)
             if enable == 1 and not self.oscillator.running:
                 self.oscillator.start(self.now)
             elif enable == 0 and self.oscillator.running:
                 self.oscillator.stop(self.now)
-        if self.has["divider_enable"]:
-            enable = read(dut.divider_enable)
+        if self.has["en_div"]:
+            enable = read(dut.en_div)
             if enable == 1 and not self.oscillator.divider_running and self.oscillator.running:
                 self.oscillator.release_divider(self.now, self._div_mod())
             elif enable == 0 and self.oscillator.divider_running:
@@ -183,6 +191,8 @@ class Bench:
 
     def _on_after_rise(self):
         self._apply_codes()
+        if self.tracing:
+            self._trace()
 
     def _on_ref_fall(self):
         self.dut.ref_clk.value = 0
@@ -195,25 +205,45 @@ class Bench:
             self.unknown += 1
             vmode, fixed, realign = 0, 1, 0
         self.window_mode = "fixed" if fixed else "vernier" if vmode else "signed"
-        if realign != self.realign_seen and self.window_mode == "vernier":
+        # the realign pulse runs from this falling edge to the next rising edge
+        if realign == 1:
             self.tdc.realign()
-        self.realign_seen = realign
+        self._watch()
         self.cycle += 1
         self._cycle_done = True
+
+    def _watch(self):
+        for name in FLAGS:
+            if self.has[name]:
+                value = read(getattr(self.dut, name))
+                if value is None:
+                    self.unknown += 1
+                self.flags[name].append(value)
+            else:
+                self.flags[name].append(None)
+        self.flags["band"].append(self.codes.get("band"))
+        self.flags["fine"].append(self.codes.get("fine"))
+        self.flags["trim"].append(read(self.dut.trim) if self.has["trim"] else None)
+        self.flags["frequency"].append(self.oscillator.target)
+
+    def flag(self, name):
+        """Last value of a watched output, None where the logic has no such output."""
+        values = self.flags[name]
+        return values[-1] if values else None
 
     def _on_ckv_rise(self):
         modulus = self._div_mod()
         self.oscillator.advance(self.now)
         period = self.oscillator.period_ps()
         if self.loaded is not None:
-            self.tracker.add(self.loaded)
+            self.tracker.add(self.loaded, period)
         self.oscillator.edge(self.now, modulus)
         if not 8 <= modulus <= 31:
             self.check("divider modulus in 8 to 31", False, f"{modulus} at {self.now} ps")
         self.loaded = modulus
         self.dut.ckv.value = 1
         late = self.now + 2 * period + self.p.late_delay_ps
-        self.ckv_rises.append((self.now, late, self.tracker.excess, period))
+        self.ckv_rises.append((self.now, late, self.tracker.excess_ps, period))
         del self.ckv_rises[:-8]
         self.ckv_fall = self.now + (modulus // 2) * period
 
@@ -246,7 +276,7 @@ class Bench:
         window = self.tdc.measure(self.window_mode, delay, fixed_stop, trim)
         self._drive_tdc()
 
-        residual = float("nan") if paired is None else delay - paired[2] * paired[3]
+        residual = float("nan") if paired is None else delay - paired[2]
         lock = read(dut.lock) if self.has["lock"] else 0
         self.windows.append(WindowRecord(
             self.cycle, ref, window.mode, window.delay_ps, residual, window.stages, window.sign,
@@ -257,6 +287,39 @@ class Bench:
         self.dut.sign.value = self.tdc.sign
         self.dut.lap.value = self.tdc.lap
         self.dut.ph.value = self.tdc.ph
+
+    # window path of the logic, for the comparison with the model's arithmetic
+
+    def _trace(self):
+        """Record the window that the filter has just taken, as the logic's own record does."""
+        dut = self.dut
+        if read(dut.residue_valid) != 1:
+            return
+        names = ("residue_mode", "window_lap", "window_ph", "residue_negative", "fine", "filter_state",
+                 "integrator", "clamped")
+        row = {name: read(getattr(dut, name)) for name in names}
+        row["residue_prediction"] = dut.residue_prediction.value.signed_integer
+        row["residue"] = dut.residue.value.signed_integer
+        row["cycle"] = self.cycle
+        self.trace.append(row)
+
+    def registers(self):
+        """Calibration registers that the window path reads, from the logic."""
+        regs = self.dut.registers
+        names = ("proportional", "integral", "pole", "gain_plain", "gain_vernier", "band_step")
+        values = {name: read(getattr(regs, name)) for name in names}
+        for name in ("offset_fixed", "offset_plain", "offset_vernier"):
+            values[name] = getattr(regs, name).value.signed_integer
+        return values
+
+    async def write_register(self, address, data):
+        """One write through the register port, driven from a rising edge of ref."""
+        dut = self.dut
+        dut.reg_address.value = address
+        dut.reg_data.value = data
+        dut.reg_write.value = 1
+        await self.run(1)
+        dut.reg_write.value = 0
 
     # results
 

@@ -312,14 +312,18 @@ class Tdc:
 # modulator phase of the plant
 
 class PhaseTracker:
-    """Phase of each ckv edge against an ideal divider of N.f, from the moduli the divider ran."""
+    """Time of each ckv edge against an ideal divider of N.f, from the moduli the divider ran.
+
+    Each divider cycle adds its modulus less N.f in DCO periods of that cycle, so a DCO whose
+    frequency moves does not turn the accumulated excess into a false phase error.
+    """
 
     def __init__(self, ratio):
         self.ratio = ratio
-        self.excess = 0.0
+        self.excess_ps = 0.0
 
-    def add(self, modulus):
-        self.excess += modulus - self.ratio
+    def add(self, modulus, period_ps):
+        self.excess_ps += (modulus - self.ratio) * period_ps
 
 
 def exact_ratio(int_word, frac_word):

@@ -48,7 +48,7 @@ def tally(results_xml, folder, names):
 
 def main(argv=None):
     arguments = parse_arguments(sys.argv[1:] if argv is None else argv)
-    sys.path.insert(0, str(HERE))
+    sys.path[:0] = [str(HERE), str(ROOT)]
     import cases
     from cocotb.runner import get_runner
 
@@ -75,7 +75,7 @@ def main(argv=None):
     results_xml = work / "results.xml"
     runner.test(hdl_toplevel="watgro_logic", test_module="cases", testcase=",".join(names),
                 build_dir=str(work / "build"), test_dir=str(work), results_xml=str(results_xml),
-                extra_env={"LOGIC_RESULTS": str(folder), "PYTHONPATH": os.pathsep.join([str(HERE)] + sys.path)},
+                extra_env={"LOGIC_RESULTS": str(folder), "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] + sys.path)},
                 seed=1)
     if not results_xml.exists():
         print("logic bench: cocotb wrote no results", file=sys.stderr)

@@ -135,3 +135,12 @@ def test_garbled_case_file_fails(tmp_path):
     path.write_text("[dco\nband0 = \n")
     with pytest.raises(Exception):
         plant.load_parameters(path)
+
+
+def test_phase_tracker_in_time():
+    tracker = plant.PhaseTracker(20.25)
+    for modulus in (20, 21, 20, 20):
+        tracker.add(modulus, 1000.0)
+    assert tracker.excess_ps == pytest.approx(0.0)
+    tracker.add(21, 500.0)
+    assert tracker.excess_ps == pytest.approx(375.0)
