@@ -21,6 +21,7 @@ SPUR_WORDS = (15.004, 15.01, 15.5, 15.996, 20.004, 20.01, 20.49, 20.5, 20.51, 20
               21.99, 21.996, 22.0)
 SETTLE = 3000
 RECORD = 2 ** 15
+SPUR_RECORD = 2 ** 14
 
 REQUIRED = {
     "f_ref_hz": 1, "ratio": 1, "fine_codes": 3, "fine_hz": 3, "band_step_hz": 1,
@@ -136,7 +137,7 @@ class Corner:
         worst = None
         for word in words:
             for _, case in self.cases(word):
-                run = simulate(case, SETTLE + RECORD)
+                run = simulate(case, SETTLE + SPUR_RECORD)
                 level, offset = spur_dbc(run["error_ps"][SETTLE:], self.f_ref, case.f_out)
                 if worst is None or level > worst[0]:
                     worst = (level, offset, word)

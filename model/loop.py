@@ -1,4 +1,5 @@
 import math
+from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -21,7 +22,7 @@ class LoopParams:
     ratio: float = 20.1               # N.f, rounded to the 16-bit fraction
     kdco: float = 85e3                # Hz per fine LSB, the DCO's own slope at the locked code
     t_dco_ps: float = None            # ps, None for 1 / (N.f f_ref)
-    plain_lsb_ps: float = 150.0       # one count of the plain decode, two slow-ring stages
+    plain_lsb_ps: float = 150.0       # one count of the plain decode, a slow-ring stage
     kp: float = None                  # fine LSB per DCO period of residue, None for design_gains
     ki: float = None                  # fine LSB per DCO period per cycle, None for design_gains
     a: float = 1 - math.exp(-2 * math.pi * 8e6 / 50e6)
@@ -240,7 +241,7 @@ class Loop:
         self.integral = self.smooth = float(p.fine_init)
         self.fine = float(p.fine_init)
         self.offset_hz = p.frequency_error_hz
-        self.residues = []
+        self.recent = deque(maxlen=MEAN_CYCLES)
         self.locked = False
         self.quiet = 0
         self.clamped = False
@@ -254,7 +255,7 @@ class Loop:
         p = self.p
         error = self.error_ps()
         delay = error + predicted * p.t_dco_ps
-        mean = np.mean(self.residues[-MEAN_CYCLES:]) * p.t_dco_ps if self.residues else 0.0
+        mean = self.mean_residue() * p.t_dco_ps
         vernier = (p.vernier and self.locked
                    and abs(predicted * p.t_dco_ps + mean) < p.vernier_window_ps)
         if vernier:
@@ -280,9 +281,12 @@ class Loop:
                 residue = math.floor(residue * RESIDUE_STEPS + 0.5) / RESIDUE_STEPS
         return residue, count, vernier, errors
 
+    def mean_residue(self):
+        return sum(self.recent) / len(self.recent) if self.recent else 0.0
+
     def judge_lock(self, residue):
-        self.residues.append(residue)
-        mean = abs(np.mean(self.residues[-MEAN_CYCLES:])) * self.p.t_dco_ps
+        self.recent.append(residue)
+        mean = abs(self.mean_residue()) * self.p.t_dco_ps
         self.quiet = self.quiet + 1 if mean < LOCK_WINDOW_PS else 0
         if self.quiet >= LOCK_CYCLES:
             self.locked = True

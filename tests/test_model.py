@@ -310,6 +310,17 @@ def test_dco_noise_against_closed_form():
     assert flicker.l_dbc(1e5) == pytest.approx(-100 + 20 + 10 * math.log10(11 / 2))
 
 
+def test_dco_noise_table_follows_its_points_and_end_slopes():
+    table = ((1e4, -40.0), (1e5, -65.0), (1e6, -90.0), (1e7, -110.0))
+    dco = noise.DcoNoise(-90.0, table=table)
+    assert dco.l_dbc([1e4, 3.16227766e5, 1e7]) == pytest.approx([-40.0, -77.5, -110.0])
+    assert dco.l_dbc(1e8) == pytest.approx(-130.0)
+    assert dco.l_dbc(1e3) == pytest.approx(-15.0)
+    plain = noise.DcoNoise(-90.0)
+    square = noise.DcoNoise(-90.0, table=((1e4, -50.0), (1e6, -90.0)))
+    assert square.l_dbc([2e4, 5e6, 2e7]) == pytest.approx(plain.l_dbc([2e4, 5e6, 2e7]))
+
+
 def test_dco_noise_is_high_passed_by_the_loop(designed):
     run = {f"source_{name}": np.zeros(2 ** 14) for name in loop.SOURCES}
     free = noise.DcoNoise(-90.0)
