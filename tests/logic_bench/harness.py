@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 import plant
 
 # outputs of the logic read once a reference cycle
-FLAGS = ("lock", "lol", "cfg_error", "cal_fail", "en_dco", "en_div", "en_out")
+FLAGS = ("lock", "lol", "cfg_error", "cal_fail", "en_dco", "en_div", "en_out", "tdc_rst")
 
 
 def read(handle):
@@ -76,7 +76,7 @@ class Bench:
 
         self.has = {name: hasattr(dut, name) for name in (
             "lock", "lol", "cfg_error", "cal_fail", "trim", "en_dco", "en_div", "en_out",
-            "int_word", "frac_word", "mode", "standby_req", "reg_write", "integ_q")}
+            "int_word", "frac_word", "mode", "standby_req", "reg_write", "integ_q", "tdc_rst")}
 
     # stimulus
 
@@ -335,9 +335,16 @@ class Bench:
             for record in self.windows:
                 row = asdict(record)
                 handle.write(" ".join(_text(row[name]) for name in names) + "\n")
+        with open(folder / f"{self.case}.cycles", "w") as handle:
+            names = list(self.flags)
+            handle.write("cycle " + " ".join(names) + "\n")
+            for k in range(len(self.flags["band"])):
+                handle.write(f"{k} " + " ".join(_text(self.flags[name][k]) for name in names) + "\n")
 
 
 def _text(value):
+    if value is None:
+        return "-"
     if isinstance(value, float):
         return "nan" if math.isnan(value) else f"{value:.1f}"
     if isinstance(value, bool):
