@@ -13,6 +13,7 @@ LOCK_CYCLES = 16000
 HOLD_CYCLES = 600
 FAILURE_CYCLES = 40000
 RELOCK_CYCLES = 300
+PLAIN_LOCK_CYCLES = 200
 CONFIG_CYCLES = 8
 COMPARE_WINDOWS = 256
 CONTROL, LMS_FREEZE = 0, 0b100
@@ -27,7 +28,8 @@ STEP_WINDOW_PS = (8.5, 11.5)
 
 CASES = [
     "lock_20_1", "lock_20_37", "lock_20_5", "lock_15_99", "lock_15_third",
-    "trim_step_15", "trim_step_6_5", "trim_out_of_reach", "fine_gain_high",
+    "trim_step_15", "trim_step_6_5", "trim_step_15_integer", "trim_step_6_5_integer", "trim_out_of_reach",
+    "plain_lsb_200", "plain_lsb_300", "fine_gain_high",
     "ckv_sweep_20_37", "ckv_sweep_20_5", "standby_hot", "standby_cold", "standby_new_word",
     "word_out_of_range",
 ]
@@ -137,7 +139,7 @@ def check_fine_gain(bench):
 
 
 async def cold_start(bench, ratio, mode=1):
-    int_word, frac_word = frac_of(ratio)
+    int_word, frac_word = frac_of(ratio) if mode != 0 else (round(ratio), 0)
     await bench.start(int_word, frac_word, mode)
     start = bench.cycle
     rose = await bench.run(LOCK_CYCLES, stop=locked)
@@ -147,16 +149,16 @@ async def cold_start(bench, ratio, mode=1):
     return rose
 
 
-async def lock_case(dut, name, ratio, parameters=None, compare=False):
+async def lock_case(dut, name, ratio, parameters=None, compare=False, mode=1):
     bench = Bench(dut, name, parameters)
     try:
-        if await cold_start(bench, ratio):
+        if await cold_start(bench, ratio, mode):
             since = bench.cycle
             await bench.run(HOLD_CYCLES)
             check_lock_held(bench, since)
             check_settled(bench)
             check_vernier_windows(bench, since)
-            check_ratio(bench, plant.exact_ratio(*frac_of(ratio)))
+            check_ratio(bench, plant.exact_ratio(*frac_of(ratio)) if mode != 0 else round(ratio))
         check_no_flag(bench, "lol")
         check_no_flag(bench, "cal_fail")
         if compare and bench.flag("lock") == 1:
@@ -200,8 +202,8 @@ def untrimmed(step_ps, trim_step_ps=2.5):
                               tdc={"vernier_step_ps": step_ps, "trim_step_ps": trim_step_ps})
 
 
-async def trim_case(dut, name, step_ps):
-    bench = await lock_case(dut, name, 20.37, untrimmed(step_ps))
+async def trim_case(dut, name, step_ps, ratio=20.37, mode=1):
+    bench = await lock_case(dut, name, ratio, untrimmed(step_ps), mode=mode)
     trims = [t for t in bench.flags["trim"] if t is not None]
     if not trims:
         bench.check("trim code read", False, "no trim output")
@@ -226,6 +228,16 @@ async def trim_step_6_5(dut):
 
 
 @cocotb.test()
+async def trim_step_15_integer(dut):
+    await trim_case(dut, "trim_step_15_integer", 15.0, ratio=20, mode=0)
+
+
+@cocotb.test()
+async def trim_step_6_5_integer(dut):
+    await trim_case(dut, "trim_step_6_5_integer", 6.5, ratio=20, mode=0)
+
+
+@cocotb.test()
 async def trim_out_of_reach(dut):
     # eight codes of 1.5 ps cannot bring a 25 ps step down to 11.5 ps
     bench = Bench(dut, "trim_out_of_reach", untrimmed(25.0, trim_step_ps=1.5))
@@ -239,6 +251,40 @@ async def trim_out_of_reach(dut):
             bench.check("failure stays reported", bench.flag("cal_fail") == 1)
     finally:
         bench.save(results_folder())
+
+
+# plain mode only, with a coarse plain LSB
+
+async def plain_case(dut, name, stage_ps):
+    p = plant.default_parameters()
+    parameters = plant.with_changes(p, tdc={"fast_stage_ps": stage_ps - p.tdc.vernier_step_ps})
+    bench = Bench(dut, name, parameters)
+    try:
+        int_word, frac_word = frac_of(20.37)
+        await bench.start(int_word, frac_word, mode=3)
+        await bench.run(LOCK_CYCLES, stop=lambda b: b.flag("tdc_rst") == 0)
+        closed = bench.cycle
+        rose = await bench.run(PLAIN_LOCK_CYCLES, stop=locked)
+        bench.check(f"lock within {PLAIN_LOCK_CYCLES} cycles of closing", rose,
+                    f"closed at cycle {closed}, " + (f"lock after {bench.cycle - closed}" if rose else "no lock"))
+        if rose:
+            since = bench.cycle
+            await bench.run(HOLD_CYCLES)
+            check_lock_held(bench, since)
+            check_vernier_windows(bench, since)
+        check_no_flag(bench, "lol")
+    finally:
+        bench.save(results_folder())
+
+
+@cocotb.test()
+async def plain_lsb_200(dut):
+    await plain_case(dut, "plain_lsb_200", 200.0)
+
+
+@cocotb.test()
+async def plain_lsb_300(dut):
+    await plain_case(dut, "plain_lsb_300", 300.0)
 
 
 # fine gain
