@@ -7,7 +7,7 @@ from .calibration import (LOGIC_DELAY, GainFormat, loaded_gains, logic_constants
                           measured_fine_gains, worst_bandwidth_peaking)
 from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
-from .relock import PARKED, Wake, relock_time_ns, run_wake
+from .relock import PARKED, WAKE_CYCLES, Wake, relock_time_ns, run_wake
 
 # decode adds nothing to the first plain count after a realignment
 REALIGN_CREDIT = 0.0
@@ -15,6 +15,8 @@ REALIGN_CREDIT = 0.0
 LMS_GAIN_ERROR = 0.03
 LMS_ODD_RESIDUE_PS = 5.0
 DRIFT_C = 20.0
+# the divider's release finds the running DCO anywhere in its period
+START_SHARES = (0.05, 0.5, 0.95)
 
 JITTER_WORDS = (15.61, 20.12, 20.1, 20.0)
 SPUR_WORDS = (15.004, 15.01, 15.5, 15.996, 20.004, 20.01, 20.49, 20.5, 20.51, 20.996,
@@ -25,7 +27,7 @@ SPUR_RECORD = 2 ** 14
 
 REQUIRED = {
     "f_ref_hz": 1, "ratio": 1, "fine_codes": 3, "fine_hz": 3, "band_step_hz": 1,
-    "fine_pole_ns": 1, "temperature_ppm": 1, "start_delay_ps": 1, "plain_lsb_ps": 1,
+    "fine_pole_ns": 1, "temperature_ppm": 1, "plain_lsb_ps": 1,
     "vernier_step_ps": 1, "inl_lsb": 1, "odd_plain_ps": 1, "odd_vernier_ps": 1,
     "dco_l1mhz_dbc": 1, "dco_flicker_corner_hz": 1,
 }
@@ -144,21 +146,23 @@ class Corner:
         return worst
 
     def relock(self, cycles=400):
-        """Worst relock time over drift sign, parked word and calibration cases."""
+        """Worst relock time over drift sign, parked word, start phase and calibration cases."""
         v = self.values
         band_step = v["band_step_hz"][0]
         drift = v["temperature_ppm"][0] * 1e-6 * DRIFT_C * self.ratio * self.f_ref
         worst = None
-        for gain, case in self.cases(gain_errors=(0.0,)):
+        for _, case in self.cases(gain_errors=(0.0,)):
+            held = self.constants.integral_hz / case.ki
             for sign in (1, -1):
                 for parked in PARKED:
-                    wake = Wake(drift_hz=sign * drift, start_delay_ps=v["start_delay_ps"][0],
-                                band_step_hz=band_step, measured_band_step_codes=band_step / gain,
-                                measured_kdco=gain, parked=parked)
-                    error, _, bands = run_wake(case, wake, cycles)
-                    time = relock_time_ns(error, self.f_ref, offset_cycles=1)
-                    if worst is None or time > worst[0]:
-                        worst = (time, sign * DRIFT_C, parked, bands)
+                    for start in START_SHARES:
+                        wake = Wake(drift_hz=sign * drift, start_error_ps=start * case.t_dco_ps,
+                                    band_step_hz=band_step, measured_band_step_codes=band_step / held,
+                                    measured_kdco=held, parked=parked)
+                        error, _, bands = run_wake(case, wake, cycles)
+                        time = relock_time_ns(error, self.f_ref, offset_cycles=WAKE_CYCLES)
+                        if worst is None or time > worst[0]:
+                            worst = (time, sign * DRIFT_C, parked, bands)
         return worst
 
 

@@ -6,6 +6,8 @@ import numpy as np
 from .loop import FINE_MAX, MEAN_CYCLES, Loop, prediction
 
 DISCARDED = 4
+# request synchroniser, DCO start, divider release, settle, and the window that only sets the position
+WAKE_CYCLES = 7
 WIDE_NS = 500.0
 PARKED = (0.1, 0.9)
 LIMIT_PS = 30.0
@@ -15,10 +17,10 @@ LIMIT_PS = 30.0
 class Wake:
     """What the DCO does while asleep and how the logic wakes it."""
     drift_hz: float                   # DCO frequency after the drift less before, at the held codes
-    start_delay_ps: float             # ckv late at the first window after wake
-    band_step_hz: float               # one band step up, Hz
+    start_error_ps: float             # ckv late at the first window, set by where the DCO stood at release
+    band_step_hz: float               # one band step, Hz
     measured_band_step_codes: float   # the same step as band search measured it, fine LSB
-    measured_kdco: float              # fine gain as band search measured it, Hz per LSB
+    measured_kdco: float              # fine gain as the logic holds it, Hz per LSB
     parked: float = 0.5               # held fine word as a share of its range
 
 
@@ -38,11 +40,14 @@ def relock_time_ns(error_ps, f_ref, limit_ps=LIMIT_PS, offset_cycles=0):
 def run_wake(params, wake, cycles=200):
     """The standby controller's wake: four discarded samples, preload, doubled bandwidth.
 
+    The DCO runs before the divider is released on a ref edge, so the first
+    window sees the drift and where the DCO stood at the release. The window
+    after the fourth sample is not filtered while the preload is written.
     Returns the residual error of every cycle from the first window, the
-    fine words and the number of bands stepped.
+    fine words and the band step taken (+1 to a faster band).
     """
     p = replace(params, fine_init=round(wake.parked * FINE_MAX),
-                initial_error_ps=wake.start_delay_ps, frequency_error_hz=wake.drift_hz)
+                initial_error_ps=wake.start_error_ps, frequency_error_hz=wake.drift_hz)
     pred = prediction(p.int_word, p.frac_word, cycles) if p.modulator else np.zeros(cycles)
     loop = Loop(p)
     error, fine = np.empty(cycles), np.empty(cycles)
@@ -55,11 +60,11 @@ def run_wake(params, wake, cycles=200):
         residue, _, _, _ = loop.measure(pred[k])
         if k < DISCARDED:
             samples.append(residue)
-            if k == DISCARDED - 1:
-                bands = preload(loop, samples, wake)
+        elif k == DISCARDED:
+            bands = preload(loop, samples, wake)
         else:
             loop.judge_lock(residue)
-            doubled = k < DISCARDED + wide
+            doubled = k <= DISCARDED + wide
             loop.filter(residue, *((2.0, 4.0) if doubled else (1.0, 1.0)))
         loop.advance()
         fine[k] = loop.fine
@@ -67,18 +72,16 @@ def run_wake(params, wake, cycles=200):
 
 
 def preload(loop, samples, wake):
-    """Frequency error from the phase slope of the discarded samples into the integrator and band."""
-    slope = (samples[-1] - samples[0]) / (len(samples) - 1)
-    error_hz = -slope * loop.p.f_ref
-    target = loop.integral - error_hz / wake.measured_kdco
-    bands = 0
-    low, high = 0.1 * FINE_MAX, 0.9 * FINE_MAX
-    while not low <= target <= high:
-        step = 1 if target > high else -1
-        bands += step
-        target -= step * wake.measured_band_step_codes
-        loop.offset_hz += step * wake.band_step_hz
-        if abs(bands) > 8:
-            raise ValueError("wake preload needs more than eight band steps")
-    loop.preset_word(target)
-    return bands
+    """Frequency from the phase slope of the discarded samples into the integrator, and a band step."""
+    first, second, third, fourth = samples
+    slope = (third + fourth - first - second) / 4
+    target = loop.integral + slope * loop.p.f_ref / wake.measured_kdco
+    step = 0
+    if target > 0.9 * FINE_MAX:
+        step = 1
+    elif target < 0.1 * FINE_MAX:
+        step = -1
+    target -= step * wake.measured_band_step_codes
+    loop.offset_hz += step * wake.band_step_hz
+    loop.preset_word(min(max(target, 0.0), FINE_MAX))
+    return step

@@ -368,7 +368,7 @@ def test_relock_time_from_the_sixteen_cycle_mean():
 def test_wake_preload_removes_the_drift(designed):
     gain = KDCO
     params = replace(designed, vernier=True, ratio=20.1)
-    wake = relock.Wake(drift_hz=-10e6, start_delay_ps=300.0, band_step_hz=21e6,
+    wake = relock.Wake(drift_hz=-10e6, start_error_ps=300.0, band_step_hz=21e6,
                        measured_band_step_codes=21e6 / gain, measured_kdco=gain, parked=0.5)
     error, fine, bands = relock.run_wake(params, wake, 300)
     assert bands == 0
