@@ -281,7 +281,7 @@ foreach line [split $fitted \n] {
 
 # plain TDC and DCO phase noise from their own benches' scripts; the Vernier deck is too long
 # for this bench, so the plain odd offset stands in for Vernier mode's, which shares its arbiter
-set tdc [run_script tdc_plain [list tclsh [file join $root benches tdc.tcl] tdc_plain]]
+set tdc [run_script tdc_plain [list tclsh [file join $root benches tdc.tcl] plain]]
 set stage_ps [need $tdc stage_ps]
 set inl {}
 for {set k 0} {$k < 18} {incr k} {
