@@ -309,13 +309,41 @@ async def sweep(bench, rate_ps=2.0, reach_ps=1330.0):
     return start
 
 
+def check_predictions(bench, ratio):
+    """Each window's residue from the logic against the plant's delay less the true modulator phase.
+
+    The logic reports a window's residue two rising edges after the edge that opened it. A prediction
+    taken from the wrong divider cycle is off by a DCO period, far beyond the plain LSB allowed here.
+    """
+    period = 1e12 / (ratio * bench.p.reference_hz)
+    windows = {w.cycle: w for w in bench.windows}
+    errors = []
+    for row in bench.trace:
+        window = windows.get(row["cycle"] - 2)
+        if window is None or math.isnan(window.residual_ps):
+            continue
+        errors.append((row["cycle"] - 2, row["residue"] / 4096 * period - window.residual_ps))
+    if len(errors) < 100:
+        return bench.check("each window's prediction matches its divider cycle", False, f"only {len(errors)} windows")
+    centre = float(np.median([error for _, error in errors]))
+    limit = 1.5 * bench.tdc.slow_stage(bench.tdc.trim_reset)
+    wrong = [(cycle, error - centre) for cycle, error in errors if abs(error - centre) > limit]
+    return bench.check("each window's prediction matches its divider cycle", not wrong,
+                       f"{len(errors)} windows, {len(wrong)} off by more than {limit:.0f} ps"
+                       + (f", first at cycle {wrong[0][0]} by {wrong[0][1]:.0f} ps" if wrong else ""))
+
+
 async def sweep_case(dut, name, ratio):
     bench = Bench(dut, name)
     try:
         if await cold_start(bench, ratio):
             await bench.run(200)
+            bench.trace = []
+            bench.tracing = True
             start = await sweep(bench)
+            bench.tracing = False
             check_lock_held(bench, start)
+            check_predictions(bench, ratio)
             windows = [w.residual_ps for w in bench.windows if w.cycle >= start and not math.isnan(w.residual_ps)]
             blocks = [plant.mean_absolute_deviation(windows[i:i + 16]) for i in range(0, len(windows) - 15, 16)]
             worst = max(blocks, default=float("inf"))
