@@ -20,11 +20,11 @@ set starve {xdco.pstarve xdco.nstarve}
 set coarse_bands {0 8 16 24 32 40 48 56 63}
 set segment 10.0
 
-# kicks of 3 fC, each 10 ps wide, 5.618 periods apart so that their phases spread evenly
+# kicks of 3 fC, each 10 ps wide, 4.618 periods apart so that their phases spread evenly
 set kicks 45
 set charge 3e-15
 set kick_width 10e-12
-set spacing 5.618
+set spacing 4.618
 set inject 2e-6
 set phases 32
 
@@ -89,12 +89,12 @@ proc python {arguments} {
 }
 
 # bias and dco, loaded as in the top: divider and output buffer inputs and their route
-proc circuit {title enable} {
+proc circuit {title enable {options ""}} {
     global env vdd
     return "$title
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-.options method=trap
+.options method=trap $options
 vdd vdd 0 {vdd}
 xbias vdd 0 nbias pbias bias
 xdco vdd 0 nbias pbias en band5 band4 band3 band2 band1 band0
@@ -121,7 +121,7 @@ proc static_codes {band fine} {
 }
 
 # coarse bands at mid code, one segment each
-set deck [circuit "dco bands at mid code" "pwl(0 0 0.5n 0 0.58n $vdd)"]
+set deck [circuit "dco bands at mid code" "pwl(0 0 0.5n 0 0.58n $vdd)" klu]
 set bit_names {band5 band4 band3 band2 band1 band0}
 foreach name $bit_names {
     set points($name) ""
@@ -193,14 +193,14 @@ for {set k 0} {$k < $kicks} {incr k} {
 }
 set kick_end [expr {$first_kick + $kicks * $gap}]
 set pstarve_on [expr {$kick_end + 20 * $period}]
-set pstarve_off [expr {$pstarve_on + 60e-9}]
-set nstarve_off [expr {$pstarve_off + 60e-9}]
+set pstarve_off [expr {$pstarve_on + 50e-9}]
+set nstarve_off [expr {$pstarve_off + 50e-9}]
 set stop [expr {$nstarve_off + 1e-9}]
 puts $manifest "inject 0 $pstarve_on $pstarve_off $inject"
 puts $manifest "inject 1 $pstarve_off $nstarve_off $inject"
 close $manifest
 
-set deck [circuit "dco impulse sensitivity by charge kicks" "pwl(0 0 0.5n 0 0.58n $vdd)"]
+set deck [circuit "dco impulse sensitivity by charge kicks" "pwl(0 0 0.5n 0 0.58n $vdd)" klu]
 append deck [static_codes $band $fine]
 for {set node 0} {$node < 3} {incr node} {
     append deck "ikick$node 0 [lindex $ring $node] pwl($wave($node))\n"
@@ -216,7 +216,7 @@ append deck ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 4p
+tran 1p $stop 0 5p
 wrdata [file join $dir dco_noise_wave.txt] [join $probes]
 .endc
 .end
