@@ -20,20 +20,23 @@ if {[catch {exec iverilog -g2012 -I [file join $root logic] -I [file join $root 
     puts stderr "logic: iverilog: $message"
     exit 1
 }
-# a testbench that stops on a failed check exits non-zero, and so does this bench
-if {[catch {exec vvp -n $image} output]} {
-    puts stderr "logic: tb_reset: $output"
-    exit 1
-}
+# the testbench stops non-zero on a failed check; its failed checks count with the cases below
+catch {exec vvp -n $image} output
 if {![regexp -line {^unknown_outputs = (\d+)$} $output -> unknown]} {
-    puts stderr "logic: tb_reset printed no count of unknown outputs"
+    puts stderr "logic: tb_reset printed no count of unknown outputs: $output"
     exit 1
 }
-if {![regexp -line {^tb_reset: (\d+) passed, (\d+) failed$} $output -> passed failed] || $passed == 0} {
-    puts stderr "logic: tb_reset printed no result line"
+if {![regexp -line {^tb_reset: (\d+) passed, (\d+) failed$} $output -> passed reset_failed] || $passed == 0} {
+    puts stderr "logic: tb_reset printed no result line: $output"
     exit 1
 }
 puts "unknown_outputs = $unknown"
+puts "case tb_reset: [expr {$passed + $reset_failed}] checks, $reset_failed failed"
+foreach line [split $output \n] {
+    if {[string match "FAIL *" $line]} {
+        puts "  tb_reset $line"
+    }
+}
 
 # cases around the plant; the log keeps cocotb's own output
 set log [file join $dir logic_bench.log]
@@ -53,4 +56,4 @@ if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
     puts stderr "logic: the bench around the plant printed no count of failures"
     exit 1
 }
-puts "failures = $failures"
+puts "failures = [expr {$failures + $reset_failed}]"
