@@ -39,7 +39,6 @@ module cfg_regs (
   output logic [2:0]         trim,
   output logic [8:0]         proportional,
   output logic [8:0]         integral,
-  output logic [8:0]         pole,
   output logic [15:0]        gain_plain,
   output logic [15:0]        gain_vernier,
   output logic signed [15:0] offset_fixed,
@@ -88,7 +87,6 @@ module cfg_regs (
   localparam logic [3:0] INTEGRATOR        = 4'd3;
   localparam logic [3:0] PROPORTIONAL      = 4'd4;
   localparam logic [3:0] INTEGRAL          = 4'd5;
-  localparam logic [3:0] POLE              = 4'd6;
   localparam logic [3:0] GAIN_PLAIN        = 4'd7;
   localparam logic [3:0] GAIN_VERNIER      = 4'd8;
   localparam logic [3:0] OFFSET_FIXED      = 4'd9;
@@ -179,7 +177,6 @@ module cfg_regs (
       trim              <= DEFAULT_TRIM;
       proportional      <= DEFAULT_PROPORTIONAL;
       integral          <= DEFAULT_INTEGRAL;
-      pole              <= DEFAULT_POLE;
       gain_plain        <= DEFAULT_GAIN_PLAIN;
       gain_vernier      <= DEFAULT_GAIN_VERNIER;
       offset_fixed      <= DEFAULT_OFFSET_FIXED;
@@ -233,7 +230,6 @@ module cfg_regs (
           INTEGRATOR:        write_integrator <= 1'b1;
           PROPORTIONAL:      proportional <= reg_data[8:0];
           INTEGRAL:          integral <= reg_data[8:0];
-          POLE:              pole <= reg_data[8:0];
           GAIN_PLAIN:        gain_plain <= reg_data;
           GAIN_VERNIER:      gain_vernier <= reg_data;
           OFFSET_FIXED:      offset_fixed <= reg_data;
@@ -258,7 +254,6 @@ module cfg_regs (
       INTEGRATOR:        reg_read_data = integrator;
       PROPORTIONAL:      reg_read_data = {7'd0, proportional};
       INTEGRAL:          reg_read_data = {7'd0, integral};
-      POLE:              reg_read_data = {7'd0, pole};
       GAIN_PLAIN:        reg_read_data = gain_plain;
       GAIN_VERNIER:      reg_read_data = gain_vernier;
       OFFSET_FIXED:      reg_read_data = offset_fixed;

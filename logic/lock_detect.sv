@@ -68,11 +68,16 @@ module lock_detect (
 
         // loss of lock: four raw samples over 1 ns in a row, or a clamped fine word
         bad <= raw_magnitude > 18'(raw_limit) ? (bad == 3'd4 ? bad : bad + 3'd1) : 3'd0;
-        if (lock && !hold_off && ((raw_magnitude > 18'(raw_limit) && bad == 3'd3) || (updated && clamped))) begin
+        if (lock && !hold_off && raw_magnitude > 18'(raw_limit) && bad == 3'd3) begin
           lock <= 1'b0;
           lol  <= 1'b1;
           good <= '0;
         end
+      end
+      if (enable && !clear && lock && !hold_off && updated && clamped) begin
+        lock <= 1'b0;
+        lol  <= 1'b1;
+        good <= '0;
       end
     end
   end

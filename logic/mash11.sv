@@ -15,21 +15,24 @@ module mash11 (
   logic [16:0] fraction;
   assign fraction = hold ? 17'd0 : {frac_word, 1'b1};
 
+  // The second stage takes the first stage's register, so each adds once a cycle; the first stage's
+  // carry waits a cycle to match, which keeps the second-order shaping.
   logic [16:0] acc1, acc2;
-  logic        carry1, carry2, carry2_prev;
+  logic        carry1, carry1_prev, carry2, carry2_prev;
   logic [17:0] sum1, sum2;
 
   assign sum1 = {1'b0, acc1} + {1'b0, fraction};
-  assign sum2 = {1'b0, acc2} + {1'b0, sum1[16:0]};
+  assign sum2 = {1'b0, acc2} + {1'b0, acc1};
 
   // offsets in flight: ahead is applied to the phase now, next goes to the divider now
   logic signed [2:0]  offset_ahead, offset_next;
   logic signed [19:0] phase, phase_next;
 
-  assign offset_next = $signed({2'b00, carry1}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_prev});
+  assign offset_next = $signed({2'b00, carry1_prev}) + $signed({2'b00, carry2}) - $signed({2'b00, carry2_prev});
   assign phase_next  = phase + ($signed({{17{offset_ahead[2]}}, offset_ahead}) <<< 17)
                              - $signed({3'b000, fraction});
 
+  // The phase starts from twice the fraction, which centres the prediction in one period either way.
   // After edge j, div_mod is the modulus of the divider cycle from edge j+1 and the prediction is
   // that of edge j+2, so the ref domain reads a register that is a whole divider cycle old.
   always_ff @(posedge ckv or negedge rst_n) begin
@@ -37,6 +40,7 @@ module mash11 (
       acc1         <= '0;
       acc2         <= '0;
       carry1       <= 1'b0;
+      carry1_prev  <= 1'b0;
       carry2       <= 1'b0;
       carry2_prev  <= 1'b0;
       offset_ahead <= '0;
@@ -48,23 +52,25 @@ module mash11 (
       acc1         <= '0;
       acc2         <= '0;
       carry1       <= 1'b0;
+      carry1_prev  <= 1'b0;
       carry2       <= 1'b0;
       carry2_prev  <= 1'b0;
       offset_ahead <= '0;
       div_mod      <= int_word;
-      phase        <= '0;
+      phase        <= $signed({2'b00, frac_word, 2'b10});
       prediction   <= '0;
       index        <= index + 1'b1;
     end else begin
       acc1         <= sum1[16:0];
       acc2         <= sum2[16:0];
       carry1       <= sum1[17];
+      carry1_prev  <= carry1;
       carry2       <= sum2[17];
       carry2_prev  <= carry2;
       offset_ahead <= offset_next;
       div_mod      <= int_word + {{2{offset_ahead[2]}}, offset_ahead};
       phase        <= phase_next;
-      prediction   <= phase_next + $signed({3'b000, fraction});
+      prediction   <= phase + ($signed({{17{offset_ahead[2]}}, offset_ahead}) <<< 17);
       index        <= index + 1'b1;
     end
   end

@@ -7,13 +7,12 @@ module pi_filter (
   input  logic               wide,
   input  logic [8:0]         proportional,
   input  logic [8:0]         integral,
-  input  logic [8:0]         pole,
   input  logic [15:0]        gain_plain,
   input  logic [15:0]        gain_vernier,
   input  logic [9:0]         band_step,
   input  logic               band_at_slowest,
   input  logic               band_at_fastest,
-  input  logic [9:0]         count,
+  input  logic signed [10:0] count,
   input  logic               negative,
   input  logic               vernier,
   input  logic               window_valid,
@@ -33,15 +32,13 @@ module pi_filter (
 );
 
   // gain codes {e, m} are m * 2^(e - 10); the wake bandwidth adds 1 and 2 to the exponents
-  logic [4:0] m_p, m_i, m_a;
-  logic [4:0] e_p, e_i, e_a;
+  logic [4:0] m_p, m_i;
+  logic [4:0] e_p, e_i;
 
   assign m_p = proportional[4:0];
   assign m_i = integral[4:0];
-  assign m_a = pole[4:0];
   assign e_p = {1'b0, proportional[8:5]} + (wide ? 5'd1 : 5'd0);
   assign e_i = {1'b0, integral[8:5]} + (wide ? 5'd2 : 5'd0);
-  assign e_a = pole[8:5] > 4'd10 ? 5'd10 : {1'b0, pole[8:5]};
 
   // combined gains in 2^-10 fine lsb per count, a cycle behind the registers
   function automatic logic [17:0] combine(input logic [4:0] mantissa, input logic [4:0] exponent,
@@ -83,14 +80,74 @@ module pi_filter (
       bi_minus  <= scale_bias(m_i, e_i, bias_minus_next);
     end
 
-  // pole term, from registers only
-  logic signed [21:0] gap;
-  logic signed [26:0] pole_product;
-  logic signed [26:0] pole_term;
+  // The window's terms (count times gain, less the scaled bias) are reduced to a carry-save pair in
+  // the cycle after the tdc is read, and the state takes them in the next, so the count's path and the
+  // state's own recursion each have a cycle. Negative windows use the negated gain, so the count enters
+  // as plain partial products.
+  localparam int W = 40;
 
-  assign gap          = $signed({2'b00, integrator}) - $signed({2'b00, state});
-  assign pole_product = 27'(gap) * $signed({1'b0, m_a});
-  assign pole_term    = pole_product >>> (5'd10 - e_a);
+  function automatic logic [2*W-1:0] add3(input logic [W-1:0] a, input logic [W-1:0] b, input logic [W-1:0] c);
+    add3 = {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+  endfunction
+
+  // thirteen rows to two: the signed count's eleven partial products, the complemented bias, the ones
+  function automatic logic [2*W-1:0] reduce13(input logic [12:0][W-1:0] rows);
+    logic [W-1:0] a [9];
+    logic [W-1:0] b [6];
+    logic [W-1:0] c [4];
+    logic [W-1:0] d [3];
+    for (int k = 0; k < 4; k++)
+      {a[2*k+1], a[2*k]} = add3(rows[3*k], rows[3*k+1], rows[3*k+2]);
+    a[8] = rows[12];
+    for (int k = 0; k < 3; k++)
+      {b[2*k+1], b[2*k]} = add3(a[3*k], a[3*k+1], a[3*k+2]);
+    {c[1], c[0]} = add3(b[0], b[1], b[2]);
+    {c[3], c[2]} = add3(b[3], b[4], b[5]);
+    {d[1], d[0]} = add3(c[0], c[1], c[2]);
+    d[2] = c[3];
+    reduce13 = add3(d[0], d[1], d[2]);
+  endfunction
+
+  logic [17:0]        p_mode, q_mode;
+  logic signed [27:0] bp, bi;
+
+  assign p_mode = vernier ? p_vernier : p_plain;
+  assign q_mode = vernier ? q_vernier : q_plain;
+  assign bp     = negative ? bp_minus : bp_plus;
+  assign bi     = negative ? bi_minus : bi_plus;
+
+  // the count's sign bit weighs -2^10, so its row is the complement with a one in the last row
+  logic [12:0][W-1:0] p_rows, q_rows;
+
+  for (genvar j = 0; j < 10; j++) begin : count_rows
+    assign p_rows[j] = count[j] ? W'(p_mode) << j : '0;
+    assign q_rows[j] = count[j] ? W'(q_mode) << j : '0;
+  end
+
+  assign p_rows[10] = count[10] ? ~(W'(p_mode) << 10) : '0;
+  assign q_rows[10] = count[10] ? ~(W'(q_mode) << 10) : '0;
+  assign p_rows[11] = ~W'(bp);
+  assign q_rows[11] = ~W'(bi);
+  assign p_rows[12] = W'(1) + W'(count[10]);
+  assign q_rows[12] = W'(1) + W'(count[10]);
+
+  // window terms in 2^-10 fine lsb, as carry-save pairs
+  logic [W-1:0] term_p [2];
+  logic [W-1:0] term_i [2];
+  logic         term_valid;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      term_p[0]  <= '0;
+      term_p[1]  <= '0;
+      term_i[0]  <= '0;
+      term_i[1]  <= '0;
+      term_valid <= 1'b0;
+    end else begin
+      {term_p[1], term_p[0]} <= reduce13(p_rows);
+      {term_i[1], term_i[0]} <= reduce13(q_rows);
+      term_valid             <= window_valid;
+    end
 
   // re-centring correction, in 2^-10 lsb
   logic               recentre_slower, recentre_faster;
@@ -99,21 +156,52 @@ module pi_filter (
   assign recentre = recentre_slower ?  $signed({12'd0, band_step, 10'd0})
                   : recentre_faster ? -$signed({12'd0, band_step, 10'd0}) : 32'sd0;
 
-  // One carry-save sum into one adder. The sign of the window selects a negated gain, so the count
-  // enters the tree as plain partial products and no adder sits before it.
-  logic signed [18:0] p_signed, q_signed;
-  logic signed [27:0] bp, bi;
+  // State rows in 2^-15 lsb, 5 bits below the state's lsb so that the pole's product is floored once,
+  // as a whole. The pole is fixed at 5/8 (7.8 MHz, four times the bandwidth), so 20 (I - S) is two
+  // rows of I and two of the complement of S, whose ones go in a row of their own.
+  logic [W-1:0] s_rows [9];
+  logic [W-1:0] e1 [6];
+  logic [W-1:0] e2 [4];
+  logic [W-1:0] e3 [3];
+  logic [W-1:0] l5 [2];
+  logic [W-1:0] i5 [2];
+
+  always_comb begin
+    s_rows[0] = W'({state, 5'd0});
+    s_rows[1] = W'(recentre) << 5;
+    s_rows[2] = term_p[0] << 5;
+    s_rows[3] = term_p[1] << 5;
+    s_rows[4] = W'(integrator) << 4;
+    s_rows[5] = W'(integrator) << 2;
+    s_rows[6] = ~(W'(state) << 4);
+    s_rows[7] = ~(W'(state) << 2);
+    s_rows[8] = W'(2);
+
+    for (int k = 0; k < 3; k++)
+      {e1[2*k+1], e1[2*k]} = add3(s_rows[3*k], s_rows[3*k+1], s_rows[3*k+2]);
+    {e2[1], e2[0]} = add3(e1[0], e1[1], e1[2]);
+    {e2[3], e2[2]} = add3(e1[3], e1[4], e1[5]);
+    {e3[1], e3[0]} = add3(e2[0], e2[1], e2[2]);
+    e3[2] = e2[3];
+    {l5[1], l5[0]} = add3(e3[0], e3[1], e3[2]);
+
+    {i5[1], i5[0]} = add3(W'(integrator), W'(recentre), term_i[0]);
+  end
+
+  logic [W-1:0] i6 [2];
+  assign {i6[1], i6[0]} = add3(i5[0], i5[1], term_i[1]);
+
+  // one adder each, and a second one that rounds
+  logic [W-1:0]       round_sum, round_carry;
+  logic signed [W-1:0] s_total, s_rounded, i_total;
   logic signed [31:0] s_raw, i_raw;
 
-  assign p_signed = negative ? -$signed({1'b0, vernier ? p_vernier : p_plain})
-                             :  $signed({1'b0, vernier ? p_vernier : p_plain});
-  assign q_signed = negative ? -$signed({1'b0, vernier ? q_vernier : q_plain})
-                             :  $signed({1'b0, vernier ? q_vernier : q_plain});
-  assign bp       = negative ? bp_minus : bp_plus;
-  assign bi       = negative ? bi_minus : bi_plus;
-
-  assign s_raw = $signed({12'd0, state}) + 32'(pole_term) + $signed({1'b0, count}) * 32'(p_signed) - 32'(bp) + recentre;
-  assign i_raw = $signed({12'd0, integrator}) + $signed({1'b0, count}) * 32'(q_signed) - 32'(bi) + recentre;
+  assign {round_carry, round_sum} = add3(l5[0], l5[1], W'(512) << 5);
+  assign s_total   = $signed(l5[0] + l5[1]);
+  assign s_rounded = $signed(round_sum + round_carry);
+  assign i_total   = $signed(i6[0] + i6[1]);
+  assign s_raw     = 32'(s_total >>> 5);
+  assign i_raw     = 32'(i_total);
 
   // round half up, clamp, and hold the integrator while clamped
   logic        low, high;
@@ -122,9 +210,9 @@ module pi_filter (
   logic [9:0]  fine_next;
   logic [19:0] integrator_next;
 
-  assign low     = s_raw[31];
-  assign high    = !s_raw[31] && s_raw[30:20] != '0;
-  assign rounded = 11'(s_raw[19:10]) + 11'(s_raw[9]);
+  assign low     = s_total[W-1];
+  assign high    = !s_total[W-1] && s_total[W-2:25] != '0;
+  assign rounded = 11'(s_rounded >>> 15);
 
   assign state_next      = low ? 20'd0 : high ? 20'hfffff : s_raw[19:0];
   assign fine_next       = low ? 10'd0 : (high || rounded[10]) ? 10'd1023 : rounded[9:0];
@@ -138,7 +226,7 @@ module pi_filter (
   logic [3:0] recentre_wait;
   logic       consume;
 
-  assign consume     = enable && window_valid && !load_fine && !load_integrator;
+  assign consume     = enable && term_valid && !load_fine && !load_integrator;
   assign band_slower = consume && recentre_slower;
   assign band_faster = consume && recentre_faster;
 

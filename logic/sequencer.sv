@@ -59,7 +59,7 @@ module sequencer (
   localparam logic [3:0] FAIL_WAKE_TIME     = 4'd8;
 
   localparam int BIAS_CYCLES    = 50;
-  localparam int CLOSE_CYCLES   = 4;
+  localparam int CLOSE_CYCLES   = 6;
   localparam int SEARCH_TIMEOUT = 16384;
   localparam int LOCK_TIMEOUT   = 8192;
   localparam int WAKE_TIMEOUT   = 64;

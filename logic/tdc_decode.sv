@@ -21,6 +21,7 @@ module tdc_decode (
   output logic               vmode,
   output logic               realign,
   output logic [9:0]         count,
+  output logic signed [10:0] count_signed,
   output logic               negative,
   output logic               vernier,
   output logic               window_valid,
@@ -35,6 +36,7 @@ module tdc_decode (
   output logic               residue_negative,
   output logic [1:0]         residue_mode,
   output logic [9:0]         sample,
+  output logic [9:0]         window_sample,
   output logic [15:0]        window_ref,
   output logic [15:0]        window_index,
   output logic [4:0]         window_lap,
@@ -101,49 +103,64 @@ module tdc_decode (
   logic [8:0]         ph_q;
   logic [1:0]         mode_q;
   logic signed [21:0] bias_plus, bias_minus;
-  logic [9:0]         position_prev;
+  logic signed [10:0] previous_negated;
   logic               previous_valid;
 
-  // ring position, 18 stages a lap; the table keeps the popcount rule, so a bubble moves it by one stage
-  function automatic logic [2559:0] stage_table();
+  // Ring position as 18 lap + t, t from a table of the phase pattern (0, or the stage less 18, since a
+  // stage past n0's rise belongs to the lap before). The table keeps the popcount rule of the first
+  // decode, so a bubble moves the position by one stage. Positions run from -17 to 558, one lap of
+  // 576 counts, so one correction of 576 wraps every window.
+  function automatic logic [3071:0] offset_table();
     logic [8:0] wave;
-    int         ones;
-    stage_table = '0;
+    int         ones, stage;
+    offset_table = '0;
     for (int pattern = 0; pattern < 512; pattern++) begin
-      wave = 9'(pattern) ^ 9'b010101010;
-      ones = $countones(wave);
-      stage_table[pattern * 5 +: 5] = wave == '0 ? 5'd0 : wave[0] ? 5'(ones) : 5'(18 - ones);
+      wave  = 9'(pattern) ^ 9'b010101010;
+      ones  = $countones(wave);
+      stage = wave == '0 ? 0 : wave[0] ? ones : 18 - ones;
+      offset_table[pattern * 6 +: 6] = stage == 0 ? 6'd0 : 6'(stage - 18);
     end
   endfunction
 
-  localparam logic [2559:0] STAGES = stage_table();
+  localparam logic [3071:0] OFFSETS = offset_table();
 
-  logic [4:0]  stage;
-  logic [9:0]  position;
-  logic [10:0] difference;
+  logic signed [5:0]  offset_stage;
+  logic signed [10:0] position, forward, forward_wrapped, backward, backward_wrapped;
 
-  // a stage past n0's rise belongs to the lap before it
-  assign stage      = STAGES[ph_q * 5 +: 5];
-  logic [4:0] lap_base;
-
-  assign lap_base   = stage == 5'd0 ? lap_q : lap_q - 5'd1;
-  assign position   = 10'd18 * 10'(lap_base) + 10'(stage);
-  assign difference = {1'b0, position} - {1'b0, position_prev};
-  assign count      = difference[10] ? 10'(difference + 11'd576) : difference[9:0];
+  // The count and its negation are formed side by side, so the sign of the window costs no adder.
+  assign offset_stage     = OFFSETS[ph_q * 6 +: 6];
+  assign position         = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage);
+  assign forward          = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage)
+                          + previous_negated;
+  assign forward_wrapped  = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage)
+                          + previous_negated + 11'sd576;
+  assign backward         = -$signed({2'b00, lap_q, 4'b0000}) - $signed({5'b00000, lap_q, 1'b0}) - 11'(offset_stage)
+                          - previous_negated;
+  assign backward_wrapped = -$signed({2'b00, lap_q, 4'b0000}) - $signed({5'b00000, lap_q, 1'b0}) - 11'(offset_stage)
+                          - previous_negated - 11'sd576;
+  assign count            = forward[10] ? forward_wrapped[9:0] : forward[9:0];
+  assign count_signed     = !negative ? (forward[10] ? forward_wrapped : forward)
+                                      : (forward[10] ? backward_wrapped : backward);
 
   assign negative     = mode_q != MODE_FIXED && !sign_q;
   assign vernier      = mode_q == MODE_VERNIER;
   assign window_valid = valid_q && previous_valid;
 
-  // residue in 2^-17 periods, rounded to 2^-12
-  logic [15:0]        gain;
-  logic signed [31:0] measured, error_q17;
+  // the residue takes a cycle of its own, from the registered count
+  logic [15:0]        gain_q;
+  logic signed [21:0] bias_q;
+  logic               negative_q, residue_pending;
+  logic signed [10:0] count_q;
+  logic signed [19:0] prediction_r;
+  logic [1:0]         mode_r;
+  logic [15:0]        ref_r, index_r;
+  logic [4:0]         lap_r;
+  logic [8:0]         ph_r;
+  logic signed [31:0] error_q17;
   logic signed [26:0] error_q12;
 
-  assign gain      = vernier ? gain_vernier : gain_plain;
-  assign measured  = $signed({1'b0, 31'(count * gain)}) <<< 1;
-  assign error_q17 = (negative ? -measured : measured) - 32'(negative ? bias_minus : bias_plus);
-  assign error_q12 = 27'((error_q17 + 32'sd16) >>> 5);
+  assign error_q17 = 32'(count_q) * $signed({1'b0, gain_q, 1'b0}) - 32'(bias_q) + 32'sd16;
+  assign error_q12 = 27'(error_q17 >>> 5);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -154,8 +171,20 @@ module tdc_decode (
       mode_q             <= MODE_FIXED;
       bias_plus          <= '0;
       bias_minus         <= '0;
-      position_prev      <= '0;
+      previous_negated   <= '0;
       previous_valid     <= 1'b0;
+      residue_pending    <= 1'b0;
+      count_q            <= '0;
+      gain_q             <= '0;
+      bias_q             <= '0;
+      negative_q         <= 1'b0;
+      prediction_r       <= '0;
+      mode_r             <= MODE_FIXED;
+      ref_r              <= '0;
+      index_r            <= '0;
+      lap_r              <= '0;
+      ph_r               <= '0;
+      window_sample      <= '0;
       prediction_ahead   <= '0;
       prediction_next    <= '0;
       prediction_q       <= '0;
@@ -182,11 +211,24 @@ module tdc_decode (
       mismatches         <= '0;
     end else begin
       // window read one cycle ago
-      position_prev  <= position;
-      previous_valid <= valid_q;
-      residue_valid  <= window_valid;
-      sample         <= count;
-      if (!window_valid) begin
+      previous_negated <= -position;
+      previous_valid   <= valid_q;
+      residue_pending  <= window_valid;
+      sample           <= count;
+      count_q          <= count_signed;
+      gain_q           <= vernier ? gain_vernier : gain_plain;
+      bias_q           <= negative ? bias_minus : bias_plus;
+      negative_q       <= negative;
+      prediction_r     <= prediction_q;
+      mode_r           <= mode_q;
+      ref_r            <= ref_q;
+      index_r          <= index_q;
+      lap_r            <= lap_q;
+      ph_r             <= ph_q;
+
+      // residue of the window read two cycles ago
+      residue_valid <= residue_pending;
+      if (!residue_pending) begin
         residue   <= '0;
         saturated <= 1'b0;
       end else if (error_q12 > 27'sd131071) begin
@@ -199,13 +241,14 @@ module tdc_decode (
         residue   <= 18'(error_q12);
         saturated <= 1'b0;
       end
-      residue_prediction <= prediction_q;
-      residue_negative   <= negative;
-      residue_mode       <= mode_q;
-      window_ref         <= ref_q;
-      window_index       <= index_q;
-      window_lap         <= lap_q;
-      window_ph          <= ph_q;
+      residue_prediction <= prediction_r;
+      residue_negative   <= negative_q;
+      residue_mode       <= mode_r;
+      window_ref         <= ref_r;
+      window_index       <= index_r;
+      window_lap         <= lap_r;
+      window_ph          <= ph_r;
+      window_sample      <= sample;
 
       // window just closed
       sign_q       <= sign;

@@ -60,7 +60,7 @@ module watgro_logic (
   logic [15:0]        ckv_frac_word;
   logic               close, start, lms_freeze, plain_only, write_fine, write_integrator;
   logic [15:0]        write_value;
-  logic [8:0]         proportional, integral, pole;
+  logic [8:0]         proportional, integral;
   logic [15:0]        gain_plain, gain_vernier, fine_gain;
   logic signed [15:0] offset_fixed, offset_plain, offset_vernier, vernier_trim_step;
   logic [9:0]         band_step;
@@ -86,7 +86,7 @@ module watgro_logic (
     .word_int, .word_mode, .ratio, .ckv_int_word, .ckv_frac_word, .ckv_integer,
     .reg_write, .reg_address, .reg_data, .reg_read_data,
     .close, .start, .lms_freeze, .plain_only, .write_fine, .write_integrator, .write_value,
-    .band, .trim, .proportional, .integral, .pole, .gain_plain, .gain_vernier,
+    .band, .trim, .proportional, .integral, .gain_plain, .gain_vernier,
     .offset_fixed, .offset_plain, .offset_vernier, .vernier_trim_step, .fine_gain, .band_step,
     .band_load (search_band_load), .band_value (search_band),
     .band_slower (filter_slower || wake_slower), .band_faster (filter_faster || wake_faster),
@@ -147,7 +147,8 @@ module watgro_logic (
     else        tdc_rst <= !ref_rst_n || tdc_clear || tdc_hold;
 
   // decode and mode select
-  logic [9:0]         count, sample;
+  logic [9:0]         count, sample, window_sample;
+  logic signed [10:0] count_signed;
   logic               negative, vernier, window_valid, capture;
   logic signed [21:0] bias_plus_next, bias_minus_next, residue_sum;
   logic signed [17:0] residue;
@@ -162,10 +163,10 @@ module watgro_logic (
     .ref_clk, .rst_n (ref_rst_n), .clear (tdc_rst), .locked (lock), .plain_only (plain_only || vernier_block),
     .ratio, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier,
     .sign, .lap, .ph, .prediction, .index,
-    .fixed, .vmode, .realign, .count, .negative, .vernier, .window_valid,
+    .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier, .window_valid,
     .bias_plus_next, .bias_minus_next, .capture,
     .residue, .residue_valid, .saturated, .residue_sum, .residue_prediction, .residue_negative, .residue_mode,
-    .sample, .window_ref, .window_index, .window_lap, .window_ph, .mismatches
+    .sample, .window_sample, .window_ref, .window_index, .window_lap, .window_ph, .mismatches
   );
 
   // loop filter and its loads
@@ -185,9 +186,9 @@ module watgro_logic (
 
   pi_filter loop_filter (
     .ref_clk, .rst_n (ref_rst_n), .enable (filter_enable), .wide,
-    .proportional, .integral, .pole, .gain_plain, .gain_vernier,
+    .proportional, .integral, .gain_plain, .gain_vernier,
     .band_step, .band_at_slowest (band == 6'd63), .band_at_fastest (band == 6'd0),
-    .count, .negative, .vernier, .window_valid, .bias_plus_next, .bias_minus_next,
+    .count (count_signed), .negative, .vernier, .window_valid, .bias_plus_next, .bias_minus_next,
     .load_fine, .load_fine_value, .load_integrator, .load_integrator_value,
     .fine, .integrator, .state (filter_state), .clamped, .updated,
     .band_slower (filter_slower), .band_faster (filter_faster)
@@ -239,17 +240,18 @@ module watgro_logic (
     end
   end
 
-  // a window's record comes two rising edges of ref after the edge that opened it
-  realtime opened [0:2];
+  // a window's record comes three rising edges after the edge that opened it
+  realtime opened [0:3];
 
   always @(posedge ref_clk) begin
+    opened[3] = opened[2];
     opened[2] = opened[1];
     opened[1] = opened[0];
     opened[0] = $realtime;
     if (record_file != 0 && residue_valid)
       $fdisplay(record_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0.1f %0d",
-               window_index, window_ref, residue_mode, window_lap, window_ph, sample,
-               residue_prediction, residue, fine, integ_q, mismatches, saturated, clamped, opened[2],
+               window_index, window_ref, residue_mode, window_lap, window_ph, window_sample,
+               residue_prediction, residue, fine, integ_q, mismatches, saturated, clamped, opened[3],
                residue_negative);
   end
 `endif

@@ -33,6 +33,10 @@ RECENTRE_HIGH = 921 << STATE_BITS
 
 MODE_SIGNED, MODE_VERNIER, MODE_FIXED = 0, 1, 2
 
+# the filter's pole, 20 / 32, about four times the bandwidth
+POLE_NUMERATOR = 20
+POLE = POLE_NUMERATOR / 32
+
 
 # gain codes
 
@@ -148,7 +152,6 @@ class Registers:
     """The calibration registers that the window path reads."""
     proportional: int
     integral: int
-    pole: int
     gain_plain: int
     gain_vernier: int
     offset_fixed: int
@@ -175,13 +178,12 @@ class FilterState:
         return self.integrator >> 4
 
 
-def pole_term(code, state, integrator):
-    mantissa, exponent = _fields(code)
-    exponent = min(exponent, 10)
-    return ((integrator - state) * mantissa) >> (10 - exponent)
+def pole_term(state, integrator):
+    """The filter's pole, fixed at 5/8."""
+    return ((integrator - state) * POLE_NUMERATOR) >> 5
 
 
-def filter_step(filt, count, negative, p, q, bp, bi, pole, recentre=0):
+def filter_step(filt, count, negative, p, q, bp, bi, recentre=0):
     """One window of the PI filter with its pole.
 
     p and q are the combined gains, bp and bi the scaled bias of the window's
@@ -190,7 +192,7 @@ def filter_step(filt, count, negative, p, q, bp, bi, pole, recentre=0):
     the new FilterState.
     """
     sign = -1 if negative else 1
-    s_raw = filt.state + pole_term(pole, filt.state, filt.integrator) + sign * count * p - bp + recentre
+    s_raw = filt.state + pole_term(filt.state, filt.integrator) + sign * count * p - bp + recentre
     i_raw = filt.integrator + sign * count * q - bi + recentre
     low, high = s_raw < 0, s_raw > STATE_MAX
     if low:
@@ -204,37 +206,41 @@ def filter_step(filt, count, negative, p, q, bp, bi, pole, recentre=0):
 
 # modulator
 
-def mash11(int_word, frac_word, edges, hold=False):
-    """Moduli and predictions of the modulator, one pair per ckv edge after reset.
+def mash11(int_word, frac_word, edges, hold=False, held=1):
+    """Moduli and predictions of the modulator, one pair per ckv edge.
 
-    Element j is what the registers hold after edge j: div_mod[j] is the
-    modulus of the divider cycle that starts at edge j + 1, prediction[j] the
-    phase of edge j + 2 in 2^-17 DCO period.
+    The modulator starts from its hold, as the logic does when band search
+    or a close command releases it (held edges in hold first), or from reset
+    with held=0. Element j is what the registers hold after edge j: div_mod[j]
+    is the modulus of the divider cycle that starts at edge j + 1,
+    prediction[j] the phase of edge j + 2 in 2^-17 DCO period.
     """
     size = 1 << 17
     fraction = 0 if hold else 2 * frac_word + 1
+    centre = 2 * (2 * frac_word + 1)
     acc1 = acc2 = 0
-    carry1 = carry2 = carry2_prev = 0
+    carry1 = carry1_prev = carry2 = carry2_prev = 0
     offset_ahead = 0
     div_mod = 20
     phase = 0
     moduli, predictions = [], []
-    for _ in range(edges):
-        if hold:
-            acc1 = acc2 = carry1 = carry2 = carry2_prev = offset_ahead = phase = 0
+    for edge in range(edges):
+        if hold or edge < held:
+            acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
+            phase = centre
             div_mod, prediction = int_word, 0
         else:
+            # the second stage adds the first stage's register, and the first carry waits a cycle
             sum1 = acc1 + fraction
-            sum2 = acc2 + (sum1 % size)
-            offset_next = carry1 + carry2 - carry2_prev
-            phase_next = phase + offset_ahead * size - fraction
+            sum2 = acc2 + acc1
+            offset_next = carry1_prev + carry2 - carry2_prev
             div_mod = int_word + offset_ahead
-            prediction = phase_next + fraction
+            prediction = phase + offset_ahead * size
+            phase = phase + offset_ahead * size - fraction
             acc1, acc2 = sum1 % size, sum2 % size
-            carry2_prev = carry2
+            carry1_prev, carry2_prev = carry1, carry2
             carry1, carry2 = sum1 // size, sum2 // size
             offset_ahead = offset_next
-            phase = phase_next
         moduli.append(div_mod)
         predictions.append(_wrap(prediction, 20))
     return moduli, predictions
@@ -279,7 +285,7 @@ class Loop:
         value = bias(prediction, offset, negative)
         bp = scale_bias(regs.proportional, value, extra_p)
         bi = scale_bias(regs.integral, value, extra_i)
-        self.filt = filter_step(self.filt, count, negative, p, q, bp, bi, regs.pole)
+        self.filt = filter_step(self.filt, count, negative, p, q, bp, bi)
         return {
             "count": count,
             "residue": residue(count, negative, gain, prediction, offset),

@@ -5,12 +5,12 @@ import math
 import sys
 from pathlib import Path
 
-from model.logic_fixed import FINE_GAIN_WINDOW, gain_code, gain_value
+from model.logic_fixed import FINE_GAIN_WINDOW, POLE, gain_code
 from model.transfer import design_gains
 
 F_REF = 50e6
 RATIO = 20.1
-LOOP_DELAY = 1.5
+LOOP_DELAY = 2.5
 
 # typical-corner figures of the first loop, used only until the logic's own calibration runs
 KDCO_HZ = 85e3
@@ -25,14 +25,12 @@ BAND_STEP_PCT = 2.2
 def defaults():
     t_dco_ps = 1e12 / (RATIO * F_REF)
     dco_gain = KDCO_HZ / F_REF
-    kp, ki, a = design_gains(KDCO_HZ, f_ref=F_REF, delay=LOOP_DELAY)
-    pole = gain_code(a)
+    kp, ki, _ = design_gains(KDCO_HZ, f_ref=F_REF, delay=LOOP_DELAY)
     values = {
         "DEFAULT_BAND": (6, 32),
         "DEFAULT_TRIM": (3, 4),
-        "DEFAULT_PROPORTIONAL": (9, gain_code(gain_value(pole) * kp)),
+        "DEFAULT_PROPORTIONAL": (9, gain_code(POLE * kp)),
         "DEFAULT_INTEGRAL": (9, gain_code(ki)),
-        "DEFAULT_POLE": (9, pole),
         "DEFAULT_GAIN_PLAIN": (16, round(STAGE_PS / t_dco_ps * 2 ** 16)),
         "DEFAULT_GAIN_VERNIER": (16, round(VERNIER_PS / t_dco_ps * 2 ** 16)),
         "DEFAULT_OFFSET_FIXED": (16, round((2 * t_dco_ps + LATE_DELAY_PS) / t_dco_ps * 2 ** 12)),
@@ -42,7 +40,7 @@ def defaults():
         "DEFAULT_FINE_GAIN": (16, round(dco_gain * FINE_GAIN_WINDOW * 512)),
         "DEFAULT_BAND_STEP": (10, round(BAND_STEP_PCT / 100 * RATIO * F_REF / KDCO_HZ)),
         # a * kp and ki times the dco gain, which band search divides by the measured gain
-        "LOOP_PROPORTIONAL": (24, round(gain_value(pole) * kp * dco_gain * 2 ** 24)),
+        "LOOP_PROPORTIONAL": (24, round(POLE * kp * dco_gain * 2 ** 24)),
         "LOOP_INTEGRAL": (24, round(ki * dco_gain * 2 ** 24)),
         # 2^6 over ki times the dco gain, for the wake preload
         "LOOP_INVERSE_INTEGRAL": (16, round(2 ** 6 / (ki * dco_gain))),

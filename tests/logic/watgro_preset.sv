@@ -10,9 +10,8 @@ module watgro_preset #(
   parameter int TRIM           = 4,
   parameter int FINE           = 512,
   parameter int INTEGRATOR     = 512 * 64,
-  parameter int PROPORTIONAL   = 378,
-  parameter int INTEGRAL       = 221,
-  parameter int POLE           = 180,
+  parameter int PROPORTIONAL   = 375,
+  parameter int INTEGRAL       = 213,
   parameter int GAIN_PLAIN     = 5269,
   parameter int GAIN_VERNIER   = 659,
   parameter int OFFSET_FIXED   = 8398,
@@ -54,11 +53,11 @@ module watgro_preset #(
     .en_dco, .en_div, .en_out, .lock, .lol, .cfg_error, .cal_fail, .band_q, .fine_q, .trim_q, .integ_q
   );
 
-  localparam int WRITES = 13;
+  localparam int WRITES = 12;
 
-  logic [3:0]  addresses [WRITES] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd0, 4'd0};
+  logic [3:0]  addresses [WRITES] = '{4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd0, 4'd0};
   logic [15:0] values [WRITES] = '{16'(BAND) | (16'(TRIM) << 8), 16'(FINE), 16'(INTEGRATOR), 16'(PROPORTIONAL),
-                                   16'(INTEGRAL), 16'(POLE), 16'(GAIN_PLAIN), 16'(GAIN_VERNIER), 16'(OFFSET_FIXED),
+                                   16'(INTEGRAL), 16'(GAIN_PLAIN), 16'(GAIN_VERNIER), 16'(OFFSET_FIXED),
                                    16'(OFFSET_PLAIN), 16'(OFFSET_VERNIER), 16'(CONTROL) & 16'hfffc,
                                    (16'(CONTROL) & 16'hfffc) | 16'h0001};
 
