@@ -89,7 +89,7 @@ module tb_reset;
     ph = 9'b010101010;
     repeat (4) @(negedge ref_clk);
     write(4'd0, 16'h0001);
-    repeat (4) begin
+    repeat (10) begin
       @(negedge ref_clk) #1000;
       sample_outputs("after the close command");
     end
