@@ -138,6 +138,24 @@ def check_fine_gain(bench):
                        f"FINE_GAIN {measured} against {true:.0f} at band {band}, error {100 * error:+.1f}%")
 
 
+def check_modulator_hold(bench, int_word, frac_word, since=0):
+    """The modulus holds the integer word through band search, and the modulator runs from the close."""
+    opened = first_cycle(bench.flags["state"], harness.TRACK_STATE, since)
+    if opened is None:
+        return bench.check("modulator held in band search only", False, "the loop never closed")
+    states = bench.flags["state"]
+    # band search lets the codes settle for eight cycles before it counts, while the hold
+    # passes its synchroniser and the modulator's own cycle ahead
+    searching = [m for cycle, m in bench.moduli if since + 8 <= cycle < opened
+                 and states[cycle] == harness.SEARCH_STATE and states[cycle - 8] == harness.SEARCH_STATE]
+    closed = [m for cycle, m in bench.moduli if opened <= cycle < opened + 32]
+    held = all(m == int_word for m in searching)
+    running = frac_word == 0 or any(m != int_word for m in closed)
+    return bench.check("modulator held in band search only", held and running,
+                       f"{len(searching)} moduli in search, {sorted(set(searching))}; "
+                       f"first 32 cycles of the loop {sorted(set(closed))}")
+
+
 async def cold_start(bench, ratio, mode=1):
     int_word, frac_word = frac_of(ratio) if mode != 0 else (round(ratio), 0)
     await bench.start(int_word, frac_word, mode)
@@ -146,6 +164,7 @@ async def cold_start(bench, ratio, mode=1):
     bench.check(f"lock within {LOCK_CYCLES} cycles", rose,
                 f"at cycle {bench.cycle - start}" if rose else "never")
     check_fine_gain(bench)
+    check_modulator_hold(bench, int_word, frac_word if mode in (1, 3) else 0, since=start + 8)
     return rose
 
 
@@ -262,7 +281,7 @@ async def plain_case(dut, name, stage_ps):
     try:
         int_word, frac_word = frac_of(20.37)
         await bench.start(int_word, frac_word, mode=3)
-        await bench.run(LOCK_CYCLES, stop=lambda b: b.flag("tdc_rst") == 0)
+        await bench.run(LOCK_CYCLES, stop=lambda b: b.flag("state") == harness.TRACK_STATE)
         closed = bench.cycle
         rose = await bench.run(PLAIN_LOCK_CYCLES, stop=locked)
         bench.check(f"lock within {PLAIN_LOCK_CYCLES} cycles of closing", rose,
@@ -395,7 +414,7 @@ async def standby_case(dut, name, temperature_step):
         if await cold_start(bench, STANDBY_RATIO):
             await bench.run(200)
             start, asleep = await sleep(bench, 100, temperature_step)
-            for code in ("band", "fine", "trim"):
+            for code in ("band", "fine", "trim", "integ_q"):
                 steady, values = held(bench, code, start + 8)
                 bench.check(f"{code} held in standby", steady, f"took {sorted(set(values))}" if not steady else "")
             for enable in ("en_dco", "en_div", "en_out"):
@@ -444,6 +463,12 @@ async def standby_new_word(dut):
             bands = [b for b in bench.flags["band"][woke:] if b is not None]
             bench.check("band search after a word written in standby", len(set(bands)) >= 3,
                         f"bands visited after wake {sorted(set(bands))}, from {old_band}")
+            final = bench.flag("band")
+            settled = first_cycle(bench.flags["band"], final, woke)
+            closed = first_cycle(bench.flags["state"], harness.TRACK_STATE, woke)
+            bench.check("loop closed only after the band search", closed is not None and closed >= settled,
+                        f"loop closed at cycle {closed}, band {final} from cycle {settled}")
+            check_modulator_hold(bench, *frac_of(new_ratio), since=woke)
             bench.check(f"lock at the new word within {LOCK_CYCLES} cycles of wake", back,
                         f"after {bench.cycle - woke} cycles" if back else "never")
             if back:

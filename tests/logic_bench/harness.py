@@ -9,6 +9,10 @@ from cocotb.triggers import Timer
 
 import plant
 
+CONTROL_ADDRESS = 0
+SEARCH_STATE = 1
+TRACK_STATE = 3
+
 # outputs of the logic read once a reference cycle
 FLAGS = ("lock", "lol", "cfg_error", "cal_fail", "en_dco", "en_div", "en_out", "tdc_rst")
 
@@ -70,7 +74,8 @@ class Bench:
         self.codes = {}
         self.tracing = False
         self.trace = []
-        self.flags = {name: [] for name in FLAGS + ("band", "fine", "trim", "frequency")}
+        self.flags = {name: [] for name in FLAGS + ("band", "fine", "trim", "integ_q", "state", "frequency")}
+        self.moduli = []
         self.queue = []
         self._cycle_done = False
 
@@ -224,7 +229,16 @@ class Bench:
         self.flags["band"].append(self.codes.get("band"))
         self.flags["fine"].append(self.codes.get("fine"))
         self.flags["trim"].append(read(self.dut.trim) if self.has["trim"] else None)
+        self.flags["integ_q"].append(read(self.dut.integ_q) if self.has["integ_q"] else None)
+        self.flags["state"].append(self._state())
         self.flags["frequency"].append(self.oscillator.target)
+
+    def _state(self):
+        """Sequencer state from CONTROL bits 7:4, read through the register port."""
+        if not self.has["reg_write"] or read(self.dut.reg_address) != CONTROL_ADDRESS:
+            return None
+        value = read(self.dut.reg_read_data)
+        return None if value is None else (value >> 4) & 15
 
     def flag(self, name):
         """Last value of a watched output, None where the logic has no such output."""
@@ -241,6 +255,7 @@ class Bench:
         if not 8 <= modulus <= 31:
             self.check("divider modulus in 8 to 31", False, f"{modulus} at {self.now} ps")
         self.loaded = modulus
+        self.moduli.append((self.cycle, modulus))
         self.dut.ckv.value = 1
         late = self.now + 2 * period + self.p.late_delay_ps
         self.ckv_rises.append((self.now, late, self.tracker.excess_ps, period))
@@ -320,6 +335,7 @@ class Bench:
         dut.reg_write.value = 1
         await self.run(1)
         dut.reg_write.value = 0
+        dut.reg_address.value = CONTROL_ADDRESS
 
     # results
 
@@ -335,6 +351,9 @@ class Bench:
             for record in self.windows:
                 row = asdict(record)
                 handle.write(" ".join(_text(row[name]) for name in names) + "\n")
+        with open(folder / f"{self.case}.moduli", "w") as handle:
+            handle.write("cycle modulus\n")
+            handle.writelines(f"{cycle} {modulus}\n" for cycle, modulus in self.moduli)
         with open(folder / f"{self.case}.cycles", "w") as handle:
             names = list(self.flags)
             handle.write("cycle " + " ".join(names) + "\n")
