@@ -57,14 +57,14 @@ class Sch:
             self.row_y += 220
         self.row_y += 60
 
-    def mos(self, name, model, d, g, s, b=None, w=1.0, l=0.15, note=None):
+    def mos(self, name, model, d, g, s, b=None, w=1.0, l=0.15, note=None, nf=1):
         self._uniq(name)
         x, y = self.next_slot()
         nmos = model.startswith("nfet")
         if b is None:
             b = "vss" if nmos else "vdd"
         self.lines.append(
-            f"C {{{PDK}{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf=1 mult=1 {AD} "
+            f"C {{{PDK}{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult=1 {AD} "
             f"model={model} spiceprefix=X}}")
         if nmos:
             self.label(x + 20, y - 30, d)
@@ -77,11 +77,11 @@ class Sch:
         if note:
             self.text(x - 40, y + 45, note)
 
-    def nmos(self, name, d, g, s, w=0.42, l=0.15, model="nfet_01v8", note=None):
-        self.mos(name, model, d, g, s, "vss", w, l, note)
+    def nmos(self, name, d, g, s, w=0.42, l=0.15, model="nfet_01v8", note=None, nf=1):
+        self.mos(name, model, d, g, s, "vss", w, l, note, nf)
 
-    def pmos(self, name, d, g, s, w=0.84, l=0.15, model="pfet_01v8", note=None):
-        self.mos(name, model, d, g, s, "vdd", w, l, note)
+    def pmos(self, name, d, g, s, w=0.84, l=0.15, model="pfet_01v8", note=None, nf=1):
+        self.mos(name, model, d, g, s, "vdd", w, l, note, nf)
 
     def cap(self, name, p, m, value):
         self._uniq(name)
