@@ -311,13 +311,13 @@ def log_interp(frequency, density, at):
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(positive)))
 
 
-def ring_terms(points, offsets):
+def ring_terms(points, offsets, parts=None):
     """White coefficient and flicker densities (rad^2/s^2/Hz) of the ring's own devices.
 
     points holds, for every sample m of one period and every ring node k, the ISF value h[m][k]
     (rad/C) at that node's phase and the node's noise tables. Each device is its own source;
-    its white part is weighted by the rms of h times its density over the cycle, its flicker
-    part by the mean, so only the cycle's mean sensitivity turns 1/f noise into 1/f^3."""
+    its white part is weighted by the rms over the cycle of h times its density, its flicker
+    part by the mean of h times its density. Each device's sum is added to parts, if given."""
     count = len(points)
     white = 0.0
     flicker = np.zeros(len(offsets))
@@ -334,16 +334,21 @@ def ring_terms(points, offsets):
                 entry["onef_top"][m] = onef[device][top]
                 entry["onef"][m] = log_interp(frequency, onef[device], offsets)
                 entry["isf"][m] = h
-    for entry in keys.values():
+    for (device, _), entry in keys.items():
         h = entry["isf"]
-        white += np.mean((h * entry["white"]) ** 2)
-        white += np.mean((h * entry["onef_top"]) ** 2) - np.mean(h * entry["onef_top"]) ** 2
-        flicker += np.mean(h[:, None] * entry["onef"], axis=0) ** 2
+        own_white = np.mean((h * entry["white"]) ** 2)
+        own_white += np.mean((h * entry["onef_top"]) ** 2) - np.mean(h * entry["onef_top"]) ** 2
+        own_flicker = np.mean(h[:, None] * entry["onef"], axis=0) ** 2
+        white += own_white
+        flicker += own_flicker
+        if parts is not None:
+            parts[device] = parts.get(device, 0) + (own_white + own_flicker) / (2 * math.pi * offsets) ** 2
     return white, flicker
 
 
-def starve_terms(tables, gains, offsets):
-    """White and flicker frequency-noise densities (Hz^2/Hz) from the starve nodes, and the reference's part."""
+def starve_terms(tables, gains, offsets, parts=None):
+    """White and flicker frequency-noise densities (Hz^2/Hz) from the starve nodes, and the reference's part.
+    Each device's phase-noise density is added to parts, if given."""
     white = np.zeros(len(offsets))
     flicker = np.zeros(len(offsets))
     reference_part = np.zeros(len(offsets))
@@ -356,6 +361,8 @@ def starve_terms(tables, gains, offsets):
             flicker += gain ** 2 * onef_density
             if REFERENCE_DEVICE.search(device):
                 reference_part += gain ** 2 * density
+            if parts is not None:
+                parts[device] = parts.get(device, 0) + gain ** 2 * density / offsets ** 2
     return white, flicker, reference_part
 
 
@@ -420,7 +427,7 @@ def read_capacitance(path, count):
     return float(np.mean(values))
 
 
-def figures(folder):
+def figures(folder, parts=None):
     setup = read_setup(os.path.join(folder, SETUP_FILE))
     time, nodes, starve = load_wave(folder, setup)
     period, anchors, phases, shifts = kick_responses(setup, time, nodes)
@@ -437,10 +444,10 @@ def figures(folder):
             node_isf.append(float(periodic(phases, h_samples, phase)))
             node_noise.append(read_noise(os.path.join(folder, RING_NOISE.format(point=m, node=k))))
         points.append({"isf": node_isf, "noise": node_noise})
-    ring_white, ring_flicker = ring_terms(points, offsets)
+    ring_white, ring_flicker = ring_terms(points, offsets, parts)
 
     tables = [read_noise(os.path.join(folder, STARVE_NOISE.format(node=k))) for k in range(2)]
-    starve_white, starve_flicker, reference_part = starve_terms(tables, gains, offsets)
+    starve_white, starve_flicker, reference_part = starve_terms(tables, gains, offsets, parts)
     pstarve_density = sum(log_interp(tables[0][0], column, FIT_OFFSET) ** 2 for column in tables[0][1].values())
 
     level, ring, starve_part = phase_noise(ring_white, ring_flicker, starve_white, starve_flicker, offsets)
@@ -453,6 +460,9 @@ def figures(folder):
     charge_swing = capacitance * setup["vdd"]
     gamma_dc, gamma_rms = gamma_statistics(phases, h_samples * charge_swing)
 
+    if parts is not None:
+        for device in parts:
+            parts[device] = float(parts[device][at])
     results = {"f0_ghz": frequency / 1e9}
     for offset, value in zip(offsets, level):
         if offset in OFFSETS:
@@ -479,9 +489,18 @@ def label(offset):
     return f"{offset:g}hz"
 
 
+def largest_parts(parts, count):
+    """The devices with the largest shares of S_phi at 1 MHz, as (device, L alone in dBc/Hz, share in %)."""
+    total = sum(parts.values())
+    if total <= 0:
+        raise DataError("no phase noise to share out")
+    ranked = sorted(parts.items(), key=lambda item: item[1], reverse=True)[:count]
+    return [(device, dbc(value), 100 * value / total) for device, value in ranked]
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("points", "figures"):
-        print("usage: python3 -m measure.dco_noise points|figures [folder] [count]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("points", "figures", "parts"):
+        print("usage: python3 -m measure.dco_noise points|figures|parts [folder] [count]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -491,6 +510,13 @@ def main(argv):
         if argv[1] == "points":
             count = int(argv[3]) if len(argv) > 3 else 24
             write_points(folder, count)
+            return 0
+        if argv[1] == "parts":
+            parts = {}
+            figures(folder, parts)
+            count = int(argv[3]) if len(argv) > 3 else 12
+            for device, level, share in largest_parts(parts, count):
+                print(f"{device:60s} {level:8.2f} dBc/Hz {share:6.2f} %")
             return 0
         results = figures(folder)
     except DataError as error:

@@ -183,3 +183,13 @@ def test_capacitance_count_must_match(tmp_path):
     path.write_text("capacitance = Note: Starting dynamic gmin stepping\n")
     with pytest.raises(dco_noise.DataError):
         dco_noise.read_capacitance(path, 1)
+
+
+@pytest.mark.parametrize("parts", [{"a": 1e-9, "b": 3e-9}, {"b": 3e-9, "a": 1e-9}])
+def test_largest_parts_in_either_order(parts):
+    ranked = dco_noise.largest_parts(parts, 2)
+    assert [device for device, _, _ in ranked] == ["b", "a"]
+    assert ranked[0][1] == pytest.approx(10 * math.log10(1.5e-9))
+    assert ranked[0][2] == pytest.approx(75.0)
+    with pytest.raises(dco_noise.DataError):
+        dco_noise.largest_parts({"a": 0.0}, 1)
