@@ -71,13 +71,14 @@ module band_search (
   logic [2:0]  bit_index;
   logic [5:0]  code;
   logic [18:0] cycles, cycles_near, cycles_next, cycles_low;
+  logic [5:0]  top;
+  logic        encoded;
   logic [12:0] window;
 
   // DCO cycles in the window and its target, N.f times the window, both in 2^-16 cycles
   logic [34:0] target_search, measured;
   assign target_search = 35'(ratio) << 8;
   assign edges         = edges_now - edges_start;
-  assign cycles        = 19'(edges * int_word);
   assign measured      = 35'(cycles) << 16;
 
   logic signed [35:0] difference_near, difference_next;
@@ -87,6 +88,33 @@ module band_search (
   assign difference_next = $signed({1'b0, measured}) - $signed({1'b0, target_search});
   assign error_near      = difference_near[35] ? 36'(-difference_near) : 36'(difference_near);
   assign error_next      = difference_next[35] ? 36'(-difference_next) : 36'(difference_next);
+
+  // a window's count is registered, then its dco cycles, then its comparisons, and the step acts on
+  // the cycle after
+  logic [13:0] edges_q;
+  logic        ended, compared, ready;
+  logic        fast_enough, near_better;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      edges_q     <= '0;
+      cycles      <= '0;
+      ended       <= 1'b0;
+      compared    <= 1'b0;
+      ready       <= 1'b0;
+      fast_enough <= 1'b0;
+      near_better <= 1'b0;
+    end else begin
+      ended       <= timer == 13'd1 && counting && !abort;
+      compared    <= ended && !abort;
+      ready       <= compared && !abort;
+      fast_enough <= measured >= target_search;
+      near_better <= error_near <= error_next;
+      if (timer == 13'd1 && counting)
+        edges_q <= edges;
+      if (ended)
+        cycles <= 19'(edges_q * int_word);
+    end
 
   // restoring division, one quotient bit a cycle
   logic [39:0] dividend, quotient;
@@ -138,6 +166,8 @@ module band_search (
       divisor            <= '0;
       division_bit       <= '0;
       dividing           <= 1'b0;
+      top                <= '0;
+      encoded            <= 1'b0;
     end else begin
       band_load      <= 1'b0;
       fine_load      <= 1'b0;
@@ -172,6 +202,7 @@ module band_search (
         timer    <= '0;
         counting <= 1'b0;
         dividing <= 1'b0;
+        encoded  <= 1'b0;
       end else case (step)
         IDLE:
           if (start) begin
@@ -191,24 +222,24 @@ module band_search (
 
         // successive approximation: keep a band bit when the band still runs at or above N.f
         SEARCH:
-          if (timer == 13'd1 && counting) begin
-            if (measured >= target_search)
+          if (ready) begin
+            if (fast_enough)
               code <= band_value;
             if (bit_index == 3'd0) begin
               step       <= NEAR;
               band_load  <= 1'b1;
-              band_value <= measured >= target_search ? band_value : code;
+              band_value <= fast_enough ? band_value : code;
             end else begin
               bit_index  <= bit_index - 3'd1;
               band_load  <= 1'b1;
-              band_value <= (measured >= target_search ? band_value : code) | (6'd1 << (bit_index - 3'd1));
+              band_value <= (fast_enough ? band_value : code) | (6'd1 << (bit_index - 3'd1));
             end
             timer <= 13'(SETTLE);
           end
 
         // the band found and the next slower one: take the one nearer N.f at mid-code
         NEAR:
-          if (timer == 13'd1 && counting) begin
+          if (ready) begin
             cycles_near <= cycles;
             if (band_value == 6'd63) begin
               cycles_next <= '0;
@@ -225,9 +256,9 @@ module band_search (
           end
 
         NEXT:
-          if (timer == 13'd1 && counting) begin
+          if (ready) begin
             cycles_next <= cycles;
-            if (error_near <= error_next) begin
+            if (near_better) begin
               band_load  <= 1'b1;
               band_value <= band_value - 6'd1;
             end
@@ -240,7 +271,7 @@ module band_search (
 
         // fine gain from codes 256 and 768
         GAIN_LOW:
-          if (timer == 13'd1 && counting) begin
+          if (ready) begin
             cycles_low <= cycles;
             step       <= GAIN_HIGH;
             fine_load  <= 1'b1;
@@ -249,7 +280,7 @@ module band_search (
           end
 
         GAIN_HIGH:
-          if (timer == 13'd1 && counting) begin
+          if (ready) begin
             fine_load  <= 1'b1;
             fine_value <= 10'd512;
             if (cycles <= cycles_low || cycles - cycles_low < 19'd512 || cycles - cycles_low > 19'd65535) begin
@@ -274,8 +305,12 @@ module band_search (
 
         // PROPORTIONAL and INTEGRAL are LOOP * 2^21 / FINE_GAIN, band step and fine preload follow
         DIVIDE_P:
-          if (!dividing) begin
-            proportional_value <= gain_code(quotient, 6'd19);
+          if (!dividing && !encoded) begin
+            top     <= top_bit(quotient);
+            encoded <= 1'b1;
+          end else if (!dividing) begin
+            encoded            <= 1'b0;
+            proportional_value <= gain_code(quotient, top, 6'd19);
             dividend           <= 40'(LOOP_INTEGRAL) << 16;
             remainder          <= '0;
             quotient           <= '0;
@@ -285,8 +320,12 @@ module band_search (
           end
 
         DIVIDE_I:
-          if (!dividing) begin
-            integral_value <= gain_code(quotient, 6'd19);
+          if (!dividing && !encoded) begin
+            top     <= top_bit(quotient);
+            encoded <= 1'b1;
+          end else if (!dividing) begin
+            encoded        <= 1'b0;
+            integral_value <= gain_code(quotient, top, 6'd19);
             gains_load     <= 1'b1;
             dividend       <= 40'(step_cycles) << 13;
             remainder      <= '0;

@@ -13,7 +13,7 @@ module mash11 (
 
   // a constant 17th lsb of one keeps the sequence long and sets the mean to (2 frac + 1) / 2^17
   logic [16:0] fraction;
-  assign fraction = hold ? 17'd0 : {frac_word, 1'b1};
+  assign fraction = {frac_word, 1'b1};
 
   // The second stage takes the first stage's register, so each adds once a cycle; the first stage's
   // carry waits a cycle to match, which keeps the second-order shaping.

@@ -32,7 +32,7 @@ module standby_ctrl (
   localparam int DCO_START = 2;
 
   typedef enum logic [3:0] {
-    RUN, GATE, STOP_DIVIDER, STOP_DCO, SLEEP, START_DCO, RELEASE, SETTLE, DISCARD, PRELOAD
+    RUN, GATE, STOP_DIVIDER, STOP_DCO, SLEEP, START_DCO, RELEASE, SETTLE, DISCARD, SLOPE, SCALE, PRELOAD
   } phase_t;
 
   phase_t      phase;
@@ -42,27 +42,28 @@ module standby_ctrl (
   logic        divider_request;
   logic signed [20:0] early_sum, late_sum;
 
-  assign waking = phase == START_DCO || phase == RELEASE || phase == SETTLE || phase == DISCARD || phase == PRELOAD;
+  assign waking = phase == START_DCO || phase == RELEASE || phase == SETTLE || phase == DISCARD
+               || phase == SLOPE || phase == SCALE || phase == PRELOAD;
 
   // the divider restarts on a rising edge of ref, so the loop closes from the dco start-up delay alone
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) en_div <= 1'b1;
     else        en_div <= divider_request;
 
-  // frequency error from four samples: (r3 + r4 - r1 - r2) / 4 dco periods a cycle, through 1 / kdco = ki / KI0
+  // frequency error from four samples: (r3 + r4 - r1 - r2) / 4 dco periods a cycle, through 1 / kdco = ki / KI0,
+  // one product a cycle
   logic signed [20:0] slope_sum;
-  logic signed [46:0] correction_product;
-  logic signed [46:0] correction;
+  logic signed [26:0] slope_scaled;
+  logic signed [43:0] correction_product;
+  logic signed [43:0] correction;
   logic signed [22:0] preloaded;
   logic [4:0]         m_i, e_i;
-  logic [9:0]         low_limit, high_limit;
 
-  assign m_i                = integral[4:0];
-  assign e_i                = {1'b0, integral[8:5]};
-  assign slope_sum          = late_sum - early_sum;
-  assign correction_product = 47'(slope_sum) * $signed({1'b0, m_i}) * $signed({1'b0, LOOP_INVERSE_INTEGRAL});
-  assign correction         = correction_product >>> (5'd20 - e_i);
-  assign preloaded          = $signed({3'd0, integrator}) + 23'(correction);
+  assign m_i        = integral[4:0];
+  assign e_i        = {1'b0, integral[8:5]};
+  assign slope_sum  = late_sum - early_sum;
+  assign correction = correction_product >>> (5'd20 - e_i);
+  assign preloaded  = $signed({3'd0, integrator}) + 23'(correction);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -72,6 +73,8 @@ module standby_ctrl (
       samples         <= '0;
       early_sum       <= '0;
       late_sum        <= '0;
+      slope_scaled    <= '0;
+      correction_product <= '0;
       divider_request <= 1'b1;
       standby         <= 1'b0;
       en_dco          <= 1'b1;
@@ -161,8 +164,18 @@ module standby_ctrl (
             else
               late_sum <= late_sum + 21'(residue);
             if (samples == 3'd3)
-              phase <= PRELOAD;
+              phase <= SLOPE;
           end
+
+        SLOPE: begin
+          slope_scaled <= 27'(slope_sum) * $signed({1'b0, m_i});
+          phase        <= SCALE;
+        end
+
+        SCALE: begin
+          correction_product <= 44'(slope_scaled) * $signed({1'b0, LOOP_INVERSE_INTEGRAL});
+          phase              <= PRELOAD;
+        end
 
         // preload the integrator, and step the band when the word would leave its middle 80%
         PRELOAD: begin
