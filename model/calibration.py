@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from . import logic_fixed
 from .transfer import bandwidth_mhz, design_gains, peaking_db
 
 TARGET_MHZ = 2.0
@@ -58,8 +59,8 @@ class GainConstants:
     pole: float
 
     @classmethod
-    def design(cls, kdco=85e3, delay=0.5, fine_pole_ns=0.0, f_ref=50e6, peaking_max=1.2):
-        kp, ki, a = design_gains(kdco, f_ref, TARGET_MHZ * 1e6, peaking_max, delay, fine_pole_ns)
+    def design(cls, kdco=85e3, delay=0.5, fine_pole_ns=0.0, f_ref=50e6, peaking_max=1.2, pole=None):
+        kp, ki, a = design_gains(kdco, f_ref, TARGET_MHZ * 1e6, peaking_max, delay, fine_pole_ns, pole)
         return cls(kp * kdco, ki * kdco, a)
 
     def dimensionless(self, f_ref=50e6):
@@ -71,9 +72,9 @@ def loaded_gains(constants, measured_kdco, form=GainFormat()):
     """kp, ki and pole as the logic loads them from a measured fine gain.
 
     The logic holds a kp in one register, so kp is what that register gives
-    over the held pole.
+    over the fixed pole.
     """
-    a = quantise_mantissa(constants.pole, form.mantissa_bits)
+    a = constants.pole
     proportional = quantise_mantissa(constants.pole * constants.proportional_hz / measured_kdco,
                                      form.mantissa_bits)
     integral = quantise_mantissa(constants.integral_hz / measured_kdco, form.mantissa_bits)
@@ -102,4 +103,4 @@ def worst_bandwidth_peaking(cases):
 def logic_constants(f_ref=50e6):
     """The gain constants the logic holds, designed for the typical corner's fine word."""
     return GainConstants.design(DESIGN_KDCO, LOGIC_DELAY + DESIGN_LAG_NS * 1e-9 * f_ref,
-                                DESIGN_POLE_NS, f_ref)
+                                DESIGN_POLE_NS, f_ref, pole=logic_fixed.POLE)

@@ -178,15 +178,19 @@ class Tdc:
 
 
 class FixedLogic:
-    """Decode and filter through the logic's integer arithmetic (model.logic_fixed)."""
+    """Decode and filter through the logic's integer arithmetic (model.logic_fixed).
+
+    The logic's pole is fixed, so the loop's `a` must be logic_fixed.POLE.
+    """
 
     def __init__(self, params):
         p = params
+        if p.a != logic_fixed.POLE:
+            raise ValueError(f"the logic's pole is {logic_fixed.POLE}, not {p.a}")
         scale = (1 + p.tdc_gain_error) / p.t_dco_ps
         offset = (p.fixed_offset_ps + p.tdc_offset_error_ps) * scale
         self.registers = logic_fixed.Registers(
             proportional=logic_fixed.gain_code(p.a * p.kp), integral=logic_fixed.gain_code(p.ki),
-            pole=logic_fixed.gain_code(p.a),
             gain_plain=round(p.plain_lsb_ps * scale * 2 ** logic_fixed.GAIN_BITS),
             gain_vernier=round(p.vernier_step_ps * scale * 2 ** logic_fixed.GAIN_BITS),
             offset_fixed=round(offset * 2 ** logic_fixed.OFFSET_BITS), offset_plain=0, offset_vernier=0)
@@ -212,7 +216,7 @@ class FixedLogic:
             value = logic_fixed.bias(units, offset, negative)
             bp = logic_fixed.scale_bias(regs.proportional, value, extra_p)
             bi = logic_fixed.scale_bias(regs.integral, value, extra_i)
-            self.filt = logic_fixed.filter_step(self.filt, magnitude, negative, p, q, bp, bi, regs.pole)
+            self.filt = logic_fixed.filter_step(self.filt, magnitude, negative, p, q, bp, bi)
         return residue
 
     @property

@@ -142,12 +142,13 @@ def bandwidth_mhz(params):
 # gains for a target bandwidth
 
 @functools.lru_cache(maxsize=64)
-def design_gains(kdco, f_ref=50e6, bandwidth=2e6, peaking_max=1.2, delay=0.5, fine_pole_ns=0.0):
+def design_gains(kdco, f_ref=50e6, bandwidth=2e6, peaking_max=1.2, delay=0.5, fine_pole_ns=0.0,
+                 pole=None):
     """kp, ki and a that give the bandwidth with no more than the peaking.
 
-    The pole sits at four times the bandwidth. The integral zero starts at a
-    quarter of the bandwidth and is lowered until the peaking fits, and kp is
-    found by bisection for each zero.
+    The pole sits at four times the bandwidth unless `pole` gives a. The
+    integral zero starts at a quarter of the bandwidth and is lowered until
+    the peaking fits, and kp is found by bisection for each zero.
     """
     from .loop import LoopParams
 
@@ -155,7 +156,7 @@ def design_gains(kdco, f_ref=50e6, bandwidth=2e6, peaking_max=1.2, delay=0.5, fi
         return LoopParams(f_ref=f_ref, kdco=kdco, kp=kp, ki=kp * 2 * math.pi * zero / f_ref,
                           a=a, delay=delay, fine_pole_ns=fine_pole_ns)
 
-    a = 1 - math.exp(-2 * math.pi * 4 * bandwidth / f_ref)
+    a = 1 - math.exp(-2 * math.pi * 4 * bandwidth / f_ref) if pole is None else pole
     zero = bandwidth / 4
     for _ in range(40):
         low = 0.05 * 2 * math.pi * bandwidth / kdco

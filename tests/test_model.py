@@ -41,6 +41,13 @@ def designed():
     return loop.LoopParams(kdco=KDCO, kp=kp, ki=ki, a=a, delay=1.5, fine_pole_ns=7.0)
 
 
+@pytest.fixture(scope="module")
+def logic_loop():
+    constants = calibration.logic_constants(F_REF)
+    return loop.LoopParams(kdco=KDCO, kp=constants.proportional_hz / KDCO, ki=constants.integral_hz / KDCO,
+                           a=constants.pole, delay=1.5375, fine_pole_ns=7.47)
+
+
 # z-domain against closed forms
 
 @pytest.mark.parametrize("crossover, zero", [(0.1e6, 0.025e6), (0.1e6, 0.05e6), (0.05e6, 0.025e6)])
@@ -198,7 +205,7 @@ def test_measured_fine_gain_is_off_by_a_count_at_most():
 
 
 def test_loaded_gains_follow_the_inverse_of_the_measured_gain():
-    constants = calibration.GainConstants.design(KDCO, delay=1.5, fine_pole_ns=7.0)
+    constants = calibration.logic_constants(F_REF)
     kp, ki, a = calibration.loaded_gains(constants, KDCO)
     kp2, ki2, a2 = calibration.loaded_gains(constants, KDCO / 2)
     assert kp2 / kp == pytest.approx(2.0, rel=0.07) and ki2 / ki == pytest.approx(2.0, rel=0.07)
@@ -458,17 +465,17 @@ def test_cli_fails_on_unstable_or_bad_input():
 
 # the logic's own arithmetic
 
-def test_fixed_point_loop_follows_the_float_loop(designed):
-    params = replace(designed, ratio=20.1, vernier=True, initial_error_ps=300.0)
+def test_fixed_point_loop_follows_the_float_loop(logic_loop):
+    params = replace(logic_loop, ratio=20.1, vernier=True, initial_error_ps=300.0)
     floating = loop.simulate(params, 400)["error_ps"]
     fixed = loop.simulate(replace(params, fixed_point=True), 400)["error_ps"]
     assert np.sqrt(np.mean((fixed[:60] - floating[:60]) ** 2)) < 10
     assert np.std(fixed[200:]) < 15
 
 
-def test_fixed_point_fine_words_match_the_logic_transcription(designed):
+def test_fixed_point_fine_words_match_the_logic_transcription(logic_loop):
     from model import logic_fixed
-    params = replace(designed, ratio=20.1, vernier=True, fixed_point=True, initial_error_ps=300.0,
+    params = replace(logic_loop, ratio=20.1, vernier=True, fixed_point=True, initial_error_ps=300.0,
                      frequency_error_hz=2e6)
     run = loop.simulate(params, 600)
     registers = loop.FixedLogic(params).registers
@@ -485,3 +492,51 @@ def test_fixed_point_fine_words_match_the_logic_transcription(designed):
         words.append(result["fine"])
     assert words == list(run["fine"].astype(int))
     assert np.any(run["vernier"]) and len(set(words)) > 5
+
+
+def test_logic_constants_meet_the_target_with_the_fixed_pole(logic_loop):
+    from model import logic_fixed
+    assert logic_loop.a == logic_fixed.POLE
+    assert transfer.bandwidth_mhz(logic_loop) == pytest.approx(2.0, abs=0.01)
+    assert transfer.peaking_db(logic_loop) <= 1.2
+    with pytest.raises(ValueError, match="pole"):
+        loop.Loop(replace(logic_loop, a=0.6, fixed_point=True))
+
+
+# one corner end to end, on fewer words
+
+@pytest.fixture(scope="module")
+def synthetic_corner():
+    return corner.Corner(corner.read_corner(CASES / "model_corner.txt"))
+
+
+def test_corner_jitter_spur_and_relock(synthetic_corner, tmp_path):
+    figures, case, run = synthetic_corner.jitter(words=(20.1,))
+    parts = [value for name, value in figures.items() if name != "total"]
+    assert figures["total"] == pytest.approx(math.sqrt(sum(v ** 2 for v in parts)))
+    assert 2 < figures["dco"] < 30 and figures["plain"] > 0.1
+    assert case.fixed_point and case.vernier
+
+    level, offset, word = synthetic_corner.spur(words=(20.5, 20.01))
+    assert -120 < level < 0 and offset >= 100e3 and word in (20.5, 20.01)
+
+    time, drift, parked, bands = synthetic_corner.relock(cycles=300)
+    assert 0 < time < 6000 and abs(drift) == 20 and parked in relock.PARKED
+
+    names, rows = corner.phase_noise_table(synthetic_corner, case, run)
+    assert names[0] == "offset_hz" and names[-1] == "total" and "dco" in names
+    table = tmp_path / "phase_noise.txt"
+    table.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6g}" for x in row) for row in rows))
+    picture = tmp_path / "phase_noise.png"
+    result = subprocess.run([sys.executable, "scripts/plot_phase_noise.py", str(table), str(picture), "test"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert picture.stat().st_size > 1000
+
+
+def test_plot_refuses_a_garbled_table(tmp_path):
+    table = tmp_path / "phase_noise.txt"
+    table.write_text("offset_hz dco total\n1e4 -90 -90\n2e4 -9O -91\n3e4 -92 -92\n")
+    result = subprocess.run([sys.executable, "scripts/plot_phase_noise.py", str(table),
+                             str(tmp_path / "out.png"), "test"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "not a number" in result.stderr
