@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import cocotb
@@ -109,7 +110,7 @@ async def check_bit_exact(bench, windows=COMPARE_WINDOWS):
 
     first = bench.trace[0]
     model = logic_fixed.Loop(
-        logic_fixed.Registers(**bench.registers()),
+        logic_fixed.Registers(**bench.registers(field.name for field in dataclasses.fields(logic_fixed.Registers))),
         logic_fixed.FilterState(first["filter_state"], first["integrator"], first["fine"], bool(first["clamped"])),
         previous=logic_fixed.ring_position(first["window_lap"], first["window_ph"]))
     differences = []

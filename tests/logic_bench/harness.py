@@ -318,14 +318,11 @@ class Bench:
         row["cycle"] = self.cycle
         self.trace.append(row)
 
-    def registers(self):
-        """Calibration registers that the window path reads, from the logic."""
+    def registers(self, names):
+        """Calibration registers of the given names, read from the register block; offsets are signed."""
         regs = self.dut.registers
-        names = ("proportional", "integral", "pole", "gain_plain", "gain_vernier", "band_step")
-        values = {name: read(getattr(regs, name)) for name in names}
-        for name in ("offset_fixed", "offset_plain", "offset_vernier"):
-            values[name] = getattr(regs, name).value.signed_integer
-        return values
+        return {name: getattr(regs, name).value.signed_integer if name.startswith("offset")
+                else read(getattr(regs, name)) for name in names}
 
     async def write_register(self, address, data):
         """One write through the register port, driven from a rising edge of ref."""

@@ -35,7 +35,7 @@ def tally(results_xml, folder, names):
         missed = [check["check"] for check in checks if not check["passed"]]
         failures = len(missed)
         outcome = outcomes.get(name, "not run")
-        if outcome != "passed" and not missed:
+        if outcome != "passed":
             failures += 1
             missed.append(f"cocotb: {outcome}")
         if not checks:

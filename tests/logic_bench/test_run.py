@@ -34,6 +34,14 @@ def test_case_failed_in_cocotb_with_passing_checks_counts(tmp_path):
     assert tally(folder, ["crashed"])["crashed"] == (3, 1)
 
 
+def test_case_failed_in_cocotb_after_a_failed_check_counts_both(tmp_path):
+    shutil.copytree(CASES / "logic_tally", tmp_path / "copy")
+    folder = tmp_path / "copy"
+    record = json.loads((folder / "results" / "drifting.json").read_text())
+    (folder / "results" / "crashed.json").write_text(json.dumps(dict(record, case="crashed")))
+    assert tally(folder, ["crashed"])["crashed"] == (3, 3)
+
+
 def test_garbled_results_fail():
     folder = CASES / "logic_tally_garbled"
     with pytest.raises(ParseError):
