@@ -6,7 +6,7 @@ import numpy as np
 
 import plant
 import harness
-from harness import Bench, results_folder
+from harness import Bench
 from model import logic_fixed
 
 # limits in reference cycles
@@ -184,7 +184,7 @@ async def lock_case(dut, name, ratio, parameters=None, compare=False, mode=1):
         if compare and bench.flag("lock") == 1:
             await check_bit_exact(bench)
     finally:
-        bench.save(results_folder())
+        bench.finish()
     return bench
 
 
@@ -234,7 +234,7 @@ async def trim_case(dut, name, step_ps, ratio=20.37, mode=1):
                     f"trim {trims[-1]} gives {step:.2f} ps from {step_ps} ps untrimmed")
     vernier = [w for w in bench.windows[-HOLD_CYCLES:] if w.mode == "vernier"]
     bench.check("Vernier mode on after the trim step", len(vernier) > 0, f"{len(vernier)} Vernier windows in the hold")
-    bench.save(results_folder())
+    bench.finish()
 
 
 @cocotb.test()
@@ -270,7 +270,7 @@ async def trim_out_of_reach(dut):
             await bench.run(50)
             bench.check("failure stays reported", bench.flag("cal_fail") == 1)
     finally:
-        bench.save(results_folder())
+        bench.finish()
 
 
 # plain mode only, with a coarse plain LSB
@@ -294,7 +294,7 @@ async def plain_case(dut, name, stage_ps):
             check_vernier_windows(bench, since)
         check_no_flag(bench, "lol")
     finally:
-        bench.save(results_folder())
+        bench.finish()
 
 
 @cocotb.test()
@@ -372,7 +372,7 @@ async def sweep_case(dut, name, ratio):
             check_vernier_windows(bench, start)
         check_no_flag(bench, "lol")
     finally:
-        bench.save(results_folder())
+        bench.finish()
 
 
 @cocotb.test()
@@ -434,7 +434,7 @@ async def standby_case(dut, name, temperature_step):
                 check_ratio(bench, plant.exact_ratio(*frac_of(STANDBY_RATIO)))
             check_no_flag(bench, "lol")
     finally:
-        bench.save(results_folder())
+        bench.finish()
 
 
 @cocotb.test()
@@ -477,7 +477,7 @@ async def standby_new_word(dut):
                 check_settled(bench)
                 check_ratio(bench, plant.exact_ratio(*frac_of(new_ratio)))
     finally:
-        bench.save(results_folder())
+        bench.finish()
 
 
 # register words
@@ -506,4 +506,4 @@ async def word_out_of_range(dut):
             bench.check("cfg_error clears on a valid word", bench.flag("cfg_error") == 0,
                         f"cfg_error {bench.flag('cfg_error')}")
     finally:
-        bench.save(results_folder())
+        bench.finish()

@@ -74,6 +74,7 @@ class Bench:
         self.codes = {}
         self.tracing = False
         self.trace = []
+        self.finished = False
         self.flags = {name: [] for name in FLAGS + ("band", "fine", "trim", "integ_q", "state", "frequency")}
         self.moduli = []
         self.queue = []
@@ -335,6 +336,13 @@ class Bench:
         dut.reg_address.value = CONTROL_ADDRESS
 
     # results
+
+    def finish(self):
+        """Close the case: an unknown value read from the logic at any event is a failure."""
+        if not self.finished:
+            self.finished = True
+            self.check("no unknown output while running", self.unknown == 0, f"{self.unknown} unknown reads")
+        self.save(results_folder())
 
     def save(self, folder):
         folder = Path(folder)
