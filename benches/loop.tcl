@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
-# model and loop benches: measure the blocks at the corner and fit the loop model to them;
-# the loop bench then runs the whole transistor loop with the logic in d_cosim, from the
-# preset codes with a starting phase error, and compares it with the model
+# the loop at one corner: mode loop runs the settling run and the two ten-cycle transistor runs,
+# mode whole the whole transistor loop instead
 
 set root [pwd]
 set mode [lindex $argv 0]
-if {$mode ni {model loop}} {
-    puts stderr "usage: tclsh benches/loop.tcl model|loop"
+if {$mode ni {loop whole}} {
+    puts stderr "usage: tclsh benches/loop.tcl loop|whole"
     exit 2
 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
@@ -17,13 +16,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 }
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-
-# the whole transistor loop takes about 50 minutes a corner, so only the typical corner runs it;
-# the other corners wait for the two-run scheme (behavioural settling run, ten cycles on transistors)
-if {$mode eq "loop" && $env(SIGNOFF_CORNER) ne "tt"} {
-    puts stderr "loop: the two-run scheme that serves the corners other than tt is not built"
-    exit 1
-}
+set corner $env(SIGNOFF_CORNER)
 
 # frequency plan; the modulator's input carries a constant 17th bit of one
 set f_ref 50e6
@@ -32,63 +25,138 @@ set int_word 20
 set frac_word 6554
 set ratio [expr {$int_word + ($frac_word + 0.5) / 65536.0}]
 set f_target [expr {$ratio * $f_ref}]
-set start_error_ps 200.0
-set loop_cycles 46
 
-set bench $mode
+set start_error_ps 200.0
+set settle_cycles 100
+set step_cycles 10
+set step_lead 2
+set step_lsb 3.5
+set whole_cycles 46
+set open_cycles 18
+
+set bench loop
 source [file join $root benches loop_decks.tcl]
 
-lassign [dco_preset $f_target] band fine_code fine_gain
+# block fits at the corner, the tdc deck beside the dco decks
+set tdc_run [start_deck tdc_cal [tdc_deck]]
+set fit [dco_fit $f_target]
+set band [dict get $fit band]
+set fine_code [dict get $fit fine]
+set fine_gain [dict get $fit gain]
+set in_place [in_place_timing [run_deck in_place [situ_deck $band $fine_code $int_word]]]
+lassign [fine_step [run_deck fine_step [fine_step_deck $band $fine_code]]] lag_ns pole_ns
+lassign [tdc_calibration [finish_deck $tdc_run]] stage_ps tdc_offset_ps
 
-# the preset where the loop runs, with the divider's retiming delay
-set values [run_deck dco_check [late_deck $band $fine_code]]
-set t_dco [need $values dco_period]
-set late_delay [retiming_delay $values]
+# the fine preset that puts the dco in place on the target, and its period there
+set oscillator [oscillator_fit $fit $fine_code $in_place $lag_ns $pole_ns]
+set fine_init [expr {$fine_code + int(round(($f_target - [oscillator_frequency $oscillator $fine_code]) / $fine_gain))}]
+set t_dco [expr {1.0 / [oscillator_frequency $oscillator $fine_init]}]
+set retiming [expr {[dict get $in_place retiming] + 2 * ($t_dco - [dict get $in_place period])}]
+set fixed_offset_ps [expr {$tdc_offset_ps + $retiming * 1e12}]
 
-# tdc gain and offset in fixed mode
-lassign [tdc_calibration [run_deck tdc_cal [tdc_deck]]] stage_ps tdc_offset_ps
-
-# presets and gains
-set parameters [dict create \
-    INT_WORD $int_word FRAC_WORD $frac_word BAND $band FINE_INIT $fine_code \
-    STAGE_PS $stage_ps TDCO_PS [expr {$t_dco * 1e12}] \
-    FIXED_OFFSET_PS [expr {$tdc_offset_ps + $late_delay * 1e12}]]
-set parameters [dict merge $parameters [loop_gains $fine_gain $t_dco]]
-set model [model_figures $parameters $fine_gain $t_dco $stage_ps]
+# register presets; the loop runs plain windows only with the lms frozen, so the gains stay as
+# measured here and every window's step stays well above the deck's time step
+lassign [loop_presets $fine_gain $t_dco $stage_ps $fixed_offset_ps $fine_init] registers gains
+set registers [dict merge $registers [dict create INT_WORD $int_word FRAC_WORD $frac_word MODE 1 \
+    BAND $band TRIM $tdc_trim CONTROL 12]]
+set parameters [dict merge $gains [dict create FINE_INIT $fine_init LAG_NS $lag_ns]]
 
 puts "preset_band = $band"
-puts "preset_fine = $fine_code"
+puts "preset_fine = $fine_init"
 puts "fine_khz_per_lsb = [format %.2f [expr {$fine_gain / 1e3}]]"
+puts "fine_lag_ns = [format %.2f $lag_ns]"
+puts "fine_pole_ns = [format %.2f $pole_ns]"
 puts "tdc_stage_ps = [format %.2f $stage_ps]"
-puts "tdc_fixed_offset_ps = [format %.1f [dict get $parameters FIXED_OFFSET_PS]]"
-puts "bandwidth_mhz = [dict get $model bandwidth_mhz]"
-puts "peaking_db = [dict get $model peaking_db]"
-if {$mode eq "model"} {
+puts "tdc_fixed_offset_ps = [format %.1f $fixed_offset_ps]"
+# behavioural open loop: the residue of the first window the filter takes, from which the start
+# of the dco is moved to give each run its starting error; the transistor dco is started to
+# launch its third divider output where the behavioural one does
+set third [expr {[dict get $in_place third_after_enable] \
+    + [dict get $in_place third_after_first] * ($t_dco / [dict get $in_place period] - 1)}]
+proc oscillator {shift_ns} {
+    global third t_dco oscillator
+    set start [expr {([enable_ns] + $shift_ns) * 1e3 + $third * 1e12 \
+        - [dict get $oscillator OUT_DELAY_PS] - 42 * $t_dco * 1e12}]
+    return [dict merge $oscillator [dict create START_PS $start FIRST_OUT 2]]
+}
+compile_logic [dict merge $registers {PROPORTIONAL 0 INTEGRAL 0}] [file join $dir logic_open.vvp] [oscillator 0.0]
+set values [run_deck settle_open [settle_deck [file join $dir logic_open.vvp] [file join $dir open.rec] $open_cycles]]
+lassign [open_loop_fit $values [file join $dir open.rec] $ratio] open_error open_first
+
+# the behavioural outputs reach the ckv node later than the transistor divider's, by the logic's
+# output delay and the driver, so a transistor run starts earlier in phase by that much
+set launched [expr {[dict get [oscillator 0.0] START_PS] * 1e-12 + 42 * $t_dco \
+    + [dict get $oscillator OUT_DELAY_PS] * 1e-12}]
+set extra_ps [expr {([lindex [need $values ckv_edge 3] 2] - $launched) * 1e12}]
+
+proc start_shift {error_ps {extra_ps 0.0}} {
+    global open_error t_ref
+    set shift [expr {($error_ps - $open_error + $extra_ps) * 1e-12}]
+    set shift [expr {$shift - $t_ref * round($shift / $t_ref)}]
+    return [expr {$shift * 1e9}]
+}
+
+# a run may take its first window one cycle later than the open loop did
+set first_margin [expr {$open_first + 1}]
+
+if {$mode eq "whole"} {
+    compile_logic $registers [file join $dir logic.vvp]
+    set values [run_deck whole [loop_deck [file join $dir logic.vvp] [file join $dir whole.rec] \
+        [expr {$first_margin + $whole_cycles + 4}] [start_shift $start_error_ps $extra_ps]]]
+    set record [loop_record $values [file join $dir whole.rec] 0 $whole_cycles \
+        [file join $dir whole_record.txt] {}]
+    set start [lindex [open_loop_fit $values [file join $dir whole.rec] $ratio] 0]
+    set out [open $record a]
+    puts $out [join [model_response $parameters $fine_gain $t_dco $stage_ps $pole_ns $start $whole_cycles 1] \n]
+    close $out
+    puts "start_error_ps = [format %.1f $start]"
+    puts [measure [list whole $record]]
+    puts "note: every loop figure is from the whole loop on transistors (schematic) at $corner,\
+        $whole_cycles cycles from the preset codes"
     exit 0
 }
 
-# open loop at the preset codes: the dco runs a little slower with its loads in the top than
-# alone, so the fine preset is corrected by the period measured here, and the start of the
-# dco is moved to give the starting error with the corrected frequency
-compile_logic [dict merge $parameters {KP 0 KI 0}] [file join $dir logic_open.vvp] [file join $dir open.rec]
-set values [run_deck loop_open [loop_deck [file join $dir logic_open.vvp] 8 0.0]]
-lassign [open_loop_fit $values [file join $dir open.rec] $ratio [enable_ns]] open_error t_open running
-set correction [expr {int(round((1.0 / $t_open - $f_target) / -$fine_gain))}]
-set f_corrected [expr {1.0 / $t_open + $correction * $fine_gain}]
-dict set parameters FINE_INIT [expr {$fine_code + $correction}]
-dict set parameters TDCO_PS [expr {1e12 / $f_corrected}]
-dict set parameters FIXED_OFFSET_PS [expr {$tdc_offset_ps + ($late_delay - 2 * $t_dco + 2 / $f_corrected) * 1e12}]
-set frequency_error [expr {$f_corrected - $f_target}]
-set shift_ns [expr {($start_error_ps - $open_error + $running * ($f_corrected * $t_open - 1.0) * 1e12) / 1000.0}]
+# settling run beside the two step runs, two simulations at a time
+compile_logic $registers [file join $dir logic_settle.vvp] [oscillator [start_shift $start_error_ps]]
+set settle_run [start_deck settle [settle_deck [file join $dir logic_settle.vvp] [file join $dir settle.rec] \
+    [expr {$first_margin + $settle_cycles + 4}]]]
 
-# closed loop from the preset codes with the starting error
-compile_logic $parameters [file join $dir logic.vvp] [file join $dir loop.rec]
-set values [run_deck loop [loop_deck [file join $dir logic.vvp] $loop_cycles $shift_ns]]
-set record [write_record $values [file join $dir loop.rec] $parameters $fine_gain $stage_ps \
-    [file join $dir loop_record.txt]]
-if {[catch {exec python3 -m measure.loop $record 2>@1} figures]} {
-    fail "measure.loop: $figures"
-}
-puts $figures
-puts "open_loop_error_ps = [format %.1f $open_error]"
-puts "fine_correction = $correction"
+# the plain run goes first and finds the first window that the filter takes; the step run then
+# delays every ref edge from the window step_lead later on
+set step_ps [expr {10.0 * ceil($step_lsb * 2 * $stage_ps / 10.0)}]
+set step_shift [start_shift 0.0 $extra_ps]
+set step_total [expr {$first_margin + $step_lead + $step_cycles + 4}]
+compile_logic $registers [file join $dir logic_runs.vvp]
+set plain [run_deck plain [loop_deck [file join $dir logic_runs.vvp] [file join $dir plain.rec] \
+    $step_total $step_shift]]
+lassign [open_loop_fit $plain [file join $dir plain.rec] $ratio] plain_start plain_first
+set step_edge [expr {$plain_first + $step_lead}]
+set step [run_deck step [loop_deck [file join $dir logic_runs.vvp] [file join $dir step.rec] \
+    $step_total $step_shift $step_ps $step_edge]]
+
+set lsb [list "lsb_s 0 [expr {2 * $stage_ps * 1e-12}]"]
+set plain_record [loop_record $plain [file join $dir plain.rec] $step_edge $step_cycles \
+    [file join $dir plain_record.txt] $lsb]
+set step_record [loop_record $step [file join $dir step.rec] $step_edge $step_cycles \
+    [file join $dir step_record.txt] [concat $lsb \
+    [model_response $parameters $fine_gain $t_dco $stage_ps $pole_ns [expr {-$step_ps}] $step_cycles 0]]]
+set step_figures [measure [list step $step_record $plain_record]]
+
+set settle_values [finish_deck $settle_run]
+set settle_start [lindex [open_loop_fit $settle_values [file join $dir settle.rec] $ratio] 0]
+set settle_record [loop_record $settle_values [file join $dir settle.rec] 0 $settle_cycles \
+    [file join $dir settle_record.txt] {}]
+set settle_figures [measure [list settle $settle_record]]
+
+puts "settle_start_error_ps = [format %.1f $settle_start]"
+puts $settle_figures
+puts "note: phase_error_ps, drift_ps and residue_jumps are from the settling run at $corner:\
+    behavioural dco and divider fitted to their transistor benches here, the tdc on transistors\
+    (schematic), the logic in d_cosim, $settle_cycles cycles from a [format %.0f $settle_start] ps phase error"
+puts "step_start_error_ps = [format %.1f $plain_start]"
+puts "step_ps = [format %.0f $step_ps]"
+puts $step_figures
+puts "note: step_mismatch_pct, step_count_error_lsb and step_correction_sign are from two runs of\
+    the whole loop on transistors (schematic) at $corner from one state in lock, $step_cycles cycles\
+    from the window of a [format %.0f $step_ps] ps step of ref and without it; their difference is\
+    compared with the model's response to the same step"

@@ -24,6 +24,7 @@ lassign [dco_preset $f_target] band fine_code fine_gain
 set half [expr {$vdd / 2}]
 set deck [deck_head "watgro analog blocks at 1.1 GHz"]
 append deck [analog_top rst en en en]
+append deck "vref ref_src 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)\nxref ref_src ref vdd 0 bench_driver\n"
 append deck "ven en_drive 0 pwl(0 0 1n 0 1.06n {vdd})
 ren en_drive en 2k
 vrst rst_drive 0 pwl(0 {vdd} 45n {vdd} 45.06n 0)

@@ -4,9 +4,13 @@ import sys
 import numpy as np
 
 HEADER = ["kind", "index", "value"]
-KINDS = ("tdco_s", "ref_s", "ckv_s", "pred_periods", "model_ps")
+KINDS = ("tdco_s", "ratio", "ref_s", "ckv_s", "pred_periods", "model_ps", "decoded_periods",
+         "fine_code", "lsb_s")
+SINGLE = ("tdco_s", "ratio", "lsb_s")
 SETTLE_CYCLES = 16
-STEP_CYCLES = 40
+DRIFT_CYCLES = 32
+WHOLE_STEP_CYCLES = 40
+STEP_CYCLES = 10
 
 # a unit slip (ps written as s) lands far outside this
 TDCO_RANGE_S = (0.5e-9, 2.0e-9)
@@ -18,7 +22,7 @@ class RecordError(ValueError):
 
 
 def read_record(path):
-    """Read a loop record into a dict of arrays keyed by kind.
+    """Read a loop record into a dict keyed by kind.
 
     The first line is the header `kind index value`. Every other line holds
     one value, separated by white space; blank lines and lines starting with
@@ -26,14 +30,20 @@ def read_record(path):
 
     | kind | index | value |
     |---|---|---|
-    | tdco_s | 0 | measured DCO period, s |
-    | ref_s | edge number from 0 | rising edge of ref at the transistor node, s |
+    | tdco_s | 0 | measured DCO period, s (or ratio, to measure it from the edges) |
+    | ratio | 0 | N.f of the run |
+    | ref_s | window from 0 | rising edge of ref at the transistor node, s |
     | ckv_s | edge number from 0 | rising edge of ckv at the transistor node, s |
-    | pred_periods | ref edge number | modulator prediction of that cycle, DCO periods |
-    | model_ps | ref edge number | model residual phase error of that cycle, ps |
+    | pred_periods | window | modulator prediction of that window, DCO periods |
+    | model_ps | window | model residual phase error of that window, ps |
+    | decoded_periods | window | the logic's decoded residue of that window, DCO periods |
+    | fine_code | window | fine word that the logic set from that window |
+    | lsb_s | 0 | plain LSB, s |
 
-    Indices of each kind must run 0, 1, 2, ... without gaps, and every ref
-    edge must have a prediction.
+    Indices of each kind must run 0, 1, 2, ... without gaps, every window
+    must have a prediction, and the kinds tdco_s, ratio and lsb_s hold one
+    value each. Only ref_s, ckv_s, pred_periods and one of tdco_s and ratio
+    are required here; each figure checks for the kinds it uses.
     """
     try:
         with open(path) as handle:
@@ -71,16 +81,27 @@ def read_record(path):
     for kind, entries in values.items():
         if sorted(entries) != list(range(len(entries))):
             raise RecordError(f"{path}: {kind} indices are not 0 to {len(entries) - 1} without gaps")
-        record[kind] = np.array([entries[i] for i in range(len(entries))])
+        if entries:
+            record[kind] = np.array([entries[i] for i in range(len(entries))])
 
-    if len(record["tdco_s"]) != 1:
-        raise RecordError(f"{path}: needs exactly one tdco_s line")
-    record["tdco_s"] = float(record["tdco_s"][0])
-    if not TDCO_RANGE_S[0] < record["tdco_s"] < TDCO_RANGE_S[1]:
+    for kind in SINGLE:
+        if kind in record:
+            if len(record[kind]) != 1:
+                raise RecordError(f"{path}: needs at most one {kind} line")
+            record[kind] = float(record[kind][0])
+    for kind in ("ref_s", "ckv_s", "pred_periods"):
+        if kind not in record:
+            raise RecordError(f"{path}: no {kind} lines")
+    if "tdco_s" not in record and "ratio" not in record:
+        raise RecordError(f"{path}: needs a tdco_s or a ratio line")
+    if "tdco_s" in record and not TDCO_RANGE_S[0] < record["tdco_s"] < TDCO_RANGE_S[1]:
         raise RecordError(f"{path}: DCO period {record['tdco_s']:.4g} s is outside 0.5 to 2 ns")
     if len(record["pred_periods"]) != len(record["ref_s"]):
         raise RecordError(f"{path}: {len(record['ref_s'])} ref edges but "
                           f"{len(record['pred_periods'])} predictions")
+    for kind in ("decoded_periods", "fine_code"):
+        if kind in record and len(record[kind]) != len(record["ref_s"]):
+            raise RecordError(f"{path}: {len(record['ref_s'])} windows but {len(record[kind])} {kind}")
     return record
 
 
@@ -117,6 +138,25 @@ def pair_edges(ref, ckv):
     return pairs
 
 
+def measured_period(ref, ckv, pred, ratio, cycles=DRIFT_CYCLES):
+    """DCO period from the paired ckv edges of the last cycles and the moduli between them."""
+    pred = np.asarray(pred, dtype=float)
+    if len(ref) < cycles:
+        raise RecordError(f"{len(ref)} windows, {cycles} needed for the DCO period")
+    paired = np.asarray(ckv, dtype=float)[pair_edges(ref, ckv)]
+    periods = (cycles - 1) * ratio + pred[-1] - pred[-cycles]
+    period = (paired[-1] - paired[-cycles]) / periods
+    if not TDCO_RANGE_S[0] < period < TDCO_RANGE_S[1]:
+        raise RecordError(f"DCO period {period:.4g} s from the edges is outside 0.5 to 2 ns")
+    return float(period)
+
+
+def record_period(record):
+    if "tdco_s" in record:
+        return record["tdco_s"]
+    return measured_period(record["ref_s"], record["ckv_s"], record["pred_periods"], record["ratio"])
+
+
 def residue_ps(ref, ckv, pred, tdco):
     """Residual phase error of every cycle in ps, positive when ckv is late."""
     ref = np.asarray(ref, dtype=float)
@@ -128,6 +168,10 @@ def residue_ps(ref, ckv, pred, tdco):
     return (ckv[pairs] - ref - pred * tdco) * 1e12
 
 
+def record_residue_ps(record):
+    return residue_ps(record["ref_s"], record["ckv_s"], record["pred_periods"], record_period(record))
+
+
 def phase_error_ps(residue, cycles=SETTLE_CYCLES):
     residue = np.asarray(residue, dtype=float)
     if len(residue) < cycles:
@@ -136,7 +180,16 @@ def phase_error_ps(residue, cycles=SETTLE_CYCLES):
     return float(np.mean(np.abs(tail - tail.mean())))
 
 
-def step_mismatch_pct(model, measured, cycles=STEP_CYCLES):
+def drift_ps(residue, cycles=DRIFT_CYCLES):
+    """Least-squares slope of the last cycles of the residue, times the cycles, in magnitude."""
+    residue = np.asarray(residue, dtype=float)
+    if len(residue) < cycles:
+        raise RecordError(f"{len(residue)} cycles, {cycles} needed for the drift")
+    slope = np.polyfit(np.arange(cycles), residue[-cycles:], 1)[0]
+    return float(abs(slope) * cycles)
+
+
+def step_mismatch_pct(model, measured, cycles=WHOLE_STEP_CYCLES):
     # normalised by the model's own rms, so a loop whose bandwidth is off by
     # two cannot hide behind a large starting error
     model = np.asarray(model, dtype=float)
@@ -157,34 +210,132 @@ def residue_jumps(residue, tdco_ps):
     return int(np.count_nonzero(steps > tdco_ps / 2))
 
 
-def figures(record):
-    residue = residue_ps(record["ref_s"], record["ckv_s"], record["pred_periods"], record["tdco_s"])
-    return {
-        "phase_error_ps": phase_error_ps(residue),
-        "step_mismatch_pct": step_mismatch_pct(record["model_ps"], residue),
-        "residue_jumps": residue_jumps(residue, record["tdco_s"] * 1e12),
-    }
+def step_pair(step, plain, cycles=STEP_CYCLES):
+    """Response of two runs from one state, one with a phase step at window 0.
+
+    Returns the response (ps per window), the error of the decoded step
+    against the step at the transistor nodes in plain LSB, and the sign of
+    the fine word's first correction against the sign that cancels the step
+    (1 right, -1 wrong).
+    """
+    for record, name in ((step, "step"), (plain, "plain")):
+        for kind in ("decoded_periods", "fine_code"):
+            if kind not in record:
+                raise RecordError(f"the {name} run's record has no {kind}")
+        if len(record["ref_s"]) < cycles:
+            raise RecordError(f"the {name} run has {len(record['ref_s'])} windows, {cycles} needed")
+    if "lsb_s" not in step:
+        raise RecordError("the step run's record has no lsb_s")
+    if np.max(np.abs(step["ref_s"][:cycles] - plain["ref_s"][:cycles])) < 1e-12:
+        raise RecordError("the two runs have the same ref edges, so there is no step")
+
+    tdco = record_period(plain)
+    response = (record_residue_ps(step)[:cycles] - record_residue_ps(plain)[:cycles])
+    if abs(response[0]) < 0.5 * step["lsb_s"] * 1e12:
+        raise RecordError(f"the step moved the first window by {response[0]:.1f} ps, "
+                          "less than half a plain LSB")
+
+    decoded = (step["decoded_periods"][0] - plain["decoded_periods"][0]) * tdco
+    count_error = (decoded - response[0] * 1e-12) / step["lsb_s"]
+
+    moved = np.flatnonzero(step["fine_code"][:cycles] != plain["fine_code"][:cycles])
+    if len(moved) == 0:
+        raise RecordError(f"the fine word did not move within {cycles} windows of the step")
+    first = moved[0]
+    correction = np.sign(step["fine_code"][first] - plain["fine_code"][first])
+    return response, float(count_error), int(correction * np.sign(response[0]))
+
+
+def fine_step(edges, step_time):
+    """Lag and time constant of the DCO's frequency after a fine word step at step_time, ns.
+
+    The frequency of each period is fitted, from the step on, with a dead time
+    and a first-order approach from the mean before the step to the mean of
+    the last third of the run; both are searched on a grid.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 20 or np.any(np.diff(edges) <= 0):
+        raise RecordError("fewer than 20 increasing dco edges")
+    middle = (edges[1:] + edges[:-1]) / 2
+    frequency = 1 / np.diff(edges)
+    before = middle < step_time
+    after = middle > step_time
+    if np.count_nonzero(before) < 5 or np.count_nonzero(after) < 15:
+        raise RecordError("too few dco periods before or after the step")
+    start = frequency[before].mean()
+    times = middle[after] - step_time
+    settled = frequency[after][times > 2 * times.max() / 3].mean()
+    if abs(settled - start) < 1e-4 * start:
+        raise RecordError("the fine word step did not move the frequency")
+    share = (frequency[after] - start) / (settled - start)
+
+    lags = np.linspace(0, 3e-9, 61)
+    poles = np.linspace(0.1e-9, 30e-9, 599)
+    moved = np.clip(times[None, :, None] - lags[:, None, None], 0, None)
+    errors = np.sum((share[None, :, None] - (1 - np.exp(-moved / poles[None, None, :]))) ** 2, axis=1)
+    lag, pole = np.unravel_index(int(np.argmin(errors)), errors.shape)
+    if pole == len(poles) - 1:
+        raise RecordError("the fine word step settles slower than the fit reaches")
+    return float(lags[lag] * 1e9), float(poles[pole] * 1e9)
+
+
+def read_edges(path):
+    try:
+        with open(path) as handle:
+            return np.array([float(line) for line in handle if line.strip()])
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError:
+        raise RecordError(f"{path}: unreadable number") from None
+
+
+USAGE = """usage: python3 -m measure.loop settle RECORD
+       python3 -m measure.loop step STEP_RECORD PLAIN_RECORD
+       python3 -m measure.loop whole RECORD
+       python3 -m measure.loop pole EDGES STEP_NS"""
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m measure.loop [RECORD]", file=sys.stderr)
+    counts = {"settle": 2, "step": 3, "whole": 2, "pole": 3}
+    if not argv or argv[0] not in counts or len(argv) != counts[argv[0]]:
+        print(USAGE, file=sys.stderr)
         return 2
-    if argv:
-        path = argv[0]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop_record.txt")
+    action = argv[0]
 
     try:
-        result = figures(read_record(path))
+        if action == "pole":
+            try:
+                step_time = float(argv[2]) * 1e-9
+            except ValueError:
+                raise RecordError(f"unreadable step time {argv[2]}") from None
+            lag, pole = fine_step(read_edges(argv[1]), step_time)
+            lines = [f"fine_lag_ns = {lag:.3f}", f"fine_pole_ns = {pole:.3f}"]
+        elif action == "step":
+            step = read_record(argv[1])
+            if "model_ps" not in step:
+                raise RecordError(f"{argv[1]}: no model_ps lines")
+            response, count_error, sign = step_pair(step, read_record(argv[2]))
+            model = step["model_ps"]
+            lines = [f"step_mismatch_pct = {step_mismatch_pct(model, response, STEP_CYCLES):.2f}",
+                     f"step_response_first_ps = {response[0]:.1f}",
+                     f"step_count_error_lsb = {count_error:.3f}",
+                     f"step_correction_sign = {sign}"]
+        else:
+            record = read_record(argv[1])
+            residue = record_residue_ps(record)
+            lines = [f"phase_error_ps = {phase_error_ps(residue):.3f}",
+                     f"drift_ps = {drift_ps(residue):.3f}",
+                     f"residue_jumps = {residue_jumps(residue, record_period(record) * 1e12)}"]
+            if action == "whole":
+                if "model_ps" not in record:
+                    raise RecordError(f"{argv[1]}: no model_ps lines")
+                lines.append(f"step_mismatch_pct = {step_mismatch_pct(record['model_ps'], residue):.2f}")
     except RecordError as error:
         print(f"measure.loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"phase_error_ps = {result['phase_error_ps']:.3f}")
-    print(f"step_mismatch_pct = {result['step_mismatch_pct']:.2f}")
-    print(f"residue_jumps = {result['residue_jumps']}")
+    print("\n".join(lines))
     return 0
 
 

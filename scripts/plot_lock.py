@@ -1,6 +1,3 @@
-"""Lock transient of a loop bench run: the residual phase error of the transistor loop
-against the model's, cycle by cycle, from the run's loop_record.txt."""
-
 import os
 import sys
 
@@ -20,9 +17,11 @@ def main(argv):
     run, output = argv[:2]
     label = argv[2] if len(argv) == 3 else os.path.normpath(run)
     try:
-        record = loop.read_record(os.path.join(run, "loop_record.txt"))
-        residue = loop.residue_ps(record["ref_s"], record["ckv_s"], record["pred_periods"], record["tdco_s"])
+        record = loop.read_record(os.path.join(run, "whole_record.txt"))
+        residue = loop.record_residue_ps(record)
         error = loop.phase_error_ps(residue)
+        if "model_ps" not in record:
+            raise loop.RecordError("the record has no model response")
     except loop.RecordError as problem:
         print(f"plot_lock: {problem}", file=sys.stderr)
         return 1

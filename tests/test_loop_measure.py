@@ -11,11 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TREF = 20e-9
 TDCO = 0.995e-9
+RATIO = 20.1
+LSB = 157e-12
 
 
-def edges(residue_ps, pred=None):
+def edges(residue_ps, pred=None, start=100e-9):
     n = len(residue_ps)
-    ref = 100e-9 + TREF * np.arange(n)
+    ref = start + TREF * np.arange(n)
     if pred is None:
         pred = ((0.37 * np.arange(n)) % 1.0) * 1.6 - 0.8
     ckv = ref + pred * TDCO + np.asarray(residue_ps) * 1e-12
@@ -27,12 +29,18 @@ def run_cli(*args):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def write_record(path, ref, ckv, pred, model, tdco=TDCO):
+def printed(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def write_record(path, ref, ckv, pred, model=None, tdco=TDCO, extra=()):
     lines = ["kind index value", f"tdco_s 0 {tdco:.6e}"]
     lines += [f"ref_s {i} {t:.12e}" for i, t in enumerate(ref)]
     lines += [f"ckv_s {i} {t:.12e}" for i, t in enumerate(ckv)]
     lines += [f"pred_periods {i} {p:.9f}" for i, p in enumerate(pred)]
-    lines += [f"model_ps {i} {m:.6f}" for i, m in enumerate(model)]
+    if model is not None:
+        lines += [f"model_ps {i} {m:.6f}" for i, m in enumerate(model)]
+    lines += list(extra)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -40,12 +48,12 @@ def write_record(path, ref, ckv, pred, model, tdco=TDCO):
 # known answers
 
 def test_clean_record_figures():
-    result = run_cli(CASES / "loop_record_clean.txt")
+    result = run_cli("whole", CASES / "loop_record_clean.txt")
     assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["phase_error_ps"]) == pytest.approx(9.0, abs=0.01)
-    assert float(printed["step_mismatch_pct"]) == pytest.approx(10.0, abs=0.01)
-    assert int(printed["residue_jumps"]) == 0
+    figures = printed(result)
+    assert float(figures["phase_error_ps"]) == pytest.approx(9.0, abs=0.01)
+    assert float(figures["step_mismatch_pct"]) == pytest.approx(10.0, abs=0.01)
+    assert int(figures["residue_jumps"]) == 0
 
 
 def test_residue_sign_and_prediction():
@@ -79,11 +87,62 @@ def test_frequency_error_raises_phase_error():
     assert slow > 3 * clean
 
 
+def test_drift_is_slope_over_last_cycles():
+    early = np.full(40, -300.0)
+    ramp = 1.5 * np.arange(32)
+    assert loop.drift_ps(np.concatenate([early, ramp])) == pytest.approx(48.0)
+    assert loop.drift_ps(np.concatenate([early, -ramp])) == pytest.approx(48.0)
+    assert loop.drift_ps(np.concatenate([early, 0.75 * np.arange(32)])) == pytest.approx(24.0)
+    # alternating quantisation alone leaves almost no slope
+    assert loop.drift_ps(10 * (-1.0) ** np.arange(64)) < 2.0
+    with pytest.raises(loop.RecordError):
+        loop.drift_ps(np.zeros(31))
+
+
+def test_settled_ramp_fails_drift_but_not_phase_error():
+    # a straight 35 ps ramp over 16 cycles scores 9.3 ps of phase error, within the lock row
+    residue = np.concatenate([np.zeros(50), 35.0 / 15 * np.arange(32)])
+    assert loop.phase_error_ps(residue) == pytest.approx(9.33, abs=0.01)
+    assert loop.drift_ps(residue) == pytest.approx(74.67, abs=0.01)
+
+
 def test_lost_cycle_counts_one_jump():
     residue = np.zeros(50)
     residue[30:] += TDCO * 1e12
     assert loop.residue_jumps(residue, TDCO * 1e12) == 1
     assert loop.residue_jumps(np.zeros(50), TDCO * 1e12) == 0
+
+
+def test_period_from_edges_and_moduli():
+    n = 40
+    pred = ((0.37 * np.arange(n)) % 1.0) * 1.6 - 0.8
+    period = TREF / RATIO
+    ref = 100e-9 + TREF * np.arange(n)
+    ckv = ref + pred * period + 30e-12
+    assert loop.measured_period(ref, ckv, pred, RATIO) == pytest.approx(period, rel=1e-9)
+    # a dco 1% fast shortens the period from the edges, so the residue drifts
+    fast = ref[0] + (ref - ref[0] + (pred - pred[0]) * period) / 1.01 + 30e-12
+    assert loop.measured_period(ref, fast, pred, RATIO) == pytest.approx(period / 1.01, rel=1e-3)
+
+
+def test_settle_record_without_period(tmp_path):
+    n = 60
+    pred = ((0.37 * np.arange(n)) % 1.0) * 1.6 - 0.8
+    residue = 150 * np.exp(-np.arange(n) / 5.0) + 6 * (-1.0) ** np.arange(n)
+    ref = 100e-9 + TREF * np.arange(n)
+    ckv = ref + pred * TREF / RATIO + residue * 1e-12
+    lines = ["kind index value", f"ratio 0 {RATIO}"]
+    lines += [f"ref_s {i} {t:.15e}" for i, t in enumerate(ref)]
+    lines += [f"ckv_s {i} {t:.15e}" for i, t in enumerate(ckv)]
+    lines += [f"pred_periods {i} {p:.12f}" for i, p in enumerate(pred)]
+    path = tmp_path / "settle.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_cli("settle", path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert float(figures["phase_error_ps"]) == pytest.approx(6.0, abs=0.1)
+    assert float(figures["drift_ps"]) < 2.0
+    assert "step_mismatch_pct" not in figures
 
 
 # step comparison
@@ -108,9 +167,123 @@ def test_gain_and_sign_errors_fail_agreement():
     assert loop.step_mismatch_pct(model, -model) == pytest.approx(200.0)
 
 
-def test_step_needs_forty_cycles():
+def test_step_needs_its_cycles():
     with pytest.raises(loop.RecordError):
         loop.step_mismatch_pct(np.ones(39), np.ones(50))
+    with pytest.raises(loop.RecordError):
+        loop.step_mismatch_pct(np.ones(9), np.ones(10), cycles=10)
+
+
+def pair_records(tmp_path, response, decoded_error_lsb=0.0, fine_sign=-1, step_ps=550.0):
+    """Two runs from one start state that settles on its own; the step run adds the response."""
+    n = 12
+    k = np.arange(n)
+    start = 120 * np.exp(-k / 3.0) + 25 * (-1.0) ** k
+    pred = ((0.37 * k) % 1.0) * 1.6 - 0.8
+    plain_ref = 100e-9 + TREF * k
+    step_ref = plain_ref + step_ps * 1e-12
+    plain_ckv = plain_ref + pred * TDCO + start * 1e-12
+    step_ckv = step_ref + pred * TDCO + (start + response) * 1e-12
+
+    plain_decoded = start * 1e-12 / TDCO
+    step_decoded = plain_decoded + (response[0] * 1e-12 + decoded_error_lsb * LSB) / TDCO
+    plain_fine = np.full(n, 512)
+    step_fine = plain_fine.copy()
+    step_fine[2:] += fine_sign * 20
+
+    def extra(decoded, fine, model):
+        lines = [f"decoded_periods {i} {d:.12f}" for i, d in enumerate(decoded)]
+        lines += [f"fine_code {i} {f}" for i, f in enumerate(fine)]
+        lines += [f"lsb_s 0 {LSB:.6e}"]
+        if model is not None:
+            lines += [f"model_ps {i} {m:.6f}" for i, m in enumerate(model)]
+        return lines
+
+    model = response[:10] * 0.9
+    step = write_record(tmp_path / "step.txt", step_ref, step_ckv, pred,
+                        extra=extra(step_decoded, step_fine, model))
+    plain = write_record(tmp_path / "plain.txt", plain_ref, plain_ckv, pred,
+                         extra=extra(plain_decoded, plain_fine, None))
+    return step, plain
+
+
+def test_step_pair_cancels_start_state(tmp_path):
+    response = -550 * np.exp(-np.arange(12) / 4.0)
+    step, plain = pair_records(tmp_path, response, decoded_error_lsb=0.4)
+    measured, count_error, sign = loop.step_pair(loop.read_record(step), loop.read_record(plain))
+    assert measured == pytest.approx(response[:10], abs=1e-3)
+    assert count_error == pytest.approx(0.4, abs=1e-3)
+    assert sign == 1
+
+    result = run_cli("step", step, plain)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert float(figures["step_mismatch_pct"]) == pytest.approx(100 / 9, abs=0.01)
+    assert float(figures["step_response_first_ps"]) == pytest.approx(-550, abs=0.1)
+    assert float(figures["step_count_error_lsb"]) == pytest.approx(0.4, abs=0.01)
+    assert int(figures["step_correction_sign"]) == 1
+
+
+def test_step_pair_wrong_correction_and_count(tmp_path):
+    response = -550 * np.exp(-np.arange(12) / 4.0)
+    step, plain = pair_records(tmp_path, response, decoded_error_lsb=-2.0, fine_sign=1)
+    _, count_error, sign = loop.step_pair(loop.read_record(step), loop.read_record(plain))
+    assert count_error == pytest.approx(-2.0, abs=1e-3)
+    assert sign == -1
+    # the same pair the other way round is a step of the other sign, corrected rightly
+    _, count_error, sign = loop.step_pair(loop.read_record(plain), loop.read_record(step))
+    assert count_error == pytest.approx(2.0, abs=1e-3)
+    assert sign == -1
+
+
+def test_step_pair_needs_a_step_and_a_correction(tmp_path):
+    response = -550 * np.exp(-np.arange(12) / 4.0)
+    step, plain = pair_records(tmp_path, response, fine_sign=0)
+    with pytest.raises(loop.RecordError, match="fine word did not move"):
+        loop.step_pair(loop.read_record(step), loop.read_record(plain))
+    step, plain = pair_records(tmp_path, np.zeros(12), step_ps=0.0)
+    with pytest.raises(loop.RecordError, match="no step"):
+        loop.step_pair(loop.read_record(step), loop.read_record(plain))
+    result = run_cli("step", plain, plain)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# fine word pole
+
+def pole_edges(tau_ns, lag_ns=0.0, step_ns=60.0, f0=1.0e9, f1=1.005e9):
+    """Rising edges of an oscillator whose frequency follows a step through a lag and one pole."""
+    time = np.arange(30e-9, 120e-9, 1e-13)
+    after = np.clip(time - (step_ns + lag_ns) * 1e-9, 0, None)
+    tau = tau_ns * 1e-9
+    phase = f0 * (time - time[0]) + (f1 - f0) * (after - tau * (1 - np.exp(-after / tau)))
+    cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, time)
+
+
+@pytest.mark.parametrize("tau, lag", [(3.5, 0.0), (7.0, 0.0), (7.0, 1.5), (3.5, 0.75)])
+def test_fine_step_recovers_lag_and_time_constant(tau, lag):
+    found_lag, found_tau = loop.fine_step(pole_edges(tau, lag), 60e-9)
+    assert found_tau == pytest.approx(tau, rel=0.08)
+    assert found_lag == pytest.approx(lag, abs=0.2)
+
+
+def test_fine_pole_cli_and_bad_edges(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("\n".join(f"{t:.15e}" for t in pole_edges(7.0)) + "\n")
+    result = run_cli("pole", path, 60)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert float(figures["fine_pole_ns"]) == pytest.approx(7.0, rel=0.08)
+    assert float(figures["fine_lag_ns"]) == pytest.approx(0.0, abs=0.2)
+
+    flat = tmp_path / "flat.txt"
+    flat.write_text("\n".join(f"{30e-9 + k * 1e-9:.15e}" for k in range(90)) + "\n")
+    assert run_cli("pole", flat, 60).returncode != 0
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("3.0e-8\nedge\n")
+    assert run_cli("pole", garbled, 60).returncode != 0
+    assert run_cli("pole", tmp_path / "absent.txt", 60).returncode != 0
 
 
 # bad edges
@@ -153,20 +326,37 @@ def test_missing_ref_edge_fails():
 def test_missing_edge_in_file_exits_nonzero(tmp_path):
     ref, ckv, pred = edges(np.zeros(50))
     path = write_record(tmp_path / "record.txt", ref, np.delete(ckv, 20), pred, np.ones(50))
-    result = run_cli(path)
-    assert result.returncode != 0
-    assert " = " not in result.stdout
+    for action in ("settle", "whole"):
+        result = run_cli(action, path)
+        assert result.returncode != 0
+        assert " = " not in result.stdout
 
 
 # bad files
 
 @pytest.mark.parametrize("name", ["loop_record_empty.txt", "loop_record_garbled.txt",
                                   "loop_record_absent.txt"])
-def test_bad_file_exits_nonzero(name):
-    result = run_cli(CASES / name)
+@pytest.mark.parametrize("action", ["settle", "whole"])
+def test_bad_file_exits_nonzero(name, action):
+    result = run_cli(action, CASES / name)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "measure.loop" in result.stderr
+
+
+def test_usage_errors():
+    assert run_cli().returncode == 2
+    assert run_cli(CASES / "loop_record_clean.txt").returncode == 2
+    assert run_cli("step", CASES / "loop_record_clean.txt").returncode == 2
+
+
+def test_whole_needs_model(tmp_path):
+    ref, ckv, pred = edges(np.zeros(50))
+    path = write_record(tmp_path / "record.txt", ref, ckv, pred)
+    assert run_cli("settle", path).returncode == 0
+    result = run_cli("whole", path)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_file_errors(tmp_path):
@@ -176,14 +366,16 @@ def test_file_errors(tmp_path):
     cases = {
         "header": good[1:],
         "gap": [line for line in good if line != good[10]],
-        "no_model": [line for line in good if not line.startswith("model_ps")],
         "short_prediction": [line for line in good if line != f"pred_periods 49 {pred[49]:.9f}"],
         "unit_slip": [good[0], "tdco_s 0 995"] + good[2:],
+        "no_period": [good[0]] + good[2:],
+        "two_periods": good + ["tdco_s 1 9.95e-10"],
         "fields": good + ["ref_s 50"],
         "kind": good + ["ckv_ps 0 1"],
+        "short_fine": good + ["fine_code 0 512"],
     }
     for name, lines in cases.items():
         path = tmp_path / f"{name}.txt"
         path.write_text("\n".join(lines) + "\n")
         with pytest.raises(loop.RecordError):
-            loop.figures(loop.read_record(path))
+            loop.record_residue_ps(loop.read_record(path))
