@@ -40,11 +40,15 @@ module pi_filter (
   assign e_p = {1'b0, proportional[8:5]} + (wide ? 5'd1 : 5'd0);
   assign e_i = {1'b0, integral[8:5]} + (wide ? 5'd2 : 5'd0);
 
-  // combined gains in 2^-10 fine lsb per count, a cycle behind the registers
+  // Combined gains in 2^-10 fine lsb per count, a cycle behind the registers. The mantissa's products
+  // are written as sums of shifted rows, which map to one carry-save tree and a prefix adder.
   function automatic logic [17:0] combine(input logic [4:0] mantissa, input logic [4:0] exponent,
                                           input logic [15:0] tdc_gain);
     logic [37:0] product;
-    product = (38'(mantissa) * 38'(tdc_gain)) << exponent;
+    product = '0;
+    for (int j = 0; j < 5; j++)
+      product = product + (mantissa[j] ? 38'(tdc_gain) << j : 38'd0);
+    product = product << exponent;
     combine = product[37:34] != '0 ? '1 : product[33:16];
   endfunction
 
@@ -52,7 +56,9 @@ module pi_filter (
   function automatic logic signed [27:0] scale_bias(input logic [4:0] mantissa, input logic [4:0] exponent,
                                                     input logic signed [21:0] bias);
     logic signed [27:0] product;
-    product    = 28'(bias) * $signed({1'b0, mantissa});
+    product = '0;
+    for (int j = 0; j < 5; j++)
+      product = product + (mantissa[j] ? 28'(bias) <<< j : 28'sd0);
     scale_bias = exponent >= 5'd17 ? product : product >>> (5'd17 - exponent);
   endfunction
 

@@ -159,7 +159,12 @@ module tdc_decode (
   logic signed [31:0] error_q17;
   logic signed [26:0] error_q12;
 
-  assign error_q17 = 32'(count_q) * $signed({1'b0, gain_q, 1'b0}) - 32'(bias_q) + 32'sd16;
+  always_comb begin
+    error_q17 = 32'sd16 - 32'(bias_q);
+    for (int j = 0; j < 10; j++)
+      error_q17 = error_q17 + (count_q[j] ? 32'(gain_q) << (j + 1) : 32'sd0);
+    error_q17 = error_q17 - (count_q[10] ? 32'(gain_q) << 11 : 32'sd0);
+  end
   assign error_q12 = 27'(error_q17 >>> 5);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin

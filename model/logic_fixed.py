@@ -293,3 +293,46 @@ class Loop:
             "integrator": self.filt.integ_q,
             "clamped": self.filt.clamped,
         }
+
+
+# records of the logic
+
+RECORD_COLUMNS = ("window", "ref", "mode", "lap", "ph", "sample", "prediction", "residue",
+                  "fine", "integrator", "mismatches", "saturated", "clamped", "time_ps", "negative")
+
+
+def read_record(path):
+    """Rows of a record that watgro_logic writes with +record=FILE, as dicts of integers."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or tuple(lines[0].split()) != RECORD_COLUMNS:
+        raise ValueError(f"{path}: not a logic record (header {lines[0] if lines else 'missing'})")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(RECORD_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, {len(RECORD_COLUMNS)} expected")
+        try:
+            rows.append({name: int(float(value)) for name, value in zip(RECORD_COLUMNS, fields)})
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable field in {line!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no windows")
+    return rows
+
+
+def replay(rows, registers, filt=None):
+    """Run a record's windows through Loop and list the windows whose count, residue, fine word or
+    integrator differ from the logic's. The first row's window starts from its own count; filt is
+    the filter state before it (the reset or preset state by default)."""
+    loop = Loop(registers, filt or FilterState())
+    first = rows[0]
+    loop.previous = (ring_position(first["lap"], first["ph"]) - first["sample"]) % RING_POSITIONS
+    differences = []
+    for row in rows:
+        out = loop.window(not row["negative"], row["lap"], row["ph"], row["mode"], row["prediction"])
+        logic = (row["sample"], row["residue"], row["fine"], row["integrator"])
+        model = (out["count"], out["residue"], out["fine"], out["integrator"])
+        if logic != model:
+            differences.append((row["window"], logic, model))
+    return differences
