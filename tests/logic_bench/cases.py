@@ -17,7 +17,7 @@ RELOCK_CYCLES = 300
 PLAIN_LOCK_CYCLES = 200
 CONFIG_CYCLES = 8
 COMPARE_WINDOWS = 256
-CONTROL, LMS_FREEZE = 0, 0b100
+LMS_FREEZE = 0b100
 
 # standby and word cases start from a fractional word that uses Vernier mode in lock
 STANDBY_RATIO = 20.37
@@ -99,7 +99,7 @@ async def check_bit_exact(bench, windows=COMPARE_WINDOWS):
 
     The LMS is frozen first, so the registers stand still over the comparison.
     """
-    await bench.write_register(CONTROL, LMS_FREEZE)
+    await bench.write_register(harness.CONTROL_ADDRESS, LMS_FREEZE)
     await bench.run(4)
     bench.trace = []
     bench.tracing = True
