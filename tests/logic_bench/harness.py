@@ -66,7 +66,6 @@ class Bench:
 
         self.ref_rises = []
         self.ckv_rises = []      # (time, ckv_late time, excess against N.f, period), all ps
-        self.ckv_level = 0
         self.ckv_fall = None
         self.loaded = None
         self.tracker = plant.PhaseTracker(20.0)
@@ -253,8 +252,6 @@ class Bench:
         if self.loaded is not None:
             self.tracker.add(self.loaded, period)
         self.oscillator.edge(self.now, modulus)
-        if not 8 <= modulus <= 31:
-            self.check("divider modulus in 8 to 31", False, f"{modulus} at {self.now} ps")
         self.loaded = modulus
         self.moduli.append((self.cycle, modulus))
         self.dut.ckv.value = 1
@@ -342,6 +339,8 @@ class Bench:
         if not self.finished:
             self.finished = True
             self.check("no unknown output while running", self.unknown == 0, f"{self.unknown} unknown reads")
+            outside = sorted({m for _, m in self.moduli if not 8 <= m <= 31})
+            self.check("divider moduli within 8 to 31", not outside, f"moduli {outside}" if outside else "")
         self.save(results_folder())
 
     def save(self, folder):
