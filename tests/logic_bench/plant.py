@@ -12,15 +12,15 @@ RESET_PATTERN = 0b010101010
 
 @dataclass
 class DcoParameters:
-    band0_center_hz: float = 1.3904e9
+    band0_center_hz: float = 1.4345e9
     band_coefficient: float = 0.02081
     band_bit_errors: list = field(default_factory=lambda: [0.0] * 6)
-    fine_range: float = 0.1016
+    fine_range: float = 0.0947
     fine_curvature: float = 0.0
-    temperature_coefficient: float = -1e-3
-    fine_pole_ns: float = 7.0
+    temperature_coefficient: float = 275e-6
+    fine_pole_ns: float = 7.47
     jitter_ps: float = 0.0
-    start_delay_ns: float = 1.0
+    start_delay_ns: float = 0.516
 
 
 @dataclass
