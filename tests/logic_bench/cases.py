@@ -28,7 +28,7 @@ FINE_GAIN_ERROR = 0.05
 STEP_WINDOW_PS = (8.5, 11.5)
 
 CASES = [
-    "lock_20_1", "lock_20_37", "lock_20_5", "lock_15_99", "lock_15_third",
+    "lock_20_1", "lock_20_37", "lock_20_5", "lock_15_99", "lock_15_third", "lock_duty_45", "lock_duty_55",
     "trim_step_15", "trim_step_6_5", "trim_step_15_integer", "trim_step_6_5_integer", "trim_out_of_reach",
     "plain_lsb_200", "plain_lsb_300", "fine_gain_high",
     "ckv_sweep_20_37", "ckv_sweep_20_5", "standby_hot", "standby_cold", "standby_new_word",
@@ -213,6 +213,16 @@ async def lock_15_99(dut):
 @cocotb.test()
 async def lock_15_third(dut):
     await lock_case(dut, "lock_15_third", 15 + 1 / 3)
+
+
+@cocotb.test()
+async def lock_duty_45(dut):
+    await lock_case(dut, "lock_duty_45", 20.1, plant.with_changes(plant.default_parameters(), duty=0.45))
+
+
+@cocotb.test()
+async def lock_duty_55(dut):
+    await lock_case(dut, "lock_duty_55", 20.1, plant.with_changes(plant.default_parameters(), duty=0.55))
 
 
 # trim
