@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# the loop at one corner: mode loop runs the settling run and the two ten-cycle transistor runs,
-# mode whole the whole transistor loop instead
 
 set root [pwd]
 set mode [lindex $argv 0]
@@ -27,12 +25,15 @@ set ratio [expr {$int_word + ($frac_word + 0.5) / 65536.0}]
 set f_target [expr {$ratio * $f_ref}]
 
 set start_error_ps 200.0
-set settle_cycles 100
+set settle_cycles 80
 set step_cycles 10
-set step_lead 2
+set step_lead 1
 set step_lsb 3.5
 set whole_cycles 46
-set open_cycles 18
+set open_cycles 13
+
+# simulations at once in mode loop: the settling run and the two step runs
+set jobs [expr {[info exists env(LOOP_JOBS)] ? $env(LOOP_JOBS) : 3}]
 
 set bench loop
 source [file join $root benches loop_decks.tcl]
@@ -102,7 +103,7 @@ set first_margin [expr {$open_first + 1}]
 if {$mode eq "whole"} {
     compile_logic $registers [file join $dir logic.vvp]
     set values [run_deck whole [loop_deck [file join $dir logic.vvp] [file join $dir whole.rec] \
-        [expr {$first_margin + $whole_cycles + 4}] [start_shift $start_error_ps $extra_ps]]]
+        [expr {$first_margin + $whole_cycles + 3}] [start_shift $start_error_ps $extra_ps]]]
     set record [loop_record $values [file join $dir whole.rec] 0 $whole_cycles \
         [file join $dir whole_record.txt] {}]
     set start [lindex [open_loop_fit $values [file join $dir whole.rec] $ratio] 0]
@@ -116,23 +117,31 @@ if {$mode eq "whole"} {
     exit 0
 }
 
-# settling run beside the two step runs, two simulations at a time
+# settling run beside the two step runs; the step run delays every ref edge from the window
+# step_lead after the first one on
 compile_logic $registers [file join $dir logic_settle.vvp] [oscillator [start_shift $start_error_ps]]
 set settle_run [start_deck settle [settle_deck [file join $dir logic_settle.vvp] [file join $dir settle.rec] \
-    [expr {$first_margin + $settle_cycles + 4}]]]
+    [expr {$first_margin + $settle_cycles + 3}]]]
 
-# the plain run goes first and finds the first window that the filter takes; the step run then
-# delays every ref edge from the window step_lead later on
 set step_ps [expr {10.0 * ceil($step_lsb * 2 * $stage_ps / 10.0)}]
 set step_shift [start_shift 0.0 $extra_ps]
-set step_total [expr {$first_margin + $step_lead + $step_cycles + 4}]
+set step_edge [expr {$open_first + $step_lead}]
+set step_total [expr {$first_margin + $step_lead + $step_cycles + 3}]
 compile_logic $registers [file join $dir logic_runs.vvp]
-set plain [run_deck plain [loop_deck [file join $dir logic_runs.vvp] [file join $dir plain.rec] \
+set plain_run [start_deck plain [loop_deck [file join $dir logic_runs.vvp] [file join $dir plain.rec] \
     $step_total $step_shift]]
-lassign [open_loop_fit $plain [file join $dir plain.rec] $ratio] plain_start plain_first
-set step_edge [expr {$plain_first + $step_lead}]
+if {$jobs < 3} {
+    set plain [finish_deck $plain_run]
+}
 set step [run_deck step [loop_deck [file join $dir logic_runs.vvp] [file join $dir step.rec] \
     $step_total $step_shift $step_ps $step_edge]]
+if {$jobs >= 3} {
+    set plain [finish_deck $plain_run]
+}
+lassign [open_loop_fit $plain [file join $dir plain.rec] $ratio] plain_start plain_first
+if {$plain_first != $open_first} {
+    fail "the transistor loop took its first window at ref edge $plain_first, the open loop at $open_first"
+}
 
 set lsb [list "lsb_s 0 [expr {2 * $stage_ps * 1e-12}]"]
 set plain_record [loop_record $plain [file join $dir plain.rec] $step_edge $step_cycles \

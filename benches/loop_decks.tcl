@@ -1,5 +1,3 @@
-# decks and helpers of the loop bench
-
 proc fail {message} {
     global bench
     puts stderr "$bench: $message"
@@ -61,7 +59,6 @@ proc mean {items} {
     return [expr {$sum / [llength $items]}]
 }
 
-
 proc deck_head {title} {
     global env root
     return "$title
@@ -89,7 +86,8 @@ proc bits {value width} {
 }
 
 # dco alone, its output loaded with the divider's clock input and the output buffer's
-# input (15 fF); one period figure for each {band fine} point
+# input (15 fF); one period figure for each {band fine} point, timed from 40 ns because the
+# starve node settles with a time constant of about 7 ns after the enable
 proc dco_deck {points} {
     global vdd
     set half [expr {$vdd / 2}]
@@ -112,10 +110,10 @@ ren en_drive en 2k
         foreach name {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} value [bits $fine 10] {
             append deck "alter v$name dc = [expr {$value * $vdd}]\n"
         }
-        append deck "tran 20p 55n 0 20p
-meas tran early when v(dco_out)=$half rise=4
-meas tran late when v(dco_out)=$half rise=20
-let dco_period = (late - early) / 16
+        append deck "tran 20p 70n 0 20p
+meas tran early when v(dco_out)=$half rise=1 td=40n
+meas tran late when v(dco_out)=$half rise=21 td=40n
+let dco_period = (late - early) / 20
 print dco_period
 destroy all
 "
@@ -547,7 +545,7 @@ proc edge_measures {cycles} {
     for {set k 1} {$k <= $cycles - 3} {incr k} {
         append deck "meas tran ref_edge when v(ref)=$half rise=$k td=[steady_ns]n\n"
     }
-    for {set k 1} {$k <= $cycles - 9} {incr k} {
+    for {set k 1} {$k <= $cycles - 4} {incr k} {
         append deck "meas tran ckv_edge when v(ckv)=$half rise=$k\n"
     }
     return $deck

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# power bench: every analog block on transistors with the dco at 1.1 GHz (divider at 22),
-# the tdc in fixed plain mode, the output buffer into 200 fF, for 10 reference cycles
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
