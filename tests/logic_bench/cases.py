@@ -16,6 +16,8 @@ FAILURE_CYCLES = 40000
 RELOCK_CYCLES = 300
 PLAIN_LOCK_CYCLES = 200
 CONFIG_CYCLES = 8
+LOL_CYCLES = 16
+PHASE_STEP_PS = 2500.0
 COMPARE_WINDOWS = 256
 LMS_FREEZE = 0b100
 
@@ -32,7 +34,7 @@ CASES = [
     "trim_step_15", "trim_step_6_5", "trim_step_15_integer", "trim_step_6_5_integer", "trim_out_of_reach",
     "plain_lsb_200", "plain_lsb_300", "fine_gain_high",
     "ckv_sweep_20_37", "ckv_sweep_20_5", "standby_hot", "standby_cold", "standby_new_word",
-    "word_out_of_range",
+    "word_out_of_range", "lol_phase_step",
 ]
 
 
@@ -515,5 +517,32 @@ async def word_out_of_range(dut):
             await bench.run(CONFIG_CYCLES)
             bench.check("cfg_error clears on a valid word", bench.flag("cfg_error") == 0,
                         f"cfg_error {bench.flag('cfg_error')}")
+    finally:
+        bench.finish()
+
+
+# loss of lock
+
+@cocotb.test()
+async def lol_phase_step(dut):
+    bench = Bench(dut, "lol_phase_step")
+    try:
+        if await cold_start(bench, 20.1):
+            await bench.run(200)
+            check_no_flag(bench, "lol")
+            bench.ref_skew_ps = PHASE_STEP_PS
+            stepped = bench.cycle
+            raised = await bench.run(LOL_CYCLES, stop=lambda b: b.flag("lol") == 1)
+            bench.check(f"lol within {LOL_CYCLES} cycles of a {PHASE_STEP_PS / 1000:.1f} ns phase step", raised,
+                        f"after {bench.cycle - stepped} cycles" if raised else "never")
+            if raised:
+                since = bench.cycle
+                back = await bench.run(LOCK_CYCLES, stop=locked)
+                cleared = first_cycle(bench.flags["lol"], 0, since)
+                bench.check("lol stays set after relock", back and cleared is None,
+                            f"lock again after {bench.cycle - since} cycles" if back else "no lock again")
+                bench.set_word(*frac_of(20.2))
+                await bench.run(CONFIG_CYCLES)
+                bench.check("lol cleared by a new word", bench.flag("lol") == 0, f"lol {bench.flag('lol')}")
     finally:
         bench.finish()
