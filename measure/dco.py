@@ -5,19 +5,34 @@ import sys
 
 import numpy as np
 
+from .waveform import crossings
+
 BANDS_FILE = "dco_bands.txt"
 POINTS_FILE = "dco_points.txt"
+CARRY_FILE = "dco_carry{code}.txt"
+STEP_FILE = "dco_step.txt"
+TEMP_FILE = "dco_temp.txt"
+CARRIES = (255, 511, 767)
 BAND_COUNT = 64
 USED_LOW_HZ = 0.75e9
 USED_HIGH_HZ = 1.1e9
 PLAUSIBLE_HZ = (1e8, 1e10)
 GAIN_CODES = (256, 768)
+
+# windows of the fine runs, from the deck's fine-word program; every one starts after the bias has settled
+STATIC_FIRST = (40e-9, 60e-9)
+STATIC_SECOND = (70e-9, 90e-9)
+TOGGLED = (130e-9, 330e-9)
+STEP_AT = 60e-9
+STEP_BEFORE = (40e-9, 60e-9)
+STEP_AFTER = (80e-9, 90e-9)
+MIN_PERIODS = 8
 POWER_TARGET_HZ = 1.1e9
 POWER_TOLERANCE = 0.02
-POINT_NAMES = ("gain_band", "power_band", "power_code", "fine256_hz", "fine512_hz", "fine768_hz",
-               "temp_c", "step512_hz", "step_temp_c", "power_hz", "power_w", "bias_power_w", "failures")
+POINT_NAMES = ("gain_band", "power_band", "power_code", "temp_c", "step_temp_c", "power_hz", "power_w",
+               "bias_power_w", "failures")
 
-# ngspice names a vector by its plot (const.fine256_hz) when it is not in the current plot
+# ngspice names a vector by its plot (const.gain_band) when it is not in the current plot
 LINE = re.compile(r"^\s*(?:[A-Za-z_][A-Za-z0-9_]*\.)?([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -81,6 +96,68 @@ def read_points(path):
     return points
 
 
+def read_trace(path):
+    """Time and output voltage from ngspice wrdata with a single time column."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError:
+        raise DataError(f"{path}: unreadable numbers") from None
+    if table.shape[0] < 100 or table.shape[1] != 2:
+        raise DataError(f"{path}: expected two columns of at least 100 rows")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise DataError(f"{path}: values not finite or time not rising")
+    return table[:, 0], table[:, 1]
+
+
+def rising_edges(time, value):
+    level = (np.max(value) + np.min(value)) / 2
+    return crossings(time, value, level)
+
+
+def mean_frequency(edges, window):
+    """Whole periods between the first and last rising edge inside the window, over their span."""
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if inside.size < MIN_PERIODS + 1:
+        raise DataError(f"only {inside.size} rising edges between {window[0] * 1e9:g} and {window[1] * 1e9:g} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def carry_frequencies(edges):
+    """Static frequency of the lower and upper code, and the mean while they alternate."""
+    return mean_frequency(edges, STATIC_FIRST), mean_frequency(edges, STATIC_SECOND), mean_frequency(edges, TOGGLED)
+
+
+def toggle_excess_lsb(lower_hz, upper_hz, toggled_hz, lsb_hz):
+    if lsb_hz <= 0:
+        raise DataError("the fine gain is not positive")
+    return abs(toggled_hz - (lower_hz + upper_hz) / 2) / lsb_hz
+
+
+def step_pole(edges, step_at=STEP_AT, before=STEP_BEFORE, after=STEP_AFTER):
+    """Equivalent first-order time constant of the frequency step, (t90 - t10) / ln 9, and the delay to t50."""
+    start = mean_frequency(edges, before)
+    end = mean_frequency(edges, after)
+    if abs(end / start - 1) < 1e-3:
+        raise DataError("the fine step moved the frequency by less than 0.1%")
+    periods = np.diff(edges)
+    middle = (edges[1:] + edges[:-1]) / 2
+    keep = (middle > step_at - 5e-9) & (middle < after[1])
+    share = (1 / periods[keep] - start) / (end - start)
+    times = middle[keep]
+
+    def first_past(level):
+        index = np.nonzero(share >= level)[0]
+        if index.size == 0 or index[0] == 0:
+            raise DataError(f"the step response does not pass {level:g} after the step")
+        i = index[0]
+        return times[i - 1] + (level - share[i - 1]) * (times[i] - times[i - 1]) / (share[i] - share[i - 1])
+
+    t10, t50, t90 = first_past(0.1), first_past(0.5), first_past(0.9)
+    return (t90 - t10) / math.log(9), t50 - step_at
+
+
 def adjacent_pairs(low, high):
     """(lower-frequency band, higher-frequency band) for each pair of adjacent codes."""
     centre = (low + high) / 2
@@ -129,6 +206,31 @@ def nearest_band(low, high, target):
     return int(np.argmin(np.abs((low + high) / 2 - target)))
 
 
+def fine_figures(folder, points):
+    carries = {}
+    for code in CARRIES:
+        time, value = read_trace(os.path.join(folder, CARRY_FILE.format(code=code)))
+        carries[code] = carry_frequencies(rising_edges(time, value))
+    lsb_hz = 1e3 * fine_khz_per_lsb(carries[255][1], carries[767][1])
+    excess = {code: toggle_excess_lsb(*carries[code], lsb_hz) for code in CARRIES}
+
+    time, value = read_trace(os.path.join(folder, TEMP_FILE))
+    stepped_hz = mean_frequency(rising_edges(time, value), STATIC_FIRST)
+    time, value = read_trace(os.path.join(folder, STEP_FILE))
+    pole, delay = step_pole(rising_edges(time, value))
+
+    results = {
+        "fine_khz_per_lsb": lsb_hz / 1e3,
+        "fine_excess_lsb": max(excess.values()),
+    }
+    for code in CARRIES:
+        results[f"fine_excess_{code}_lsb"] = excess[code]
+    results["fine_pole_ns"] = pole * 1e9
+    results["fine_delay_ns"] = delay * 1e9
+    results["tc_ppm_per_c"] = tc_ppm_per_c(carries[511][1], points["temp_c"], stepped_hz, points["step_temp_c"])
+    return results
+
+
 def figures(low, high, points):
     expected = nearest_band(low, high, 1e9)
     if int(points["gain_band"]) != expected:
@@ -143,9 +245,6 @@ def figures(low, high, points):
         "overlap_pct": overlap_pct(low, high),
         "band_step_max_pct": band_step_max_pct(low),
         "fine_range_pct": fine_range_pct(low, high),
-        "fine_khz_per_lsb": fine_khz_per_lsb(points["fine256_hz"], points["fine768_hz"]),
-        "tc_ppm_per_c": tc_ppm_per_c(points["fine512_hz"], points["temp_c"],
-                                     points["step512_hz"], points["step_temp_c"]),
         "power_mw": points["power_w"] * 1e3,
     }
 
@@ -162,6 +261,7 @@ def main(argv):
         low, high = read_bands(os.path.join(folder, BANDS_FILE))
         points = read_points(os.path.join(folder, POINTS_FILE))
         results = figures(low, high, points)
+        results.update(fine_figures(folder, points))
     except DataError as error:
         print(f"dco: {error}", file=sys.stderr)
         return 1

@@ -27,9 +27,8 @@ def write_bands(path, low, high):
 
 
 def write_points(path, **changes):
-    points = {"gain_band": 36, "power_band": 9, "power_code": 600, "fine256_hz": 0.99e9, "fine512_hz": 1.0e9,
-              "fine768_hz": 1.04e9, "temp_c": 27, "step512_hz": 0.998e9, "step_temp_c": 47, "power_hz": 1.1003e9,
-              "power_w": 1.4e-3, "bias_power_w": 0.2e-3, "failures": 0}
+    points = {"gain_band": 36, "power_band": 9, "power_code": 600, "temp_c": 27, "step_temp_c": 47,
+              "power_hz": 1.1003e9, "power_w": 1.4e-3, "bias_power_w": 0.2e-3, "failures": 0}
     points.update(changes)
     path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in points.items()))
 
@@ -92,13 +91,110 @@ def test_temperature_coefficient_both_directions():
         dco.tc_ppm_per_c(1.0e9, 27, 1.0e9, 27)
 
 
-def test_clean_case_through_main(capsys):
-    assert dco.main(["dco", str(CASES / "dco_clean")]) == 0
+STEP = 10e-12
+
+
+def trace(frequency_at, stop):
+    """Sine output whose instantaneous frequency follows frequency_at(time)."""
+    time = np.arange(0, stop, STEP)
+    phase = 2 * np.pi * np.cumsum(frequency_at(time)) * STEP
+    return time, 0.9 + 0.9 * np.sin(phase)
+
+
+def write_trace(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]), fmt="%.9e")
+
+
+def carry_trace(lower_hz, upper_hz, toggled_hz):
+    """Lower code to 60 ns, upper code to 90 ns, then alternating with the given mean."""
+    swing = upper_hz - lower_hz
+
+    def frequency_at(time):
+        alternating = np.where(((time - 90e-9) // 20e-9) % 2 == 0, -swing / 2, swing / 2)
+        return np.select([time < 60e-9, time < 90e-9], [lower_hz, upper_hz], toggled_hz + alternating)
+
+    return trace(frequency_at, 330e-9)
+
+
+def fine_folder(folder, lsb_hz=80e3, excess_lsb=None, pole=3e-9):
+    """Run folder with bands and points from the clean case and fine traces of a known answer."""
+    excess_lsb = excess_lsb or {255: 0.2, 511: -0.4, 767: 0.1}
+    shutil.copy(CASES / "dco_clean" / dco.BANDS_FILE, folder)
+    shutil.copy(CASES / "dco_clean" / dco.POINTS_FILE, folder)
+    for code in dco.CARRIES:
+        lower = 1e9 + (code - 512) * lsb_hz
+        upper = lower + lsb_hz
+        toggled = (lower + upper) / 2 + excess_lsb[code] * lsb_hz
+        write_trace(folder / dco.CARRY_FILE.format(code=code), *carry_trace(lower, upper, toggled))
+    write_trace(folder / dco.TEMP_FILE, *trace(lambda t: np.full_like(t, 0.998e9), 60e-9))
+    start, end = 1e9 - 128 * lsb_hz, 1e9 + 128 * lsb_hz
+    step = lambda t: np.where(t < 60e-9, start, end - (end - start) * np.exp(-np.maximum(t - 60e-9, 0) / pole))
+    write_trace(folder / dco.STEP_FILE, *trace(step, 90e-9))
+    return folder
+
+
+def test_mean_frequency_of_a_known_trace():
+    time, value = trace(lambda t: np.full_like(t, 1.05e9), 60e-9)
+    edges = dco.rising_edges(time, value)
+    assert dco.mean_frequency(edges, (40e-9, 60e-9)) == pytest.approx(1.05e9, rel=1e-5)
+    with pytest.raises(dco.DataError):
+        dco.mean_frequency(edges, (40e-9, 44e-9))
+
+
+def test_toggle_excess_both_signs():
+    assert dco.toggle_excess_lsb(1.0e9, 1.0001e9, 1.00025e9, 100e3) == pytest.approx(2.0)
+    assert dco.toggle_excess_lsb(1.0e9, 1.0001e9, 0.99985e9, 100e3) == pytest.approx(2.0)
+    with pytest.raises(dco.DataError):
+        dco.toggle_excess_lsb(1.0e9, 1.0001e9, 1.00025e9, -100e3)
+
+
+@pytest.mark.parametrize("pole", [2e-9, 5e-9])
+def test_step_pole_of_a_first_order_step(pole):
+    step = lambda t: np.where(t < 60e-9, 0.98e9, 1.02e9 - 0.04e9 * np.exp(-np.maximum(t - 60e-9, 0) / pole))
+    time, value = trace(step, 90e-9)
+    found, delay = dco.step_pole(dco.rising_edges(time, value))
+    assert found == pytest.approx(pole, rel=0.08)
+    assert delay == pytest.approx(pole * np.log(2), abs=0.6e-9)
+
+
+def test_step_pole_of_a_falling_step():
+    step = lambda t: np.where(t < 60e-9, 1.02e9, 0.98e9 + 0.04e9 * np.exp(-np.maximum(t - 60e-9, 0) / 3e-9))
+    time, value = trace(step, 90e-9)
+    assert dco.step_pole(dco.rising_edges(time, value))[0] == pytest.approx(3e-9, rel=0.08)
+
+
+@pytest.mark.parametrize("worst", [255, 767])
+def test_fine_figures_take_the_worst_carry(tmp_path, worst):
+    excess = {255: 0.2, 511: -0.4, 767: 0.1}
+    excess[worst] = -1.5
+    folder = fine_folder(tmp_path, excess_lsb=excess)
+    results = dco.fine_figures(folder, dco.read_points(folder / dco.POINTS_FILE))
+    assert results["fine_khz_per_lsb"] == pytest.approx(80.0, rel=1e-3)
+    assert results["fine_excess_lsb"] == pytest.approx(1.5, abs=0.05)
+    assert results[f"fine_excess_{worst}_lsb"] == pytest.approx(1.5, abs=0.05)
+    assert results["fine_excess_511_lsb"] == pytest.approx(0.4, abs=0.05)
+    assert results["fine_pole_ns"] == pytest.approx(3.0, rel=0.08)
+    assert results["tc_ppm_per_c"] == pytest.approx(-100.0, rel=0.01)
+
+
+def test_missing_or_garbled_trace_fails(tmp_path, capsys):
+    folder = fine_folder(tmp_path)
+    (folder / dco.STEP_FILE).unlink()
+    assert dco.main(["dco", str(folder)]) != 0
+    folder = fine_folder(tmp_path)
+    (folder / dco.CARRY_FILE.format(code=511)).write_text("0 0.1\nnot numbers\n")
+    assert dco.main(["dco", str(folder)]) != 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_clean_case_through_main(capsys, tmp_path):
+    assert dco.main(["dco", str(fine_folder(tmp_path))]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["fmin_ghz"]) == pytest.approx(1.3 / 1.63, abs=1e-4)
     assert float(printed["fmax_ghz"]) == pytest.approx(1.3 * 1.09, abs=1e-4)
-    assert float(printed["fine_khz_per_lsb"]) == pytest.approx(50e6 / 512 / 1e3, abs=1e-3)
-    assert float(printed["tc_ppm_per_c"]) == pytest.approx(-100.0, abs=1e-3)
+    assert float(printed["fine_khz_per_lsb"]) == pytest.approx(80.0, rel=1e-3)
+    assert float(printed["fine_excess_lsb"]) == pytest.approx(0.4, abs=0.05)
+    assert float(printed["tc_ppm_per_c"]) == pytest.approx(-100.0, rel=0.01)
     assert float(printed["power_mw"]) == pytest.approx(1.4, abs=1e-4)
 
 
@@ -115,7 +211,7 @@ def test_missing_folder_fails(tmp_path):
 
 
 def test_wrong_gain_band_or_power_point_fails(tmp_path):
-    shutil.copy(CASES / "dco_clean" / dco.BANDS_FILE, tmp_path)
+    fine_folder(tmp_path)
     write_points(tmp_path / dco.POINTS_FILE, gain_band=16)
     assert dco.main(["dco", str(tmp_path)]) != 0
     write_points(tmp_path / dco.POINTS_FILE, power_hz=1.05e9)
