@@ -1,4 +1,5 @@
 import sys
+import textwrap
 
 import matplotlib
 
@@ -57,13 +58,18 @@ def plot(names, values, output, title):
     for row, name in enumerate(names[1:]):
         if np.max(levels[row]) < -200:
             continue
-        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        style = {"linewidth": 1.0}
+        if name == "total":
+            style = {"color": "black", "linewidth": 1.4, "linestyle": "--"}
+        elif name == "dco":
+            style = {"color": "grey", "linewidth": 2.4}
         axes.semilogx(offset, levels[row], label=LABELS.get(name, name), **style)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-160, -70)
+    top = 10 * np.ceil(np.max(levels) / 10) + 10
+    axes.set_ylim(top - 100, top)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(title, fontsize=9)
+    axes.set_title(textwrap.fill(title, 90), fontsize=8)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(output)
