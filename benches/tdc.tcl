@@ -10,11 +10,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-proc fail {message} {
-    puts stderr "tdc: $message"
-    exit 1
-}
-
 # each window plan runs in a folder of its own, with the corner's header and cells after the deck's title
 proc run_plan {plan deck} {
     global root dir vdd env
@@ -28,8 +23,8 @@ proc run_plan {plan deck} {
     puts $out "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
     close $out
 
-    if {[catch {exec python3 -m measure.tdc stimulus $plan $vdd > [file join $folder tdc_stimulus.sp]} message]} {
-        fail "no stimulus for $plan: $message"
+    if {$plan ne "threshold" && [catch {exec python3 -m measure.tdc stimulus $plan $vdd > [file join $folder tdc_stimulus.sp]} message]} {
+        error "no stimulus for $plan: $message"
     }
 
     set log [file join $folder $deck.log]
@@ -37,35 +32,48 @@ proc run_plan {plan deck} {
     set failed [catch {exec ngspice -b $deck.sp > $log 2>@1} message]
     cd $root
     if {$failed} {
-        fail "ngspice failed on $plan ($message); see $log"
+        error "ngspice failed on $plan ($message); see $log"
     }
     set in [open $log r]
     set text [read $in]
     close $in
-    foreach pattern {{(?mi)^\s*error\M.*$} {(?mi)^.*timestep too small.*$} {(?mi)^.*simulation interrupted.*$}} {
+    foreach pattern {{(?mi)^\s*error\M.*$} {(?mi)^.*timestep too small.*$} {(?mi)^.*simulation interrupted.*$}
+                     {(?mi)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
-            fail "$plan: [string trim $line]; see $log"
+            error "$plan: [string trim $line]; see $log"
         }
     }
 
     if {[catch {exec python3 -m measure.tdc $plan $folder 2>@1} figures]} {
-        fail "$plan: $figures"
+        error "$plan: $figures"
     }
     puts $figures
 }
 
-# a mismatch sample serves the Vernier step alone, so it runs the trim ramp alone
-set decks {trim tdc_trim plain tdc_plain vernier tdc_vernier order tdc_vernier}
+# a mismatch sample serves the Vernier step alone, so it runs the trim ramp alone; the kill margins
+# of the Vernier plans take the run devices' thresholds at the corner
+set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain vernier tdc_vernier wide tdc_vernier spread tdc_vernier
+           order tdc_vernier}
 if {[llength $argv]} {
     set plans $argv
 } elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set plans {trim}
 } else {
-    set plans {trim plain vernier order}
+    set plans {trim plain vernier wide spread order}
 }
+set windows [lmap plan $plans {expr {$plan in {vernier wide spread order}}}]
+if {"threshold" ni $plans && 1 in $windows} {
+    set plans [linsert $plans 0 threshold]
+}
+# every plan runs even after one has failed, so that the log holds all that could be measured
+set failed 0
 foreach plan $plans {
     if {![dict exists $decks $plan]} {
-        fail "no window plan $plan"
+        puts stderr "tdc: no window plan $plan"
+        set failed 1
+    } elseif {[catch {run_plan $plan [dict get $decks $plan]} message]} {
+        puts stderr "tdc: $message"
+        set failed 1
     }
-    run_plan $plan [dict get $decks $plan]
 }
+exit $failed

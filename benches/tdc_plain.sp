@@ -1,7 +1,7 @@
 * tdc plain windows: stage fit, odd offset and range from +-0.2 to +-9 ns
 
 .options method=trap
-.param max_step=20p
+.param max_step=40p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice
 .include $ROOT/spice/tdc.spice

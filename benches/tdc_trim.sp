@@ -1,7 +1,8 @@
 * tdc rings running free through the eight trim codes in one ramp
 
 .options method=trap klu
-.param max_step=5p
+* steps by code agree within 0.03 ps at maximum steps of 10 and 20 ps, so the coarser one serves
+.param max_step=20p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice
 .include tdc_stimulus.sp
@@ -26,7 +27,7 @@ xdclr stop_s clr vdd 0 bench_driver
 xdvmode stop_s vmode vdd 0 bench_driver
 
 xcore vdd 0 rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign
-+ 0 0 0 0 0 0 0 0 0
++ kill0 kill1 kill2 kill3 kill4 kill5 kill6 kill7 kill8
 + killb0 killb1 killb2 killb3 killb4 killb5 killb6 killb7 killb8
 + n0 n1 n2 n3 n4 n5 n6 n7 n8
 + f0 f1 f2 f3 f4 f5 f6 f7 f8
@@ -34,11 +35,14 @@ xcore vdd 0 rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8
 + gro_core
 
-xsampler vdd 0 hold clr vmode
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8
-+ nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8
-+ killb0 killb1 killb2 killb3 killb4 killb5 killb6 killb7 killb8
+* wired as in the tdc subcircuit
+xsampler vdd 0 hold clr vmode sgo
++ n8 n7 n6 n5 n4 n3 n2 n1 n0
++ f8 f7 f6 f5 f4 f3 f2 f1 f0
++ nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
++ fb8 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0
++ kill7 kill6 kill5 kill4 kill3 kill2 kill1 kill0 kill8
++ killb7 killb6 killb5 killb4 killb3 killb2 killb1 killb0 killb8
 + catch
 + tdc_sampler
 

@@ -1,7 +1,7 @@
-* tdc Vernier windows: repeated at 0, +-2, +-5 and +-10 ps and spread over a step, or in the modulator's order at N.f 20.1
+* tdc Vernier windows: repeated at 0, +-2, +-5 and +-10 ps, spread over one step, or in the modulator's order at N.f 20.1
 
 .options method=trap
-.param max_step=4p
+.param max_step=5p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice
 .include $ROOT/spice/tdc.spice
@@ -20,9 +20,6 @@ vsupply vdd 0 {vdd}
 
 .control
 set num_threads=1
-dc vthn_g 0 1.2 2m
-meas dc vth_n when i(vthn_d)=-2.67u
-meas dc vth_p when i(vthp_s)=-5.33u
 run
 set wr_singlescale
 set wr_vecnames

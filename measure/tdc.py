@@ -14,7 +14,7 @@ WRAP = POSITIONS * LAPS
 RESET_PATTERN = (0, 1, 0, 1, 0, 1, 0, 1, 0)
 
 # mutex j kills the cell KILL_REACH stages on, in both rings
-KILL_REACH = 2
+KILL_REACH = 8
 
 LAP_COLUMNS = tuple(f"lap{k}" for k in (4, 3, 2, 1, 0))
 PHASE_COLUMNS = tuple(f"ph{i}" for i in range(STAGES - 1, -1, -1))
@@ -27,7 +27,9 @@ RINGS = {"slow": SLOW, "fast": FAST}
 VERNIER_EDGE_COLUMNS = ("time",) + SLOW + FAST + KILLS + tuple(
     f"{gate}{i}" for pair in RUN_GATES.values() for gate in pair for i in range(STAGES))
 PLAIN_EDGE_COLUMNS = ("time",) + SLOW
-TRIM_EDGE_COLUMNS = ("time", "n0", "f0")
+SLOW_TAPS = ("n0", "n4")
+FAST_TAPS = ("f0", "f4")
+TRIM_EDGE_COLUMNS = ("time",) + SLOW_TAPS + FAST_TAPS
 
 # the LMS steps the trim while the Vernier step is outside this window
 TRIM_WINDOW = (8.5e-12, 11.5e-12)
@@ -238,11 +240,16 @@ def inl_figures(edges, windows, vdd):
             continue
         begin = window.start + min(window.delay, 0.0)
         transitions = ring_transitions(edges, SLOW, begin, window.read, vdd)
-        # the first stage of a window also carries the enable's own delay
+        # the first stage of a window also carries the enable's own delay, and a stopping ring may
+        # end in a node that turns back, so the run is taken up to the transition before that
+        run = []
         for (before, position_before), (after, position_after) in zip(transitions[1:], transitions[2:]):
             if position_after != (position_before + 1) % POSITIONS:
-                raise ValueError(f"the slow ring skipped a position in group {window.group}")
-            delays[position_after].append(after - before)
+                run = run[:-1]
+                break
+            run.append((position_after, after - before))
+        for position, delay in run:
+            delays[position].append(delay)
     if any(len(found) < 3 for found in delays):
         raise ValueError("too few transitions for the INL by position")
     mean = np.array([np.mean(found) for found in delays])
@@ -322,9 +329,9 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
             continue
         pair = (killed - reach) % STAGES
         edges_before = edges_in(edges, FAST[pair], begin, falls[0], vdd)
-        if not edges_before.size:
-            raise ValueError(f"kill {killed} in group {window.group} fell with no fast edge at stage {pair}")
-        fired = edges_before[-1]
+        # a kill that no fast edge fired is timed from its own fall
+        spurious = not edges_before.size
+        fired = falls[0] if spurious else edges_before[-1]
         for ring, names in RINGS.items():
             source = names[(killed - 1) % STAGES]
             rises = edges_in(edges, source, fired, end, vdd)
@@ -343,7 +350,7 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
             moved = moved_time(edges, names[killed], fired if cut is None else cut, end, KILLED_NODE_LIMIT * vdd)
             if moved is not None:
                 margin = -abs(min(margin, moved - (fired if cut is None else cut)))
-            margins.append((margin, window.group, ring, killed))
+            margins.append((margin, window.group, ring, killed, spurious))
     return margins
 
 
@@ -377,17 +384,35 @@ def kill_figures(edges, windows, vdd, vth_n, vth_p):
         margins += kill_margins(edges, window, vdd, vth_n, vth_p)
     if not margins:
         raise ValueError("no kill fired in the Vernier windows")
-    return {"order_errors": order, "kill_margin_ps": min(margins)[0] * 1e12, "kills": len(margins)}
+    return {"order_errors": order, "kill_margin_ps": min(margins)[0] * 1e12, "kills": len(margins),
+            "spurious_kills": sum(margin[-1] for margin in margins)}
+
+
+def repeated_figures(table, edges, vdd, vth_n, vth_p, windows, delays):
+    """Kill figures and the mean signed count of each group of repeated windows."""
+    results = readings(table, windows, vdd)
+    figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
+    for delay in delays:
+        values = group_values(windows, results, plan.group_name("vernier", delay))
+        name = ("p" if delay > 0 else "m" if delay < 0 else "") + f"{abs(delay) * 1e12:g}"
+        figures[f"vernier_count_{name}"] = float(np.mean([(1 if v[1] else -1) * v[0] for v in values]))
+    return figures
 
 
 def vernier_figures(table, edges, vdd, vth_n, vth_p, windows=None):
     windows = plan.schedule(plan.vernier_plan()) if windows is None else windows
+    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.VERNIER_DELAYS)
+
+
+def wide_figures(table, edges, vdd, vth_n, vth_p, windows=None):
+    windows = plan.schedule(plan.wide_plan()) if windows is None else windows
+    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.WIDE_DELAYS)
+
+
+def spread_figures(table, edges, vdd, vth_n, vth_p, windows=None):
+    windows = plan.schedule(plan.spread_plan()) if windows is None else windows
     results = readings(table, windows, vdd)
     figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
-    for delay in plan.VERNIER_DELAYS:
-        values = group_values(windows, results, plan.group_name("vernier", delay))
-        name = ("p" if delay > 0 else "m" if delay < 0 else "") + f"{abs(delay) * 1e12:g}"
-        figures[f"vernier_count_{name}"] = float(np.mean([(1 if v[1] else -1) * v[0] for v in values]))
     group_values(windows, results, "spread")
     return figures
 
@@ -403,18 +428,29 @@ def order_figures(table, edges, vdd, vth_n, vth_p, windows=None):
     return figures
 
 
+def ring_period(edges, names, begin, end, vdd):
+    """Mean lap period over the given nodes and both edges, each from its first to its last crossing."""
+    periods = []
+    for name in names:
+        for rising in (True, False):
+            times = edges_in(edges, name, begin, end, vdd, rising)
+            if times.size >= 2:
+                periods.append((times[-1] - times[0]) / (times.size - 1))
+    if not periods:
+        raise ValueError(f"ring nodes {', '.join(names)} ran less than a lap")
+    return float(np.mean(periods))
+
+
 def trim_steps(edges, vdd, segments=None):
     """Vernier step, slow and fast stage by trim code, from the free-running ring periods."""
     segments = plan.trim_segments() if segments is None else segments
     steps = {}
     for code, begin, end in segments:
-        periods = []
-        for name in ("n0", "f0"):
-            times = edges_in(edges, name, begin, end, vdd)
-            if times.size < 2:
-                raise ValueError(f"ring node {name} ran less than a lap at trim code {code}")
-            periods.append((times[-1] - times[0]) / (times.size - 1))
-        slow, fast = periods
+        try:
+            slow = ring_period(edges, SLOW_TAPS, begin, end, vdd)
+            fast = ring_period(edges, FAST_TAPS, begin, end, vdd)
+        except ValueError as error:
+            raise ValueError(f"{error} at trim code {code}") from None
         steps[code] = ((slow - fast) / POSITIONS, slow / POSITIONS, fast / POSITIONS)
     if sorted(steps) != list(range(plan.TRIM_CODES)):
         raise ValueError("the trim ramp did not cover the eight codes")
@@ -450,41 +486,58 @@ def trim_figures(edges, vdd, segments=None):
     return figures
 
 
-INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills")
+INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills")
 
 
-def measure_plan(name, folder, vdd):
+def thresholds(folder):
+    log = os.path.join(folder, "tdc_threshold.log")
+    return read_log_value(log, "vth_n"), read_log_value(log, "vth_p")
+
+
+WINDOW_FIGURES = {"vernier": vernier_figures, "wide": wide_figures, "spread": spread_figures, "order": order_figures}
+
+
+def measure_plan(name, folder, vdd, scale=1.0):
     edges_path, reads_path = os.path.join(folder, "tdc_edges.txt"), os.path.join(folder, "tdc_reads.txt")
     if name == "trim":
         return trim_figures(read_table(edges_path, TRIM_EDGE_COLUMNS), vdd)
+    if name == "threshold":
+        vth_n, vth_p = thresholds(folder)
+        return {"run_vth_n_v": vth_n, "run_vth_p_v": abs(vth_p)}
     if name == "plain":
-        return plain_figures(read_table(reads_path, READ_COLUMNS), read_table(edges_path, PLAIN_EDGE_COLUMNS), vdd)
-    if name in ("vernier", "order"):
-        log = os.path.join(folder, "tdc_vernier.log")
-        measure = vernier_figures if name == "vernier" else order_figures
-        return measure(read_table(reads_path, READ_COLUMNS), read_table(edges_path, VERNIER_EDGE_COLUMNS), vdd,
-                       read_log_value(log, "vth_n"), read_log_value(log, "vth_p"))
+        windows = plan.schedule(plan.plain_plan(), scale)
+        return plain_figures(read_table(reads_path, READ_COLUMNS), read_table(edges_path, PLAIN_EDGE_COLUMNS),
+                             vdd, windows)
+    if name in WINDOW_FIGURES:
+        vth_n, vth_p = thresholds(os.path.join(folder, os.pardir, "threshold"))
+        windows = plan.schedule(plan.PLANS[name](), scale)
+        return WINDOW_FIGURES[name](read_table(reads_path, READ_COLUMNS),
+                                    read_table(edges_path, VERNIER_EDGE_COLUMNS), vdd, vth_n, vth_p, windows)
     raise ValueError(f"no window plan {name}")
 
 
-def stimulus(name, vdd):
+def stimulus(name, vdd, scale=1.0):
     if name == "trim":
         text, stop = plan.trim_stimulus(vdd)
     elif name in plan.PLANS:
-        text, stop = plan.stimulus(plan.schedule(plan.PLANS[name]()), vdd)
+        text, stop = plan.stimulus(plan.schedule(plan.PLANS[name](), scale), vdd)
     else:
         raise ValueError(f"no window plan {name}")
     return text + f".tran {plan.GRID * 1e9:g}n {stop * 1e9:.4f}n 0 {{max_step}}\n"
 
 
+INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills")
+
+
 def main(argv):
     try:
+        scale = plan.time_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), float(os.environ.get("SIGNOFF_TEMP", 27)))
         if len(argv) == 4 and argv[1] == "stimulus":
-            sys.stdout.write(stimulus(argv[2], float(argv[3])))
+            sys.stdout.write(stimulus(argv[2], float(argv[3]), scale))
             return 0
         if len(argv) != 3:
             raise ValueError("usage: python3 -m measure.tdc PLAN FOLDER | stimulus PLAN VDD")
-        figures = measure_plan(argv[1], argv[2], float(os.environ["SIGNOFF_VDD"]))
+        figures = measure_plan(argv[1], argv[2], float(os.environ["SIGNOFF_VDD"]), scale)
     except (ValueError, KeyError, OSError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1

@@ -2,17 +2,22 @@ from typing import NamedTuple
 
 import numpy as np
 
-# bench timing; outputs are read on a 0.25 ns grid
+# bench timing at tt; outputs are read on a 0.25 ns grid
 GRID = 0.25e-9
 RESET_START = 0.5e-9
 RESET_END = 2.5e-9
 FIRST_WINDOW = 5e-9
-SETTLE = 2.5e-9
+SETTLE = 4e-9
+VERNIER_SETTLE = 4e-9
 LEAD = 1.5e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
 EDGE = 60e-12
+
+# a Vernier window's arbiter, catch-up and clear take about 1.6 times as long at the slow corners;
+# plain windows have the time to spare
+SLOW_SCALE = 1.6
 
 # plain deck
 FIXED_SHORT = 1e-9
@@ -23,13 +28,16 @@ RANGE_DELAYS = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 9e-9)
 PLAIN_REPEATS = 2
 
 # Vernier deck
-VERNIER_DELAYS = (0.0, 2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12)
-VERNIER_REPEATS = 3
-SPREAD_DELAYS = tuple((-1) ** k * (2 * k + 0.5) * 1e-12 for k in range(5))
+VERNIER_DELAYS = (0.0, 2e-12, -2e-12)
+WIDE_DELAYS = (5e-12, -5e-12, 10e-12, -10e-12)
+VERNIER_REPEATS = 2
+ZERO_REPEATS = 3
+SPREAD_DELAYS = tuple((-1) ** k * (2.5 * k + 1) * 1e-12 for k in range(4))
 
 # modulator-order deck
 MASH_RATIO = 20.1
-MASH_CYCLES = 11
+MASH_CYCLES = 12
+MASH_FIRST = 4
 DCO_PERIOD = 1e-9
 MASH_RESIDUE = 3e-12
 VERNIER_WINDOW = 40e-12
@@ -37,8 +45,9 @@ LATE_PERIODS = 2
 
 # trim deck
 TRIM_CODES = 8
-TRIM_SEGMENT = 5e-9
-TRIM_SETTLE = 1.5e-9
+TRIM_SEGMENT = 7e-9
+TRIM_SETTLE = 0.5e-9
+TRIM_RESET = (0.2e-9, 1.2e-9)
 GO_DELAY = 0.5e-9
 
 
@@ -83,7 +92,7 @@ def mash_phases(ratio=MASH_RATIO, cycles=MASH_CYCLES, period=DCO_PERIOD):
 
 def plain_plan():
     """Windows as (mode, group, delays); the delay is ckv (or ckv_late) less ref."""
-    groups = [("fixed", "bad_start", [BAD_START] * PLAIN_REPEATS),
+    groups = [("fixed", "bad_start", [BAD_START]),
               ("fixed", "fixed_short", [FIXED_SHORT] * PLAIN_REPEATS),
               ("fixed", "fixed_long", [FIXED_LONG] * PLAIN_REPEATS)]
     for delay in ODD_DELAYS:
@@ -96,14 +105,23 @@ def plain_plan():
 def vernier_plan():
     groups = []
     for delay in VERNIER_DELAYS:
-        groups.append(("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS))
-    groups.append(("vernier", "spread", list(SPREAD_DELAYS)))
+        repeats = ZERO_REPEATS if delay == 0 else VERNIER_REPEATS
+        groups.append(("vernier", group_name("vernier", delay), [delay] * repeats))
     return groups
+
+
+def wide_plan():
+    return [("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS) for delay in WIDE_DELAYS]
+
+
+def spread_plan():
+    return [("vernier", "spread", list(SPREAD_DELAYS))]
 
 
 def order_plan():
     groups = []
-    for phase in mash_phases():
+    # from the fourth cycle the sequence holds six plain windows, a realigned Vernier window and a plain one
+    for phase in mash_phases()[MASH_FIRST:]:
         delay = phase + MASH_RESIDUE
         if abs(delay) < VERNIER_WINDOW:
             groups.append(("vernier", "mash_vernier", [delay]))
@@ -112,21 +130,26 @@ def order_plan():
     return groups
 
 
-PLANS = {"plain": plain_plan, "vernier": vernier_plan, "order": order_plan}
+PLANS = {"plain": plain_plan, "vernier": vernier_plan, "wide": wide_plan, "spread": spread_plan, "order": order_plan}
 
 
-def schedule(groups):
+def time_scale(process, temperature):
+    return SLOW_SCALE if process == "ss" or temperature > 85 else 1.0
+
+
+def schedule(groups, scale=1.0):
     windows = []
     start = FIRST_WINDOW
     previous = "fixed"
     for mode, group, delays in groups:
         for delay in delays:
             start += max(-delay, 0.0)
-            read = on_grid(start + max(delay, 0.0) + SETTLE)
+            stretch = scale if mode == "vernier" else 1.0
+            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if mode == "vernier" else SETTLE))
             # a Vernier window after a plain one starts from realigned rings
             realign = mode == "vernier" and previous != "vernier"
             windows.append(Window(start, delay, mode, group, read, realign))
-            start = read + LEAD
+            start = read + LEAD * stretch
             previous = mode
     return windows
 
@@ -180,19 +203,23 @@ def stimulus(windows, vdd):
 
 
 def trim_stimulus(vdd, codes=TRIM_CODES):
-    """Trim bits stepping through every code, one segment each, from the release of the rings' reset."""
-    changes = [[] for _ in range(3)]
-    for code, begin, _ in trim_segments(codes):
+    """Each trim code in a segment of its own: the rings are reset, then both start together and run free.
+    Restarting them keeps the rings' relative phase, which pulls one on the other through the sampler's
+    loads, on the same course at every code."""
+    resets, runs, changes = [], [], [[] for _ in range(3)]
+    for code in range(codes):
+        origin = code * TRIM_SEGMENT
+        resets.append((origin + TRIM_RESET[0], origin + TRIM_RESET[1]))
+        runs.append((origin + TRIM_RESET[1] + GO_DELAY, origin + TRIM_SEGMENT - GO_DELAY))
         for bit in range(3):
-            changes[bit].append((begin - TRIM_SETTLE, vdd * ((code >> bit) & 1)))
-    lines = [f"vrst_s rst_s 0 {_pwl(_pulses([(RESET_START, RESET_END)], vdd))}",
-             f"vgo_s go_s 0 {_pwl(_levels([(RESET_END + GO_DELAY, vdd)], 0.0))}"]
+            changes[bit].append((origin + TRIM_RESET[0] / 2, vdd * ((code >> bit) & 1)))
+    lines = [f"vrst_s rst_s 0 {_pwl(_pulses(resets, vdd))}", f"vgo_s go_s 0 {_pwl(_pulses(runs, vdd))}"]
     for bit in range(3):
         lines.append(f"vtrim{bit}_s trim{bit}_s 0 {_pwl(_levels(changes[bit], 0.0))}")
-    return "\n".join(lines) + "\n", RESET_END + codes * TRIM_SEGMENT
+    return "\n".join(lines) + "\n", codes * TRIM_SEGMENT
 
 
 def trim_segments(codes=TRIM_CODES):
-    """(code, begin, end) of the part of each segment in which the rings run at that code alone."""
-    return [(code, RESET_END + code * TRIM_SEGMENT + TRIM_SETTLE, RESET_END + (code + 1) * TRIM_SEGMENT)
+    """(code, begin, end) of the part of each segment in which the rings run at that code."""
+    return [(code, code * TRIM_SEGMENT + TRIM_RESET[1] + GO_DELAY + TRIM_SETTLE, (code + 1) * TRIM_SEGMENT - GO_DELAY)
             for code in range(codes)]

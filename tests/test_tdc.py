@@ -229,7 +229,7 @@ def test_order_error_in_both_orders():
 
 def kill_traces(times, offset, fired, slow_switch, fast_switch, cut):
     """A kill at stage 5 fired by f3, the killed cells' inputs n4 and f4 falling, headers cut by a ramp."""
-    killed, pair = 5, 5 - tdc.KILL_REACH
+    killed, pair = 5, (5 - tdc.KILL_REACH) % tdc.STAGES
     off_level = VDD - abs(VTH_P)
     ramp_begin = offset + cut - 50e-12 * off_level / VDD
     return {
@@ -247,10 +247,11 @@ def test_kill_margin_known_answer_and_least_ring():
     window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
     edges = edges_table(times, kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.60e-9, 0.45e-9))
     margins = tdc.kill_margins(edges, window, VDD, VTH_N, VTH_P)
-    found = {ring: margin for margin, _, ring, _ in margins}
+    found = {ring: margin for margin, _, ring, *_ in margins}
     assert found["slow"] == pytest.approx(200e-12, abs=3e-12)
     assert found["fast"] == pytest.approx(150e-12, abs=3e-12)
-    assert {stage for *_, stage in margins} == {5}
+    assert {killed for _, _, _, killed, _ in margins} == {5}
+    assert not any(spurious for *_, spurious in margins)
 
 
 def test_kill_margin_least_over_windows_in_both_orders():
@@ -282,7 +283,17 @@ def test_killed_node_that_moves_counts_negative():
     traces["xdut.n5"] = ramp_trace(times, 1.8e-9, 2.2e-9, 0.0, 0.3)
     margins = tdc.kill_margins(edges_table(times, traces), window, VDD, VTH_N, VTH_P)
     assert min(margins)[0] < 0
-    assert {ring for margin, _, ring, _ in margins if margin < 0} == {"slow"}
+    assert {ring for margin, _, ring, *_ in margins if margin < 0} == {"slow"}
+
+
+def test_kill_without_its_fast_edge_is_timed_from_its_fall():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.60e-9, 0.45e-9)
+    del traces[f"xdut.f{(5 - tdc.KILL_REACH) % tdc.STAGES}"]
+    figures = tdc.kill_figures(edges_table(times, traces), [window], VDD, VTH_N, VTH_P)
+    assert figures["spurious_kills"] == 2
+    assert figures["kill_margin_ps"] == pytest.approx(150, abs=3)
 
 
 def test_no_kill_cannot_be_measured():
@@ -318,6 +329,8 @@ def test_shaping_error_known_answer():
     assert shaped < 0.7 * stage
     unshaped, _ = tdc.shaping_error(windows, shaping_results(windows, stage, False))
     assert unshaped > 1.2 * stage
+    wide = plan.schedule(plan.wide_plan())
+    assert sorted({w.delay for w in wide}) == sorted(plan.WIDE_DELAYS)
     order = plan.schedule(plan.order_plan())
     assert tdc.shaping_error(order, shaping_results(order, stage, True))[0] <= stage
 
@@ -346,13 +359,14 @@ def test_shaping_error_fails_on_an_invalid_reading():
 def free_ring_table(steps_ps, fast_stage=75e-12):
     segments = plan.trim_segments()
     times = np.arange(0, segments[-1][2] + 1e-9, 1e-12)
-    traces = {"n0": np.zeros(times.size), "f0": np.zeros(times.size)}
+    traces = {name: np.zeros(times.size) for name in tdc.TRIM_EDGE_COLUMNS[1:]}
     for code, begin, end in segments:
-        for name, stage in (("n0", fast_stage + steps_ps[code] * 1e-12), ("f0", fast_stage)):
+        for name, stage in (("n0", fast_stage + steps_ps[code] * 1e-12), ("f0", fast_stage),
+                            ("n4", fast_stage + steps_ps[code] * 1e-12), ("f4", fast_stage)):
             period = tdc.POSITIONS * stage
-            edge = begin + 0.1e-9
-            while edge < end:
-                inside = (times >= edge) & (times < edge + period / 2) & (times < end)
+            edge = begin + 0.1e-9 + (4 * stage if name.endswith("4") else 0.0)
+            while edge + period / 2 < end:
+                inside = (times >= edge) & (times < edge + period / 2)
                 traces[name][inside] = VDD
                 edge += period
     return dict(traces, time=times)
@@ -391,6 +405,7 @@ def test_trim_fails_when_a_ring_stops():
     table = free_ring_table([10.0] * 8)
     segment = plan.trim_segments()[5]
     table["f0"][table["time"] >= segment[1]] = 0.0
+    table["f4"][table["time"] >= segment[1]] = 0.0
     with pytest.raises(ValueError):
         tdc.trim_figures(table, VDD)
 
@@ -405,19 +420,33 @@ def test_mash_phase_stays_bounded_and_repeats():
 def test_plans_hold_their_groups():
     vernier = plan.schedule(plan.vernier_plan())
     for delay in plan.VERNIER_DELAYS:
-        assert sum(w.group == plan.group_name("vernier", delay) for w in vernier) == plan.VERNIER_REPEATS
+        repeats = plan.ZERO_REPEATS if delay == 0 else plan.VERNIER_REPEATS
+        assert sum(w.group == plan.group_name("vernier", delay) for w in vernier) == repeats
     assert vernier[0].realign and not any(w.realign for w in vernier[1:])
+    wide = plan.schedule(plan.wide_plan())
+    assert sorted({w.delay for w in wide}) == sorted(plan.WIDE_DELAYS)
     order = plan.schedule(plan.order_plan())
-    assert [w.mode for w in order].count("vernier") == 2
-    assert order[-1].mode == "vernier" and order[-1].realign
+    assert [w.mode for w in order] == ["fixed"] * 6 + ["vernier", "fixed"]
+    assert order[6].realign
     plain = plan.schedule(plan.plain_plan())
     assert max(abs(w.delay) for w in plain) == pytest.approx(9e-9)
     for window, following in zip(plain, plain[1:]):
         assert following.start + min(following.delay, 0) > window.read
 
 
+def test_slow_corners_stretch_the_windows():
+    assert plan.time_scale("tt", 27) == 1.0
+    assert plan.time_scale("ff", -40) == 1.0
+    assert plan.time_scale("ss", 125) == plan.time_scale("ss", -40) == plan.time_scale("tt", 125) == plan.SLOW_SCALE
+    windows = plan.schedule(plan.vernier_plan())
+    slow = plan.schedule(plan.vernier_plan(), plan.SLOW_SCALE)
+    assert slow[-1].read - slow[0].start == pytest.approx(plan.SLOW_SCALE * (windows[-1].read - windows[0].start), rel=0.02)
+    plain = plan.schedule(plan.plain_plan())
+    assert plan.schedule(plan.plain_plan(), plan.SLOW_SCALE) == plain
+
+
 def test_stimulus_covers_every_window():
-    for name in ("trim", "plain", "vernier", "order"):
+    for name in ("trim", "plain", "vernier", "wide", "spread", "order"):
         text = tdc.stimulus(name, VDD)
         assert text.rstrip().splitlines()[-1].startswith(".tran ")
     windows = plan.schedule(plan.vernier_plan())
@@ -441,7 +470,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
         tdc.read_table(os.path.join(CASES, "tdc_missing_column_reads.txt"), tdc.READ_COLUMNS)
     with pytest.raises(ValueError):
         tdc.read_table(os.path.join(CASES, "tdc_text_in_edges.txt"), tdc.TRIM_EDGE_COLUMNS)
-    for name in ("trim", "plain", "vernier", "order"):
+    for name in ("trim", "threshold", "plain", "vernier", "wide", "spread", "order"):
         done = run_measure(name, str(tmp_path), folder=tmp_path)
         assert done.returncode != 0
         assert b" = " not in done.stdout
@@ -454,11 +483,15 @@ def test_a_group_that_cannot_be_measured_fails(tmp_path):
     columns = sorted(set(tdc.READ_COLUMNS[1:] + tdc.VERNIER_EDGE_COLUMNS[1:]))
     times = np.arange(0, 12e-9, plan.GRID)
     rows = np.column_stack([times] + [np.where(np.arange(times.size) % 2, VDD, 0.0)] * len(columns))
-    for name in ("tdc_reads.txt", "tdc_edges.txt"):
-        np.savetxt(tmp_path / name, rows, header=" ".join(["time"] + columns), comments="")
-    with open(tmp_path / "tdc_vernier.log", "w") as log:
-        log.write("vth_n = 4.5e-01\nvth_p = -4.5e-01\n")
-    for name in ("plain", "vernier", "order"):
-        done = run_measure(name, str(tmp_path), folder=tmp_path)
+    (tmp_path / "threshold").mkdir()
+    with open(tmp_path / "threshold" / "tdc_threshold.log", "w") as log:
+        log.write("vth_n = 5.7e-01\nvth_p = 5.6e-01\n")
+    assert run_measure("threshold", str(tmp_path / "threshold"), folder=tmp_path).stdout == b"run_vth_n_v = 0.570\nrun_vth_p_v = 0.560\n"
+    for name in ("plain", "vernier", "wide", "spread", "order"):
+        (tmp_path / name).mkdir()
+        for table in ("tdc_reads.txt", "tdc_edges.txt"):
+            np.savetxt(tmp_path / name / table, rows, header=" ".join(["time"] + columns), comments="")
+        done = run_measure(name, str(tmp_path / name), folder=tmp_path)
         assert done.returncode != 0
-        assert b"tdc:" in done.stderr
+        assert b"no sample at" in done.stderr
+        assert b" = " not in done.stdout
