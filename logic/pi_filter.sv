@@ -31,6 +31,8 @@ module pi_filter (
   output logic               band_faster
 );
 
+  `include "carry_save.svh"
+
   // gain codes {e, m} are m * 2^(e - 10); the wake bandwidth adds 1 and 2 to the exponents
   logic [4:0] m_p, m_i;
   logic [4:0] e_p, e_i;
@@ -44,21 +46,24 @@ module pi_filter (
   // are written as sums of shifted rows, which map to one carry-save tree and a prefix adder.
   function automatic logic [17:0] combine(input logic [4:0] mantissa, input logic [4:0] exponent,
                                           input logic [15:0] tdc_gain);
-    logic [37:0] product;
-    product = '0;
+    logic [15:0][47:0] rows;
+    logic [37:0]       product;
+    rows = '0;
     for (int j = 0; j < 5; j++)
-      product = product + (mantissa[j] ? 38'(tdc_gain) << j : 38'd0);
-    product = product << exponent;
+      rows[j] = mantissa[j] ? 48'(tdc_gain) << j : 48'd0;
+    product = 38'(sum16_48(rows)) << exponent;
     combine = product[37:34] != '0 ? '1 : product[33:16];
   endfunction
 
   // bias terms in 2^-10 fine lsb, for a bias in 2^-17 dco periods
   function automatic logic signed [27:0] scale_bias(input logic [4:0] mantissa, input logic [4:0] exponent,
                                                     input logic signed [21:0] bias);
+    logic [15:0][47:0]  rows;
     logic signed [27:0] product;
-    product = '0;
+    rows = '0;
     for (int j = 0; j < 5; j++)
-      product = product + (mantissa[j] ? 28'(bias) <<< j : 28'sd0);
+      rows[j] = mantissa[j] ? 48'(bias) << j : 48'd0;
+    product    = $signed(28'(sum16_48(rows)));
     scale_bias = exponent >= 5'd17 ? product : product >>> (5'd17 - exponent);
   endfunction
 

@@ -71,7 +71,7 @@ module sequencer (
   logic [7:0]  relock_count;
   logic        lock_seen;
 
-  assign tdc_clear       = state != TRACK && !(state == STANDBY && !standby);
+  assign tdc_clear       = state != TRACK && state != STANDBY;
   assign filter_enable   = state == TRACK;
   assign modulator_hold  = state == BIAS || state == SEARCH || state == FAILED || integer_mode;
   assign standby_allowed = state == TRACK || state == FAILED || state == STANDBY;

@@ -28,11 +28,12 @@ module standby_ctrl (
 );
 
   `include "reset_defaults.svh"
+  `include "carry_save.svh"
 
   localparam int DCO_START = 2;
 
   typedef enum logic [3:0] {
-    RUN, GATE, STOP_DIVIDER, STOP_DCO, SLEEP, START_DCO, RELEASE, SETTLE, DISCARD, SLOPE, SCALE, PRELOAD
+    RUN, GATE, STOP_DIVIDER, STOP_DCO, SLEEP, START_DCO, RELEASE, SETTLE, DISCARD, SLOPE, SCALE, SUM, PRELOAD
   } phase_t;
 
   phase_t      phase;
@@ -43,7 +44,7 @@ module standby_ctrl (
   logic signed [20:0] early_sum, late_sum;
 
   assign waking = phase == START_DCO || phase == RELEASE || phase == SETTLE || phase == DISCARD
-               || phase == SLOPE || phase == SCALE || phase == PRELOAD;
+               || phase == SLOPE || phase == SCALE || phase == SUM || phase == PRELOAD;
 
   // the divider restarts on a rising edge of ref, so the loop closes from the dco start-up delay alone
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -63,7 +64,14 @@ module standby_ctrl (
   assign e_i        = {1'b0, integral[8:5]};
   assign slope_sum  = late_sum - early_sum;
   assign correction = correction_product >>> (5'd20 - e_i);
-  assign preloaded  = $signed({3'd0, integrator}) + 23'(correction);
+
+  // the products as rows of shifted copies
+  logic [15:0][47:0] slope_rows, scale_rows;
+
+  for (genvar j = 0; j < 16; j++) begin : product_rows
+    assign slope_rows[j] = j < 5 && m_i[j % 5] ? 48'(slope_sum) << j : 48'd0;
+    assign scale_rows[j] = LOOP_INVERSE_INTEGRAL[j] ? 48'(slope_scaled) << j : 48'd0;
+  end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,9 +81,10 @@ module standby_ctrl (
       samples         <= '0;
       early_sum       <= '0;
       late_sum        <= '0;
-      slope_scaled    <= '0;
+      slope_scaled       <= '0;
       correction_product <= '0;
-      divider_request <= 1'b1;
+      preloaded          <= '0;
+      divider_request    <= 1'b1;
       standby         <= 1'b0;
       en_dco          <= 1'b1;
       en_out_allowed  <= 1'b1;
@@ -168,13 +177,18 @@ module standby_ctrl (
           end
 
         SLOPE: begin
-          slope_scaled <= 27'(slope_sum) * $signed({1'b0, m_i});
+          slope_scaled <= $signed(27'(sum16_48(slope_rows)));
           phase        <= SCALE;
         end
 
         SCALE: begin
-          correction_product <= 44'(slope_scaled) * $signed({1'b0, LOOP_INVERSE_INTEGRAL});
-          phase              <= PRELOAD;
+          correction_product <= $signed(44'(sum16_48(scale_rows)));
+          phase              <= SUM;
+        end
+
+        SUM: begin
+          preloaded <= $signed({3'd0, integrator}) + 23'(correction);
+          phase     <= PRELOAD;
         end
 
         // preload the integrator, and step the band when the word would leave its middle 80%

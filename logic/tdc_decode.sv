@@ -44,6 +44,8 @@ module tdc_decode (
   output logic [15:0]        mismatches
 );
 
+  `include "carry_save.svh"
+
   localparam logic [1:0] MODE_SIGNED  = 2'd0;
   localparam logic [1:0] MODE_VERNIER = 2'd1;
   localparam logic [1:0] MODE_FIXED   = 2'd2;
@@ -103,7 +105,7 @@ module tdc_decode (
   logic [8:0]         ph_q;
   logic [1:0]         mode_q;
   logic signed [21:0] bias_plus, bias_minus;
-  logic signed [10:0] previous_negated;
+  logic signed [10:0] previous_negated, previous_wrapped, previous_position, previous_unwrapped;
   logic               previous_valid;
 
   // Ring position as 18 lap + t, t from a table of the phase pattern (0, or the stage less 18, since a
@@ -126,18 +128,28 @@ module tdc_decode (
 
   logic signed [5:0]  offset_stage;
   logic signed [10:0] position, forward, forward_wrapped, backward, backward_wrapped;
+  logic [15:0][47:0]  position_rows, forward_rows, wrapped_rows, backward_rows, backward_wrapped_rows;
 
   // The count and its negation are formed side by side, so the sign of the window costs no adder.
-  assign offset_stage     = OFFSETS[ph_q * 6 +: 6];
-  assign position         = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage);
-  assign forward          = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage)
-                          + previous_negated;
-  assign forward_wrapped  = $signed({2'b00, lap_q, 4'b0000}) + $signed({5'b00000, lap_q, 1'b0}) + 11'(offset_stage)
-                          + previous_negated + 11'sd576;
-  assign backward         = -$signed({2'b00, lap_q, 4'b0000}) - $signed({5'b00000, lap_q, 1'b0}) - 11'(offset_stage)
-                          - previous_negated;
-  assign backward_wrapped = -$signed({2'b00, lap_q, 4'b0000}) - $signed({5'b00000, lap_q, 1'b0}) - 11'(offset_stage)
-                          - previous_negated - 11'sd576;
+  assign offset_stage = OFFSETS[ph_q * 6 +: 6];
+
+  // rows listed from the last
+  assign position_rows         = {624'd0, 48'(offset_stage), 48'(lap_q) << 1, 48'(lap_q) << 4};
+  assign forward_rows          = {576'd0, 48'(previous_negated), 48'(offset_stage), 48'(lap_q) << 1,
+                                  48'(lap_q) << 4};
+  assign wrapped_rows          = {576'd0, 48'(previous_wrapped), 48'(offset_stage), 48'(lap_q) << 1,
+                                  48'(lap_q) << 4};
+  // minus the position: complements with their ones in a row of their own
+  assign backward_rows         = {528'd0, 48'(previous_position), 48'd3, ~48'(offset_stage),
+                                  ~(48'(lap_q) << 1), ~(48'(lap_q) << 4)};
+  assign backward_wrapped_rows = {528'd0, 48'(previous_unwrapped), 48'd3, ~48'(offset_stage),
+                                  ~(48'(lap_q) << 1), ~(48'(lap_q) << 4)};
+  assign position              = 11'(sum16_48(position_rows));
+  assign forward               = 11'(sum16_48(forward_rows));
+  assign forward_wrapped       = 11'(sum16_48(wrapped_rows));
+  assign backward              = 11'(sum16_48(backward_rows));
+  assign backward_wrapped      = 11'(sum16_48(backward_wrapped_rows));
+
   assign count            = forward[10] ? forward_wrapped[9:0] : forward[9:0];
   assign count_signed     = !negative ? (forward[10] ? forward_wrapped : forward)
                                       : (forward[10] ? backward_wrapped : backward);
@@ -159,12 +171,17 @@ module tdc_decode (
   logic signed [31:0] error_q17;
   logic signed [26:0] error_q12;
 
-  always_comb begin
-    error_q17 = 32'sd16 - 32'(bias_q);
-    for (int j = 0; j < 10; j++)
-      error_q17 = error_q17 + (count_q[j] ? 32'(gain_q) << (j + 1) : 32'sd0);
-    error_q17 = error_q17 - (count_q[10] ? 32'(gain_q) << 11 : 32'sd0);
-  end
+  // the count's sign bit weighs -2^10, so its row is complemented with a one added
+  logic [15:0][47:0] error_rows;
+
+  assign error_rows = {48'd0, 48'd0, 48'd0, 48'd17 + 48'(count_q[10]), ~48'(bias_q),
+                       count_q[10] ? ~(48'(gain_q) << 11) : 48'd0,
+                       count_q[9] ? 48'(gain_q) << 10 : 48'd0, count_q[8] ? 48'(gain_q) << 9 : 48'd0,
+                       count_q[7] ? 48'(gain_q) << 8 : 48'd0, count_q[6] ? 48'(gain_q) << 7 : 48'd0,
+                       count_q[5] ? 48'(gain_q) << 6 : 48'd0, count_q[4] ? 48'(gain_q) << 5 : 48'd0,
+                       count_q[3] ? 48'(gain_q) << 4 : 48'd0, count_q[2] ? 48'(gain_q) << 3 : 48'd0,
+                       count_q[1] ? 48'(gain_q) << 2 : 48'd0, count_q[0] ? 48'(gain_q) << 1 : 48'd0};
+  assign error_q17  = $signed(32'(sum16_48(error_rows)));
   assign error_q12 = 27'(error_q17 >>> 5);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -177,6 +194,9 @@ module tdc_decode (
       bias_plus          <= '0;
       bias_minus         <= '0;
       previous_negated   <= '0;
+      previous_wrapped   <= 11'sd576;
+      previous_position  <= '0;
+      previous_unwrapped <= -11'sd576;
       previous_valid     <= 1'b0;
       residue_pending    <= 1'b0;
       count_q            <= '0;
@@ -216,7 +236,10 @@ module tdc_decode (
       mismatches         <= '0;
     end else begin
       // window read one cycle ago
-      previous_negated <= -position;
+      previous_negated   <= -position;
+      previous_wrapped   <= 11'sd576 - position;
+      previous_position  <= position;
+      previous_unwrapped <= position - 11'sd576;
       previous_valid   <= valid_q;
       residue_pending  <= window_valid;
       sample           <= count;
