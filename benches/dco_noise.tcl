@@ -81,7 +81,6 @@ proc bits {value width} {
 }
 
 proc python {arguments} {
-    global root
     if {[catch {exec python3 -m measure.dco_noise {*}$arguments 2>@1} output]} {
         fail "measure.dco_noise $arguments: $output"
     }
@@ -237,6 +236,7 @@ if {[llength $rows] != $phases} {
     fail "[llength $rows] operating points, expected $phases"
 }
 
+# each held node's noise current is read as the voltage of a 1 ohm CCVS on its source
 set held [concat $ring $starve]
 set capacitance_file [file join $dir dco_noise_capacitance.txt]
 file delete $capacitance_file
@@ -287,9 +287,7 @@ append deck ".endc
 "
 run_deck dco_noise_points $deck
 
-if {[catch {exec python3 -m measure.dco_noise figures $dir 2>@1} output]} {
-    fail "measure.dco_noise figures: $output"
-}
+set output [python [list figures $dir]]
 puts "note: phase noise is an estimate from the schematic, by the impulse sensitivity of 3 fC kicks and .noise at\
 held operating points; supply, substrate and output-stage noise are left out"
 puts $output
