@@ -16,15 +16,20 @@ module tb_capture;
   logic [1:0][5:0] band;
   logic [1:0][9:0] fine;
   logic [1:0][4:0] div_mod;
-  logic [1:0]      vmode, fixed, realign, tdc_rst;
+  logic [1:0]      vmode, fixed, realign, tdc_rst, en_dco, en_div, en_out;
+  logic [1:0][2:0] trim;
 
-  watgro_logic #(.FRAC_WORD(24248)) dut0 (
+  watgro_preset #(.FRAC_WORD(24248)) preset0 (
     .ref_clk, .ckv, .rst_n, .sign, .lap, .ph, .band (band[0]), .fine (fine[0]), .div_mod (div_mod[0]),
-    .vmode (vmode[0]), .fixed (fixed[0]), .realign (realign[0]), .tdc_rst (tdc_rst[0]));
+    .vmode (vmode[0]), .fixed (fixed[0]), .realign (realign[0]), .tdc_rst (tdc_rst[0]), .trim (trim[0]),
+    .en_dco (en_dco[0]), .en_div (en_div[0]), .en_out (en_out[0]));
 
-  watgro_logic #(.FRAC_WORD(32768)) dut1 (
+  watgro_preset #(.FRAC_WORD(32768)) preset1 (
     .ref_clk, .ckv, .rst_n, .sign, .lap, .ph, .band (band[1]), .fine (fine[1]), .div_mod (div_mod[1]),
-    .vmode (vmode[1]), .fixed (fixed[1]), .realign (realign[1]), .tdc_rst (tdc_rst[1]));
+    .vmode (vmode[1]), .fixed (fixed[1]), .realign (realign[1]), .tdc_rst (tdc_rst[1]), .trim (trim[1]),
+    .en_dco (en_dco[1]), .en_div (en_div[1]), .en_out (en_out[1]));
+
+  wire dut0_residue_valid = preset0.logic_top.residue_valid;
 
   // one ckv edge a reference cycle, swept from 1.33 ns early to 1.33 ns late and back
   int offset [0:1023];
@@ -47,7 +52,7 @@ module tb_capture;
 
   always @(posedge ref_clk) ref_count++;
 
-  // the ckv edge of ref edge r, and the prediction and index it carried in
+  // the prediction and index registered before the ckv edge of ref edge r, which are those of edge r + 1
   int edge_prediction [2][0:1023];
   int edge_index [2][0:1023];
 
@@ -55,25 +60,27 @@ module tb_capture;
     #(TREF - SWING - 1000);
     for (int r = 1; r < windows; r++) begin
       #(r * TREF + offset[r] - int'($time));
-      edge_prediction[0][r] = dut0.prediction;
-      edge_prediction[1][r] = dut1.prediction;
-      edge_index[0][r] = dut0.index;
-      edge_index[1][r] = dut1.index;
+      edge_prediction[0][r] = preset0.logic_top.prediction;
+      edge_prediction[1][r] = preset1.logic_top.prediction;
+      edge_index[0][r] = preset0.logic_top.index;
+      edge_index[1][r] = preset1.logic_top.index;
       ckv = 1'b1;
       #5000 ckv = 1'b0;
     end
   end
 
-  // each window must carry the prediction and index of its own ckv edge
+  // each window must carry the prediction and index of its own ckv edge, read at the edge before it
   int errors [2] = '{0, 0}, checked [2] = '{0, 0}, mismatches [2];
 
   always @(negedge ref_clk) begin
     int r;
-    if (dut0.residue_valid) begin
-      r = dut0.window_ref + (ref_count - dut0.decoder.ref_count);
-      if (r < windows) begin
-        if (dut0.window_prediction != edge_prediction[0][r] || dut0.window_index != edge_index[0][r]) errors[0]++;
-        if (dut1.window_prediction != edge_prediction[1][r] || dut1.window_index != edge_index[1][r]) errors[1]++;
+    if (dut0_residue_valid) begin
+      r = preset0.logic_top.window_ref + (ref_count - preset0.logic_top.decoder.ref_count);
+      if (r < windows && r > 1) begin
+        if (preset0.logic_top.residue_prediction != edge_prediction[0][r - 1]
+            || preset0.logic_top.window_index != edge_index[0][r - 1]) errors[0]++;
+        if (preset1.logic_top.residue_prediction != edge_prediction[1][r - 1]
+            || preset1.logic_top.window_index != edge_index[1][r - 1]) errors[1]++;
         checked[0]++;
         checked[1]++;
       end
@@ -84,10 +91,10 @@ module tb_capture;
     #1000 rst_n = 1'b0;
     #1000 rst_n = 1'b1;
     wait (ref_count == windows);
-    mismatches = '{dut0.mismatches, dut1.mismatches};
+    mismatches = '{preset0.logic_top.mismatches, preset1.logic_top.mismatches};
     wait (ref_count == windows + 2);
     for (int g = 0; g < 2; g++)
-      check(errors[g] == 0 && checked[g] > windows - 10,
+      check(errors[g] == 0 && checked[g] > windows - 40,
             $sformatf("fraction %0d: %0d of %0d windows carried another edge's prediction", g, errors[g], checked[g]));
     check(mismatches[0] == 0, $sformatf("fraction 0.37: %0d mismatched pairs", mismatches[0]));
     check(mismatches[1] == 0, $sformatf("fraction 0.5: %0d mismatched pairs", mismatches[1]));

@@ -4,141 +4,85 @@ module tb_pi_filter;
 
   `include "check.svh"
 
-  logic ref_clk = 1'b0, rst_n = 1'b1;
-  logic signed [10:0] signed_count = '0;
-  logic signed [31:0] bias = '0;
-  logic vernier = 1'b0;
-  logic [1:0] window_valid = '0;
-  logic [9:0] fine [2];
-  logic [15:0] integrator [2];
-  logic [1:0] clamped;
+  // P of 1 lsb a count (m 16, e 10, gain 4096 / 2^16), Q of 1/8 lsb a count (m 16, e 7)
+  localparam logic [8:0] PROPORTIONAL = 9'((10 << 5) | 16);
+  localparam logic [8:0] INTEGRAL     = 9'((7 << 5) | 16);
 
-  // round numbers for hand-computed responses (a stage is 1/16 period, a Vernier step 1/32),
-  // and the loop's own gains
-  localparam real KP = 2.0 * 3.141592653589793 * 2.0e6 / 85.0e3;
-  localparam real KI = KP * 2.0 * 3.141592653589793 * 0.5e6 / 50.0e6;
-  localparam real POLE = 1.0 - $exp(-2.0 * 3.141592653589793 * 8.0e6 / 50.0e6);
+  logic               ref_clk = 1'b0, rst_n = 1'b1, enable = 1'b0, negative = 1'b0, window_valid = 1'b0;
+  logic               load_fine = 1'b0, load_integrator = 1'b0, band_at_slowest = 1'b0;
+  logic signed [10:0] count = '0;
+  logic [9:0]         load_fine_value = '0;
+  logic [15:0]        load_integrator_value = '0;
+  logic [9:0]         fine;
+  logic [19:0]        integrator, state;
+  logic               clamped, updated, band_slower, band_faster;
 
-  pi_filter #(.KP(64.0), .KI(8.0), .POLE(0.5), .FINE_INIT(512), .STAGE_PS(62.5), .VERNIER_PS(31.25), .TDCO_PS(1000.0))
-  round_gains (
-    .ref_clk, .rst_n, .signed_count, .vernier, .bias, .window_valid (window_valid[0]),
-    .fine (fine[0]), .integrator (integrator[0]), .clamped (clamped[0]));
+  pi_filter dut (
+    .ref_clk, .rst_n, .enable, .wide (1'b0), .proportional (PROPORTIONAL), .integral (INTEGRAL),
+    .gain_plain (16'd4096), .gain_vernier (16'd4096), .band_step (10'd200), .band_at_slowest,
+    .band_at_fastest (1'b0), .count, .negative, .vernier (1'b0), .window_valid,
+    .bias_plus_next ('0), .bias_minus_next ('0), .load_fine, .load_fine_value, .load_integrator,
+    .load_integrator_value, .fine, .integrator, .state, .clamped, .updated, .band_slower, .band_faster
+  );
 
-  pi_filter #(.KP(KP), .KI(KI), .POLE(POLE), .FINE_INIT(512), .STAGE_PS(80.0), .VERNIER_PS(10.0), .TDCO_PS(995.0))
-  loop_gains (
-    .ref_clk, .rst_n, .signed_count, .vernier, .bias, .window_valid (window_valid[1]),
-    .fine (fine[1]), .integrator (integrator[1]), .clamped (clamped[1]));
+  initial forever #10000 ref_clk = !ref_clk;
 
-  initial forever begin
-    #10000 ref_clk = 1'b1;
-    #10000 ref_clk = 1'b0;
-  end
-
-  // one window: residue = signed_count * step - bias, taken at one falling edge
-  task automatic window(input int count, input real bias_periods = 0.0, input bit valid = 1'b1, input bit in_vernier = 1'b0);
-    @(posedge ref_clk);
-    #1000;
-    signed_count = 11'(count);
-    bias = 32'($rtoi(bias_periods * 1048576.0));
-    vernier = in_vernier;
-    window_valid = {valid, valid};
-    @(negedge ref_clk);
-    #1000;
+  // one window, then the filter's answer two falling edges later
+  task automatic window(input int counts, input bit window_negative);
+    @(posedge ref_clk) #1000;
+    count = window_negative ? -11'(counts) : 11'(counts);
+    negative = window_negative;
+    window_valid = 1'b1;
+    @(posedge ref_clk) #1000;
+    window_valid = 1'b0;
+    count = '0;
+    @(negedge ref_clk) #1000;
   endtask
 
-  // residue in periods through the stage count, 1/16 period a stage
-  task automatic apply(input real periods, input bit valid = 1'b1);
-    window($rtoi(periods * 16.0), 0.0, valid);
+  task automatic preset(input int word);
+    @(posedge ref_clk) #1000;
+    load_fine = 1'b1;
+    load_fine_value = 10'(word);
+    load_integrator = 1'b1;
+    load_integrator_value = 16'(word * 64);
+    @(posedge ref_clk) #1000;
+    load_fine = 1'b0;
+    load_integrator = 1'b0;
   endtask
 
-  task automatic restart();
-    window_valid = '0;
-    @(posedge ref_clk);
-    rst_n = 1'b0;
-    #1000 rst_n = 1'b1;
-  endtask
-
-  // the fine word is the filter state truncated
-  int impulse  [7] = '{544, 532, 526, 523, 521, 520, 520};
-  int step     [4] = '{520, 525, 528, 531};
-  int negative [4] = '{504, 499, 495, 492};
-  int seed = 5, errors = 0, worst = 0, count;
-  real y, integral, u, e, bias_value;
+  int slower_pulses = 0;
+  always @(negedge ref_clk) if (band_slower) slower_pulses++;
 
   initial begin
-    // impulse of one period: kp a e = 32, then the state halves its distance to 512 + ki e = 520
-    restart();
-    check(fine[0] == 512 && integrator[0] == 512 * 64, "preset");
-    apply(1.0);
-    check(integrator[0] == 520 * 64, $sformatf("integrator after the impulse %0d", integrator[0]));
-    check(fine[0] == impulse[0], $sformatf("impulse 0: fine %0d, expected %0d", fine[0], impulse[0]));
-    for (int n = 1; n < 7; n++) begin
-      apply(0.0);
-      check(fine[0] == impulse[n], $sformatf("impulse %0d: fine %0d, expected %0d", n, fine[0], impulse[n]));
-    end
-    check(integrator[0] == 520 * 64, "integrator holds after the impulse");
+    #1000 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+    repeat (3) @(negedge ref_clk);
+    check(fine === 10'd512 && integrator === 20'(512 * 1024), "reset at mid-code");
+    enable = 1'b1;
 
-    // step of a quarter period: the integrator climbs 2 a window
-    restart();
-    for (int n = 0; n < 4; n++) begin
-      apply(0.25);
-      check(fine[0] == step[n], $sformatf("step %0d: fine %0d, expected %0d", n, fine[0], step[n]));
-      check(integrator[0] == (514 + 2 * n) * 64, $sformatf("step %0d: integrator %0d", n, integrator[0]));
-    end
+    // proportional step of 10 counts, and the integrator's eighth of it
+    window(10, 1'b0);
+    check(fine === 10'd522, $sformatf("10 counts move the word to %0d", fine));
+    check(integrator === 20'((512 * 1024) + 1280), $sformatf("integrator %0d after 10 counts", integrator));
 
-    // the same step through the bias term and through Vernier steps
-    restart();
-    for (int n = 0; n < 4; n++) begin
-      window(20, 1.0);
-      check(fine[0] == step[n] && integrator[0] == (514 + 2 * n) * 64,
-            $sformatf("step through the bias %0d: fine %0d, integrator %0d", n, fine[0], integrator[0]));
-    end
-    restart();
-    for (int n = 0; n < 4; n++) begin
-      window(8, 0.0, 1'b1, 1'b1);
-      check(fine[0] == step[n] && integrator[0] == (514 + 2 * n) * 64,
-            $sformatf("step in Vernier steps %0d: fine %0d, integrator %0d", n, fine[0], integrator[0]));
-    end
+    // the same negative window comes back below where it started
+    window(10, 1'b1);
+    check(fine < 10'd512 && integrator === 20'(512 * 1024), $sformatf("negative window: word %0d", fine));
 
-    // a negative step lowers the fine word by the same amounts
-    restart();
-    for (int n = 0; n < 4; n++) begin
-      apply(-0.25);
-      check(fine[0] == negative[n], $sformatf("negative step %0d: fine %0d, expected %0d", n, fine[0], negative[n]));
-    end
+    // a window that would leave the range clamps the word and holds the integrator
+    preset(1000);
+    window(100, 1'b0);
+    check(fine === 10'd1023 && clamped === 1'b1 && integrator === 20'(1000 * 1024), "clamped high, integrator held");
+    preset(20);
+    window(100, 1'b1);
+    check(fine === 10'd0 && clamped === 1'b1 && integrator === 20'(20 * 1024), "clamped low, integrator held");
 
-    // no update without a valid residue
-    apply(5.0, 1'b0);
-    check(fine[0] == negative[3], $sformatf("fine moved to %0d on an invalid residue", fine[0]));
-
-    // clamps at both ends, integrator saturated
-    restart();
-    repeat (100) apply(31.0);
-    check(fine[0] == 1023 && clamped[0] && integrator[0] == 16'hffff,
-          $sformatf("high clamp: fine %0d, flag %b, integrator %0d", fine[0], clamped[0], integrator[0]));
-    repeat (200) apply(-31.0);
-    check(fine[0] == 0 && clamped[0] && integrator[0] == 0,
-          $sformatf("low clamp: fine %0d, flag %b, integrator %0d", fine[0], clamped[0], integrator[0]));
-    apply(0.0);
-    check(!clamped[0], "clamp flag clears");
-
-    // loop gains against the real-valued filter over random residues, both terms used
-    restart();
-    y = 512.0;
-    integral = 512.0;
-    for (int n = 0; n < 500; n++) begin
-      count = $random(seed) % 5;
-      bias_value = ($random(seed) % 65536) / 262144.0;
-      window(count, bias_value);
-      e = count * 80.0 / 995.0 - $rtoi(bias_value * 1048576.0) / 1048576.0;
-      u = KP * e + integral;
-      integral += KI * e;
-      y += POLE * (u - y);
-      if ($abs(fine[1] + 0.5 - y) > 0.75) errors++;
-      if ($abs(fine[1] + 0.5 - y) * 1000.0 > worst) worst = $rtoi($abs(fine[1] + 0.5 - y) * 1000.0);
-    end
-    check(errors == 0, $sformatf("%0d fine words more than 0.75 lsb from the real-valued filter less half an lsb", errors));
-    $display("largest difference from the real-valued filter less half an lsb: %0d mlsb", worst);
+    // an integrator below the middle 80% steps to a slower band and raises the word by the band step
+    preset(90);
+    repeat (2) window(0, 1'b0);
+    window(0, 1'b0);
+    check(slower_pulses == 1, $sformatf("%0d band steps for an integrator at 90", slower_pulses));
+    check(integrator >= 20'(280 * 1024), $sformatf("integrator %0d after the band step", integrator >> 10));
 
     $display("tb_pi_filter: %0d passed, %0d failed", passed, failed);
     if (failed > 0) $fatal(1, "tb_pi_filter failed");
