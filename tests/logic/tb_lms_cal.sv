@@ -1,0 +1,67 @@
+`timescale 1ps/1ps
+
+module tb_lms_cal;
+
+  `include "check.svh"
+
+  localparam int RATIO = 20 * 65536 + 6554;
+
+  logic               ref_clk = 1'b0, rst_n = 1'b1, load = 1'b0, enable = 1'b0;
+  logic [2:0]         trim = 3'd2;
+  logic [15:0]        gain_vernier = 16'd1400;
+  logic signed [17:0] residue = '0;
+  logic               residue_valid = 1'b0, residue_negative = 1'b0;
+  logic signed [19:0] residue_prediction = '0;
+  logic [1:0]         residue_mode = 2'd2;
+
+  logic               tdc_load, trim_step_load, trim_exhausted, gain_exhausted;
+  logic [2:0]         trim_value;
+  logic [15:0]        gain_plain_value, gain_vernier_value;
+  logic signed [15:0] offset_plain_value, offset_vernier_value, trim_step_value;
+
+  lms_cal dut (
+    .ref_clk, .rst_n, .load, .enable, .gain_enable (1'b1), .ratio (21'(RATIO)), .trim,
+    .gain_plain (16'd5269), .gain_vernier, .offset_plain (16'sd165), .offset_vernier (16'sd165),
+    .vernier_trim_step (16'sd79), .residue, .residue_valid, .residue_prediction, .residue_negative,
+    .residue_mode, .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value, .offset_plain_value,
+    .offset_vernier_value, .trim_step_load, .trim_step_value, .trim_exhausted, .gain_exhausted
+  );
+
+  initial forever #10000 ref_clk = !ref_clk;
+
+  task automatic windows(input int n, input logic [1:0] window_mode, input int error_on_positive);
+    for (int k = 0; k < n; k++) begin
+      @(posedge ref_clk) #1000;
+      residue_mode = window_mode;
+      residue_prediction = k % 2 ? 20'sd40000 : -20'sd40000;
+      residue = k % 2 ? 18'(error_on_positive) : -18'(error_on_positive);
+      residue_valid = 1'b1;
+    end
+    @(posedge ref_clk) #1000 residue_valid = 1'b0;
+  endtask
+
+  initial begin
+    #1000 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+    @(posedge ref_clk) #1000 load = 1'b1;
+    @(posedge ref_clk) #1000 load = 1'b0;
+    enable = 1'b1;
+
+    // a residue that follows the prediction means the gain is too high, and it falls
+    windows(200, 2'd2, 40);
+    check(gain_plain_value < 16'd5269, $sformatf("plain gain %0d after a residue in phase with the prediction", gain_plain_value));
+    windows(400, 2'd2, -40);
+    check(gain_plain_value > 16'd5269, $sformatf("plain gain %0d after a residue against the prediction", gain_plain_value));
+
+    // A Vernier step of 1400 / 2^16 periods is 21 ps at 20.1, above the window. The first 512 Vernier
+    // windows measure the trim step, then the trim walks down and runs out at code 0.
+    windows(512 * 8, 2'd1, 0);
+    check(trim_exhausted === 1'b1 && trim_value === 3'd0, $sformatf("trim exhausted at code %0d", trim_value));
+    check(!gain_exhausted, "gains in range");
+
+    $display("tb_lms_cal: %0d passed, %0d failed", passed, failed);
+    if (failed > 0) $fatal(1, "tb_lms_cal failed");
+    $finish;
+  end
+
+endmodule
