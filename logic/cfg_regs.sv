@@ -99,6 +99,7 @@ module cfg_regs (
 
   // word sampling: a word is taken once two samples agree
   logic [22:0] sample_first, sample_second, accepted;
+  logic [1:0]  samples;
   logic        in_range;
   logic        request, acknowledge_meta, acknowledge;
   logic        ckv_request_meta, ckv_request, ckv_acknowledge;
@@ -116,6 +117,7 @@ module cfg_regs (
     if (!rst_n) begin
       sample_first     <= '0;
       sample_second    <= '0;
+      samples          <= '0;
       accepted         <= {2'd1, 5'd20, 16'd0};
       word_valid       <= 1'b0;
       word_new         <= 1'b0;
@@ -126,10 +128,12 @@ module cfg_regs (
     end else begin
       sample_first     <= {mode, int_word, frac_word};
       sample_second    <= sample_first;
+      samples          <= {samples[0], 1'b1};
       acknowledge_meta <= ckv_acknowledge;
       acknowledge      <= acknowledge_meta;
       word_new         <= 1'b0;
-      if (sample_first == sample_second) begin
+      // both samples are taken from the inputs before a word is judged, so reset raises no error
+      if (samples[1] && sample_first == sample_second) begin
         cfg_error <= !in_range;
         if (in_range && (sample_second != accepted || !word_valid) && word_settled) begin
           accepted   <= sample_second;

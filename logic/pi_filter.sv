@@ -42,9 +42,9 @@ module pi_filter (
   assign e_p = {1'b0, proportional[8:5]} + (wide ? 5'd1 : 5'd0);
   assign e_i = {1'b0, integral[8:5]} + (wide ? 5'd2 : 5'd0);
 
-  // Combined gains in 2^-10 fine lsb per count, a cycle behind the registers. The mantissa's products
+  // Combined gains in 2^-16 fine lsb per count, a cycle behind the registers. The mantissa's products
   // are written as sums of shifted rows, which map to one carry-save tree and a prefix adder.
-  function automatic logic [17:0] combine(input logic [4:0] mantissa, input logic [4:0] exponent,
+  function automatic logic [23:0] combine(input logic [4:0] mantissa, input logic [4:0] exponent,
                                           input logic [15:0] tdc_gain);
     logic [15:0][47:0] rows;
     logic [37:0]       product;
@@ -52,11 +52,11 @@ module pi_filter (
     for (int j = 0; j < 5; j++)
       rows[j] = mantissa[j] ? 48'(tdc_gain) << j : 48'd0;
     product = 38'(sum16_48(rows)) << exponent;
-    combine = product[37:34] != '0 ? '1 : product[33:16];
+    combine = product[37:34] != '0 ? '1 : product[33:10];
   endfunction
 
-  // bias terms in 2^-10 fine lsb, for a bias in 2^-17 dco periods
-  function automatic logic signed [27:0] scale_bias(input logic [4:0] mantissa, input logic [4:0] exponent,
+  // bias terms in 2^-16 fine lsb, for a bias in 2^-17 dco periods
+  function automatic logic signed [33:0] scale_bias(input logic [4:0] mantissa, input logic [4:0] exponent,
                                                     input logic signed [21:0] bias);
     logic [15:0][47:0]  rows;
     logic signed [27:0] product;
@@ -64,11 +64,11 @@ module pi_filter (
     for (int j = 0; j < 5; j++)
       rows[j] = mantissa[j] ? 48'(bias) << j : 48'd0;
     product    = $signed(28'(sum16_48(rows)));
-    scale_bias = exponent >= 5'd17 ? product : product >>> (5'd17 - exponent);
+    scale_bias = exponent >= 5'd11 ? 34'(product) <<< (exponent - 5'd11) : 34'(product >>> (5'd11 - exponent));
   endfunction
 
-  logic [17:0]        p_plain, p_vernier, q_plain, q_vernier;
-  logic signed [27:0] bp_plus, bp_minus, bi_plus, bi_minus;
+  logic [23:0]        p_plain, p_vernier, q_plain, q_vernier;
+  logic signed [33:0] bp_plus, bp_minus, bi_plus, bi_minus;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -119,8 +119,8 @@ module pi_filter (
     reduce13 = add3(d[0], d[1], d[2]);
   endfunction
 
-  logic [17:0]        p_mode, q_mode;
-  logic signed [27:0] bp, bi;
+  logic [23:0]        p_mode, q_mode;
+  logic signed [33:0] bp, bi;
 
   assign p_mode = vernier ? p_vernier : p_plain;
   assign q_mode = vernier ? q_vernier : q_plain;
@@ -142,7 +142,7 @@ module pi_filter (
   assign p_rows[12] = W'(1) + W'(count[10]);
   assign q_rows[12] = W'(1) + W'(count[10]);
 
-  // window terms in 2^-10 fine lsb, as carry-save pairs
+  // window terms in 2^-16 fine lsb, as carry-save pairs
   logic [W-1:0] term_p [2];
   logic [W-1:0] term_i [2];
   logic         term_valid;
@@ -167,9 +167,9 @@ module pi_filter (
   assign recentre = recentre_slower ?  $signed({12'd0, band_step, 10'd0})
                   : recentre_faster ? -$signed({12'd0, band_step, 10'd0}) : 32'sd0;
 
-  // State rows in 2^-15 lsb, 5 bits below the state's lsb so that the pole's product is floored once,
-  // as a whole. The pole is fixed at 5/8 (7.8 MHz, four times the bandwidth), so 20 (I - S) is two
-  // rows of I and two of the complement of S, whose ones go in a row of their own.
+  // State rows in 2^-16 lsb, as fine as the window's terms, so that the pole's product and the terms
+  // are floored once, together. The pole is fixed at 5/8 (7.8 MHz, four times the bandwidth), so
+  // 40 (I - S) is two rows of I and two of the complement of S, whose ones go in a row of their own.
   logic [W-1:0] s_rows [9];
   logic [W-1:0] e1 [6];
   logic [W-1:0] e2 [4];
@@ -178,14 +178,14 @@ module pi_filter (
   logic [W-1:0] i5 [2];
 
   always_comb begin
-    s_rows[0] = W'({state, 5'd0});
-    s_rows[1] = W'(recentre) << 5;
-    s_rows[2] = term_p[0] << 5;
-    s_rows[3] = term_p[1] << 5;
-    s_rows[4] = W'(integrator) << 4;
-    s_rows[5] = W'(integrator) << 2;
-    s_rows[6] = ~(W'(state) << 4);
-    s_rows[7] = ~(W'(state) << 2);
+    s_rows[0] = W'({state, 6'd0});
+    s_rows[1] = W'(recentre) << 6;
+    s_rows[2] = term_p[0];
+    s_rows[3] = term_p[1];
+    s_rows[4] = W'(integrator) << 5;
+    s_rows[5] = W'(integrator) << 3;
+    s_rows[6] = ~(W'(state) << 5);
+    s_rows[7] = ~(W'(state) << 3);
     s_rows[8] = W'(2);
 
     for (int k = 0; k < 3; k++)
@@ -196,7 +196,7 @@ module pi_filter (
     e3[2] = e2[3];
     {l5[1], l5[0]} = add3(e3[0], e3[1], e3[2]);
 
-    {i5[1], i5[0]} = add3(W'(integrator), W'(recentre), term_i[0]);
+    {i5[1], i5[0]} = add3(W'(integrator) << 6, W'(recentre) << 6, term_i[0]);
   end
 
   logic [W-1:0] i6 [2];
@@ -207,12 +207,12 @@ module pi_filter (
   logic signed [W-1:0] s_total, s_rounded, i_total;
   logic signed [31:0] s_raw, i_raw;
 
-  assign {round_carry, round_sum} = add3(l5[0], l5[1], W'(512) << 5);
+  assign {round_carry, round_sum} = add3(l5[0], l5[1], W'(512) << 6);
   assign s_total   = $signed(l5[0] + l5[1]);
   assign s_rounded = $signed(round_sum + round_carry);
   assign i_total   = $signed(i6[0] + i6[1]);
-  assign s_raw     = 32'(s_total >>> 5);
-  assign i_raw     = 32'(i_total);
+  assign s_raw     = 32'(s_total >>> 6);
+  assign i_raw     = 32'(i_total >>> 6);
 
   // round half up, clamp, and hold the integrator while clamped
   logic        low, high;
@@ -222,8 +222,8 @@ module pi_filter (
   logic [19:0] integrator_next;
 
   assign low     = s_total[W-1];
-  assign high    = !s_total[W-1] && s_total[W-2:25] != '0;
-  assign rounded = 11'(s_rounded >>> 15);
+  assign high    = !s_total[W-1] && s_total[W-2:26] != '0;
+  assign rounded = 11'(s_rounded >>> 16);
 
   assign state_next      = low ? 20'd0 : high ? 20'hfffff : s_raw[19:0];
   assign fine_next       = low ? 10'd0 : (high || rounded[10]) ? 10'd1023 : rounded[9:0];

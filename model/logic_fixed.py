@@ -14,6 +14,7 @@ RESIDUE_BITS = 12             # residue, 2^-12 DCO period, signed 18 bits
 GAIN_BITS = 16                # TDC gains, 2^-16 DCO period per count
 OFFSET_BITS = 12              # offsets, 2^-12 DCO period
 STATE_BITS = 10               # filter state and integrator, 2^-10 fine LSB
+TERM_BITS = 16                # combined gains and window terms, 2^-16 fine LSB
 FINE_MAX = 1023
 STATE_MAX = (FINE_MAX << STATE_BITS) + (1 << STATE_BITS) - 1
 RESIDUE_MAX = (1 << 17) - 1
@@ -134,17 +135,17 @@ def residue(count, negative, gain, prediction, offset):
 # filter
 
 def combine(code, tdc_gain, extra=0):
-    """Combined gain in 2^-10 fine LSB per count, saturating at 18 bits."""
+    """Combined gain in 2^-16 fine LSB per count, saturating at 24 bits."""
     mantissa, exponent = _fields(code, extra)
     product = (mantissa * tdc_gain) << exponent
-    return min(product >> 16, (1 << 18) - 1)
+    return min(product >> 10, (1 << 24) - 1)
 
 
 def scale_bias(code, value, extra=0):
-    """Gain times a bias in 2^-17 DCO period, in 2^-10 fine LSB."""
+    """Gain times a bias in 2^-17 DCO period, in 2^-16 fine LSB."""
     mantissa, exponent = _fields(code, extra)
     product = value * mantissa
-    return product if exponent >= 17 else product >> (17 - exponent)
+    return product << (exponent - 11) if exponent >= 11 else product >> (11 - exponent)
 
 
 @dataclass
@@ -179,21 +180,22 @@ class FilterState:
 
 
 def pole_term(state, integrator):
-    """The filter's pole, fixed at 5/8."""
-    return ((integrator - state) * POLE_NUMERATOR) >> 5
+    """The filter's pole, fixed at 5/8, in 2^-16 fine LSB."""
+    return (integrator - state) * POLE_NUMERATOR * 2
 
 
 def filter_step(filt, count, negative, p, q, bp, bi, recentre=0):
     """One window of the PI filter with its pole.
 
     p and q are the combined gains, bp and bi the scaled bias of the window's
-    sign, all as the logic registered them a cycle before. recentre is the band
-    step correction in 2^-10 LSB (positive for a step to a slower band). Returns
-    the new FilterState.
+    sign, all in 2^-16 LSB as the logic registered them a cycle before. The
+    pole's product and the window's terms are floored once, together, to the
+    state's 2^-10 LSB. recentre is the band step correction in 2^-10 LSB
+    (positive for a step to a slower band). Returns the new FilterState.
     """
     sign = -1 if negative else 1
-    s_raw = filt.state + pole_term(filt.state, filt.integrator) + sign * count * p - bp + recentre
-    i_raw = filt.integrator + sign * count * q - bi + recentre
+    s_raw = filt.state + recentre + ((pole_term(filt.state, filt.integrator) + sign * count * p - bp) >> 6)
+    i_raw = filt.integrator + recentre + ((sign * count * q - bi) >> 6)
     low, high = s_raw < 0, s_raw > STATE_MAX
     if low:
         return FilterState(0, filt.integrator, 0, True)

@@ -85,39 +85,40 @@ def test_residue_saturates():
 
 def test_filter_proportional_step():
     start = lf.FilterState()
-    out = lf.filter_step(start, 10, False, 1024, 0, 0, 0)
+    out = lf.filter_step(start, 10, False, 1 << 16, 0, 0, 0)
     assert out.fine == 522 and out.integrator == start.integrator and not out.clamped
-    out = lf.filter_step(start, 10, True, 1024, 0, 0, 0)
+    out = lf.filter_step(start, 10, True, 1 << 16, 0, 0, 0)
     assert out.fine == 502
 
 
 def test_filter_pole_pulls_the_state_to_the_integrator():
     start = lf.FilterState(state=500 << 10, integrator=508 << 10)
     out = lf.filter_step(start, 0, False, 0, 0, 0, 0)
-    assert out.state == (500 << 10) + ((8 << 10) * 20 >> 5)
+    assert out.state == (500 << 10) + ((8 << 10) * 20 * 2 >> 6)
     assert out.fine == 505
 
 
 def test_filter_rounds_half_up():
     start = lf.FilterState(state=(511 << 10) + 511, integrator=(511 << 10) + 511)
-    assert lf.filter_step(start, 1, False, 1, 0, 0, 0).fine == 512
+    assert lf.filter_step(start, 1, False, 64, 0, 0, 0).fine == 512
     assert lf.filter_step(start, 0, False, 0, 0, 0, 0).fine == 511
 
 
 def test_filter_clamps_and_holds_the_integrator():
     start = lf.FilterState()
-    high = lf.filter_step(start, 500, False, 5000, 100, 0, 0)
+    high = lf.filter_step(start, 500, False, 5000 << 6, 100, 0, 0)
     assert high.clamped and high.fine == lf.FINE_MAX and high.integrator == start.integrator
-    low = lf.filter_step(start, 500, True, 5000, 100, 0, 0)
+    low = lf.filter_step(start, 500, True, 5000 << 6, 100, 0, 0)
     assert low.clamped and low.fine == 0 and low.integrator == start.integrator
 
 
 def test_combined_gain_and_bias_scale():
-    # a * kp of 52 (m 26, e 11) times 5269 / 2^16 periods per count, in 2^-10 lsb
-    assert lf.combine((11 << 5) | 26, 5269) == (26 * 5269 << 11) >> 16
-    assert lf.combine((11 << 5) | 26, 5269, 1) == (26 * 5269 << 12) >> 16
-    assert lf.scale_bias((11 << 5) | 26, 1 << 17) == 52 << 10
-    assert lf.scale_bias((11 << 5) | 26, -(1 << 17)) == -(52 << 10)
+    # a * kp of 52 (m 26, e 11) times 5269 / 2^16 periods per count, in 2^-16 lsb
+    assert lf.combine((11 << 5) | 26, 5269) == (26 * 5269 << 11) >> 10
+    assert lf.combine((11 << 5) | 26, 5269, 1) == (26 * 5269 << 12) >> 10
+    assert lf.scale_bias((11 << 5) | 26, 1 << 17) == 52 << 16
+    assert lf.scale_bias((11 << 5) | 26, -(1 << 17)) == -(52 << 16)
+    assert lf.scale_bias((6 << 5) | 29, 1 << 17) == 29 << 12
 
 
 # modulator

@@ -43,7 +43,9 @@ module tb_cfg_regs;
   initial forever #10000 ref_clk = !ref_clk;
   initial forever #25000 ckv = !ckv;
 
+  int errors_raised = 0;
   always @(negedge ref_clk) if (word_new) words_taken++;
+  always @(posedge cfg_error) errors_raised++;
 
   task automatic write(input logic [3:0] address, input logic [15:0] data);
     @(posedge ref_clk) #1000;
@@ -63,6 +65,7 @@ module tb_cfg_regs;
     #1000 rst_n = 1'b1;
     settle();
     check(word_valid && !cfg_error && words_taken == 1, "first word taken");
+    check(errors_raised == 0, "no error raised by the reset");
     check(ratio === 21'(20 * 65536 + 6554) && ckv_int_word === 5'd20 && ckv_frac_word === 16'd6554,
           "word in both domains");
 
