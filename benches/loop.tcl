@@ -70,8 +70,10 @@ puts "fine_pole_ns = [format %.2f $pole_ns]"
 puts "tdc_stage_ps = [format %.2f $stage_ps]"
 puts "tdc_fixed_offset_ps = [format %.1f $fixed_offset_ps]"
 # behavioural open loop: the residue of the first window the filter takes, from which the start
-# of the dco is moved to give each run its starting error; the transistor dco is started to
-# launch its third divider output where the behavioural one does
+# of the dco is moved to give each run its starting error; beside it, the transistor loop runs
+# until its second divider output, whose time against the behavioural one's gives the transistor
+# runs their start, because the divider's first count depends on the state in which the
+# operating point left its modulus register
 set third [expr {[dict get $in_place third_after_enable] \
     + [dict get $in_place third_after_first] * ($t_dco / [dict get $in_place period] - 1)}]
 proc oscillator {shift_ns} {
@@ -80,19 +82,17 @@ proc oscillator {shift_ns} {
         - [dict get $oscillator OUT_DELAY_PS] - 42 * $t_dco * 1e12}]
     return [dict merge $oscillator [dict create START_PS $start FIRST_OUT 2]]
 }
+compile_logic $registers [file join $dir logic_runs.vvp]
+set check_run [start_deck start_check [loop_deck [file join $dir logic_runs.vvp] [file join $dir check.rec] 7 0.0]]
 compile_logic [dict merge $registers {PROPORTIONAL 0 INTEGRAL 0}] [file join $dir logic_open.vvp] [oscillator 0.0]
 set values [run_deck settle_open [settle_deck [file join $dir logic_open.vvp] [file join $dir open.rec] $open_cycles]]
 lassign [open_loop_fit $values [file join $dir open.rec] $ratio] open_error open_first
+set check [finish_deck $check_run]
+set circuit_ps [expr {([lindex [need $check ckv_edge 2] 1] - [lindex [need $values ckv_edge 2] 1]) * 1e12}]
 
-# the behavioural outputs reach the ckv node later than the transistor divider's, by the logic's
-# output delay and the driver, so a transistor run starts earlier in phase by that much
-set launched [expr {[dict get [oscillator 0.0] START_PS] * 1e-12 + 42 * $t_dco \
-    + [dict get $oscillator OUT_DELAY_PS] * 1e-12}]
-set extra_ps [expr {([lindex [need $values ckv_edge 3] 2] - $launched) * 1e12}]
-
-proc start_shift {error_ps {extra_ps 0.0}} {
+proc start_shift {error_ps {circuit_ps 0.0}} {
     global open_error t_ref
-    set shift [expr {($error_ps - $open_error + $extra_ps) * 1e-12}]
+    set shift [expr {($error_ps - $open_error - $circuit_ps) * 1e-12}]
     set shift [expr {$shift - $t_ref * round($shift / $t_ref)}]
     return [expr {$shift * 1e9}]
 }
@@ -101,9 +101,8 @@ proc start_shift {error_ps {extra_ps 0.0}} {
 set first_margin [expr {$open_first + 1}]
 
 if {$mode eq "whole"} {
-    compile_logic $registers [file join $dir logic.vvp]
-    set values [run_deck whole [loop_deck [file join $dir logic.vvp] [file join $dir whole.rec] \
-        [expr {$first_margin + $whole_cycles + 3}] [start_shift $start_error_ps $extra_ps]]]
+    set values [run_deck whole [loop_deck [file join $dir logic_runs.vvp] [file join $dir whole.rec] \
+        [expr {$first_margin + $whole_cycles + 3}] [start_shift $start_error_ps $circuit_ps]]]
     set record [loop_record $values [file join $dir whole.rec] 0 $whole_cycles \
         [file join $dir whole_record.txt] {}]
     set start [lindex [open_loop_fit $values [file join $dir whole.rec] $ratio] 0]
@@ -124,10 +123,9 @@ set settle_run [start_deck settle [settle_deck [file join $dir logic_settle.vvp]
     [expr {$first_margin + $settle_cycles + 3}]]]
 
 set step_ps [expr {10.0 * ceil($step_lsb * 2 * $stage_ps / 10.0)}]
-set step_shift [start_shift 0.0 $extra_ps]
+set step_shift [start_shift 0.0 $circuit_ps]
 set step_edge [expr {$open_first + $step_lead}]
 set step_total [expr {$first_margin + $step_lead + $step_cycles + 3}]
-compile_logic $registers [file join $dir logic_runs.vvp]
 set plain_run [start_deck plain [loop_deck [file join $dir logic_runs.vvp] [file join $dir plain.rec] \
     $step_total $step_shift]]
 if {$jobs < 3} {
