@@ -45,7 +45,8 @@ module lms_cal (
       step_high <= 16'((32'(ratio) * 32'd75) >> 17);
     end
 
-  // gains carry 10 extra fraction bits and offsets 8, so one window moves them by r / 2^14 and r / 2^8
+  // gains carry 10 extra fraction bits and offsets 8; one window moves a gain by r / 2^12 and an
+  // offset by r / 2^8 (r the residue in periods), a time constant of some hundreds of windows
   logic [25:0]        plain_acc, vernier_acc;
   logic signed [23:0] plain_offset_acc, vernier_offset_acc;
   logic signed [25:0] correlation;
@@ -59,7 +60,7 @@ module lms_cal (
   localparam logic [1:0] MEASURE_STEP = 2'd1;
   localparam logic [1:0] MEASURE_DONE = 2'd2;
 
-  assign correlation = residue_prediction[19] ? 26'(residue) : -26'(residue);
+  assign correlation = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
   assign odd         = residue_negative ? -24'(residue) : 24'(residue);
 
   assign gain_plain_value     = plain_acc[25:10];
