@@ -69,6 +69,10 @@ module tb_tdc_decode;
     repeat (3) @(negedge ref_clk);
     check(fixed === 1'b1 && vmode === 1'b0, "fixed mode while the tdc is cleared");
     clear = 1'b0;
+    repeat (3) @(negedge ref_clk);
+    check(fixed === 1'b0 && vmode === 1'b0, "signed windows first after the release");
+    repeat (6) @(negedge ref_clk);
+    check(fixed === 1'b1, "fixed mode once a residue has been read");
 
     // forward counts, across the counter's wrap
     window(10, 1'b1);
@@ -95,6 +99,7 @@ module tb_tdc_decode;
 
     // a prediction far outside the fixed mode's range asks for a signed window
     force dut.residue_sum = '0;
+    force dut.residue = '0;
     prediction = -20'sd300000;
     repeat (3) @(negedge ref_clk);
     check(fixed === 1'b0 && vmode === 1'b0, "signed mode for a prediction before the fixed range");
@@ -102,6 +107,7 @@ module tb_tdc_decode;
     repeat (3) @(negedge ref_clk);
     check(fixed === 1'b1, "fixed mode back for a small prediction before lock");
     release dut.residue_sum;
+    release dut.residue;
 
     // once locked, Vernier mode inside 40 ps, with a realign pulse before its first window
     locked = 1'b1;

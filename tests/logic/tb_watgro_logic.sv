@@ -96,7 +96,8 @@ module tb_watgro_logic #(
     end
   end
 
-  // tdc: ideal slow ring of STAGE ps stages, fixed order from ref to ckv_late
+  // tdc: ideal slow ring of STAGE ps stages; fixed windows from ref to ckv_late, signed windows (the
+  // first few after the release) from the leading edge to the lagging one plus 40 ps
   bit [8:0] nodes;
   int       next_node, laps, window_errors = 0;
   real      ring_phase;
@@ -121,8 +122,11 @@ module tb_watgro_logic #(
 
   initial ring_reset();
 
+  real ckv_last = 0.0;
+  always @(posedge ckv) ckv_last = $realtime;
+
   always @(posedge ref_clk) begin
-    real start;
+    real start, lead;
     if (tdc_rst) begin
       ring_reset();
       lap = '0;
@@ -135,6 +139,20 @@ module tb_watgro_logic #(
       if ($realtime - start > 8000.0) window_errors++;
       ring_run($realtime - start);
       sign = 1'b1;
+      lap = 5'(laps);
+      ph = nodes;
+    end else if (!vmode) begin
+      start = $realtime;
+      #(TREF / 2 - 1);
+      lead = ckv_last > start - TREF / 2 ? start - ckv_last : -1.0;
+      if (lead >= 0.0) begin
+        sign = 1'b0;
+        ring_run(lead + 40.0);
+      end else begin
+        sign = 1'b1;
+        @(posedge ckv);
+        ring_run($realtime - start + 40.0);
+      end
       lap = 5'(laps);
       ph = nodes;
     end else
@@ -185,7 +203,7 @@ module tb_watgro_logic #(
       if (windows == 0)
         prediction_offset = offset;
       else if ($abs(offset - prediction_offset) > 1.0e-9) prediction_errors++;
-      if (dut.logic_top.residue_mode != 2'd2) mode_errors++;
+      if (dut.logic_top.residue_mode != 2'd2 && windows >= 8) mode_errors++;
       if (dut.logic_top.clamped) clamps++;
       windows++;
     end
