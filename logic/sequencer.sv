@@ -67,7 +67,7 @@ module sequencer (
   localparam int RELOCK_WINDOWS = 255;
 
   logic [14:0] timer;
-  logic [4:0]  wide_count;
+  logic [6:0]  wide_count;
   logic [7:0]  relock_count;
   logic        lock_seen;
 
@@ -108,7 +108,7 @@ module sequencer (
       if (timer != '0)
         timer <= timer - 15'd1;
       if (wide_count != '0)
-        wide_count <= wide_count - 5'd1;
+        wide_count <= wide_count - 7'd1;
       if (relock_count != '0 && !lock)
         relock_count <= relock_count - 8'd1;
       else if (lock)
@@ -208,7 +208,7 @@ module sequencer (
             timer         <= '0;
           end else if (wake_done) begin
             state        <= TRACK;
-            wide_count   <= 5'(WIDE_WINDOWS);
+            wide_count   <= 7'(WIDE_WINDOWS);
             relock_count <= 8'(RELOCK_WINDOWS);
             timer        <= 15'(LOCK_TIMEOUT);
             lock_seen    <= 1'b0;

@@ -5,15 +5,17 @@ import math
 import sys
 from pathlib import Path
 
+from model.calibration import DESIGN_KDCO, DESIGN_LAG_NS, DESIGN_POLE_NS, GainConstants
 from model.logic_fixed import FINE_GAIN_WINDOW, POLE, gain_code
-from model.transfer import design_gains
 
 F_REF = 50e6
 RATIO = 20.1
-LOOP_DELAY = 2.5
 
-# typical-corner figures of the first loop, used only until the logic's own calibration runs
-KDCO_HZ = 85e3
+# the fine word follows the window's rising ref edge by 2.5 reference periods, and the DAC's lag
+LOGIC_DELAY = 2.5
+
+# typical-corner figures, used only until the logic's own calibration runs
+KDCO_HZ = DESIGN_KDCO
 STAGE_PS = 80.0
 VERNIER_PS = 10.0
 T_OFF_PS = 40.0
@@ -25,7 +27,10 @@ BAND_STEP_PCT = 2.2
 def defaults():
     t_dco_ps = 1e12 / (RATIO * F_REF)
     dco_gain = KDCO_HZ / F_REF
-    kp, ki, _ = design_gains(KDCO_HZ, f_ref=F_REF, delay=LOOP_DELAY)
+    constants = GainConstants.design(DESIGN_KDCO, LOGIC_DELAY + DESIGN_LAG_NS * 1e-9 * F_REF, DESIGN_POLE_NS,
+                                     F_REF, pole=POLE)
+    kp0, ki0 = constants.dimensionless(F_REF)
+    kp, ki = kp0 / dco_gain, ki0 / dco_gain
     values = {
         "DEFAULT_BAND": (6, 32),
         "DEFAULT_TRIM": (3, 4),
@@ -40,10 +45,10 @@ def defaults():
         "DEFAULT_FINE_GAIN": (16, round(dco_gain * FINE_GAIN_WINDOW * 512)),
         "DEFAULT_BAND_STEP": (10, round(BAND_STEP_PCT / 100 * RATIO * F_REF / KDCO_HZ)),
         # a * kp and ki times the dco gain, which band search divides by the measured gain
-        "LOOP_PROPORTIONAL": (24, round(POLE * kp * dco_gain * 2 ** 24)),
-        "LOOP_INTEGRAL": (24, round(ki * dco_gain * 2 ** 24)),
+        "LOOP_PROPORTIONAL": (24, round(POLE * kp0 * 2 ** 24)),
+        "LOOP_INTEGRAL": (24, round(ki0 * 2 ** 24)),
         # 2^6 over ki times the dco gain, for the wake preload
-        "LOOP_INVERSE_INTEGRAL": (16, round(2 ** 6 / (ki * dco_gain))),
+        "LOOP_INVERSE_INTEGRAL": (16, round(2 ** 6 / ki0)),
     }
     for name, (width, value) in values.items():
         if not 0 <= value < 2 ** width:

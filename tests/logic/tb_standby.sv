@@ -90,7 +90,8 @@ module tb_standby #(
     end
   end
 
-  // tdc: ideal counted ring, fixed windows only; a window with no ckv_late within 9 ns reads as 9 ns
+  // tdc: ideal counted ring; fixed windows from ref to ckv_late (one with no ckv_late within 9 ns reads
+  // as 9 ns), signed windows from the leading edge to the lagging one plus 40 ps
   bit [8:0] nodes;
   int       next_node, laps, other_windows = 0;
   real      ring_phase;
@@ -116,7 +117,7 @@ module tb_standby #(
   initial ring_reset();
 
   always @(posedge ref_clk) begin
-    real start;
+    real start, lead;
     if (tdc_rst) begin
       ring_reset();
       lap = '0;
@@ -130,6 +131,24 @@ module tb_standby #(
       disable fork;
       ring_run($realtime - start);
       sign = 1'b1;
+      lap = 5'(laps);
+      ph = nodes;
+    end else if (!vmode) begin
+      start = $realtime;
+      #(TREF / 2 - 1);
+      lead = ckv_time > start - TREF / 2 ? start - ckv_time : -1.0;
+      if (lead >= 0.0) begin
+        sign = 1'b0;
+        ring_run(lead + 40.0);
+      end else begin
+        sign = 1'b1;
+        fork
+          @(posedge ckv);
+          #(TREF / 2 - 2000);
+        join_any
+        disable fork;
+        ring_run($realtime - start + 40.0);
+      end
       lap = 5'(laps);
       ph = nodes;
     end else

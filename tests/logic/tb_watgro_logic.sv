@@ -216,10 +216,10 @@ module tb_watgro_logic #(
     #(TREF);
 
     $display("first window %0d, deviation over windows %0d to %0d: %.2f ps, last 16: %.2f ps, lock %b",
-             first_window, first_window + 60, first_window + 75,
-             deviation(first_window + 60, first_window + 75),
+             first_window, first_window + 100, first_window + 115,
+             deviation(first_window + 100, first_window + 115),
              deviation(first_window + CYCLES - 20, first_window + CYCLES - 5), dut.lock);
-    check(deviation(first_window + 60, first_window + 75) < 5.0, "deviation under 5 ps within 75 cycles");
+    check(deviation(first_window + 100, first_window + 115) < 5.0, "deviation under 5 ps within 115 cycles");
     check(deviation(first_window + CYCLES - 20, first_window + CYCLES - 5) < 5.0, "deviation under 5 ps at the end");
     check(prediction_errors == 0, $sformatf("%0d windows subtracted another window's prediction", prediction_errors));
     check(dut.logic_top.mismatches == 0, $sformatf("%0d mismatched pairs", dut.logic_top.mismatches));
