@@ -96,11 +96,24 @@ module tdc_decode (
     else if (clear)       fresh <= '1;
     else if (fresh != '0) fresh <= fresh - 3'd1;
 
-  // bias of the next window for each sign, in 2^-17 dco periods
+  // Bias of the next window for each sign, in 2^-17 dco periods, registered with that window's mode
+  // so that the filter scales a register.
   logic signed [15:0] offset_next;
-  assign offset_next     = fixed ? offset_fixed : vmode ? offset_vernier : offset_plain;
-  assign bias_plus_next  = 22'(prediction_next) + (22'(offset_next) <<< 5);
-  assign bias_minus_next = 22'(prediction_next) - (22'(offset_next) <<< 5);
+  logic signed [21:0] bias_plus_early, bias_minus_early;
+
+  assign offset_next     = clear || mode_next == MODE_FIXED ? offset_fixed
+                         : mode_next == MODE_VERNIER ? offset_vernier : offset_plain;
+  assign bias_plus_next  = bias_plus_early;
+  assign bias_minus_next = bias_minus_early;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      bias_plus_early  <= '0;
+      bias_minus_early <= '0;
+    end else begin
+      bias_plus_early  <= 22'(prediction_ahead) + (22'(offset_next) <<< 5);
+      bias_minus_early <= 22'(prediction_ahead) - (22'(offset_next) <<< 5);
+    end
 
   // The realign pulse runs from the falling edge to the next rising edge of ref. Its tail can overlap
   // a Vernier window that ckv opens before ref, which is safe only if the tdc acts on its rising edge.
