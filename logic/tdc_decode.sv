@@ -79,16 +79,16 @@ module tdc_decode (
   logic               vernier_ok, fixed_ok;
   logic [1:0]         mode_next;
 
-  // Before lock the fixed window is chosen from the latest residue, because a phase that slews while
-  // the loop pulls in runs ahead of the mean and a fixed window that misses ckv_late saturates. The
-  // first windows after the tdc's release are signed, since no residue has been read yet.
+  // The fixed window is chosen from the latest residue, locked or not, because a phase that slews
+  // runs ahead of the mean and a fixed window that misses ckv_late saturates. The first windows after
+  // the tdc's release are signed, since no residue has been read yet.
   logic signed [31:0] expected_latest;
   logic [2:0]         fresh;
 
   assign expected        = 32'(prediction_ahead) + (32'(residue_sum >>> 4) <<< 5);
   assign expected_latest = 32'(prediction_ahead) + (32'(residue) <<< 5);
   assign vernier_ok = locked && !plain_only && expected > -vernier_limit && expected < vernier_limit;
-  assign fixed_ok   = locked || (fresh == '0 && expected_latest >= fixed_low && expected_latest <= fixed_high);
+  assign fixed_ok   = fresh == '0 && expected_latest >= fixed_low && expected_latest <= fixed_high;
   assign mode_next  = vernier_ok ? MODE_VERNIER : fixed_ok ? MODE_FIXED : MODE_SIGNED;
 
   always_ff @(negedge ref_clk or negedge rst_n)
