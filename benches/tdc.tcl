@@ -59,7 +59,7 @@ if {[llength $argv]} {
 } elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set plans {trim}
 } else {
-    set plans {trim plain vernier wide spread order}
+    set plans {trim vernier plain order wide spread}
 }
 set windows [lmap plan $plans {expr {$plan in {vernier wide spread order}}}]
 if {"threshold" ni $plans && 1 in $windows} {

@@ -281,18 +281,24 @@ def window_span(window):
     return window.start + min(window.delay, 0.0) - 0.1e-9, window.read
 
 
+def transitions_in(edges, name, begin, end, vdd):
+    both = np.concatenate([edges_in(edges, name, begin, end, vdd, rising) for rising in (True, False)])
+    return np.sort(both)
+
+
 def first_pair_order_error(edges, window, vdd):
-    """True when the fast ring's first rising edge in the window leads the slow ring's at that stage."""
+    """True when the fast ring's first transition in the window leads the slow ring's at that stage;
+    the sampler compares the rings' transitions of either sign."""
     begin, end = window_span(window)
     first = None
     for stage in range(STAGES):
-        fast = edges_in(edges, FAST[stage], begin, end, vdd)
+        fast = transitions_in(edges, FAST[stage], begin, end, vdd)
         if fast.size and (first is None or fast[0] < first[1]):
             first = (stage, fast[0])
     if first is None:
         return False
     stage, when = first
-    slow = edges_in(edges, SLOW[stage], begin, end, vdd)
+    slow = transitions_in(edges, SLOW[stage], begin, end, vdd)
     return not (slow.size and slow[0] < when)
 
 
@@ -328,7 +334,7 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
         if not falls.size:
             continue
         pair = (killed - reach) % STAGES
-        edges_before = edges_in(edges, FAST[pair], begin, falls[0], vdd)
+        edges_before = transitions_in(edges, FAST[pair], begin, falls[0], vdd)
         # a kill that no fast edge fired is timed from its own fall
         spurious = not edges_before.size
         fired = falls[0] if spurious else edges_before[-1]
@@ -375,17 +381,19 @@ def shaping_error(windows, results):
 
 def kill_figures(edges, windows, vdd, vth_n, vth_p):
     """Order errors and the least kill margin over the Vernier windows."""
-    order = 0
+    order = missed = 0
     margins = []
     for window in windows:
         if window.mode != "vernier":
             continue
         order += first_pair_order_error(edges, window, vdd)
-        margins += kill_margins(edges, window, vdd, vth_n, vth_p)
+        found = kill_margins(edges, window, vdd, vth_n, vth_p)
+        missed += not found
+        margins += found
     if not margins:
         raise ValueError("no kill fired in the Vernier windows")
     return {"order_errors": order, "kill_margin_ps": min(margins)[0] * 1e12, "kills": len(margins),
-            "spurious_kills": sum(margin[-1] for margin in margins)}
+            "spurious_kills": sum(margin[-1] for margin in margins), "missed_catches": missed}
 
 
 def repeated_figures(table, edges, vdd, vth_n, vth_p, windows, delays):
@@ -486,7 +494,7 @@ def trim_figures(edges, vdd, segments=None):
     return figures
 
 
-INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills")
+INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills", "missed_catches")
 
 
 def thresholds(folder):
@@ -523,10 +531,11 @@ def stimulus(name, vdd, scale=1.0):
         text, stop = plan.stimulus(plan.schedule(plan.PLANS[name](), scale), vdd)
     else:
         raise ValueError(f"no window plan {name}")
-    return text + f".tran {plan.GRID * 1e9:g}n {stop * 1e9:.4f}n 0 {{max_step}}\n"
+    # the rings have no unique operating point, so the run starts from the reset pulse instead of one
+    return text + f".tran {plan.GRID * 1e9:g}n {stop * 1e9:.4f}n 0 {{max_step}} uic\n"
 
 
-INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills")
+INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills", "missed_catches")
 
 
 def main(argv):

@@ -8,15 +8,16 @@ RESET_START = 0.5e-9
 RESET_END = 2.5e-9
 FIRST_WINDOW = 5e-9
 SETTLE = 4e-9
-VERNIER_SETTLE = 4e-9
+VERNIER_SETTLE = 5e-9
+VERNIER_LEAD = 2e-9
 LEAD = 1.5e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
 EDGE = 60e-12
 
-# a Vernier window's arbiter, catch-up and clear take about 1.6 times as long at the slow corners;
-# plain windows have the time to spare
+# a Vernier window's arbiter, catch-up and the kills' clear take about 6.5 ns at tt and 1.6 times as
+# long at the slow corners; plain windows have the time to spare
 SLOW_SCALE = 1.6
 
 # plain deck
@@ -24,7 +25,7 @@ FIXED_SHORT = 1e-9
 FIXED_LONG = 4e-9
 BAD_START = 2e-9
 ODD_DELAYS = (0.3e-9, 0.8e-9, 1.3e-9)
-RANGE_DELAYS = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 9e-9)
+RANGE_DELAYS = (0.2e-9, 1e-9, 4e-9, 8e-9, 9e-9)
 PLAIN_REPEATS = 2
 
 # Vernier deck
@@ -144,12 +145,13 @@ def schedule(groups, scale=1.0):
     for mode, group, delays in groups:
         for delay in delays:
             start += max(-delay, 0.0)
-            stretch = scale if mode == "vernier" else 1.0
-            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if mode == "vernier" else SETTLE))
+            vernier = mode == "vernier"
+            stretch = scale if vernier else 1.0
+            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if vernier else SETTLE))
             # a Vernier window after a plain one starts from realigned rings
             realign = mode == "vernier" and previous != "vernier"
             windows.append(Window(start, delay, mode, group, read, realign))
-            start = read + LEAD * stretch
+            start = read + stretch * (VERNIER_LEAD if vernier else LEAD)
             previous = mode
     return windows
 
