@@ -71,8 +71,8 @@ module band_search (
   logic [2:0]  bit_index;
   logic [5:0]  code;
   logic [18:0] cycles, cycles_near, cycles_next, cycles_low;
-  logic [5:0]  top;
-  logic        encoded;
+  logic [5:0]  top, bits;
+  logic [1:0]  encoded;
   logic [12:0] window;
 
   // DCO cycles in the window and its target, N.f times the window, both in 2^-16 cycles
@@ -167,7 +167,8 @@ module band_search (
       division_bit       <= '0;
       dividing           <= 1'b0;
       top                <= '0;
-      encoded            <= 1'b0;
+      bits               <= '0;
+      encoded            <= '0;
     end else begin
       band_load      <= 1'b0;
       fine_load      <= 1'b0;
@@ -202,7 +203,7 @@ module band_search (
         timer    <= '0;
         counting <= 1'b0;
         dividing <= 1'b0;
-        encoded  <= 1'b0;
+        encoded  <= '0;
       end else case (step)
         IDLE:
           if (start) begin
@@ -304,13 +305,17 @@ module band_search (
           end
 
         // PROPORTIONAL and INTEGRAL are LOOP * 2^21 / FINE_GAIN, band step and fine preload follow
+        // a gain code in three steps: the top bit, the mantissa's bits, the rounding
         DIVIDE_P:
-          if (!dividing && !encoded) begin
+          if (!dividing && encoded == 2'd0) begin
             top     <= top_bit(quotient);
-            encoded <= 1'b1;
+            encoded <= 2'd1;
+          end else if (!dividing && encoded == 2'd1) begin
+            bits    <= top_bits(quotient, top, 6'd19);
+            encoded <= 2'd2;
           end else if (!dividing) begin
-            encoded            <= 1'b0;
-            proportional_value <= gain_code(quotient, top, 6'd19);
+            encoded            <= 2'd0;
+            proportional_value <= gain_pack(top, bits, 6'd19);
             dividend           <= 40'(LOOP_INTEGRAL) << 16;
             remainder          <= '0;
             quotient           <= '0;
@@ -320,12 +325,15 @@ module band_search (
           end
 
         DIVIDE_I:
-          if (!dividing && !encoded) begin
+          if (!dividing && encoded == 2'd0) begin
             top     <= top_bit(quotient);
-            encoded <= 1'b1;
+            encoded <= 2'd1;
+          end else if (!dividing && encoded == 2'd1) begin
+            bits    <= top_bits(quotient, top, 6'd19);
+            encoded <= 2'd2;
           end else if (!dividing) begin
-            encoded        <= 1'b0;
-            integral_value <= gain_code(quotient, top, 6'd19);
+            encoded        <= 2'd0;
+            integral_value <= gain_pack(top, bits, 6'd19);
             gains_load     <= 1'b1;
             dividend       <= 40'(step_cycles) << 13;
             remainder      <= '0;

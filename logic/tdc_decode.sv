@@ -97,12 +97,16 @@ module tdc_decode (
     else if (fresh != '0) fresh <= fresh - 3'd1;
 
   // Bias of the next window for each sign, in 2^-17 dco periods, registered with that window's mode
-  // so that the filter scales a register.
-  logic signed [15:0] offset_next;
+  // so that the filter scales a register. The sums for every mode are formed before the mode is known.
   logic signed [21:0] bias_plus_early, bias_minus_early;
+  logic signed [21:0] plus_fixed, plus_plain, plus_vernier, minus_fixed, minus_plain, minus_vernier;
 
-  assign offset_next     = clear || mode_next == MODE_FIXED ? offset_fixed
-                         : mode_next == MODE_VERNIER ? offset_vernier : offset_plain;
+  assign plus_fixed      = 22'(prediction_ahead) + (22'(offset_fixed) <<< 5);
+  assign plus_plain      = 22'(prediction_ahead) + (22'(offset_plain) <<< 5);
+  assign plus_vernier    = 22'(prediction_ahead) + (22'(offset_vernier) <<< 5);
+  assign minus_fixed     = 22'(prediction_ahead) - (22'(offset_fixed) <<< 5);
+  assign minus_plain     = 22'(prediction_ahead) - (22'(offset_plain) <<< 5);
+  assign minus_vernier   = 22'(prediction_ahead) - (22'(offset_vernier) <<< 5);
   assign bias_plus_next  = bias_plus_early;
   assign bias_minus_next = bias_minus_early;
 
@@ -111,8 +115,10 @@ module tdc_decode (
       bias_plus_early  <= '0;
       bias_minus_early <= '0;
     end else begin
-      bias_plus_early  <= 22'(prediction_ahead) + (22'(offset_next) <<< 5);
-      bias_minus_early <= 22'(prediction_ahead) - (22'(offset_next) <<< 5);
+      bias_plus_early  <= clear || mode_next == MODE_FIXED ? plus_fixed
+                        : mode_next == MODE_VERNIER ? plus_vernier : plus_plain;
+      bias_minus_early <= clear || mode_next == MODE_FIXED ? minus_fixed
+                        : mode_next == MODE_VERNIER ? minus_vernier : minus_plain;
     end
 
   // The realign pulse runs from the falling edge to the next rising edge of ref. Its tail can overlap
