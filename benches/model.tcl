@@ -209,49 +209,61 @@ if {$estimate eq ""} {
     fail "no band reaches [expr {$f_target / 1e6}] MHz at mid code"
 }
 
+# each band's ends first, one band more each way until the best band has a measured band beside it
+set ends [dict create]
 set bands {}
-for {set band [expr {max(0, $estimate - 2)}]} {$band <= min(63, $estimate + 2)} {incr band} {
+for {set band [expr {max(0, $estimate - 1)}]} {$band <= min(63, $estimate + 1)} {incr band} {
     lappend bands $band
 }
-set points {}
-foreach band $bands {
-    foreach code $fine_codes {
-        lappend points [list $band $code]
+set round 0
+while {[llength $bands]} {
+    incr round
+    set points {}
+    foreach band $bands {
+        lappend points [list $band 256] [list $band 768]
     }
-}
-set periods [need [run_deck dco_fine [points_deck $points]] dco_period [llength $points]]
-set curves [dict create]
-foreach point $points f [frequencies $periods] {
-    dict lappend curves [lindex $point 0] $f
-}
-set best ""
-foreach band $bands {
-    set curve [dict get $curves $band]
-    set low [lindex $curve 0]
-    set high [lindex $curve end]
-    if {$high <= $low} {
-        fail "the fine word does not raise the frequency in band $band"
+    set found [frequencies [need [run_deck dco_ends_$round [points_deck $points]] dco_period [llength $points]]]
+    foreach band $bands {low high} $found {
+        if {$high <= $low} {
+            fail "the fine word does not raise the frequency in band $band"
+        }
+        dict set ends $band [list $low $high]
     }
-    set code [expr {256 + 512 * ($f_target - $low) / ($high - $low)}]
-    if {$best eq "" || abs($code - 512) < abs($best_code - 512)} {
-        set best $band
-        set best_code $code
+    set best ""
+    dict for {band pair} $ends {
+        lassign $pair low high
+        set code [expr {256 + 512 * ($f_target - $low) / ($high - $low)}]
+        if {$best eq "" || abs($code - 512) < abs($best_code - 512)} {
+            set best $band
+            set best_code $code
+        }
     }
-}
-if {$best in [list [lindex $bands 0] [lindex $bands end]] && $best ni {0 63}} {
-    fail "band $best at the edge of the measured bands; the coarse estimate was $estimate"
+    set bands {}
+    foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
+        if {$neighbour >= 0 && $neighbour <= 63 && ![dict exists $ends $neighbour]} {
+            lappend bands $neighbour
+        }
+    }
+    if {$round > 4} {
+        fail "no band settles as nearest the target; the coarse estimate was $estimate"
+    }
 }
 if {$best_code < 102 || $best_code > 921} {
     fail "no band puts the target inside the middle 80% of the fine range (band $best, code $best_code)"
 }
 set lock_code [expr {int(round($best_code))}]
-set middle [lsearch $fine_codes 512]
-set steps {}
+
+# the best band's middle codes, and its neighbours at mid code for the band step
+set points [list [list $best 384] [list $best 512] [list $best 640]]
 foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
-    if {[dict exists $curves $neighbour]} {
-        lappend steps [expr {abs([lindex [dict get $curves $neighbour] $middle] - [lindex [dict get $curves $best] $middle])}]
+    if {$neighbour >= 0 && $neighbour <= 63} {
+        lappend points [list $neighbour 512]
     }
 }
+set found [frequencies [need [run_deck dco_middle [points_deck $points]] dco_period [llength $points]]]
+lassign [dict get $ends $best] f_low f_high
+set curve [list $f_low {*}[lrange $found 0 2] $f_high]
+set steps [lmap f [lrange $found 3 end] {expr {abs($f - [lindex $found 1])}}]
 set band_step [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
 
 # temperature coefficient at the held codes
@@ -295,7 +307,7 @@ puts $out "f_ref_hz $f_ref
 ratio $ratio
 band $best
 fine_codes $fine_codes
-fine_hz [dict get $curves $best]
+fine_hz $curve
 band_step_hz $band_step
 temperature_ppm $ppm
 fine_pole_ns [need $step_values fine_pole_ns]
