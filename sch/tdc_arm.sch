@@ -34,13 +34,13 @@ C {lab_pin.sym} 200 -300 0 0 {name=l11 lab=rst}
 C {lab_pin.sym} 200 -280 0 0 {name=l12 lab=clr}
 C {lab_pin.sym} 200 -260 0 0 {name=l13 lab=vmode_b}
 C {lab_pin.sym} 320 -300 0 1 {name=l14 lab=run}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -360 0 0 {name=M3 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -360 0 0 {name=M3 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -360 0 0 {name=l15 lab=run}
 C {lab_pin.sym} 520 -390 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 520 -330 0 1 {name=l17 lab=stopped}
 C {lab_pin.sym} 520 -360 0 1 {name=l18 lab=vdd}
 T {long, so the kills outlast the falling enables} 560 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -260 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -260 0 0 {name=M4 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -260 0 0 {name=l19 lab=run}
 C {lab_pin.sym} 520 -290 0 1 {name=l20 lab=stopped}
 C {lab_pin.sym} 520 -230 0 1 {name=l21 lab=vss}

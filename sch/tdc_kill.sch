@@ -15,7 +15,7 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=open_b}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=arm_b}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=reset_b}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=rise}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=fall_b}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=fall}
 C {opin.sym} -400 0 0 0 {name=p11 lab=kill}
 C {opin.sym} -400 40 0 0 {name=p12 lab=killb}
 T {starting level of the slow node, held while the slow enable is high} 0 -460 0 0 0.3 0.3 {}
@@ -122,76 +122,67 @@ C {lab_pin.sym} 1440 -160 0 0 {name=l77 lab=arm_b}
 C {lab_pin.sym} 1480 -190 0 1 {name=l78 lab=af}
 C {lab_pin.sym} 1480 -130 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1480 -160 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -360 0 0 {name=M21 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -360 0 0 {name=l81 lab=fall_b}
-C {lab_pin.sym} 1720 -390 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 1720 -330 0 1 {name=l83 lab=fall}
-C {lab_pin.sym} 1720 -360 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -260 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 -260 0 0 {name=l85 lab=fall_b}
-C {lab_pin.sym} 1720 -290 0 1 {name=l86 lab=fall}
-C {lab_pin.sym} 1720 -230 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1720 -260 0 1 {name=l88 lab=vss}
+T {twin of the counter's phase inverter on the slow tap} 0 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M21 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l153 lab=tapd}
+C {lab_pin.sym} 20 170 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 20 230 0 1 {name=l155 lab=dc}
+C {lab_pin.sym} 20 200 0 1 {name=l156 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 160 200 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 200 0 0 {name=l157 lab=tapd}
+C {lab_pin.sym} 180 170 0 1 {name=l158 lab=dc}
+C {lab_pin.sym} 180 230 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 180 200 0 1 {name=l160 lab=vss}
 T {kill flop: set by an armed fast grant, cleared only by the reset} 900 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {killb is the flop's own node, so the headers are cut two gates after the grant} 900 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=M23 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 140 0 0 {name=l89 lab=rise}
-C {lab_pin.sym} 920 110 0 1 {name=l90 lab=kb}
+C {lab_pin.sym} 920 110 0 1 {name=l90 lab=killb}
 C {lab_pin.sym} 920 170 0 1 {name=l91 lab=ks1}
 C {lab_pin.sym} 920 140 0 1 {name=l92 lab=vss}
-T {grant next to kb, it comes last} 960 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {grant next to killb, it comes last} 960 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 240 0 0 {name=l93 lab=ar}
 C {lab_pin.sym} 920 210 0 1 {name=l94 lab=ks1}
 C {lab_pin.sym} 920 270 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 920 240 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 140 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 140 0 0 {name=M25 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 140 0 0 {name=l97 lab=fall}
-C {lab_pin.sym} 1120 110 0 1 {name=l98 lab=kb}
+C {lab_pin.sym} 1120 110 0 1 {name=l98 lab=killb}
 C {lab_pin.sym} 1120 170 0 1 {name=l99 lab=ks2}
 C {lab_pin.sym} 1120 140 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 240 0 0 {name=M26 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 240 0 0 {name=M26 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 240 0 0 {name=l101 lab=af}
 C {lab_pin.sym} 1120 210 0 1 {name=l102 lab=ks2}
 C {lab_pin.sym} 1120 270 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1120 240 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 140 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 140 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 140 0 0 {name=l105 lab=reset_b}
 C {lab_pin.sym} 1320 110 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 1320 170 0 1 {name=l107 lab=kb}
+C {lab_pin.sym} 1320 170 0 1 {name=l107 lab=killb}
 C {lab_pin.sym} 1320 140 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 140 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 140 0 0 {name=l109 lab=kill}
 C {lab_pin.sym} 1480 110 0 1 {name=l110 lab=vdd}
-C {lab_pin.sym} 1480 170 0 1 {name=l111 lab=kb}
+C {lab_pin.sym} 1480 170 0 1 {name=l111 lab=killb}
 C {lab_pin.sym} 1480 140 0 1 {name=l112 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 240 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 240 0 0 {name=l113 lab=kill}
-C {lab_pin.sym} 1480 210 0 1 {name=l114 lab=kb}
+C {lab_pin.sym} 1480 210 0 1 {name=l114 lab=killb}
 C {lab_pin.sym} 1480 270 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1480 240 0 1 {name=l116 lab=vss}
 T {weak keeper, so a two-high stack sets the flop quickly} 1500 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 140 0 0 {name=M30 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 140 0 0 {name=l117 lab=kb}
+C {lab_pin.sym} 1680 140 0 0 {name=l117 lab=killb}
 C {lab_pin.sym} 1720 110 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 1720 170 0 1 {name=l119 lab=kill}
 C {lab_pin.sym} 1720 140 0 1 {name=l120 lab=vdd}
-T {drives two NOR3 run gates and the killb inverter} 1760 130 0 0 0.2 0.2 {}
+T {drives the two NOR3 run gates} 1760 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 240 0 0 {name=l121 lab=kb}
+C {lab_pin.sym} 1680 240 0 0 {name=l121 lab=killb}
 C {lab_pin.sym} 1720 210 0 1 {name=l122 lab=kill}
 C {lab_pin.sym} 1720 270 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1720 240 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 340 0 0 {name=M32 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 340 0 0 {name=l125 lab=kill}
-C {lab_pin.sym} 1720 310 0 1 {name=l126 lab=vdd}
-C {lab_pin.sym} 1720 370 0 1 {name=l127 lab=killb}
-C {lab_pin.sym} 1720 340 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 440 0 0 {name=M33 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 440 0 0 {name=l129 lab=kill}
-C {lab_pin.sym} 1720 410 0 1 {name=l130 lab=killb}
-C {lab_pin.sym} 1720 470 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 1720 440 0 1 {name=l132 lab=vss}
-T {falling killb matters, it cuts the headers} 1760 430 0 0 0.2 0.2 {}
 T {wire loads} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 380 0 0 {name=C1 m=1 value=2.3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 350 0 0 {name=l133 lab=pl}
@@ -211,12 +202,6 @@ C {lab_pin.sym} 400 410 0 0 {name=l142 lab=vss}
 C {capa.sym} 500 380 0 0 {name=C6 m=1 value=2.3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 350 0 0 {name=l143 lab=af}
 C {lab_pin.sym} 500 410 0 0 {name=l144 lab=vss}
-C {capa.sym} 600 380 0 0 {name=C7 m=1 value=2.3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 350 0 0 {name=l145 lab=fall}
-C {lab_pin.sym} 600 410 0 0 {name=l146 lab=vss}
-C {capa.sym} 700 380 0 0 {name=C8 m=1 value=2.3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 350 0 0 {name=l147 lab=kb}
-C {lab_pin.sym} 700 410 0 0 {name=l148 lab=vss}
 C {capa.sym} 800 380 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 350 0 0 {name=l149 lab=kill}
 C {lab_pin.sym} 800 410 0 0 {name=l150 lab=vss}

@@ -20,7 +20,7 @@ B 5 -62.5 97.5 -57.5 102.5 {name=open_b dir=in}
 B 5 -62.5 117.5 -57.5 122.5 {name=arm_b dir=in}
 B 5 -62.5 137.5 -57.5 142.5 {name=reset_b dir=in}
 B 5 -62.5 157.5 -57.5 162.5 {name=rise dir=in}
-B 5 -62.5 177.5 -57.5 182.5 {name=fall_b dir=in}
+B 5 -62.5 177.5 -57.5 182.5 {name=fall dir=in}
 B 5 57.5 37.5 62.5 42.5 {name=kill dir=out}
 B 5 57.5 57.5 62.5 62.5 {name=killb dir=out}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -32,7 +32,7 @@ T {open_b} -55 94 0 0 0.15 0.15 {}
 T {arm_b} -55 114 0 0 0.15 0.15 {}
 T {reset_b} -55 134 0 0 0.15 0.15 {}
 T {rise} -55 154 0 0 0.15 0.15 {}
-T {fall_b} -55 174 0 0 0.15 0.15 {}
+T {fall} -55 174 0 0 0.15 0.15 {}
 T {kill} 55 34 0 1 0.15 0.15 {}
 T {killb} 55 54 0 1 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}

@@ -16,12 +16,12 @@ B 5 -62.5 17.5 -57.5 22.5 {name=vss dir=inout}
 B 5 -62.5 37.5 -57.5 42.5 {name=slow dir=in}
 B 5 -62.5 57.5 -57.5 62.5 {name=fast dir=in}
 B 5 57.5 37.5 62.5 42.5 {name=rise dir=out}
-B 5 57.5 57.5 62.5 62.5 {name=fall_b dir=out}
+B 5 57.5 57.5 62.5 62.5 {name=fall dir=out}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
 T {vss} -55 14 0 0 0.15 0.15 {}
 T {slow} -55 34 0 0 0.15 0.15 {}
 T {fast} -55 54 0 0 0.15 0.15 {}
 T {rise} 55 34 0 1 0.15 0.15 {}
-T {fall_b} 55 54 0 1 0.15 0.15 {}
+T {fall} 55 54 0 1 0.15 0.15 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 T {@name} -50 85 0 0 0.2 0.2 {}

@@ -19,14 +19,14 @@ C {ipin.sym} -400 -40 0 0 {name=p10 lab=fb[8:0]}
 C {opin.sym} -400 0 0 0 {name=p11 lab=kill[8:0]}
 C {opin.sym} -400 40 0 0 {name=p12 lab=killb[8:0]}
 C {opin.sym} -400 80 0 0 {name=p13 lab=catch}
-T {one mutex and kill flop for each stage pair; index j compares n[j] with f[j]} 0 -460 0 0 0.3 0.3 {}
+T {one mutex and kill flop for each stage pair; index j compares n[j] with f[j], and kill[j] goes to the cell ten stages on} 0 -460 0 0 0.3 0.3 {}
 C {sch/tdc_mutex.sym} 100 -360 0 0 {name=xmutex[8:0]}
 C {lab_pin.sym} 40 -360 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 40 -340 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 40 -320 0 0 {name=l3 lab=n[8:0]}
 C {lab_pin.sym} 40 -300 0 0 {name=l4 lab=f[8:0]}
 C {lab_pin.sym} 160 -320 0 1 {name=l5 lab=rise[8:0]}
-C {lab_pin.sym} 160 -300 0 1 {name=l6 lab=fall_b[8:0]}
+C {lab_pin.sym} 160 -300 0 1 {name=l6 lab=fall[8:0]}
 C {sch/tdc_kill.sym} 500 -360 0 0 {name=xkill[8:0]}
 C {lab_pin.sym} 440 -360 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 -340 0 0 {name=l8 lab=vss}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 440 -260 0 0 {name=l12 lab=open_b}
 C {lab_pin.sym} 440 -240 0 0 {name=l13 lab=arm_b}
 C {lab_pin.sym} 440 -220 0 0 {name=l14 lab=reset_b}
 C {lab_pin.sym} 440 -200 0 0 {name=l15 lab=rise[8:0]}
-C {lab_pin.sym} 440 -180 0 0 {name=l16 lab=fall_b[8:0]}
+C {lab_pin.sym} 440 -180 0 0 {name=l16 lab=fall[8:0]}
 C {lab_pin.sym} 560 -320 0 1 {name=l17 lab=kill[8:0]}
 C {lab_pin.sym} 560 -300 0 1 {name=l18 lab=killb[8:0]}
 T {arming and reset} 0 -60 0 0 0.3 0.3 {}

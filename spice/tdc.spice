@@ -14,16 +14,16 @@ xcore vdd vss rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8
 + gro_core
 
-* The mutex of stage pair j stops cell j + 8 (mod 9) in both rings: the kill takes about 300 ps
-* from the fast edge at tt, and the cell eight stages on starts to switch seven fast stages later.
-* Decode subtracts these eight stages.
+* The mutex of stage pair j stops cell j + 10 (mod 9) in both rings, that is cell j + 1 on the
+* ring's next lap: the kill takes up to about 450 ps from the fast edge at tt, while that cell starts
+* to switch again nine fast stages after the edge. Decode subtracts these ten stages.
 xsampler vdd vss rst clr vmode sgo
 + n8 n7 n6 n5 n4 n3 n2 n1 n0
 + f8 f7 f6 f5 f4 f3 f2 f1 f0
 + nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
 + fb8 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0
-+ kill7 kill6 kill5 kill4 kill3 kill2 kill1 kill0 kill8
-+ killb7 killb6 killb5 killb4 killb3 killb2 killb1 killb0 killb8
++ kill0 kill8 kill7 kill6 kill5 kill4 kill3 kill2 kill1
++ killb0 killb8 killb7 killb6 killb5 killb4 killb3 killb2 killb1
 + catch
 + tdc_sampler
 

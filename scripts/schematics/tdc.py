@@ -50,8 +50,8 @@ def gro_core():
             nmodel = "nfet_01v8" if ring == "S" else FAST_NMODEL
             note = None
             if i == 0:
-                note = ("stage about 80 ps at tt, node heavy enough that one trim unit moves it "
-                        "by about 0.5 ps" if ring == "S" else "same cell as the slow ring, no trim")
+                note = ("stage about 80 ps at tt, one trim unit moves it by about 1.2 ps"
+                        if ring == "S" else "same cell as the slow ring, no trim, about 73 ps at tt")
 
             # gated inverter; two fingers with the shared drain on the inner node, so that a killed
             # cell's inner node shares less charge with its output when the input switches
