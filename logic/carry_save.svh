@@ -1,9 +1,10 @@
-// Sums of up to 16 rows as one carry-save tree into one two-input adder. Written out because a sum
-// of several terms otherwise maps to a ripple adder at its end. Unused rows are zero.
+// full adders along a row
 function automatic logic [95:0] add3_48(input logic [47:0] a, input logic [47:0] b, input logic [47:0] c);
   add3_48 = {(a & b | a & c | b & c) << 1, a ^ b ^ c};
 endfunction
 
+// Up to 16 rows as one carry-save tree into one two-input adder, unused rows zero. The tree is written
+// out because yosys maps a sum of several terms to a ripple adder at its end.
 function automatic logic [47:0] sum16_48(input logic [15:0][47:0] rows);
   logic [47:0] a [11];
   logic [47:0] b [8];

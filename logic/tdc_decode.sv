@@ -27,7 +27,6 @@ module tdc_decode (
   output logic               window_valid,
   output logic signed [21:0] bias_plus_next,
   output logic signed [21:0] bias_minus_next,
-  output logic               capture,
   output logic signed [17:0] residue,
   output logic               residue_valid,
   output logic               saturated,
@@ -49,8 +48,6 @@ module tdc_decode (
   localparam logic [1:0] MODE_SIGNED  = 2'd0;
   localparam logic [1:0] MODE_VERNIER = 2'd1;
   localparam logic [1:0] MODE_FIXED   = 2'd2;
-
-  assign capture = 1'b1;
 
   // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (40 ps, 200 ps and 8 ns at 20 ns / N.f)
   logic [31:0]        ratio_wide;

@@ -1,14 +1,6 @@
-"""Bit-exact transcription of the logic's arithmetic (logic/*.sv).
-
-Every quantity is an integer in the logic's own format. `>>` is a floor shift,
-as the logic's arithmetic shifts are. The functions follow one window through
-decode and filter; `Loop` keeps the registers between windows in the order the
-logic updates them on the falling edge of ref.
-"""
-
 from dataclasses import dataclass, field
 
-# formats
+# formats; every quantity is an integer in the logic's own format, and >> is a floor shift as in the logic
 PREDICTION_BITS = 17          # prediction, 2^-17 DCO period, signed 20 bits
 RESIDUE_BITS = 12             # residue, 2^-12 DCO period, signed 18 bits
 GAIN_BITS = 16                # TDC gains, 2^-16 DCO period per count

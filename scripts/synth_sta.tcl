@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# synthesis of the logic to sky130_fd_sc_hd, then static timing at ss_100C_1v60 with a 5% derate
-# usage: tclsh scripts/synth_sta.tcl ?output folder?  (default build/synth)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build synth]}]]

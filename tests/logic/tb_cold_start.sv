@@ -1,9 +1,5 @@
 `timescale 1ps/1fs
 
-// Cold start around a behavioural plant: band search, fine-gain measurement, gains, loop close and
-// lock, in plain modes with the tdc gains frozen. FINE_GAIN_SCALE sets the dco's true fine gain
-// against its nominal 85 kHz per lsb; TOP_HZ moves the band table, and a table that cannot reach N.f
-// must end in a calibration failure.
 module tb_cold_start #(
   parameter int  INT_WORD        = 20,
   parameter int  FRAC_WORD       = 6554,

@@ -1,8 +1,5 @@
 `timescale 1ps/1fs
 
-// Standby and wake around a behavioural plant: the loop is closed from preset codes, locks, sleeps
-// while the dco drifts by DRIFT_PPM, and must relock without a loss of lock. A word accepted while
-// asleep must send the wake through band search.
 module tb_standby #(
   parameter int  DRIFT_PPM  = 2000,
   parameter bit  NEW_WORD   = 1'b0

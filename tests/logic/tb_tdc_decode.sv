@@ -17,7 +17,7 @@ module tb_tdc_decode;
   logic signed [19:0] prediction = '0;
   logic [15:0]        index = '0;
 
-  logic               fixed, vmode, realign, negative, vernier, window_valid, capture, residue_valid, saturated;
+  logic               fixed, vmode, realign, negative, vernier, window_valid, residue_valid, saturated;
   logic               residue_negative;
   logic [9:0]         count, sample, window_sample;
   logic signed [10:0] count_signed;
@@ -34,7 +34,7 @@ module tb_tdc_decode;
     .gain_plain (16'(GAIN_PLAIN)), .gain_vernier (16'(GAIN_VERNIER)), .offset_fixed (16'(OFFSET_FIXED)),
     .offset_plain (16'(OFFSET_PLAIN)), .offset_vernier (16'(OFFSET_PLAIN)),
     .sign, .lap, .ph, .prediction, .index, .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier,
-    .window_valid, .bias_plus_next, .bias_minus_next, .capture, .residue, .residue_valid, .saturated,
+    .window_valid, .bias_plus_next, .bias_minus_next, .residue, .residue_valid, .saturated,
     .residue_sum, .residue_prediction, .residue_negative, .residue_mode, .sample, .window_sample, .window_ref,
     .window_index, .window_lap, .window_ph, .mismatches
   );

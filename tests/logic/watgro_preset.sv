@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
 
-// The loop bench's logic: watgro_logic with its codes written through the register port after reset,
-// then the loop closed by command, with no band search.
 module watgro_preset #(
   parameter int INT_WORD       = 20,
   parameter int FRAC_WORD      = 6554,
