@@ -205,7 +205,7 @@ class Oscillator:
 # tdc
 
 def encode_position(position):
-    """sign-free ring outputs (lap, ph) of the counted ring after `position` stages."""
+    """Lap counter and phase pattern (lap, ph) of the counted ring after `position` stages."""
     position %= STAGES_PER_LAP * LAPS
     stage = position % STAGES_PER_LAP
     lap = (position // STAGES_PER_LAP + (1 if stage else 0)) % LAPS
