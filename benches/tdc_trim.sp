@@ -41,8 +41,8 @@ xsampler vdd 0 hold clr vmode sgo
 + f8 f7 f6 f5 f4 f3 f2 f1 f0
 + nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
 + fb8 fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0
-+ kill7 kill6 kill5 kill4 kill3 kill2 kill1 kill0 kill8
-+ killb7 killb6 killb5 killb4 killb3 killb2 killb1 killb0 killb8
++ kill0 kill8 kill7 kill6 kill5 kill4 kill3 kill2 kill1
++ killb0 killb8 killb7 killb6 killb5 killb4 killb3 killb2 killb1
 + catch
 + tdc_sampler
 

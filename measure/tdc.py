@@ -14,7 +14,7 @@ WRAP = POSITIONS * LAPS
 RESET_PATTERN = (0, 1, 0, 1, 0, 1, 0, 1, 0)
 
 # mutex j kills the cell KILL_REACH stages on, in both rings
-KILL_REACH = 8
+KILL_REACH = 10
 
 LAP_COLUMNS = tuple(f"lap{k}" for k in (4, 3, 2, 1, 0))
 PHASE_COLUMNS = tuple(f"ph{i}" for i in range(STAGES - 1, -1, -1))
@@ -324,6 +324,21 @@ def moved_time(edges, node, begin, end, limit):
     return float(times[away[0]]) if away.size else None
 
 
+def signed_transitions(edges, name, begin, end, vdd):
+    """(time, rising) of every crossing of half the supply, in time order."""
+    found = [(time, rising) for rising in (True, False) for time in edges_in(edges, name, begin, end, vdd, rising)]
+    return sorted(found)
+
+
+def settled_time(edges, node, after, end, vdd):
+    """First time after a crossing at which the node is back within 10% of a rail."""
+    times = edges["time"]
+    inside = (times > after) & (times < end)
+    near = np.minimum(np.abs(edges[node]), np.abs(vdd - edges[node])) < KILLED_NODE_LIMIT * vdd
+    found = np.nonzero(inside & near)[0]
+    return float(times[found[0]]) if found.size else end
+
+
 def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
     """Margin of each kill in the window and ring: the time from the firing fast edge until the killed
     cell's input would switch it, less the time until the run device for that transition is off."""
@@ -339,23 +354,29 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
         spurious = not edges_before.size
         fired = falls[0] if spurious else edges_before[-1]
         for ring, names in RINGS.items():
-            source = names[(killed - 1) % STAGES]
-            rises = edges_in(edges, source, fired, end, vdd)
-            drops = edges_in(edges, source, fired, end, vdd, rising=False)
-            if not rises.size and not drops.size:
+            source, node = names[(killed - 1) % STAGES], names[killed]
+            switches = signed_transitions(edges, source, fired - 1e-12, end, vdd)
+            watch_from = fired
+            # a kill a lap or more on lets the killed cell pass its first-lap edge, and holds the next one
+            if reach >= STAGES and switches and not spurious:
+                passed = edges_in(edges, node, switches[0][0], end, vdd, not switches[0][1])
+                if passed.size:
+                    watch_from = settled_time(edges, node, passed[0], end, vdd)
+                switches = switches[1:]
+            if not switches:
                 continue
-            # an input that falls next turns the cell's output up through its header
-            falling = drops.size and (not rises.size or drops[0] < rises[0])
-            switch = drops[0] if falling else rises[0]
+            switch, rising = switches[0]
             footer, header = RUN_GATES[ring]
-            if falling:
-                cut = cut_time(edges, f"{header}{killed}", fired, end, vdd - abs(vth_p), True)
-            else:
+            if rising:
                 cut = cut_time(edges, f"{footer}{killed}", fired, end, vth_n, False)
+            else:
+                # an input that falls turns the cell's output up through its header
+                cut = cut_time(edges, f"{header}{killed}", fired, end, vdd - abs(vth_p), True)
             margin = switch - (end if cut is None else cut)
-            moved = moved_time(edges, names[killed], fired if cut is None else cut, end, KILLED_NODE_LIMIT * vdd)
+            watch_from = max(watch_from, fired if cut is None else cut)
+            moved = moved_time(edges, node, watch_from, end, KILLED_NODE_LIMIT * vdd)
             if moved is not None:
-                margin = -abs(min(margin, moved - (fired if cut is None else cut)))
+                margin = -abs(min(margin, moved - watch_from))
             margins.append((margin, window.group, ring, killed, spurious))
     return margins
 
@@ -492,9 +513,6 @@ def trim_figures(edges, vdd, segments=None):
     for trim, step in steps.items():
         figures[f"step_code_{trim}_ps"] = step * 1e12
     return figures
-
-
-INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills", "missed_catches")
 
 
 def thresholds(folder):

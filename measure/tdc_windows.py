@@ -16,8 +16,8 @@ MODE_LEAD = 0.75e-9
 PULSE = 1e-9
 EDGE = 60e-12
 
-# a Vernier window's arbiter, catch-up and the kills' clear take about 6.5 ns at tt and 1.6 times as
-# long at the slow corners; plain windows have the time to spare
+# a Vernier window at tt ends with its kills cleared about 5 ns after ref, and the slow corners take
+# 1.6 times as long; plain windows have time to spare
 SLOW_SCALE = 1.6
 
 # plain deck
@@ -223,5 +223,5 @@ def trim_stimulus(vdd, codes=TRIM_CODES):
 
 def trim_segments(codes=TRIM_CODES):
     """(code, begin, end) of the part of each segment in which the rings run at that code."""
-    return [(code, code * TRIM_SEGMENT + TRIM_RESET[1] + GO_DELAY + TRIM_SETTLE, (code + 1) * TRIM_SEGMENT - GO_DELAY)
-            for code in range(codes)]
+    begin = TRIM_RESET[1] + GO_DELAY + TRIM_SETTLE
+    return [(code, code * TRIM_SEGMENT + begin, (code + 1) * TRIM_SEGMENT - GO_DELAY) for code in range(codes)]

@@ -228,15 +228,18 @@ def test_order_error_in_both_orders():
 
 
 def kill_traces(times, offset, fired, slow_switch, fast_switch, cut):
-    """A kill at stage 5 fired by f3, the killed cells' inputs n4 and f4 falling, headers cut by a ramp."""
+    """A kill of cell 5 fired by f4, a lap ahead: n4 and f4 pass once (n5 and f5 follow), then fall on the
+    next lap at the given times, while the headers of cell 5 are cut by a ramp that is off at cut."""
     killed, pair = 5, (5 - tdc.KILL_REACH) % tdc.STAGES
+    assert pair == 4
     off_level = VDD - abs(VTH_P)
     ramp_begin = offset + cut - 50e-12 * off_level / VDD
     return {
-        f"xdut.f{pair}": step_trace(times, offset + fired),
+        "xdut.f4": step_trace(times, offset + fired, offset + fast_switch),
+        "xdut.n4": step_trace(times, offset + fired + 8e-12, offset + slow_switch),
+        "xdut.f5": VDD - step_trace(times, offset + fired + 60e-12),
+        "xdut.n5": VDD - step_trace(times, offset + fired + 68e-12),
         f"xdut.killb{killed}": VDD - step_trace(times, offset + fired + 100e-12),
-        "xdut.n4": VDD - step_trace(times, offset + slow_switch),
-        "xdut.f4": VDD - step_trace(times, offset + fast_switch),
         f"xdut.xcore.srb{killed}": ramp_trace(times, ramp_begin, ramp_begin + 50e-12),
         f"xdut.xcore.frb{killed}": ramp_trace(times, ramp_begin, ramp_begin + 50e-12),
     }
@@ -280,20 +283,29 @@ def test_killed_node_that_moves_counts_negative():
     window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
     traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.65e-9, 0.45e-9)
     # n5 creeps up by 0.3 V after its header is cut
-    traces["xdut.n5"] = ramp_trace(times, 1.8e-9, 2.2e-9, 0.0, 0.3)
+    traces["xdut.n5"] = np.where(times < 1.5e-9, traces["xdut.n5"], ramp_trace(times, 1.8e-9, 2.2e-9, 0.0, 0.3))
     margins = tdc.kill_margins(edges_table(times, traces), window, VDD, VTH_N, VTH_P)
     assert min(margins)[0] < 0
     assert {ring for margin, _, ring, *_ in margins if margin < 0} == {"slow"}
+
+
+def test_first_lap_passage_of_the_killed_cell_is_not_a_move():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.65e-9, 0.45e-9)
+    margins = tdc.kill_margins(edges_table(times, traces), window, VDD, VTH_N, VTH_P)
+    assert min(margins)[0] == pytest.approx(200e-12, abs=3e-12)
 
 
 def test_kill_without_its_fast_edge_is_timed_from_its_fall():
     times = np.arange(0, 4e-9, 1e-12)
     window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
     traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.60e-9, 0.45e-9)
-    del traces[f"xdut.f{(5 - tdc.KILL_REACH) % tdc.STAGES}"]
+    # no fast edge at all: the kill is timed from its fall, and the fast ring has nothing to switch
+    del traces["xdut.f4"]
     figures = tdc.kill_figures(edges_table(times, traces), [window], VDD, VTH_N, VTH_P)
-    assert figures["spurious_kills"] == 2
-    assert figures["kill_margin_ps"] == pytest.approx(150, abs=3)
+    assert figures["spurious_kills"] == 1
+    assert figures["kill_margin_ps"] == pytest.approx(200, abs=3)
 
 
 def test_no_kill_cannot_be_measured():
