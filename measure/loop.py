@@ -152,9 +152,13 @@ def measured_period(ref, ckv, pred, ratio, cycles=DRIFT_CYCLES):
 
 
 def record_period(record):
+    """The record's DCO period, or one from its last 32 windows' edges (all, if fewer)."""
     if "tdco_s" in record:
         return record["tdco_s"]
-    return measured_period(record["ref_s"], record["ckv_s"], record["pred_periods"], record["ratio"])
+    cycles = min(DRIFT_CYCLES, len(record["ref_s"]))
+    if cycles < 4:
+        raise RecordError(f"{cycles} windows, 4 needed for the DCO period")
+    return measured_period(record["ref_s"], record["ckv_s"], record["pred_periods"], record["ratio"], cycles)
 
 
 def residue_ps(ref, ckv, pred, tdco):

@@ -125,6 +125,27 @@ def test_period_from_edges_and_moduli():
     assert loop.measured_period(ref, fast, pred, RATIO) == pytest.approx(period / 1.01, rel=1e-3)
 
 
+def test_short_record_takes_period_from_all_windows(tmp_path):
+    n = 10
+    pred = ((0.37 * np.arange(n)) % 1.0) * 1.6 - 0.8
+    period = TREF / RATIO
+    ref = 100e-9 + TREF * np.arange(n)
+    ckv = ref + pred * period - 30e-12
+
+    def record(windows):
+        lines = ["kind index value", f"ratio 0 {RATIO}"]
+        lines += [f"ref_s {i} {t:.15e}" for i, t in enumerate(ref[:windows])]
+        lines += [f"ckv_s {i} {t:.15e}" for i, t in enumerate(ckv[:windows])]
+        lines += [f"pred_periods {i} {p:.12f}" for i, p in enumerate(pred[:windows])]
+        path = tmp_path / f"short_{windows}.txt"
+        path.write_text("\n".join(lines) + "\n")
+        return loop.read_record(path)
+
+    assert loop.record_period(record(10)) == pytest.approx(period, rel=1e-9)
+    with pytest.raises(loop.RecordError):
+        loop.record_period(record(3))
+
+
 def test_settle_record_without_period(tmp_path):
     n = 60
     pred = ((0.37 * np.arange(n)) % 1.0) * 1.6 - 0.8
