@@ -64,6 +64,7 @@ module cfg_regs (
   input  logic [2:0]         trim_value,
   input  logic [15:0]        gain_plain_value,
   input  logic [15:0]        gain_vernier_value,
+  input  logic signed [15:0] offset_fixed_value,
   input  logic signed [15:0] offset_plain_value,
   input  logic signed [15:0] offset_vernier_value,
   input  logic               trim_step_load,
@@ -213,6 +214,7 @@ module cfg_regs (
         trim           <= trim_value;
         gain_plain     <= gain_plain_value;
         gain_vernier   <= gain_vernier_value;
+        offset_fixed   <= offset_fixed_value;
         offset_plain   <= offset_plain_value;
         offset_vernier <= offset_vernier_value;
       end

@@ -10,6 +10,7 @@ module lms_cal (
   input  logic [2:0]         trim,
   input  logic [15:0]        gain_plain,
   input  logic [15:0]        gain_vernier,
+  input  logic signed [15:0] offset_fixed,
   input  logic signed [15:0] offset_plain,
   input  logic signed [15:0] offset_vernier,
   input  logic signed [15:0] vernier_trim_step,
@@ -22,6 +23,7 @@ module lms_cal (
   output logic [2:0]         trim_value,
   output logic [15:0]        gain_plain_value,
   output logic [15:0]        gain_vernier_value,
+  output logic signed [15:0] offset_fixed_value,
   output logic signed [15:0] offset_plain_value,
   output logic signed [15:0] offset_vernier_value,
   output logic               trim_step_load,
@@ -48,10 +50,10 @@ module lms_cal (
   // gains carry 10 extra fraction bits and offsets 8; one window moves a gain by r / 2^12 and an
   // offset by r / 2^8 (r the residue in periods), a time constant of some hundreds of windows
   logic [25:0]        plain_acc, vernier_acc;
-  logic signed [23:0] plain_offset_acc, vernier_offset_acc;
+  logic signed [23:0] fixed_offset_acc, plain_offset_acc, vernier_offset_acc;
   logic signed [25:0] correlation;
   logic signed [23:0] odd;
-  logic [8:0]         vernier_updates;
+  logic [6:0]         vernier_updates;
   logic [1:0]         measure;
   logic [15:0]        measure_start;
   logic               measure_down;
@@ -65,6 +67,7 @@ module lms_cal (
 
   assign gain_plain_value     = plain_acc[25:10];
   assign gain_vernier_value   = vernier_acc[25:10];
+  assign offset_fixed_value   = fixed_offset_acc[23:8];
   assign offset_plain_value   = plain_offset_acc[23:8];
   assign offset_vernier_value = vernier_offset_acc[23:8];
 
@@ -75,6 +78,7 @@ module lms_cal (
     if (!rst_n) begin
       plain_acc          <= '0;
       vernier_acc        <= '0;
+      fixed_offset_acc   <= '0;
       plain_offset_acc   <= '0;
       vernier_offset_acc <= '0;
       trim_value         <= 3'd4;
@@ -94,6 +98,7 @@ module lms_cal (
       if (load) begin
         plain_acc          <= {gain_plain, 10'd0};
         vernier_acc        <= {gain_vernier, 10'd0};
+        fixed_offset_acc   <= {offset_fixed, 8'd0};
         plain_offset_acc   <= {offset_plain, 8'd0};
         vernier_offset_acc <= {offset_vernier, 8'd0};
         trim_value         <= trim;
@@ -104,11 +109,14 @@ module lms_cal (
       end else if (enable && residue_valid) begin
         tdc_load <= 1'b1;
 
+        // The fixed window's offset sets where the loop holds the phase, and a Vernier window reads that
+        // phase directly, so each Vernier residue moves the fixed offset against it.
         if (residue_mode == MODE_VERNIER) begin
           if (gain_enable)
             vernier_acc <= vernier_acc + 26'(correlation);
           vernier_offset_acc <= vernier_offset_acc + odd;
-          vernier_updates    <= vernier_updates + 9'd1;
+          fixed_offset_acc   <= fixed_offset_acc - (24'(residue) <<< 2);
+          vernier_updates    <= vernier_updates + 7'd1;
         end else begin
           if (gain_enable)
             plain_acc <= plain_acc + 26'(correlation);
@@ -120,8 +128,10 @@ module lms_cal (
             || vernier_acc[25:24] == 2'b11 || vernier_acc[25:10] < 16'd16)
           gain_exhausted <= 1'b1;
 
-        // every 512 Vernier windows: measure the trim step once, then keep the step inside its window
-        if (residue_mode == MODE_VERNIER && vernier_updates == 9'd511) begin
+        // Every 128 Vernier windows (about two time constants of the Vernier gain): measure the trim
+        // step once, then keep the step inside its window. Without the gain estimate (integer mode)
+        // the trim is left alone.
+        if (gain_enable && residue_mode == MODE_VERNIER && vernier_updates == 7'd127) begin
           case (measure)
             MEASURE_WAIT: begin
               measure       <= MEASURE_STEP;

@@ -74,7 +74,7 @@ module watgro_logic (
   logic               tdc_load, trim_step_load;
   logic [2:0]         trim_value;
   logic [15:0]        gain_plain_value, gain_vernier_value;
-  logic signed [15:0] offset_plain_value, offset_vernier_value, trim_step_value;
+  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
   logic               filter_slower, filter_faster, wake_slower, wake_faster;
 
   logic [3:0]         state, fail_step;
@@ -93,7 +93,7 @@ module watgro_logic (
     .gains_load, .proportional_value, .integral_value,
     .fine_gain_load, .fine_gain_value, .band_step_load, .band_step_value,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
-    .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
+    .offset_fixed_value, .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
     .fine, .integrator (integrator[19:4]), .state, .fail_step, .lock, .lol, .cal_fail
   );
 
@@ -196,10 +196,10 @@ module watgro_logic (
 
   lms_cal calibration (
     .ref_clk, .rst_n (ref_rst_n), .load (lms_load), .enable (lms_enable), .gain_enable (lms_gain_enable),
-    .ratio, .trim, .gain_plain, .gain_vernier, .offset_plain, .offset_vernier, .vernier_trim_step,
+    .ratio, .trim, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier, .vernier_trim_step,
     .residue, .residue_valid, .residue_prediction, .residue_negative, .residue_mode,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
-    .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
+    .offset_fixed_value, .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
     .trim_exhausted, .gain_exhausted
   );
 

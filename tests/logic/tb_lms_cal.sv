@@ -17,13 +17,15 @@ module tb_lms_cal;
   logic               tdc_load, trim_step_load, trim_exhausted, gain_exhausted;
   logic [2:0]         trim_value;
   logic [15:0]        gain_plain_value, gain_vernier_value;
-  logic signed [15:0] offset_plain_value, offset_vernier_value, trim_step_value;
+  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
 
   lms_cal dut (
     .ref_clk, .rst_n, .load, .enable, .gain_enable (1'b1), .ratio (21'(RATIO)), .trim,
-    .gain_plain (16'd5269), .gain_vernier, .offset_plain (16'sd165), .offset_vernier (16'sd165),
+    .gain_plain (16'd5269), .gain_vernier, .offset_fixed (16'sd8398), .offset_plain (16'sd165),
+    .offset_vernier (16'sd165),
     .vernier_trim_step (16'sd79), .residue, .residue_valid, .residue_prediction, .residue_negative,
-    .residue_mode, .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value, .offset_plain_value,
+    .residue_mode, .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value, .offset_fixed_value,
+    .offset_plain_value,
     .offset_vernier_value, .trim_step_load, .trim_step_value, .trim_exhausted, .gain_exhausted
   );
 
@@ -53,11 +55,27 @@ module tb_lms_cal;
     windows(400, 2'd2, -40);
     check(gain_plain_value > 16'd5269, $sformatf("plain gain %0d after a residue against the prediction", gain_plain_value));
 
-    // A Vernier step of 1400 / 2^16 periods is 21 ps at 20.1, above the window. The first 512 Vernier
+    // A Vernier step of 1400 / 2^16 periods is 21 ps at 20.1, above the window. The first 128 Vernier
     // windows measure the trim step, then the trim walks down and runs out at code 0.
-    windows(512 * 8, 2'd1, 0);
+    windows(128 * 8, 2'd1, 0);
     check(trim_exhausted === 1'b1 && trim_value === 3'd0, $sformatf("trim exhausted at code %0d", trim_value));
     check(!gain_exhausted, "gains in range");
+
+    // Vernier windows that read the phase late mean the fixed offset is too large, and it falls
+    windows(64, 2'd1, 0);
+    begin
+      logic signed [15:0] start_offset;
+      start_offset = offset_fixed_value;
+      for (int k = 0; k < 64; k++) begin
+        @(posedge ref_clk) #1000;
+        residue_mode = 2'd1;
+        residue = 18'sd200;
+        residue_valid = 1'b1;
+      end
+      @(posedge ref_clk) #1000 residue_valid = 1'b0;
+      check(offset_fixed_value < start_offset,
+            $sformatf("fixed offset %0d from %0d after late Vernier windows", offset_fixed_value, start_offset));
+    end
 
     $display("tb_lms_cal: %0d passed, %0d failed", passed, failed);
     if (failed > 0) $fatal(1, "tb_lms_cal failed");
