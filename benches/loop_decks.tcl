@@ -110,10 +110,10 @@ ren en_drive en 2k
         foreach name {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} value [bits $fine 10] {
             append deck "alter v$name dc = [expr {$value * $vdd}]\n"
         }
-        append deck "tran 20p 70n 0 20p
+        append deck "tran 20p 80n 0 20p
 meas tran early when v(dco_out)=$half rise=1 td=40n
-meas tran late when v(dco_out)=$half rise=21 td=40n
-let dco_period = (late - early) / 20
+meas tran late when v(dco_out)=$half rise=17 td=40n
+let dco_period = (late - early) / 16
 print dco_period
 destroy all
 "
