@@ -23,7 +23,12 @@ module band_search (
   output logic               fine_gain_load,
   output logic [15:0]        fine_gain_value,
   output logic               band_step_load,
-  output logic [9:0]         band_step_value
+  output logic [9:0]         band_step_value,
+  output logic               tdc_load,
+  output logic [15:0]        gain_plain_value,
+  output logic [15:0]        gain_vernier_value,
+  output logic [15:0]        offset_plain_value,
+  output logic [15:0]        offset_vernier_value
 );
 
   `include "reset_defaults.svh"
@@ -60,7 +65,7 @@ module band_search (
 
   // steps
   typedef enum logic [3:0] {
-    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I, DIVIDE_STEP, DIVIDE_FINE, FINISH
+    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I, DIVIDE_STEP, DIVIDE_FINE, SCALE
   } step_t;
 
   step_t       step;
@@ -127,6 +132,24 @@ module band_search (
   assign trial = {remainder[15:0], dividend[39]};
 
   logic [15:0]        fine_gain;
+  logic [1:0]         scale_index;
+  logic [4:0]         scale_bit;
+  logic [47:0]        scale_sum;
+  logic [24:0]        scale_constant;
+  logic [15:0]        scaled [4];
+
+  always_comb
+    case (scale_index)
+      2'd0:    scale_constant = SCALE_GAIN_PLAIN;
+      2'd1:    scale_constant = SCALE_GAIN_VERNIER;
+      2'd2:    scale_constant = SCALE_OFFSET_PLAIN;
+      default: scale_constant = SCALE_OFFSET_VERNIER;
+    endcase
+
+  assign gain_plain_value     = scaled[0];
+  assign gain_vernier_value   = scaled[1];
+  assign offset_plain_value   = scaled[2];
+  assign offset_vernier_value = scaled[3];
   logic [18:0]        step_cycles;
   logic signed [26:0] fine_offset;
 
@@ -157,6 +180,12 @@ module band_search (
       fine_gain_value    <= '0;
       band_step_load     <= 1'b0;
       band_step_value    <= '0;
+      tdc_load           <= 1'b0;
+      scale_index        <= '0;
+      scale_bit          <= '0;
+      scale_sum          <= '0;
+      for (int i = 0; i < 4; i++)
+        scaled[i] <= '0;
       fine_gain          <= '0;
       step_cycles        <= '0;
       fine_offset        <= '0;
@@ -175,6 +204,7 @@ module band_search (
       gains_load     <= 1'b0;
       fine_gain_load <= 1'b0;
       band_step_load <= 1'b0;
+      tdc_load       <= 1'b0;
       done           <= 1'b0;
 
       // a measurement: set the codes, let them settle, count over the window
@@ -365,11 +395,34 @@ module band_search (
             if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767)
               out_of_range <= 1'b1;
             else begin
-              done       <= 1'b1;
               fine_load  <= 1'b1;
               fine_value <= fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient);
+              step       <= SCALE;
+              busy       <= 1'b1;
+              scale_index <= '0;
+              scale_bit   <= '0;
+              scale_sum   <= '0;
             end
           end
+
+        // The tdc's reset gains and offsets hold at N.f 20.1 in dco periods; each is scaled to this
+        // N.f, one bit of the word a cycle.
+        SCALE: begin
+          scale_sum <= scale_sum + (ratio[scale_bit] ? 48'(scale_constant) << scale_bit : 48'd0);
+          if (scale_bit == 5'd20) begin
+            scale_bit   <= '0;
+            scale_sum   <= '0;
+            scale_index <= scale_index + 2'd1;
+            scaled[scale_index] <= 16'((scale_sum + (ratio[20] ? 48'(scale_constant) << 20 : 48'd0)) >> 32);
+            if (scale_index == 2'd3) begin
+              step       <= IDLE;
+              busy       <= 1'b0;
+              done       <= 1'b1;
+              tdc_load   <= 1'b1;
+            end
+          end else
+            scale_bit <= scale_bit + 5'd1;
+        end
 
         default: step <= IDLE;
       endcase

@@ -60,6 +60,11 @@ module cfg_regs (
   input  logic [15:0]        fine_gain_value,
   input  logic               band_step_load,
   input  logic [9:0]         band_step_value,
+  input  logic               scale_load,
+  input  logic [15:0]        gain_plain_scaled,
+  input  logic [15:0]        gain_vernier_scaled,
+  input  logic signed [15:0] offset_plain_scaled,
+  input  logic signed [15:0] offset_vernier_scaled,
   input  logic               tdc_load,
   input  logic [2:0]         trim_value,
   input  logic [15:0]        gain_plain_value,
@@ -210,6 +215,12 @@ module cfg_regs (
         fine_gain <= fine_gain_value;
       if (band_step_load)
         band_step <= band_step_value;
+      if (scale_load) begin
+        gain_plain     <= gain_plain_scaled;
+        gain_vernier   <= gain_vernier_scaled;
+        offset_plain   <= offset_plain_scaled;
+        offset_vernier <= offset_vernier_scaled;
+      end
       if (tdc_load) begin
         trim           <= trim_value;
         gain_plain     <= gain_plain_value;

@@ -76,6 +76,8 @@ module watgro_logic (
   logic [15:0]        gain_plain_value, gain_vernier_value;
   logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
   logic               filter_slower, filter_faster, wake_slower, wake_faster;
+  logic               scale_load;
+  logic [15:0]        gain_plain_scaled, gain_vernier_scaled, offset_plain_scaled, offset_vernier_scaled;
 
   logic [3:0]         state, fail_step;
   logic [19:0]        integrator;
@@ -92,6 +94,7 @@ module watgro_logic (
     .band_slower (filter_slower || wake_slower), .band_faster (filter_faster || wake_faster),
     .gains_load, .proportional_value, .integral_value,
     .fine_gain_load, .fine_gain_value, .band_step_load, .band_step_value,
+    .scale_load, .gain_plain_scaled, .gain_vernier_scaled, .offset_plain_scaled, .offset_vernier_scaled,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
     .offset_fixed_value, .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
     .fine, .integrator (integrator[19:4]), .state, .fail_step, .lock, .lol, .cal_fail
@@ -123,7 +126,9 @@ module watgro_logic (
     .band_load (search_band_load), .band_value (search_band),
     .fine_load (search_fine_load), .fine_value (search_fine),
     .gains_load, .proportional_value, .integral_value,
-    .fine_gain_load, .fine_gain_value, .band_step_load, .band_step_value
+    .fine_gain_load, .fine_gain_value, .band_step_load, .band_step_value,
+    .tdc_load (scale_load), .gain_plain_value (gain_plain_scaled), .gain_vernier_value (gain_vernier_scaled),
+    .offset_plain_value (offset_plain_scaled), .offset_vernier_value (offset_vernier_scaled)
   );
 
   // modulator, held in the ckv domain through a synchroniser

@@ -10,6 +10,7 @@ from model.logic_fixed import FINE_GAIN_WINDOW, POLE, gain_code
 
 F_REF = 50e6
 RATIO = 20.1
+RATIO_WORD = round(RATIO * 2 ** 16)
 
 # the fine word follows the window's rising ref edge by 2.5 reference periods, and the DAC's lag
 LOGIC_DELAY = 2.5
@@ -46,6 +47,12 @@ def defaults():
         "DEFAULT_VERNIER_TRIM_STEP": (16, round(TRIM_UNIT_PS / t_dco_ps * 2 ** 16)),
         "DEFAULT_FINE_GAIN": (16, round(dco_gain * FINE_GAIN_WINDOW * 512)),
         "DEFAULT_BAND_STEP": (10, round(BAND_STEP_PCT / 100 * RATIO * F_REF / KDCO_HZ)),
+        # the tdc's reset gains and offsets times 2^32 over N.f 20.1, which band search scales to its N.f
+        "SCALE_GAIN_PLAIN": (25, round(STAGE_PS / t_dco_ps * 2 ** 16 * 2 ** 32 / RATIO_WORD)),
+        "SCALE_GAIN_VERNIER": (25, round(VERNIER_PS / t_dco_ps * 2 ** 16 * 2 ** 32 / RATIO_WORD)),
+        "SCALE_OFFSET_PLAIN": (25, round(T_OFF_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
+        "SCALE_OFFSET_VERNIER": (25, round((T_OFF_PS + KILL_STAGES * VERNIER_PS) / t_dco_ps * 2 ** 12
+                                           * 2 ** 32 / RATIO_WORD)),
         # a * kp and ki times the dco gain, which band search divides by the measured gain
         "LOOP_PROPORTIONAL": (24, round(POLE * kp0 * 2 ** 24)),
         "LOOP_INTEGRAL": (24, round(ki0 * 2 ** 24)),
