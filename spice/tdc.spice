@@ -14,9 +14,9 @@ xcore vdd vss rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8
 + gro_core
 
-* The mutex of stage pair j stops cell j + 10 (mod 9) in both rings, that is cell j + 1 on the
-* ring's next lap: the kill takes up to about 450 ps from the fast edge at tt, while that cell starts
-* to switch again nine fast stages after the edge. Decode subtracts these ten stages.
+* the mutex of stage pair j stops cell j + 10 (mod 9) in both rings, which is cell j + 1 on the
+* next lap. The kill takes up to about 450 ps from the fast edge at tt, and that cell switches again
+* nine fast stages after the edge. Decode subtracts the ten stages.
 xsampler vdd vss rst clr vmode sgo
 + n8 n7 n6 n5 n4 n3 n2 n1 n0
 + f8 f7 f6 f5 f4 f3 f2 f1 f0
