@@ -601,11 +601,11 @@ xlate late_src ckv_late vdd 0 bench_driver
     return $deck
 }
 
-# the logic updates the fine word 1.5 reference periods after the window's ref edge,
+# the logic updates the fine word 2.5 reference periods after the window's ref edge,
 # plus the output delay of the logic
 proc loop_delay {} {
     global t_ref
-    return [expr {1.5 + 300e-12 / $t_ref}]
+    return [expr {2.5 + 300e-12 / $t_ref}]
 }
 
 proc model_run {arguments} {
