@@ -315,12 +315,15 @@ def cut_time(edges, gate, begin, end, off_level, rising):
     return float(found[0]) if found.size else None
 
 
-def moved_time(edges, node, begin, end, limit):
-    """First time after begin at which the node has left its level at begin by more than limit, or None."""
+def moved_time(edges, node, begin, end, limit, vdd):
+    """First time after begin at which the node has moved by more than limit from its level at begin toward
+    the other rail, or None. The level is taken within the rails, and a kick away from the other rail, which
+    the input's own edge couples onto a held node, is no move."""
     times = edges["time"]
     inside = (times > begin) & (times < end)
-    level = value_at(edges, node, begin)
-    away = np.nonzero(inside & (np.abs(edges[node] - level) > limit))[0]
+    level = float(np.clip(value_at(edges, node, begin), 0.0, vdd))
+    toward = (level - edges[node]) if level > vdd / 2 else (edges[node] - level)
+    away = np.nonzero(inside & (toward > limit))[0]
     return float(times[away[0]]) if away.size else None
 
 
@@ -348,6 +351,9 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
         falls = edges_in(edges, KILLS[killed], begin, end, vdd, rising=False)
         if not falls.size:
             continue
+        # the kill holds its cells until it is cleared
+        releases = edges_in(edges, KILLS[killed], falls[0], end, vdd)
+        held_until = releases[0] if releases.size else end
         pair = (killed - reach) % STAGES
         edges_before = transitions_in(edges, FAST[pair], begin, falls[0], vdd)
         # a kill that no fast edge fired is timed from its own fall
@@ -374,7 +380,7 @@ def kill_margins(edges, window, vdd, vth_n, vth_p, reach=KILL_REACH):
                 cut = cut_time(edges, f"{header}{killed}", fired, end, vdd - abs(vth_p), True)
             margin = switch - (end if cut is None else cut)
             watch_from = max(watch_from, fired if cut is None else cut)
-            moved = moved_time(edges, node, watch_from, end, KILLED_NODE_LIMIT * vdd)
+            moved = moved_time(edges, node, watch_from, held_until, KILLED_NODE_LIMIT * vdd, vdd)
             if moved is not None:
                 margin = -abs(min(margin, moved - watch_from))
             margins.append((margin, window.group, ring, killed, spurious))

@@ -289,6 +289,15 @@ def test_killed_node_that_moves_counts_negative():
     assert {ring for margin, _, ring, *_ in margins if margin < 0} == {"slow"}
 
 
+def test_kick_away_from_the_other_rail_is_not_a_move():
+    times = np.arange(0, 4e-9, 1e-12)
+    window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
+    traces = kill_traces(times, 1e-9, 0.2e-9, 0.65e-9, 0.65e-9, 0.45e-9)
+    traces["xdut.n5"] = np.where(times < 1.5e-9, traces["xdut.n5"], ramp_trace(times, 1.6e-9, 1.7e-9, 0.0, -0.3))
+    margins = tdc.kill_margins(edges_table(times, traces), window, VDD, VTH_N, VTH_P)
+    assert min(margins)[0] == pytest.approx(200e-12, abs=3e-12)
+
+
 def test_first_lap_passage_of_the_killed_cell_is_not_a_move():
     times = np.arange(0, 4e-9, 1e-12)
     window = plan.Window(1e-9, 0.0, "vernier", "vernier_+0", 3.5e-9)
