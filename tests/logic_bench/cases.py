@@ -345,23 +345,30 @@ def check_predictions(bench, ratio):
     """Each window's residue from the logic against the plant's delay less the true modulator phase.
 
     The logic reports a window's residue two rising edges after the edge that opened it. A prediction
-    taken from the wrong divider cycle is off by a DCO period, far beyond the plain LSB allowed here.
+    taken from the wrong divider cycle is off by the modulus less N.f, at least 0.37 of a DCO period at
+    the swept words, so a quarter period is allowed for quantisation and calibration error. Each mode
+    is held to its own centre, since an offset between the modes is judged by the Vernier window check.
     """
     period = 1e12 / (ratio * bench.p.reference_hz)
     windows = {w.cycle: w for w in bench.windows}
-    errors = []
+    errors = {}
     for row in bench.trace:
         window = windows.get(row["cycle"] - 2)
         if window is None or math.isnan(window.residual_ps):
             continue
-        errors.append((row["cycle"] - 2, row["residue"] / 4096 * period - window.residual_ps))
-    if len(errors) < 100:
-        return bench.check("each window's prediction matches its divider cycle", False, f"only {len(errors)} windows")
-    centre = float(np.median([error for _, error in errors]))
-    limit = 1.5 * bench.tdc.slow_stage(bench.tdc.trim_reset)
-    wrong = [(cycle, error - centre) for cycle, error in errors if abs(error - centre) > limit]
+        errors.setdefault(window.mode, []).append(
+            (window.cycle, row["residue"] / 4096 * period - window.residual_ps))
+    count = sum(len(values) for values in errors.values())
+    if count < 100:
+        return bench.check("each window's prediction matches its divider cycle", False, f"only {count} windows")
+    limit = period / 4
+    wrong = []
+    for values in errors.values():
+        centre = float(np.median([error for _, error in values]))
+        wrong += [(cycle, error - centre) for cycle, error in values if abs(error - centre) > limit]
+    wrong.sort()
     return bench.check("each window's prediction matches its divider cycle", not wrong,
-                       f"{len(errors)} windows, {len(wrong)} off by more than {limit:.0f} ps"
+                       f"{count} windows, {len(wrong)} off by more than {limit:.0f} ps"
                        + (f", first at cycle {wrong[0][0]} by {wrong[0][1]:.0f} ps" if wrong else ""))
 
 
