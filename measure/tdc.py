@@ -156,13 +156,32 @@ def linear_fit(delays, counts):
     return 1.0 / slope, intercept
 
 
+FIT_REACH = 4e-9
+
+
 def fixed_figures(windows, results):
-    delays, means = [], []
-    for group in ("fixed_short", "fixed_long"):
-        means.append(np.mean([value[0] for value in group_values(windows, results, group)]))
-        delays.append(next(w.delay for w in windows if w.group == group))
-    stage, offset = linear_fit(delays, means)
-    return {"stage_ps": stage * 1e12, "fixed_offset_ps": offset * stage * 1e12, "plain_lsb_ps": 2 * stage * 1e12}
+    """Stage delay and the fixed-mode offset from one fit over the fixed windows and the signed ones up to
+    FIT_REACH, with an offset of its own for fixed mode and for each sign."""
+    rows, counts = [], []
+    for window, result in zip(windows, results):
+        fixed = window.group in ("fixed_short", "fixed_long")
+        signed = window.group.startswith(("odd_", "range_")) and abs(window.delay) <= FIT_REACH
+        if not (fixed or signed):
+            continue
+        if result is None:
+            raise ValueError(f"invalid reading in group {window.group}")
+        sign = 1 if fixed or result[1] else -1
+        rows.append([window.delay, fixed, signed and window.delay > 0, signed and window.delay < 0])
+        counts.append(sign * result[0])
+    rows = np.array(rows, dtype=float)
+    if not rows.size or not rows[:, 1].any() or np.ptp(rows[rows[:, 1] == 1, 0]) == 0:
+        raise ValueError("the fixed windows need two different delays")
+    used = rows[:, rows.any(axis=0)]
+    solution = np.linalg.lstsq(used, np.array(counts), rcond=None)[0]
+    if solution[0] <= 0:
+        raise ValueError("counts do not rise with the delay")
+    stage = 1.0 / solution[0]
+    return {"stage_ps": stage * 1e12, "fixed_offset_ps": solution[1] * stage * 1e12, "plain_lsb_ps": 2 * stage * 1e12}
 
 
 def bad_start_errors(windows, results, stage, offset_stages, reset_ok):

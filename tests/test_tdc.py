@@ -92,6 +92,28 @@ def test_readings_and_stage_fit():
     assert figures["plain_lsb_ps"] == pytest.approx(150, abs=1)
 
 
+def test_stage_fit_takes_the_signed_windows_with_their_own_offsets():
+    stage = 95e-12
+    groups = [("fixed", "fixed_short", [1e-9] * 2), ("fixed", "fixed_long", [4e-9] * 2)]
+    groups += [("signed", plan.group_name("range", d, 1e-9), [d, -d]) for d in (0.2e-9, 1e-9, 4e-9, 9e-9)]
+    windows = plan.schedule(groups)
+    offsets = {"fixed": -0.6, 1: 0.5, -1: 0.9}
+    results = []
+    for window in windows:
+        sign = 1 if window.delay > 0 else -1
+        offset = offsets["fixed"] if window.mode == "fixed" else offsets[sign]
+        results.append((abs(window.delay) / stage + offset, int(sign > 0)))
+    # the 9 ns windows lie beyond the fit's reach, so a wrapped count there leaves the fit alone
+    results[-1] = (3.0, 0)
+    figures = tdc.fixed_figures(windows, results)
+    assert figures["stage_ps"] == pytest.approx(95, abs=0.01)
+    assert figures["fixed_offset_ps"] == pytest.approx(-0.6 * 95, abs=0.1)
+    swapped = [(count, 1 - sign) if window.mode == "signed" else (count, sign)
+               for window, (count, sign) in zip(windows, results)]
+    with pytest.raises(ValueError):
+        tdc.fixed_figures(windows, swapped)
+
+
 def test_fit_catches_factor_of_two_and_swapped_delays():
     stage, _ = tdc.linear_fit([1e-9, 4e-9], [13.3, 53.3])
     assert stage == pytest.approx(75e-12, rel=0.01)
