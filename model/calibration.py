@@ -11,9 +11,9 @@ TARGET_MHZ = 2.0
 # the logic sets the fine word 1.5 reference periods after the window's ref edge
 LOGIC_DELAY = 1.5
 # the logic's gain constants are designed once, for the fine word's lag and pole measured at tt
-DESIGN_KDCO = 93e3
-DESIGN_LAG_NS = 0.75
-DESIGN_POLE_NS = 7.47
+DESIGN_KDCO = 70.6e3
+DESIGN_LAG_NS = 1.88
+DESIGN_POLE_NS = 8.52
 
 
 @dataclass(frozen=True)
