@@ -45,7 +45,8 @@ def designed():
 def logic_loop():
     constants = calibration.logic_constants(F_REF)
     return loop.LoopParams(kdco=KDCO, kp=constants.proportional_hz / KDCO, ki=constants.integral_hz / KDCO,
-                           a=constants.pole, delay=1.5375, fine_pole_ns=7.47)
+                           a=constants.pole, fine_pole_ns=calibration.DESIGN_POLE_NS,
+                           delay=calibration.LOGIC_DELAY + calibration.DESIGN_LAG_NS * 1e-9 * F_REF)
 
 
 # z-domain against closed forms
