@@ -27,8 +27,8 @@ module band_search (
   output logic               tdc_load,
   output logic [15:0]        gain_plain_value,
   output logic [15:0]        gain_vernier_value,
-  output logic [15:0]        offset_plain_value,
-  output logic [15:0]        offset_vernier_value
+  output logic signed [15:0] offset_plain_value,
+  output logic signed [15:0] offset_vernier_value
 );
 
   `include "reset_defaults.svh"
@@ -148,8 +148,8 @@ module band_search (
 
   assign gain_plain_value     = scaled[0];
   assign gain_vernier_value   = scaled[1];
-  assign offset_plain_value   = scaled[2];
-  assign offset_vernier_value = scaled[3];
+  assign offset_plain_value   = $signed(scaled[2]);
+  assign offset_vernier_value = $signed(scaled[3]);
   logic [18:0]        step_cycles;
   logic signed [26:0] fine_offset;
 

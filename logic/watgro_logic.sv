@@ -77,7 +77,8 @@ module watgro_logic (
   logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
   logic               filter_slower, filter_faster, wake_slower, wake_faster;
   logic               scale_load;
-  logic [15:0]        gain_plain_scaled, gain_vernier_scaled, offset_plain_scaled, offset_vernier_scaled;
+  logic [15:0]        gain_plain_scaled, gain_vernier_scaled;
+  logic signed [15:0] offset_plain_scaled, offset_vernier_scaled;
 
   logic [3:0]         state, fail_step;
   logic [19:0]        integrator;
