@@ -1,6 +1,7 @@
 * tdc plain windows: stage fit, odd offset and range from +-0.2 to +-9 ns
 
 .options method=trap
+* a stage of about 95 ps at tt is all that a plain count resolves, so no finer step is needed
 .param max_step=40p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice

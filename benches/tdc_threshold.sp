@@ -3,10 +3,10 @@
 vsupply vdd 0 {vdd}
 vthn_d thn_d 0 {vdd}
 vthn_g thn_g 0 0
-xthn thn_d thn_g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1
+xthn thn_d thn_g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 vthp_s thp_s 0 {vdd}
 bthp_g thp_g 0 v={vdd}-v(thn_g)
-xthp 0 thp_g thp_s thp_s sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1
+xthp 0 thp_g thp_s thp_s sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
 
 .control
 set num_threads=1
