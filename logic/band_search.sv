@@ -135,15 +135,16 @@ module band_search (
   logic [1:0]         scale_index;
   logic [4:0]         scale_bit;
   logic [47:0]        scale_sum;
-  logic [24:0]        scale_constant;
+  logic [24:0]        next_constant;
+  logic [47:0]        scale_term;
   logic [15:0]        scaled [4];
 
+  // the constant of the next value, which scale_term takes when a value is done
   always_comb
     case (scale_index)
-      2'd0:    scale_constant = SCALE_GAIN_PLAIN;
-      2'd1:    scale_constant = SCALE_GAIN_VERNIER;
-      2'd2:    scale_constant = SCALE_OFFSET_PLAIN;
-      default: scale_constant = SCALE_OFFSET_VERNIER;
+      2'd0:    next_constant = SCALE_GAIN_VERNIER;
+      2'd1:    next_constant = SCALE_OFFSET_PLAIN;
+      default: next_constant = SCALE_OFFSET_VERNIER;
     endcase
 
   assign gain_plain_value     = scaled[0];
@@ -184,6 +185,7 @@ module band_search (
       scale_index        <= '0;
       scale_bit          <= '0;
       scale_sum          <= '0;
+      scale_term         <= '0;
       for (int i = 0; i < 4; i++)
         scaled[i] <= '0;
       fine_gain          <= '0;
@@ -402,18 +404,21 @@ module band_search (
               scale_index <= '0;
               scale_bit   <= '0;
               scale_sum   <= '0;
+              scale_term  <= 48'(SCALE_GAIN_PLAIN);
             end
           end
 
         // The tdc's reset gains and offsets hold at N.f 20.1 in dco periods; each is scaled to this
         // N.f, one bit of the word a cycle.
         SCALE: begin
-          scale_sum <= scale_sum + (ratio[scale_bit] ? 48'(scale_constant) << scale_bit : 48'd0);
+          scale_sum  <= scale_sum + (ratio[scale_bit] ? scale_term : 48'd0);
+          scale_term <= scale_term << 1;
           if (scale_bit == 5'd20) begin
             scale_bit   <= '0;
             scale_sum   <= '0;
+            scale_term  <= 48'(next_constant);
             scale_index <= scale_index + 2'd1;
-            scaled[scale_index] <= 16'((scale_sum + (ratio[20] ? 48'(scale_constant) << 20 : 48'd0)) >> 32);
+            scaled[scale_index] <= 16'((scale_sum + (ratio[20] ? scale_term : 48'd0)) >> 32);
             if (scale_index == 2'd3) begin
               step       <= IDLE;
               busy       <= 1'b0;

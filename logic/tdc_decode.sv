@@ -51,6 +51,11 @@ module tdc_decode (
 
   // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (40 ps, 200 ps and 8 ns at 20 ns / N.f)
   logic [31:0]        ratio_wide;
+
+  function automatic logic [15:0][47:0] ratio_times(input logic [15:0] factor);
+    for (int j = 0; j < 16; j++)
+      ratio_times[j] = factor[j] ? 48'(ratio) << j : 48'd0;
+  endfunction
   logic signed [31:0] vernier_limit, fixed_low, fixed_high;
 
   assign ratio_wide = 32'(ratio);
@@ -61,9 +66,9 @@ module tdc_decode (
       fixed_low     <= '0;
       fixed_high    <= '0;
     end else begin
-      vernier_limit <= $signed(32'((48'(ratio_wide) * 48'd262) >> 16));
-      fixed_low     <= $signed(32'((48'(ratio_wide) * 48'd1311) >> 16)) - (32'(offset_fixed) <<< 5);
-      fixed_high    <= $signed(32'((48'(ratio_wide) * 48'd52429) >> 16)) - (32'(offset_fixed) <<< 5);
+      vernier_limit <= $signed(32'(sum16_48(ratio_times(16'd262)) >> 16));
+      fixed_low     <= $signed(32'(sum16_48(ratio_times(16'd1311)) >> 16)) - (32'(offset_fixed) <<< 5);
+      fixed_high    <= $signed(32'(sum16_48(ratio_times(16'd52429)) >> 16)) - (32'(offset_fixed) <<< 5);
     end
 
   // prediction pipeline: captured two windows ahead, then one window ahead
