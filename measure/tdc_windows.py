@@ -16,9 +16,9 @@ MODE_LEAD = 0.75e-9
 PULSE = 1e-9
 EDGE = 60e-12
 
-# a Vernier window at tt ends with its kills cleared about 5 ns after ref, and the slow corners take
-# 1.6 times as long; plain windows have time to spare
-SLOW_SCALE = 1.6
+# a Vernier window ends with its kills cleared about 4.9 ns after ref at tt and 5.8 ns at ss_hot;
+# plain windows have time to spare
+SLOW_SCALE = 1.25
 
 # plain deck
 FIXED_SHORT = 1e-9
