@@ -1,7 +1,9 @@
 watgro datasheet
 ================
 
-watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz. The results of the first build, each with the bench and corner that made it, are in the table of the README. Every figure there comes from the schematic or from the loop model fitted to schematic benches, because no block is drawn yet.
+watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz for the clock tree of a network-on-chip. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade divider and compared with the reference by a time-to-digital converter of two gated ring oscillators. The rings keep their state between windows, so the quantisation error is first-order shaped. The TDC runs either plain (the slow ring counts the whole window) or Vernier (both rings run and a mutex at each stage pair stops them where the fast ring catches up). A MASH 1-1 modulator dithers the divider, and the logic subtracts its predicted phase from every TDC sample before a proportional-integral filter drives the fine word.
+
+No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run. They are not signed off while any row stands in signoff/pending.
 
 Operating conditions
 --------------------
@@ -16,90 +18,151 @@ Operating conditions
    * - Junction temperature
      - -40 to 125 °C
    * - Reference
-     - 50 MHz, CMOS levels
+     - 50 MHz, CMOS levels, 45 to 55% duty
    * - Output
      - 0.75 to 1.1 GHz into 200 fF
    * - Division ratio N.f
-     - 15.0 to 22.0, 16-bit fraction and a constant 17th bit of one
-   * - Corners signed off
+     - 15.0 to 22.0, 16-bit fraction
+   * - Corners simulated
      - tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C)
 
-Analog top
-----------
+Ports
+-----
 
-``watgro_analog`` (spice/watgro.spice) wires the bias, DCO, divider, TDC and output buffer. Digital inputs are full-swing levels.
+The IP is the analog top ``watgro_analog`` (spice/watgro.spice) and the logic ``watgro_logic`` (logic/watgro_logic.sv). The ports that the SoC sees are these.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Direction
+     - Width
      - Function
-   * - ``vdd``, ``vss``
-     - supply
-     - 1.8 V and ground
    * - ``ref``
      - in
-     - reference clock
-   * - ``rst``
+     - 1
+     - 50 MHz reference
+   * - ``rst_n``
      - in
-     - TDC reset: both rings to the fixed pattern, counter cleared
-   * - ``en_dco``, ``en_div``, ``en_out``
+     - 1
+     - asynchronous reset, active low, released synchronously in each clock domain
+   * - ``int_word``, ``frac_word``
      - in
-     - enables of the DCO, the divider and the output gate
-   * - ``band5`` to ``band0``
+     - 5, 16
+     - integer and fractional part of N.f, sampled in the ``ref`` domain
+   * - ``mode``
      - in
-     - DCO band; a higher code adds capacitance and lowers the frequency
-   * - ``fine9`` to ``fine0``
+     - 2
+     - 0 integer, 1 fractional (MASH 1-1), 2 reserved for the third-order modulator and refused, 3 fractional with plain TDC windows only
+   * - ``standby_req``
      - in
-     - DCO fine word; a higher code adds current and raises the frequency
-   * - ``mod4`` to ``mod0``
+     - 1
+     - asynchronous; high requests standby
+   * - ``reg_write``, ``reg_address``, ``reg_data``
      - in
-     - divider modulus 8 to 31, loaded on the rising edge of ``ckv`` for the period that begins there
-   * - ``vmode``, ``fixed``, ``realign``
-     - in
-     - TDC mode (Vernier, fixed-order plain, else signed plain) and ring realignment
-   * - ``trim2`` to ``trim0``
-     - in
-     - slow-ring trim of the TDC
-   * - ``ckv``
+     - 1, 4, 16
+     - calibration register write, sampled on the falling edge of ``ref``
+   * - ``reg_read_data``
      - out
-     - divider output
-   * - ``sign``, ``lap4`` to ``lap0``, ``ph8`` to ``ph0``
-     - out
-     - TDC sign, lap count of the counted ring and its held node states
+     - 16
+     - contents of the register at ``reg_address``
    * - ``clk_out``
      - out
-     - output clock
+     - 1
+     - output clock into 200 fF
+   * - ``lock``, ``lol``
+     - out
+     - 1 each
+     - lock, and sticky loss of lock (cleared by reset or a newly accepted word)
+   * - ``cfg_error``
+     - out
+     - 1
+     - the register block holds a word out of range (below 15.0, above 22.0, or mode 2); the loop keeps its last word
+   * - ``cal_fail``
+     - out
+     - 1
+     - a calibration step timed out or ran out of range; STATUS names the step
+   * - ``band_q``, ``fine_q``, ``trim_q``, ``integ_q``
+     - out
+     - 6, 10, 3, 16
+     - the stored codes (``integ_q`` is the integrator's upper 16 bits)
+   * - ``vdd``, ``vss``
+     - supply
+     -
+     - 1.8 V and ground
 
-Logic
------
+Registers
+---------
 
-``watgro_logic`` (logic/watgro_logic.sv) holds the modulator, the TDC decode with mode select, the prediction capture and the loop filter. Its presets are parameters, set by the loop bench from block measurements at the corner.
+All registers are 16 bits wide and unused bits read zero. Reset values come from logic/reset_defaults.svh, which scripts/logic_defaults.py generates from the loop model. A port write wins over a calibration load in the same cycle. While the LMS runs it rewrites the trim, the TDC gains and the plain and Vernier offsets every window, so a port write to them holds only with ``lms_freeze`` set.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Unit
-     - Set by the loop bench from
-   * - ``BAND``, ``FINE_INIT``
-     - codes
-     - the DCO's frequency at the corner, corrected once in an open-loop run of the whole loop
-   * - ``KP``, ``KI``, ``POLE``
-     - fine LSB per DCO period, per cycle, and the IIR coefficient
-     - the model, for 2 MHz at the measured fine-word gain and the loop delay of 1.5 reference cycles
-   * - ``STAGE_PS``
-     - ps per slow-ring stage
-     - fixed-mode windows of the TDC at two delays
-   * - ``FIXED_OFFSET_PS``
-     - ps
-     - the TDC's offset plus the divider's retiming of ``ckv_late`` (two DCO periods and a clock-to-output delay)
-   * - ``TDCO_PS``
-     - ps
-     - the DCO period at the preset
-   * - ``LOCKED``
-     - bit
-     - held at 0, because lock detection is not built
+   * - Address
+     - Name
+     - Bits
+     - Meaning
+   * - 0
+     - CONTROL
+     - [0] close, [1] start, [2] lms_freeze, [3] plain_only, [7:4] state (read)
+     - close the loop from the loaded codes without band search, or run the start-up sequence (both pulses); state 0 bias wait, 1 search, 2 close, 3 track, 4 standby, 5 failed
+   * - 1
+     - CODES
+     - [5:0] band, [10:8] trim
+     -
+   * - 2
+     - FINE
+     - [9:0]
+     - fine word (loads the filter state)
+   * - 3
+     - INTEGRATOR
+     - [15:0]
+     - integrator, 10.6 fine LSB
+   * - 4, 5
+     - PROPORTIONAL, INTEGRAL
+     - [8:0]
+     - gain codes {e[3:0], m[4:0]} of value m 2^(e-10), fine LSB per DCO period (and per cycle)
+   * - 7, 8
+     - GAIN_PLAIN, GAIN_VERNIER
+     - [15:0]
+     - 2^-16 DCO period per count
+   * - 9, 10, 11
+     - OFFSET_FIXED, OFFSET_PLAIN, OFFSET_VERNIER
+     - [15:0] signed
+     - 2^-12 DCO period: the fixed window's offset, and ``t_off`` with the odd offset (and in Vernier mode the kill's stages)
+   * - 12
+     - VERNIER_TRIM_STEP
+     - [15:0] signed
+     - change of GAIN_VERNIER for one trim code
+   * - 13
+     - FINE_GAIN
+     - [15:0], read only
+     - DCO cycles gained over 4096 reference cycles for 512 fine LSB
+   * - 14
+     - STATUS
+     - read only
+     - [0] lock, [1] lol, [2] cfg_error, [3] cal_fail, [7:4] failing step (1 band out of range, 2 search time-out, 3 fine gain out of range, 5 trim exhausted, 6 TDC gain out of range, 7 lock time-out, 8 wake time-out)
+   * - 15
+     - BAND_STEP
+     - [9:0]
+     - band step in fine LSB, measured by band search
 
-The fine word changes 1.5 reference cycles after the ``ref`` edge that opens a window. In lock the TDC runs in fixed plain mode, from ``ref`` to ``ckv`` retimed by two DCO periods, so the counted ring always runs forward and its quantisation error stays first-order shaped.
+Operation
+---------
+
+After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. It measures the fine gain from codes 256 and 768 over 4096 cycles each and loads the loop gains as the model's loop constants over the measured gain, so the bandwidth follows the DCO at every corner. The whole sequence takes about 10,600 reference cycles (212 µs). The loop then closes with the modulator running: the first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods) or, once locked and within ±40 ps of the predicted phase, Vernier.
+
+Lock is asserted after 64 cycles in which the 16-cycle mean residue stays under 50 ps. Loss of lock is raised after four raw samples in a row over 1 ns, or a clamped fine word, and held until reset or a new word.
+
+The fine word from window k changes 50 ns after the ``ref`` edge that opened the window, a loop delay of 2.5 reference periods, for which the model designs the gains.
+
+Standby
+-------
+
+On ``standby_req`` the output gate closes, then the divider and the DCO stop, one falling edge of ``ref`` apart, and band, fine word, trim, integrator and LMS state are held. The bias stays on. On wake the DCO restarts, the divider is released two cycles later on a ``ref`` edge and the TDC one cycle after that. The four residues that follow are not filtered. Their phase slope preloads the integrator (and steps the band if the fine word would leave its middle 80%), and the loop closes with doubled bandwidth for 25 cycles while loss of lock is held off. A word accepted during standby marks the stored codes invalid, so the wake runs band search before the loop closes.
+
+Plots
+-----
+
+The lock transient of the typical-corner loop is in doc/plots/lock_tt.png and the phase noise by source at the worst corner in doc/plots/phase_noise.png. Each plot names the run that made it.
