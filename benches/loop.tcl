@@ -30,7 +30,7 @@ set step_cycles 10
 set step_lead 1
 set step_lsb 3.5
 set whole_cycles 46
-set open_cycles 13
+set open_cycles 17
 
 # simulations at once in mode loop: the settling run and the two step runs
 set jobs [expr {[info exists env(LOOP_JOBS)] ? $env(LOOP_JOBS) : 3}]
@@ -102,7 +102,7 @@ set first_margin [expr {$open_first + 1}]
 
 if {$mode eq "whole"} {
     set values [run_deck whole [loop_deck [file join $dir logic_runs.vvp] [file join $dir whole.rec] \
-        [expr {$first_margin + $whole_cycles + 3}] [start_shift $start_error_ps $circuit_ps]]]
+        [expr {$first_margin + $whole_cycles + 5}] [start_shift $start_error_ps $circuit_ps]]]
     set record [loop_record $values [file join $dir whole.rec] 0 $whole_cycles \
         [file join $dir whole_record.txt] {}]
     set start [lindex [open_loop_fit $values [file join $dir whole.rec] $ratio] 0]
@@ -120,12 +120,12 @@ if {$mode eq "whole"} {
 # step_lead after the first one on
 compile_logic $registers [file join $dir logic_settle.vvp] [oscillator [start_shift $start_error_ps]]
 set settle_run [start_deck settle [settle_deck [file join $dir logic_settle.vvp] [file join $dir settle.rec] \
-    [expr {$first_margin + $settle_cycles + 3}]]]
+    [expr {$first_margin + $settle_cycles + 5}]]]
 
 set step_ps [expr {10.0 * ceil($step_lsb * 2 * $stage_ps / 10.0)}]
 set step_shift [start_shift 0.0 $circuit_ps]
 set step_edge [expr {$open_first + $step_lead}]
-set step_total [expr {$first_margin + $step_lead + $step_cycles + 3}]
+set step_total [expr {$first_margin + $step_lead + $step_cycles + 5}]
 set plain_run [start_deck plain [loop_deck [file join $dir logic_runs.vvp] [file join $dir plain.rec] \
     $step_total $step_shift]]
 if {$jobs < 3} {
