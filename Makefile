@@ -25,7 +25,7 @@ $(VENV)/bin/activate: requirements.txt
 	@touch $@
 
 # the leaf schematics are written by their generators; only this target changes them
-GENERATED := bias outbuf dco divider gro_core tdc_arbiter tdc_sampler tdc_counter
+GENERATED := outbuf divider gro_core tdc_counter
 schematics:
 	python3 scripts/schematics/make.py $(GENERATED)
 
