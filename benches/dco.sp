@@ -119,7 +119,7 @@ while pass < 2
     let bit = bit + 1
   end
   reset
-  tran 10p $&stair_stop
+  tran 20p $&stair_stop
   let band = 0
   while band < 64
     let start = settle + band * segment + 2n
@@ -207,7 +207,7 @@ while run < 3
     let bit = bit + 1
   end
   reset
-  tran 10p 330n
+  tran 20p 330n
   if run = 0
     wrdata dco_carry255.txt v(out)
   end
@@ -230,7 +230,7 @@ while bit < 10
   let bit = bit + 1
 end
 reset
-tran 10p 90n
+tran 20p 90n
 wrdata dco_step.txt v(out)
 
 * code 512 after a 20 C temperature step
@@ -243,7 +243,7 @@ while bit < 10
 end
 reset
 option temp = $&step_temp
-tran 10p 60n
+tran 20p 60n
 wrdata dco_temp.txt v(out)
 
 * power at the band and code nearest 1.1 GHz, the code corrected once by a secant
@@ -264,7 +264,7 @@ while point < 2
   end
   reset
   option temp = $&base_temp
-  tran 10p 60n
+  tran 20p 60n
   let first = -1
   let ninth = -1
   let current = 1

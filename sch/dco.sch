@@ -78,7 +78,7 @@ C {capa.sym} 2400 420 0 0 {name=CW16 m=1 value=4f}
 C {lab_pin.sym} 2400 390 0 0 {name=l194 lab=follow}
 C {lab_pin.sym} 2400 450 0 0 {name=l195 lab=vss}
 T {fine dac reference} 700 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MPDAC L=3 W=1.26 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MPDAC L=3 W=1.26 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -800 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 720 -770 0 1 {name=l27 lab=ndac}

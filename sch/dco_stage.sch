@@ -32,12 +32,12 @@ C {lab_pin.sym} 20 -110 0 1 {name=l9 lab=out}
 C {lab_pin.sym} -20 -80 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 -50 0 1 {name=l11 lab=ve}
 C {lab_pin.sym} 20 -80 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MNE L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MNE L=0.15 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l13 lab=ve}
 C {lab_pin.sym} -20 80 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 20 110 0 1 {name=l15 lab=vn}
 C {lab_pin.sym} 20 80 0 1 {name=l16 lab=vss}
-T {twice wide, in series with MN in every stage so the three stages match} 60 60 0 0 0.2 0.2 {}
+T {three times MN, in series with it in every stage so the three stages match} 60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNS L=0.5 W=2 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l17 lab=vn}
 C {lab_pin.sym} -20 240 0 0 {name=l18 lab=nstarve}
@@ -122,13 +122,13 @@ C {lab_pin.sym} 1220 370 0 1 {name=l77 lab=bandp[5]}
 C {lab_pin.sym} 1180 400 0 0 {name=l78 lab=out}
 C {lab_pin.sym} 1220 430 0 1 {name=l79 lab=bandp[5]}
 C {lab_pin.sym} 1220 400 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MCFN L=0.5 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MCFN L=0.5 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 530 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 780 560 0 0 {name=l82 lab=out}
 C {lab_pin.sym} 820 590 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 560 0 1 {name=l84 lab=vss}
 T {fixed load, sets the band-0 frequency} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 560 0 0 {name=MCFP L=0.5 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 560 0 0 {name=MCFP L=0.5 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1180 560 0 0 {name=l86 lab=out}
 C {lab_pin.sym} 1220 590 0 1 {name=l87 lab=vdd}
