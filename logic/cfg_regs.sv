@@ -72,8 +72,6 @@ module cfg_regs (
   input  logic signed [15:0] offset_fixed_value,
   input  logic signed [15:0] offset_plain_value,
   input  logic signed [15:0] offset_vernier_value,
-  input  logic               trim_step_load,
-  input  logic signed [15:0] trim_step_value,
 
   // read back
   input  logic [9:0]         fine,
@@ -229,8 +227,6 @@ module cfg_regs (
         offset_plain   <= offset_plain_value;
         offset_vernier <= offset_vernier_value;
       end
-      if (trim_step_load)
-        vernier_trim_step <= trim_step_value;
 
       if (reg_write)
         case (reg_address)

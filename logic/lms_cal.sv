@@ -26,8 +26,6 @@ module lms_cal (
   output logic signed [15:0] offset_fixed_value,
   output logic signed [15:0] offset_plain_value,
   output logic signed [15:0] offset_vernier_value,
-  output logic               trim_step_load,
-  output logic signed [15:0] trim_step_value,
   output logic               trim_exhausted,
   output logic               gain_exhausted
 );
@@ -51,18 +49,24 @@ module lms_cal (
   // offset by r / 2^8 (r the residue in periods), a time constant of some hundreds of windows
   logic [25:0]        plain_acc, vernier_acc;
   logic signed [23:0] fixed_offset_acc, plain_offset_acc, vernier_offset_acc;
-  logic signed [25:0] correlation;
+  logic signed [25:0] correlation, vernier_correlation;
   logic signed [23:0] odd;
-  logic [6:0]         vernier_updates;
-  logic [1:0]         measure;
-  logic [15:0]        measure_start;
-  logic               measure_down;
+  logic [3:0]         vernier_updates;
 
-  localparam logic [1:0] MEASURE_WAIT = 2'd0;
-  localparam logic [1:0] MEASURE_STEP = 2'd1;
-  localparam logic [1:0] MEASURE_DONE = 2'd2;
+  // Vernier windows are few and lie within 40 ps, so the Vernier gain moves 256 times faster, about a
+  // dozen windows a time constant, with the residue limited to an eighth of a period against outliers.
+  // The mean of the Vernier residues is taken out first, because at some words every Vernier window
+  // has a prediction of the same sign, and a phase offset would then walk the gain.
+  logic signed [11:0] vernier_limited, vernier_residue;
+  logic signed [14:0] vernier_mean_acc;
+  logic signed [11:0] vernier_mean;
 
-  assign correlation = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
+  assign vernier_limited     = residue > 18'sd511 ? 12'sd511 : residue < -18'sd511 ? -12'sd511 : residue[11:0];
+  assign vernier_mean        = 12'(vernier_mean_acc >>> 3);
+  assign vernier_residue     = vernier_limited - vernier_mean;
+  assign correlation         = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
+  assign vernier_correlation = residue_prediction[19] ? 26'(vernier_residue) <<< 10
+                                                      : -(26'(vernier_residue) <<< 10);
   assign odd         = residue_negative ? -24'(residue) : 24'(residue);
 
   assign gain_plain_value     = plain_acc[25:10];
@@ -83,17 +87,12 @@ module lms_cal (
       vernier_offset_acc <= '0;
       trim_value         <= 3'd4;
       vernier_updates    <= '0;
-      measure            <= MEASURE_WAIT;
-      measure_start      <= '0;
-      measure_down       <= 1'b0;
+      vernier_mean_acc   <= '0;
       tdc_load           <= 1'b0;
-      trim_step_load     <= 1'b0;
-      trim_step_value    <= '0;
       trim_exhausted     <= 1'b0;
       gain_exhausted     <= 1'b0;
     end else begin
       tdc_load       <= 1'b0;
-      trim_step_load <= 1'b0;
 
       if (load) begin
         plain_acc          <= {gain_plain, 10'd0};
@@ -103,20 +102,22 @@ module lms_cal (
         vernier_offset_acc <= {offset_vernier, 8'd0};
         trim_value         <= trim;
         vernier_updates    <= '0;
-        measure            <= MEASURE_WAIT;
+        vernier_mean_acc   <= '0;
         trim_exhausted     <= 1'b0;
         gain_exhausted     <= 1'b0;
       end else if (enable && residue_valid) begin
         tdc_load <= 1'b1;
 
         // The fixed window's offset sets where the loop holds the phase, and a Vernier window reads that
-        // phase directly, so each Vernier residue moves the fixed offset against it.
+        // phase directly, so each Vernier residue moves the fixed offset against it, an eighth at a time.
+        // The fixed window spans two periods, so this also takes up most of a plain gain error.
         if (residue_mode == MODE_VERNIER) begin
           if (gain_enable)
-            vernier_acc <= vernier_acc + 26'(correlation);
+            vernier_acc <= vernier_acc + 26'(vernier_correlation);
           vernier_offset_acc <= vernier_offset_acc + odd;
-          fixed_offset_acc   <= fixed_offset_acc - (24'(residue) <<< 2);
-          vernier_updates    <= vernier_updates + 7'd1;
+          fixed_offset_acc   <= fixed_offset_acc - (24'(residue) <<< 5);
+          vernier_updates    <= vernier_updates + 4'd1;
+          vernier_mean_acc   <= vernier_mean_acc + 15'(vernier_residue);
         end else begin
           if (gain_enable)
             plain_acc <= plain_acc + 26'(correlation);
@@ -128,40 +129,28 @@ module lms_cal (
             || vernier_acc[25:24] == 2'b11 || vernier_acc[25:10] < 16'd16)
           gain_exhausted <= 1'b1;
 
-        // Every 128 Vernier windows (about two time constants of the Vernier gain): measure the trim
-        // step once, then keep the step inside its window. Without the gain estimate (integer mode)
-        // the trim is left alone.
-        if (gain_enable && residue_mode == MODE_VERNIER && vernier_updates == 7'd127) begin
-          case (measure)
-            MEASURE_WAIT: begin
-              measure       <= MEASURE_STEP;
-              measure_start <= vernier_acc[25:10];
-              measure_down  <= trim_value == 3'd7;
-              trim_value    <= trim_value == 3'd7 ? 3'd6 : trim_value + 3'd1;
+        // Every 16 Vernier windows: a Vernier step outside its window moves the trim one code, and at
+        // code 0 or 7 the trim is exhausted. The trim loads the slow ring, which plain windows count,
+        // so both gains move by VERNIER_TRIM_STEP. Without the gain estimate (integer mode) the trim
+        // is left alone.
+        if (gain_enable && residue_mode == MODE_VERNIER && vernier_updates == 4'd15) begin
+          if (vernier_acc[25:10] > step_high) begin
+            if (trim_value == 3'd0)
+              trim_exhausted <= 1'b1;
+            else begin
+              trim_value  <= trim_value - 3'd1;
+              vernier_acc <= vernier_acc - step_scaled;
+              plain_acc   <= plain_acc - step_scaled;
             end
-            MEASURE_STEP: begin
-              measure         <= MEASURE_DONE;
-              trim_step_load  <= 1'b1;
-              trim_step_value <= measure_down ? $signed(measure_start - vernier_acc[25:10])
-                                              : $signed(vernier_acc[25:10] - measure_start);
+          end else if (vernier_acc[25:10] < step_low) begin
+            if (trim_value == 3'd7)
+              trim_exhausted <= 1'b1;
+            else begin
+              trim_value  <= trim_value + 3'd1;
+              vernier_acc <= vernier_acc + step_scaled;
+              plain_acc   <= plain_acc + step_scaled;
             end
-            default:
-              if (vernier_acc[25:10] > step_high) begin
-                if (trim_value == 3'd0)
-                  trim_exhausted <= 1'b1;
-                else begin
-                  trim_value  <= trim_value - 3'd1;
-                  vernier_acc <= vernier_acc - step_scaled;
-                end
-              end else if (vernier_acc[25:10] < step_low) begin
-                if (trim_value == 3'd7)
-                  trim_exhausted <= 1'b1;
-                else begin
-                  trim_value  <= trim_value + 3'd1;
-                  vernier_acc <= vernier_acc + step_scaled;
-                end
-              end
-          endcase
+          end
         end
       end
     end

@@ -71,6 +71,21 @@ module tdc_decode (
       fixed_high    <= $signed(32'(sum16_48(ratio_times(16'd52429)) >> 16)) - (32'(offset_fixed) <<< 5);
     end
 
+  // A Vernier window stops both rings ten stages past the catch-up pair, so its zero is the kill reach
+  // at the Vernier gain plus OFFSET_VERNIER, and it follows the gain through the LMS and the trim.
+  localparam int KILL_STAGES = 10;
+
+  logic signed [19:0] kill_offset;
+  logic signed [15:0] vernier_zero;
+
+  assign kill_offset = $signed(20'((20'(gain_vernier) * 20'(KILL_STAGES) + 20'd8) >> 4)) + 20'(offset_vernier);
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      vernier_zero <= '0;
+    else
+      vernier_zero <= kill_offset > 20'sd32767 ? 16'sd32767 : kill_offset[15:0];
+
   // prediction pipeline: captured two windows ahead, then one window ahead
   logic signed [19:0] prediction_ahead, prediction_next, prediction_q;
   logic [15:0]        index_ahead, index_next, index_q, ref_count, ref_q;
@@ -105,10 +120,10 @@ module tdc_decode (
 
   assign plus_fixed      = 22'(prediction_ahead) + (22'(offset_fixed) <<< 5);
   assign plus_plain      = 22'(prediction_ahead) + (22'(offset_plain) <<< 5);
-  assign plus_vernier    = 22'(prediction_ahead) + (22'(offset_vernier) <<< 5);
+  assign plus_vernier    = 22'(prediction_ahead) + (22'(vernier_zero) <<< 5);
   assign minus_fixed     = 22'(prediction_ahead) - (22'(offset_fixed) <<< 5);
   assign minus_plain     = 22'(prediction_ahead) - (22'(offset_plain) <<< 5);
-  assign minus_vernier   = 22'(prediction_ahead) - (22'(offset_vernier) <<< 5);
+  assign minus_vernier   = 22'(prediction_ahead) - (22'(vernier_zero) <<< 5);
   assign bias_plus_next  = bias_plus_early;
   assign bias_minus_next = bias_minus_early;
 

@@ -71,10 +71,10 @@ module watgro_logic (
   logic [9:0]         search_fine, band_step_value;
   logic [8:0]         proportional_value, integral_value;
   logic [15:0]        fine_gain_value;
-  logic               tdc_load, trim_step_load;
+  logic               tdc_load;
   logic [2:0]         trim_value;
   logic [15:0]        gain_plain_value, gain_vernier_value;
-  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
+  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value;
   logic               filter_slower, filter_faster, wake_slower, wake_faster;
   logic               scale_load;
   logic [15:0]        gain_plain_scaled, gain_vernier_scaled;
@@ -97,7 +97,7 @@ module watgro_logic (
     .fine_gain_load, .fine_gain_value, .band_step_load, .band_step_value,
     .scale_load, .gain_plain_scaled, .gain_vernier_scaled, .offset_plain_scaled, .offset_vernier_scaled,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
-    .offset_fixed_value, .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
+    .offset_fixed_value, .offset_plain_value, .offset_vernier_value,
     .fine, .integrator (integrator[19:4]), .state, .fail_step, .lock, .lol, .cal_fail
   );
 
@@ -205,7 +205,7 @@ module watgro_logic (
     .ratio, .trim, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier, .vernier_trim_step,
     .residue, .residue_valid, .residue_prediction, .residue_negative, .residue_mode,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
-    .offset_fixed_value, .offset_plain_value, .offset_vernier_value, .trim_step_load, .trim_step_value,
+    .offset_fixed_value, .offset_plain_value, .offset_vernier_value,
     .trim_exhausted, .gain_exhausted
   );
 

@@ -13,6 +13,7 @@ RESIDUE_MAX = (1 << 17) - 1
 RESIDUE_MIN = -(1 << 17)
 LAP_STAGES = 18
 RING_POSITIONS = LAP_STAGES * 32
+KILL_STAGES = 10             # a Vernier window stops this many stages past the catch-up pair
 RESET_PATTERN = 0b010101010
 
 # band search
@@ -111,6 +112,11 @@ def window_count(position, previous):
     return difference + RING_POSITIONS if difference < 0 else difference % 1024
 
 
+def vernier_zero(offset, gain):
+    """Offset of a Vernier window: the kill reach at the Vernier gain plus OFFSET_VERNIER, 2^-12 period."""
+    return min(((gain * KILL_STAGES + 8) >> 4) + offset, 2 ** 15 - 1)
+
+
 def bias(prediction, offset, negative):
     """Prediction and offset of a window, 2^-17 DCO period."""
     return prediction - (offset << 5) if negative else prediction + (offset << 5)
@@ -156,7 +162,9 @@ class Registers:
         return self.gain_vernier if mode == MODE_VERNIER else self.gain_plain
 
     def offset(self, mode):
-        return {MODE_FIXED: self.offset_fixed, MODE_VERNIER: self.offset_vernier}.get(mode, self.offset_plain)
+        if mode == MODE_VERNIER:
+            return vernier_zero(self.offset_vernier, self.gain_vernier)
+        return self.offset_fixed if mode == MODE_FIXED else self.offset_plain
 
 
 @dataclass

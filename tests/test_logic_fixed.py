@@ -76,6 +76,17 @@ def test_residue_known_values_and_sign():
     assert lf.residue(0, False, 100, 3200, 0) == -100
 
 
+def test_vernier_zero_adds_the_kill_reach():
+    # a 10 ps step at 20.1 (667 / 2^16 period) over ten stages is 100 ps, 417 / 2^12 period
+    assert lf.vernier_zero(107, 667) == 524
+    assert lf.vernier_zero(-107, 667) == 310
+    assert lf.vernier_zero(32000, 49151) == 2 ** 15 - 1
+    registers = lf.Registers(0, 0, 5000, 667, 30, 40, 107)
+    assert registers.offset(lf.MODE_VERNIER) == 524
+    assert registers.offset(lf.MODE_FIXED) == 30
+    assert registers.offset(lf.MODE_SIGNED) == 40
+
+
 def test_residue_saturates():
     assert lf.residue(575, False, 65535, 0, 0) == lf.RESIDUE_MAX
     assert lf.residue(575, True, 65535, 0, 0) == lf.RESIDUE_MIN

@@ -2,8 +2,9 @@
 # DCO: the model bench's block measurements at tt on the first build's schematic DCO (band 20 at fine
 # code 503 for N.f 20.1, 93 kHz per LSB from codes 256 to 768, band step 1.46%, +275 ppm/C from 27 to
 # 47 C, fine-word pole 7.47 ns, start delay 516 ps), with the band ends of the first build's sign-off
-# run at tt (0.571 to 1.461 GHz). TDC: slow-ring stage 81.6 ps from that sign-off run, t_off 25 ps and
-# a kill eight stages on from the TDC design at tt. The rest are design values or assumptions, because
+# run at tt (0.571 to 1.461 GHz). TDC: slow-ring stage 81.6 ps from that sign-off run, t_off 25 ps from
+# the TDC design at tt, and a kill reach of ten stages, from the redesigned sampler (the mutex of pair j
+# stops cell j + 10 mod 9). The rest are design values or assumptions, because
 # no bench measures them yet: band bit errors, jitter, Vernier step and trim step, odd offset.
 
 [reference]
@@ -29,6 +30,6 @@ fast_stage_ps = 71.6
 vernier_step_ps = 10.0         # at the reset trim code
 trim_step_ps = 2.5             # Vernier step added by each trim code
 t_off_ps = 25.0
-kill_stages = 8
+kill_stages = 10             # kill reach of ten stages, from the redesigned sampler
 odd_offset_ps = 3.0            # left by the replica in signed plain mode, with the arbiter's sign
 range_ps = 9000.0

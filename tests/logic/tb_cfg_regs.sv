@@ -36,8 +36,7 @@ module tb_cfg_regs;
     .integral_value ('0), .fine_gain_load (1'b0), .fine_gain_value ('0), .band_step_load (1'b0),
     .band_step_value ('0), .scale_load (1'b0), .gain_plain_scaled ('0), .gain_vernier_scaled ('0),
     .offset_plain_scaled ('0), .offset_vernier_scaled ('0), .tdc_load (1'b0), .trim_value ('0), .gain_plain_value ('0), .gain_vernier_value ('0),
-    .offset_fixed_value ('0), .offset_plain_value ('0), .offset_vernier_value ('0), .trim_step_load (1'b0),
-    .trim_step_value ('0),
+    .offset_fixed_value ('0), .offset_plain_value ('0), .offset_vernier_value ('0),
     .fine (10'd300), .integrator (16'd1234), .state (4'd3), .fail_step (4'd0), .lock (1'b1), .lol (1'b0),
     .cal_fail (1'b0)
   );

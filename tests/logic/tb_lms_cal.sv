@@ -14,10 +14,10 @@ module tb_lms_cal;
   logic signed [19:0] residue_prediction = '0;
   logic [1:0]         residue_mode = 2'd2;
 
-  logic               tdc_load, trim_step_load, trim_exhausted, gain_exhausted;
+  logic               tdc_load, trim_exhausted, gain_exhausted;
   logic [2:0]         trim_value;
   logic [15:0]        gain_plain_value, gain_vernier_value;
-  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value, trim_step_value;
+  logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value;
 
   lms_cal dut (
     .ref_clk, .rst_n, .load, .enable, .gain_enable (1'b1), .ratio (21'(RATIO)), .trim,
@@ -26,7 +26,7 @@ module tb_lms_cal;
     .vernier_trim_step (16'sd79), .residue, .residue_valid, .residue_prediction, .residue_negative,
     .residue_mode, .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value, .offset_fixed_value,
     .offset_plain_value,
-    .offset_vernier_value, .trim_step_load, .trim_step_value, .trim_exhausted, .gain_exhausted
+    .offset_vernier_value, .trim_exhausted, .gain_exhausted
   );
 
   initial forever #10000 ref_clk = !ref_clk;
@@ -55,9 +55,9 @@ module tb_lms_cal;
     windows(400, 2'd2, -40);
     check(gain_plain_value > 16'd5269, $sformatf("plain gain %0d after a residue against the prediction", gain_plain_value));
 
-    // A Vernier step of 1400 / 2^16 periods is 21 ps at 20.1, above the window. The first 128 Vernier
-    // windows measure the trim step, then the trim walks down and runs out at code 0.
-    windows(128 * 8, 2'd1, 0);
+    // A Vernier step of 1400 / 2^16 periods is 21 ps at 20.1, above the window. The trim walks down a
+    // code every 16 Vernier windows and runs out at code 0.
+    windows(16 * 5, 2'd1, 0);
     check(trim_exhausted === 1'b1 && trim_value === 3'd0, $sformatf("trim exhausted at code %0d", trim_value));
     check(!gain_exhausted, "gains in range");
 

@@ -29,7 +29,7 @@ class TdcParameters:
     vernier_step_ps: float = 10.0
     trim_step_ps: float = 2.5
     t_off_ps: float = 25.0
-    kill_stages: int = 8
+    kill_stages: int = 10
     odd_offset_ps: float = 0.0
     range_ps: float = 9000.0
 

@@ -115,7 +115,7 @@ def test_mean_absolute_deviation():
 def test_case_file_loads():
     parameters = plant.load_parameters(CASES / "logic_plant_tt.toml")
     assert parameters.reference_period_ps == pytest.approx(20000.0)
-    assert parameters.tdc.kill_stages == 8
+    assert parameters.tdc.kill_stages == 10
 
 
 @pytest.mark.parametrize("text, message", [
