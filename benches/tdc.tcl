@@ -61,10 +61,11 @@ if {[llength $argv]} {
 } else {
     set plans {trim vernier plain order wide spread}
 }
-set windows [lmap plan $plans {expr {$plan in {vernier wide spread order}}}]
-if {"threshold" ni $plans && 1 in $windows} {
+set windowed [lmap plan $plans {expr {$plan in {vernier wide spread order}}}]
+if {"threshold" ni $plans && 1 in $windowed} {
     set plans [linsert $plans 0 threshold]
 }
+
 # every plan runs even after one has failed, so that the log holds all that could be measured
 set failed 0
 foreach plan $plans {
