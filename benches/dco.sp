@@ -1,6 +1,6 @@
 dco bench: bands at both fine ends, fine word statics, toggles across the major carries, step response, temperature step and power
 
-.param edge=80p segment=8n settle=40n
+.param edge=80p segment=9n settle=40n
 .param stair=0 hb0=0 hb1=0 hb2=0 hb3=0 hb4=0 hb5=0
 .param fa0=0 fa1=0 fa2=0 fa3=0 fa4=0 fa5=0 fa6=0 fa7=0 fa8=0 fa9=0
 .param fb0=0 fb1=0 fb2=0 fb3=0 fb4=0 fb5=0 fb6=0 fb7=0 fb8=0 fb9=0
@@ -8,7 +8,7 @@ dco bench: bands at both fine ends, fine word statics, toggles across the major 
 .csparam vhigh={vdd}
 .csparam segment={segment}
 .csparam settle={settle}
-.csparam stair_stop={settle+64*segment}
+.csparam stair_stop={settle+64*segment+3n}
 
 * bias and dco on their own supplies, so the dco power excludes the bias
 vbias vdd_bias 0 {vdd}
@@ -122,7 +122,7 @@ while pass < 2
   tran 20p $&stair_stop
   let band = 0
   while band < 64
-    let start = settle + band * segment + 2n
+    let start = settle + band * segment + 1.5n
     let stop = settle + (band + 1) * segment
     let first = -1
     let third = -1
