@@ -45,28 +45,35 @@ module lms_cal (
       step_high <= 16'((32'(ratio) * 32'd75) >> 17);
     end
 
-  // gains carry 10 extra fraction bits and offsets 8; one window moves a gain by r / 2^12 and an
-  // offset by r / 2^8 (r the residue in periods), a time constant of some hundreds of windows
+  // gains carry 10 extra fraction bits and offsets 8; one window moves the plain gain by r / 2^12
+  // and an offset by r / 2^8 (r the residue in periods), a time constant of some hundreds of windows
   logic [25:0]        plain_acc, vernier_acc;
   logic signed [23:0] fixed_offset_acc, plain_offset_acc, vernier_offset_acc;
   logic signed [25:0] correlation, vernier_correlation;
   logic signed [23:0] odd;
   logic [3:0]         vernier_updates;
 
-  // Vernier windows are few and lie within 40 ps, so the Vernier gain moves 256 times faster, about a
-  // dozen windows a time constant, with the residue limited to an eighth of a period against outliers.
-  // The mean of the Vernier residues is taken out first, because at some words every Vernier window
-  // has a prediction of the same sign, and a phase offset would then walk the gain.
+  // Vernier windows are few and lie within 40 ps, so one moves the Vernier gain by r / 2^5, some 25
+  // windows a time constant, with the residue limited to 1/32 period against outliers. At some words
+  // every Vernier window has nearly the same prediction, which says nothing of the gain, so the
+  // residue and the prediction are taken about their means over 8 windows, and only a window whose
+  // prediction lies 1/128 period or more from the mean moves the gain and counts to the trim.
   logic signed [11:0] vernier_limited, vernier_residue;
   logic signed [14:0] vernier_mean_acc;
   logic signed [11:0] vernier_mean;
+  logic signed [22:0] prediction_mean_acc;
+  logic signed [19:0] prediction_mean, prediction_spread;
+  logic               informative;
 
-  assign vernier_limited     = residue > 18'sd511 ? 12'sd511 : residue < -18'sd511 ? -12'sd511 : residue[11:0];
+  assign vernier_limited     = residue > 18'sd127 ? 12'sd127 : residue < -18'sd127 ? -12'sd127 : residue[11:0];
   assign vernier_mean        = 12'(vernier_mean_acc >>> 3);
   assign vernier_residue     = vernier_limited - vernier_mean;
+  assign prediction_mean     = 20'(prediction_mean_acc >>> 3);
+  assign prediction_spread   = residue_prediction - prediction_mean;
+  assign informative         = prediction_spread >= 20'sd1024 || prediction_spread <= -20'sd1024;
   assign correlation         = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
-  assign vernier_correlation = residue_prediction[19] ? 26'(vernier_residue) <<< 10
-                                                      : -(26'(vernier_residue) <<< 10);
+  assign vernier_correlation = prediction_spread[19] ? 26'(vernier_residue) <<< 9
+                                                     : -(26'(vernier_residue) <<< 9);
   assign odd         = residue_negative ? -24'(residue) : 24'(residue);
 
   assign gain_plain_value     = plain_acc[25:10];
@@ -88,6 +95,7 @@ module lms_cal (
       trim_value         <= 3'd4;
       vernier_updates    <= '0;
       vernier_mean_acc   <= '0;
+      prediction_mean_acc <= '0;
       tdc_load           <= 1'b0;
       trim_exhausted     <= 1'b0;
       gain_exhausted     <= 1'b0;
@@ -103,6 +111,7 @@ module lms_cal (
         trim_value         <= trim;
         vernier_updates    <= '0;
         vernier_mean_acc   <= '0;
+        prediction_mean_acc <= '0;
         trim_exhausted     <= 1'b0;
         gain_exhausted     <= 1'b0;
       end else if (enable && residue_valid) begin
@@ -112,12 +121,14 @@ module lms_cal (
         // phase directly, so each Vernier residue moves the fixed offset against it, an eighth at a time.
         // The fixed window spans two periods, so this also takes up most of a plain gain error.
         if (residue_mode == MODE_VERNIER) begin
-          if (gain_enable)
-            vernier_acc <= vernier_acc + 26'(vernier_correlation);
-          vernier_offset_acc <= vernier_offset_acc + odd;
-          fixed_offset_acc   <= fixed_offset_acc - (24'(residue) <<< 5);
-          vernier_updates    <= vernier_updates + 4'd1;
-          vernier_mean_acc   <= vernier_mean_acc + 15'(vernier_residue);
+          if (gain_enable && informative) begin
+            vernier_acc     <= vernier_acc + 26'(vernier_correlation);
+            vernier_updates <= vernier_updates + 4'd1;
+          end
+          vernier_offset_acc  <= vernier_offset_acc + odd;
+          fixed_offset_acc    <= fixed_offset_acc - (24'(residue) <<< 5);
+          vernier_mean_acc    <= vernier_mean_acc + 15'(vernier_residue);
+          prediction_mean_acc <= prediction_mean_acc + 23'(prediction_spread);
         end else begin
           if (gain_enable)
             plain_acc <= plain_acc + 26'(correlation);
@@ -133,7 +144,7 @@ module lms_cal (
         // code 0 or 7 the trim is exhausted. The trim loads the slow ring, which plain windows count,
         // so both gains move by VERNIER_TRIM_STEP. Without the gain estimate (integer mode) the trim
         // is left alone.
-        if (gain_enable && residue_mode == MODE_VERNIER && vernier_updates == 4'd15) begin
+        if (gain_enable && informative && residue_mode == MODE_VERNIER && vernier_updates == 4'd15) begin
           if (vernier_acc[25:10] > step_high) begin
             if (trim_value == 3'd0)
               trim_exhausted <= 1'b1;
