@@ -8,6 +8,11 @@ from .waveform import crossings
 DATA_FILE = "divider.dat"
 BITS = ("v(mod4)", "v(mod3)", "v(mod2)", "v(mod1)", "v(mod0)")
 COLUMNS = ("time", "v(clk)", "v(en)") + BITS + ("v(out)", "v(out_late)", "i(vdut)")
+REACH_FILE = "divider_reach.dat"
+REACH_BITS = tuple(bit.replace("v(", "v(reach_") for bit in BITS)
+REACH_COLUMNS = ("time", "v(reach_clk)", "v(reach_en)") + REACH_BITS + ("v(reach_out)",)
+# the moduli that band search and the modulator use
+REACH_MODULI = range(14, 25)
 
 # a pulse or stop edge can follow en falling by this many clk periods at most
 STOP_LATENCY_PERIODS = 3
@@ -17,14 +22,14 @@ MOD_CHANGE_WINDOW = (0.3e-9, 2e-9)
 POWER_CLOCK_HZ = 1.1e9
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     with open(path) as handle:
         names = handle.readline().split()
         rows = np.array(handle.read().split(), dtype=float)
     if not names or rows.size == 0 or rows.size % len(names) or not np.all(np.isfinite(rows)):
         raise ValueError(f"{path}: no data, ragged rows or values that are not finite")
     table = dict(zip(names, rows.reshape(-1, len(names)).T))
-    missing = [name for name in COLUMNS if name not in table]
+    missing = [name for name in columns if name not in table]
     if missing:
         raise ValueError(f"{path}: missing columns {missing}")
     if np.any(np.diff(table["time"]) < 0):
@@ -209,11 +214,51 @@ def measure(table, vdd):
     }
 
 
+def measure_reach(table, vdd):
+    """Periods that differ from their modulus while the dco clocks the divider, and the clock frequency."""
+    time = table["time"]
+    half = vdd / 2
+    clk_rises = crossings(time, table["v(reach_clk)"], half)
+    out_rises = crossings(time, table["v(reach_out)"], half)
+    enable = table["v(reach_en)"]
+    en_rises = crossings(time, enable, half, rising=True)
+    if enable[0] > half:
+        start = time[0]
+    elif en_rises.size:
+        start = en_rises[0]
+    else:
+        raise ValueError("the divider clocked by the dco was never enabled")
+    en_falls = crossings(time, enable, half, rising=False)
+    en_falls = en_falls[en_falls > start]
+    stop = en_falls[0] if en_falls.size else time[-1]
+
+    edges = out_rises[(out_rises > start) & (out_rises < stop)]
+    if edges.size < 2 * len(REACH_MODULI):
+        raise ValueError(f"only {edges.size} divider periods from the dco")
+    modulus = sample_word(time, [table[bit] for bit in REACH_BITS], edges, vdd)
+    missing = sorted(set(REACH_MODULI) - set(modulus[:-1].tolist()))
+    if missing:
+        raise ValueError(f"moduli {missing} were not run from the dco")
+    counts = count_in(clk_rises, edges[:-1], edges[1:])
+    inside = clk_rises[(clk_rises > edges[0]) & (clk_rises < edges[-1])]
+    return {
+        "reach_errors": int(np.sum(counts != modulus[:-1])),
+        "reach_periods": int(counts.size),
+        "reach_ghz": float(1 / np.median(np.diff(inside)) / 1e9),
+    }
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = measure(read_table(os.path.join(folder, DATA_FILE)), vdd)
-    print(f"modulus_errors = {figures['modulus_errors']}")
+    reach = measure_reach(read_table(os.path.join(folder, REACH_FILE), REACH_COLUMNS), vdd)
+
+    # the row holds the divider to its modulus wherever band search can drive it
+    print(f"modulus_errors = {figures['modulus_errors'] + reach['reach_errors']}")
+    print(f"reach_errors = {reach['reach_errors']}")
+    print(f"reach_periods = {reach['reach_periods']}")
+    print(f"reach_ghz = {reach['reach_ghz']:.3f}")
     print(f"runt_pulses = {figures['runt_pulses']}")
     print(f"periods_checked = {figures['periods_checked']}")
     print(f"late_errors = {figures['late_errors']}")

@@ -206,3 +206,44 @@ def test_mod_changed_too_soon_fails():
     table["v(mod0)"] = np.concatenate([late["v(mod0)"][shift:], np.full(shift, late["v(mod0)"][-1])])
     with pytest.raises(ValueError):
         divider.measure(table, VDD)
+
+
+def reach_table(periods, moduli, en_low=()):
+    table = synth(edges_from(periods), moduli, en_low=en_low)
+    reach = {"time": table["time"], "v(reach_clk)": table["v(clk)"], "v(reach_en)": table["v(en)"],
+             "v(reach_out)": table["v(out)"]}
+    for bit, name in zip(divider.BITS, divider.REACH_BITS):
+        reach[name] = table[bit]
+    return reach
+
+
+def reach_run():
+    moduli = [m for m in divider.REACH_MODULI for _ in range(2)] + [19, 24, 14]
+    return moduli[:-1], moduli
+
+
+def test_reach_clean_run():
+    periods, moduli = reach_run()
+    figures = divider.measure_reach(reach_table(periods, moduli), VDD)
+    assert figures["reach_errors"] == 0
+    assert figures["reach_periods"] == len(moduli) - 1
+    assert figures["reach_ghz"] == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("index", [0, 21])
+def test_reach_wrong_period_is_counted(index):
+    periods, moduli = reach_run()
+    periods = list(periods)
+    periods[index] += 1
+    assert divider.measure_reach(reach_table(periods, moduli), VDD)["reach_errors"] == 1
+
+
+def test_reach_missing_modulus_or_no_enable_fails():
+    periods, moduli = reach_run()
+    short = [m for m in moduli if m != 17]
+    with pytest.raises(ValueError):
+        divider.measure_reach(reach_table(short[:-1], short), VDD)
+    table = reach_table(periods, moduli)
+    table["v(reach_en)"] = np.zeros(table["time"].size)
+    with pytest.raises(ValueError):
+        divider.measure_reach(table, VDD)

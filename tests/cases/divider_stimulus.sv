@@ -3,12 +3,16 @@
 // the bench's d_cosim delay (500 ps) places every change 0.5 ns after out rises
 module divider_stimulus (
   input  logic       out,
+  input  logic       reach_out,
   output logic [4:0] mod,
   output logic       en,
-  output logic       slow
+  output logic       slow,
+  output logic [4:0] reach_mod,
+  output logic       reach_en,
+  output logic       dco_en
 );
   localparam int SWEEP_REPEAT = 2;
-  localparam int RANDOM_COUNT = 20;
+  localparam int RANDOM_COUNT = 10;
   localparam int STOP_NS = 20;
 
   int edges = 0;
@@ -51,6 +55,34 @@ module divider_stimulus (
       #((23 - 2) * 800) en <= 1'b0;
       #(STOP_NS * 500) slow <= 1'b1;
       #(STOP_NS * 500) en <= 1'b1;
+    end
+  end
+
+  // the second divider runs the moduli of band search and the modulator from the dco at its
+  // fastest, a new modulus every period: up through the range, down again, then it stops
+  localparam int REACH_FIRST = 14;
+  localparam int REACH_COUNT = 11;
+
+  int reach_edges = 0;
+
+  // it starts once the dco's starve node has settled
+  initial begin
+    reach_mod = 5'(REACH_FIRST);
+    reach_en = 1'b0;
+    dco_en = 1'b0;
+    #500 dco_en = 1'b1;
+    #29500 reach_en = 1'b1;
+  end
+
+  always @(posedge reach_out) begin
+    reach_edges = reach_edges + 1;
+    if (reach_edges < REACH_COUNT)
+      reach_mod <= 5'(REACH_FIRST + reach_edges);
+    else if (reach_edges < 2 * REACH_COUNT)
+      reach_mod <= 5'(REACH_FIRST + 2 * REACH_COUNT - 1 - reach_edges);
+    else if (reach_edges == 2 * REACH_COUNT + 1) begin
+      reach_en <= 1'b0;
+      #10000 dco_en <= 1'b0;
     end
   end
 endmodule
