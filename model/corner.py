@@ -90,9 +90,10 @@ class Corner:
         """The loop at a word, with the fine gain scaled to its frequency."""
         ratio = self.ratio if ratio is None else ratio
         v = self.values
+        delay = LOGIC_DELAY + v.get("fine_lag_ns", [0.0])[0] * 1e-9 * self.f_ref
         base = LoopParams(
             f_ref=self.f_ref, ratio=ratio, kdco=self.kdco * ratio / self.ratio,
-            plain_lsb_ps=v["plain_lsb_ps"][0], delay=LOGIC_DELAY + v.get("fine_lag_ns", [0.0])[0] * 1e-9 * self.f_ref,
+            plain_lsb_ps=v["plain_lsb_ps"][0], delay=delay,
             fine_pole_ns=v["fine_pole_ns"][0], stages_per_lsb=1, fixed_point=True,
             realign_credit=REALIGN_CREDIT,
             kp=1.0, ki=1.0, a=self.constants.pole, vernier=True,
