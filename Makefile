@@ -10,7 +10,7 @@ NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCHEMATICS))
 LOGIC := $(wildcard logic/*.sv)
 LOGIC_TESTS := $(patsubst tests/logic/%.sv,%,$(wildcard tests/logic/tb_*.sv))
 
-.PHONY: all venv netlist schematics logic test test-logic logic-bench synth test-python signoff lock clean
+.PHONY: all venv netlist schematics logic test test-logic logic-bench synth test-python signoff lock loop-corners clean
 
 all: netlist logic
 
@@ -69,10 +69,15 @@ signoff: netlist
 
 test: test-python test-logic signoff
 
-# the typical-corner lock on transistors, with its lock-transient plot
+# the whole transistor loop at tt, with its lock-transient plot (outside CI, about an hour)
 lock: netlist
-	signoff sim signoff/watgro.toml loop --corner tt
-	PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	signoff sim benches/lock.toml loop --corner tt
+	PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# the loop bench's two runs at the corners that CI leaves out (about 45 minutes each)
+loop-corners: netlist
+	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ss_hot
+	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ff_cold
 
 clean:
 	rm -rf build

@@ -16,6 +16,13 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 
+# the two runs cost about 80 core-minutes a corner, so a sign-off run takes them at tt alone and
+# `make loop-corners` runs the other corners outside CI
+if {$mode eq "loop" && $corner ne "tt" && ![info exists env(LOOP_ALL_CORNERS)]} {
+    puts stderr "loop: the two runs at $corner run outside CI (make loop-corners), because CI's time cannot hold them"
+    exit 1
+}
+
 # frequency plan; the modulator's input carries a constant 17th bit of one
 set f_ref 50e6
 set t_ref [expr {1.0 / $f_ref}]

@@ -11,7 +11,7 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 # each window plan runs in a folder of its own, with the corner's header and cells after the deck's title
-proc run_plan {plan deck} {
+proc write_plan {plan deck} {
     global root dir vdd env
     set folder [file join $dir $plan]
     file mkdir $folder
@@ -26,12 +26,23 @@ proc run_plan {plan deck} {
     if {$plan ne "threshold" && [catch {exec python3 -m measure.tdc stimulus $plan $vdd > [file join $folder tdc_stimulus.sp]} message]} {
         error "no stimulus for $plan: $message"
     }
+}
 
-    set log [file join $folder $deck.log]
+# ngspice starts in the plan's folder; closing the pipe waits for it and reports its exit
+proc start_plan {plan deck} {
+    global root dir
+    set folder [file join $dir $plan]
     cd $folder
-    set failed [catch {exec ngspice -b $deck.sp > $log 2>@1} message]
+    set channel [open "|ngspice -b $deck.sp >& $deck.log" w]
     cd $root
-    if {$failed} {
+    return $channel
+}
+
+proc finish_plan {plan deck channel} {
+    global root dir
+    set folder [file join $dir $plan]
+    set log [file join $folder $deck.log]
+    if {[catch {close $channel} message]} {
         error "ngspice failed on $plan ($message); see $log"
     }
     set in [open $log r]
@@ -43,8 +54,11 @@ proc run_plan {plan deck} {
             error "$plan: [string trim $line]; see $log"
         }
     }
+}
 
-    if {[catch {exec python3 -m measure.tdc $plan $folder 2>@1} figures]} {
+proc measure_plan {plan} {
+    global dir
+    if {[catch {exec python3 -m measure.tdc $plan [file join $dir $plan] 2>@1} figures]} {
         error "$plan: $figures"
     }
     puts $figures
@@ -66,13 +80,48 @@ if {"threshold" ni $plans && 1 in $windowed} {
     set plans [linsert $plans 0 threshold]
 }
 
-# every plan runs even after one has failed, so that the log holds all that could be measured
+# every plan runs even after one has failed, so that the log holds all that could be measured;
+# up to three decks run at once, which keeps the slow corner's plans inside the bench's time
 set failed 0
+set ready {}
 foreach plan $plans {
     if {![dict exists $decks $plan]} {
         puts stderr "tdc: no window plan $plan"
         set failed 1
-    } elseif {[catch {run_plan $plan [dict get $decks $plan]} message]} {
+    } elseif {[catch {write_plan $plan [dict get $decks $plan]} message]} {
+        puts stderr "tdc: $message"
+        set failed 1
+    } else {
+        lappend ready $plan
+    }
+}
+
+set running {}
+set simulated {}
+foreach plan $ready {
+    if {[llength $running] == 6} {
+        set running [lassign $running oldest channel]
+        if {[catch {finish_plan $oldest [dict get $decks $oldest] $channel} message]} {
+            puts stderr "tdc: $message"
+            set failed 1
+        } else {
+            lappend simulated $oldest
+        }
+    }
+    lappend running $plan [start_plan $plan [dict get $decks $plan]]
+}
+foreach {plan channel} $running {
+    if {[catch {finish_plan $plan [dict get $decks $plan] $channel} message]} {
+        puts stderr "tdc: $message"
+        set failed 1
+    } else {
+        lappend simulated $plan
+    }
+}
+
+# thresholds first, since the Vernier plans' kill margins read them
+foreach plan [lsort -command {apply {{a b} {expr {($b eq "threshold") - ($a eq "threshold")}}}} $simulated] {
+    if {[catch {measure_plan $plan} message]} {
         puts stderr "tdc: $message"
         set failed 1
     }

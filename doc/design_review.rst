@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and calculation against the specification and its limits. Each finding below has a failing case that was worked through step by step, its severity, the fix (or the reason for none) and the test or run that covers it. Findings 1 to 11 come from the first review, A1 to A5 from the second. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/watgro.toml unless it says otherwise, and every figure is from the schematic.
+The plan was reviewed twice before and during the first build, and the first closed loop and the plan revised after it were reviewed once each, by reading and calculation against the specification and its limits and by short runs of the project's own decks. Each finding below has a failing case that was worked through step by step, its severity, the fix (or the reason for none) and the test or run that covers it. Findings 1 to 11 come from the first review of the plan and A1 to A5 from the second. B1 to B12 come from the review of the first closed loop, and C1 to C5 from the review of the plan as revised after it. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/watgro.toml unless it says otherwise, and every figure is from the schematic.
 
 Findings of the first review
 ----------------------------
@@ -107,4 +107,4 @@ Findings of the second review
      - The plan's ``loop.step_mismatch_pct`` divides the rms difference over 40 cycles by the full 200 ps. A model decaying as exp(-k/4) against transistors decaying as exp(-k/8) gives 13% and passes the 20% limit, so a twofold error in DCO or TDC gain could ship.
      - high
      - The rms difference is divided by the rms of the model's own response over the same 40 cycles.
-     - Fixed in measure/loop.py; its tests give 52% for that case (and show 13% for the plan's normalisation). The sign-off run at tt gives 72% (105% in an earlier run), a miss listed in signoff/pending: the loop started about 850 kHz fast, not the 43 kHz the model was given, and settles about 120 ps below the model.
+     - Fixed in measure/loop.py; its tests give 52% for that case (and show 13% for the plan's normalisation). The first sign-off run at tt gave 72%, which was put down to a dynamic DCO. The review of the first loop found the cause (B3, the fine DAC pumping charge from the starve node, which ran the DCO 1.23 MHz fast with a moving word) and found that ten cycles started in lock measure the start state, not the loop (C5). The figure is now taken from the difference of two ten-cycle runs from one state, on the current-steering DAC.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first loop is kept here with its cause and fix. The runs named are schematic runs at the corner given.
+Each failure met while building the first loop and the second build is kept here with its cause and fix. The runs named are schematic runs at the corner given.
 
 Loop and benches
 ----------------
@@ -39,7 +39,7 @@ Loop and benches
      - The bench's time-out is 90 minutes. The deck of that run was run alone with ngspice to read the loop back.
    * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt (72% in the later sign-off run).
      - The TDC's readings agree with the edges at the transistor nodes to 20 ps (37 ps rms, about its LSB). The fine word settles 9 LSB below its preset, so the closed loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path (its zero near 0.2 MHz) still holds that error as a phase offset. A longer open-loop run (16 cycles, outside CI) holds its frequency to ±40 kHz, so the DCO does not drift there, and the DCO alone has a static gain of 94 kHz per LSB near the preset with a step of 1.75 LSB from 511 to 512. The closed loop needs code 508 where the open-loop run and the static gain give 517, so the DCO runs faster when its fine word moves every cycle than the static codes say. Its bias lines settle over about 20 ns after a fine step, about one reference cycle.
-     - Open. The DCO's response to a moving fine word must be measured (a fine word stepped every reference cycle at the corner) and given to the model, or the starve bias lines made to settle within a fraction of a cycle.
+     - The cause was found later: the fine DAC pumped charge from the starve node (see the DCO section of the second build). The DAC now steers each cell's current to the starve node or to a dummy node held at its voltage, and the ten-cycle comparison with the model takes the difference of two runs from one state.
 
 DCO
 ---
@@ -155,3 +155,131 @@ Logic and model
    * - The plan's gains (kp 150, ki 9.42) gave 3.5 to 4.2 MHz and up to 3.5 dB of peaking in the model.
      - ``kp`` set from the crossover ignores the 8 MHz pole and the loop delay of 1.5 reference cycles.
      - The loop bench takes the gains from the model for 2 MHz at the measured fine-word gain and delay.
+
+Second build: TDC
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A NAND mutex on the ring node levels set the kill flop in every window, at the first pair whose nodes were high.
+     - A NAND mutex compares rising edges only. A pair whose nodes start high hands its held grant to the fast side as soon as the slow node falls.
+     - A second mutex compares falling edges, and a polarity latch a pair (the slow node's level while the slow enable is low) arms only the mutex whose inputs both start low.
+   * - The falling compare fired with the slow node 13 ps ahead.
+     - It used the phase taps, and the slow tap also drives the counter and both realignment drivers, so it lags the fast tap.
+     - The falling mutex sits behind its own pair of equal inverters on the ring nodes.
+   * - The mutex filter took about 110 ps to follow the decision with the schematic's 2 fF wire loads.
+     - The filter output was fed from the mutex node through the weak cross-coupled pull-up.
+     - Cross-coupled pull-ups of 2 µm, the filter at 1.68 µm, and ``killb`` made the kill flop's own node.
+   * - A kill eight stages on came too late at tt.
+     - The whole path from the fast edge to the run device measured 320 to 520 ps, above the seven fast stages (about 510 ps) that eight stages leave.
+     - The kill acts ten stages on (cell j+1 on the next lap), nine fast stages (about 670 ps at tt). Decode removes ten stages.
+   * - The arbiter's lagging path was 33 ps slower than the leading one before any ``t_off`` capacitor.
+     - The NAND2 that forms ``lag_b`` had twice the load and half the pull-down of the NOR2 that forms ``lead_b``.
+     - The NAND2's NMOS is 6.72 µm, and ``t_off`` comes from a 0.7 µm by 0.5 µm MOS capacitor alone.
+   * - A killed cell's output moved 0.32 V when its input switched.
+     - Charge sharing with the node between its run device and its inner transistor.
+     - Two-finger run and inner devices with the shared drain on that node, which took the move to about 0.15 V.
+   * - The free-running trim ramp gave steps that were not monotonic in the code (8.96 ps at code 2, 7.97 ps at code 3 at tt).
+     - The rings pull on each other through the sampler's mutex loads, so the fast ring's period moved between 1512 and 1530 ps from one trim segment to the next.
+     - Each trim code gets its own segment in which both rings are reset and started together, so the pull runs the same course at every code.
+   * - One plain window read 288 stages off.
+     - The ripple counter's top lap bit had not settled 2.5 ns after the lagging edge.
+     - The read comes 4 ns after the later input edge.
+   * - Every second Vernier window at 0 ps started no ring in 5.5 ns windows at tt.
+     - The kills cleared only about 3 ns after the catch, after the next ``ref`` edge.
+     - Vernier windows are 7 ns at tt and 8.75 ns at the slow corners, from the kills' measured clear time.
+
+Second build: DCO and bias
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fine word alternating 508 and 512 every 20 ns ran the DCO 1.23 MHz (13 LSB) above the mean of its two static codes at tt.
+     - Each switched-off DAC cell let its drain fall to 0 V, and switching it on recharged it from ``pstarve``, which dropped 14 mV and recovered with a 7 ns time constant.
+     - Current-steering cells: each cell's current goes to ``pstarve`` or to a dummy node held at its voltage, with the upper bits thermometer-coded.
+   * - A passive dummy node sat up to 86 mV from ``pstarve`` at the fine word's ends.
+     - The dummy diode and the ``pstarve`` diode carry complementary currents.
+     - A follower with a replica holds the dummy node at ``pstarve``.
+   * - The fine word toggled across 767 and 768 ran the DCO 3 LSB slow.
+     - With the cell weight set by the subcircuit multiplier, the switches were scaled with the weight, and the channel charge of 46 unit switches changed at the carry.
+     - The weight is a parameter of the current source only, and every switch is one unit.
+   * - The start-up bypass of the bias filter stayed on for good, which defeated the filter while start-up was met.
+     - The current comparator used an NMOS narrower than 2 µm, whose narrow-width shift moved its threshold.
+     - Wider comparator devices and two inverters. The bias bench prints the bypass gate's voltage, so a bypass left on shows.
+   * - The DCO bench's temperature step ran at -253 °C.
+     - Loop variables made in the first transient's plot vanished after ``reset``.
+     - Every variable is made before the first transient.
+   * - At ss_hot the first current-steering DCO reached only 1.106 GHz and its band overlap was 2.47%.
+     - The series enable device in every stage cost about 8% of speed, and the fine range was 4.6% there.
+     - Half the fixed stage load, a wider enable device and a 1.33 times larger DAC reference.
+   * - The bias filter took only 1.2 to 2 dB off the DCO's phase noise at 1 MHz.
+     - Its corner (about 350 kHz) is above most of the 100 kHz to 1 MHz band that sets the jitter, and the starve mirrors and the ``nstarve`` diode, which it does not reach, hold most of the flicker noise.
+     - Open. The jitter row is listed in signoff/pending.
+   * - The phase-noise estimate read the ISF's DC term biased.
+     - A slow drift of the DCO's frequency after start-up added about 0.12 ps to every kick's measured delay when the quiet windows were compared by their medians.
+     - The delay is taken as the step between two fitted lines with one shared slope, and the ISF as a least-squares Fourier series.
+
+Second build: divider and loop
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A second d_cosim instance in one ngspice run reported no ports, or crashed ngspice.
+     - Icarus's runtime runs one simulation a process.
+     - The divider bench's two stimuli are one module, and the loop bench's behavioural DCO and divider and the logic are one Verilog top in one d_cosim instance.
+   * - The first ten-cycle transistor runs started 1.75 to 2.9 ns out of lock.
+     - The divider's modulus register has no reset and loads on its own output edge, so its first count after the enable depends on the state the operating point left it in.
+     - A short transistor run of the loop gives the second divider output, and the transistor runs start from its time.
+
+Second build: logic and model
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A window across the counter's wrap read 464 stages.
+     - The position from a 5-bit lap less one inside a 10-bit product wrapped to 1023 at lap 0.
+     - The position is 18 times the lap plus a table entry of the phase pattern.
+   * - The modulator run one divider cycle ahead left its prediction off centre by twice the fraction, so at large fractions ``ckv_late`` came before ``ref`` in fixed windows.
+     - The phase accumulator started from zero on every hold.
+     - It starts from twice the fraction.
+   * - The wake timed out and raised a calibration failure.
+     - The sequencer held the TDC in reset through the four samples that the wake needs.
+     - The TDC follows the standby controller in standby.
+   * - ``cfg_error`` pulsed for one cycle after reset.
+     - Both word samples were zero after reset and agreed.
+     - A word is judged only after two real samples.
+   * - After band search, and after a phase step in lock, the fixed windows saturated and drove the fine word the wrong way.
+     - Mode select from the lagging 16-window mean picked fixed windows while the phase slewed, so ``ckv_late`` came before ``ref``.
+     - Fixed windows are chosen from the latest residue, locked or not, and the first seven windows after the TDC's release are signed.
+   * - The loop settled with its phase about 27 ps off at ff_cold in the model.
+     - The integral path's combined gain, truncated to 2^-10 LSB a count, was up to 2% short.
+     - Combined gains and terms are kept at 2^-16 LSB and floored once with the pole.
+   * - The window path missed the slow corner by about 13 ns in a synthesis estimate.
+     - Yosys mapped multi-term sums and Booth multipliers to ripple carries.
+     - Every multi-term sum is an explicit carry-save tree into one two-input adder. The path still misses (listed in signoff/pending).
+   * - Icarus hung on the carry-save rows.
+     - An ``always_comb`` block read an array it had just written.
+     - The rows are continuous assignments.
+   * - Relock after standby took 2.4 to 3.8 µs against 2 µs in the model and in the standby testbench.
+     - The phase built up while the loop is open is pulled in through the integrator, whose tail at the 0.16 MHz zero lasts about 1 µs, and 500 ns of doubled bandwidth is too short for it.
+     - Open. The model gives 1.2 to 1.6 µs with 1.5 to 2 µs of doubled bandwidth. The relock row is listed in signoff/pending.
