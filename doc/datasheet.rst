@@ -130,11 +130,11 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
    * - 9, 10, 11
      - OFFSET_FIXED, OFFSET_PLAIN, OFFSET_VERNIER
      - [15:0] signed
-     - 2^-12 DCO period: the fixed window's offset, and ``t_off`` with the odd offset (and in Vernier mode the kill's stages)
+     - 2^-12 DCO period: the fixed window's offset, and ``t_off`` with each mode's odd offset; decode removes the kill's ten stages at the Vernier gain itself
    * - 12
      - VERNIER_TRIM_STEP
      - [15:0] signed
-     - change of GAIN_VERNIER for one trim code
+     - change of both TDC gains for one trim code, written through the register port only
    * - 13
      - FINE_GAIN
      - [15:0], read only
