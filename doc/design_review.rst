@@ -108,3 +108,114 @@ Findings of the second review
      - high
      - The rms difference is divided by the rms of the model's own response over the same 40 cycles.
      - Fixed in measure/loop.py; its tests give 52% for that case (and show 13% for the plan's normalisation). The first sign-off run at tt gave 72%, which was put down to a dynamic DCO. The review of the first loop found the cause (B3, the fine DAC pumping charge from the starve node, which ran the DCO 1.23 MHz fast with a moving word) and found that ten cycles started in lock measure the start state, not the loop (C5). The figure is now taken from the difference of two ten-cycle runs from one state, on the current-steering DAC.
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - B1
+     - At tt a Vernier window at 0 ps: ``killb`` fell 102 to 115 ps after the fast edge and the header of the cell two stages on crossed 50% 207 to 318 ps after it, while that cell's next fast edge came at 151 to 156 ps, so every kill was passed.
+     - high
+     - The path from the fast edge to the run device was timed (320 to 520 ps at tt) and the kill acts ten stages on, on cell j+1 in the next lap, nine fast stages later (about 670 ps at tt, 840 ps at ss_hot). Decode removes the ten stages at the Vernier gain.
+     - ``tdc`` bench, Vernier, spread and order plans: ``tdc.kill_margin_ps`` and ``tdc.order_errors``. Schematic runs of the bench's plans gave a least margin of 131 ps at tt, 339 ps at ss_hot and 197 ps at ff_cold, and no order error. The sign-off run's figures are in the README.
+   * - B2
+     - The sampler's latch needed a 28 ps lead to fire and let go once it had fired, so the killed slow ring resumed and the next window started two stages ahead.
+     - high
+     - A symmetric NAND mutex a stage pair for rising edges and a second one for falling edges behind equal local inverters, each with a metastability filter. An armed grant sets ``killb`` itself as a flop that only the TDC's reset clears, and catch-up is detected from the flops.
+     - ``tdc`` bench, Vernier plans at 0, ±2, ±5 and ±10 ps and inputs spread across one step. A pair that tied within 1 ps still fired, with 210 ps of margin, in a separate deck at tt. Catch to clear takes 0.76 ns, not the 300 ps asked, because the kills must outlast the falling enables (listed as ``tdc_clear_path``).
+   * - B3
+     - The fine word alternating 508 and 512 every 20 ns ran the DCO 13 LSB above its static mean, because the DAC pumped charge from ``pstarve``.
+     - high
+     - Current-steering DAC cells with the upper bits thermometer-coded, the dummy node held at ``pstarve`` by a follower with a replica.
+     - ``dco`` bench, the fine word toggled every reference cycle across each major carry: 0.685, 0.383 and 0.515 LSB at tt, ss_hot and ff_cold against 1 LSB (schematic runs of the bench).
+   * - B4
+     - Flicker noise of the bias put 170 nV/√Hz on ``pstarve`` at 1 MHz, about -80 dBc/Hz and 31 ps alone.
+     - high
+     - An RC filter in the bias reference branch only (about 0.5 MΩ of high-resistance poly and 0.9 pF of MOS capacitance, corner near 350 kHz), with a start-up bypass. The DCO's noise comes from the ``dco_noise`` script (impulse sensitivity from charge kicks, device noise from ``.noise`` at held operating points), run inside the ``model`` bench.
+     - ``model`` bench, jitter by source. Not met: L(1 MHz) is -88.4, -91.5 and -83.1 dBc/Hz at tt, ss_hot and ff_cold against the -95 the budget needs, and the DCO alone gives 23 to 40 ps. The filter's corner is above most of the 100 kHz to 1 MHz band that sets the jitter, and the ``nstarve`` diode and starve mirrors, which the filter does not reach, hold most of the flicker noise. Listed.
+   * - B5
+     - The bandwidth and peaking rows passed by construction, because the model bench designed the gains for the gain it had just measured.
+     - high
+     - Band search measures the fine gain over 4096 cycles at codes 256 and 768 and loads the loop gains as the model's constants over that figure, as 5-bit mantissas. The model takes those gains with the count's error and the quantisation and judges the worst case.
+     - ``model`` bench at every corner. Bandwidth 2.13 to 2.29 MHz and peaking 1.19 to 1.20 dB at tt and ff_cold in whole bench runs. The logic bench's ``fine_gain_high`` case passes.
+   * - B6
+     - The window-to-fine-word path missed the slow corner by about 6 ns.
+     - high
+     - Position from a table of the phase pattern, carry-save trees into single adders, prediction times gain a cycle early, gains as short mantissas, and one added cycle (loop delay 2.5 reference periods, for which the model designs the gains).
+     - ``make synth`` (Yosys, OpenROAD placement, OpenSTA at ss_100C_1v60 with a 5% derate): still misses, window path -5.0 ns and state path -1.6 ns, 37,033 cells. Listed as ``logic_timing`` until the routed flow runs.
+   * - B7
+     - The mode was decided on the ``ckv``-to-``ref`` crossing (-3.24 ns at ss), and the modulator had no acquisition hold.
+     - high
+     - The modulator runs a divider cycle ahead so that only registers cross, the mode is computed from the captured copy, and a hold input zeroes the prediction during band search only.
+     - Icarus testbench tb_capture (``ckv`` swept ±1.33 ns about ``ref``), the logic bench's ckv sweeps, and the mode path's +3.1 ns in the synthesis estimate.
+   * - B8
+     - The model had no noise, INL, signed or Vernier mode and no relock, and it rounded where the logic truncated.
+     - high
+     - The model's loop runs both TDC modes with INL by ring position, realignment loss and odd offsets, noise by source, the spur sweep and the standby sequence. The logic rounds the fine word, and model/logic_fixed.py carries its arithmetic bit-exact.
+     - ``model`` bench rows, tests/test_logic_fixed.py, and the logic bench's bit-exact check of the fine word over 256 windows.
+   * - B9
+     - The lock row was judged on a loop that had not settled (a 35 ps ramp over 16 cycles scores 9.3 ps).
+     - medium
+     - The settling run lasts 80 cycles after its first window, and ``loop.drift_ps`` bounds what is left.
+     - ``loop`` bench at tt in the sign-off run, ``lock_settled``. An earlier settling run at tt on the logic before its extra pipeline cycle gave 1.68 ps and a drift of 6.64 ps.
+   * - B10
+     - CI cost 75 to 85 minutes, and the TDC deck's 0.1 ns step turned a 10 ps input into 5 ps.
+     - medium
+     - The whole transistor loop left CI (``make lock``), the TDC bench runs short window plans with the step each needs (5 ps in Vernier plans) side by side, the divider's two decks run side by side, and a mismatch sample runs the trim ramp alone.
+     - CI's printed wall time. The loop's two runs cost about 80 core-minutes a corner, so CI runs them at tt and ``make loop-corners`` runs ss_hot and ff_cold. Not met: listed as ``ci_time``.
+   * - B11
+     - ``measure.tdc`` exited 0 when a group could not be measured, and the DCO's fine gain was timed while the starve bias settled.
+     - medium
+     - Every measurement exits non-zero on a group it cannot measure, with tests of the shaping error and of the kill margin's least in both orders, and the DCO is timed from 40 ns.
+     - tests/test_tdc.py, tests/test_dco.py.
+   * - B12
+     - The leaf schematics were written by private schematic writers.
+     - medium
+     - The DCO, the bias, the TDC's arbiter and its sampler are drawn by hand from small cells. The gated rings, the counter, the divider and the output buffer are still generated.
+     - ``make netlist``. Planned with the layout of the rings.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - A filter on the starve node filters the fine word too: a 0.5 MHz pole there leaves 8° of phase margin.
+     - high
+     - The filter sits in the bias reference branch only, and ``pstarve`` keeps its own pole. The fine word's step response is measured and given to the model.
+     - ``dco`` bench: step-response pole 6.7, 7.2 and 6.1 ns at tt, ss_hot and ff_cold. The model's L(z) includes it.
+   * - C2
+     - An acquisition hold on the modulator pulled the loop 50 LSB below its band-search centre, and its release was a 0.5% step.
+     - high
+     - The hold serves the bias wait, band search and a failed calibration only. The modulator runs from six cycles before the TDC is released.
+     - Logic bench cold starts at 20.1, 20.5 and 15 + 1/3 lock and never lose lock once set. The case at 15.99 still opens Vernier windows over 60 ps (listed).
+   * - C3
+     - The six-stage kill was budgeted on the old latency.
+     - high
+     - The new path was timed, and the kill acts ten stages on. The margin ends when the run device is off, and a killed node that moves by more than 10% of vdd counts as a miss.
+     - ``tdc`` bench, ``tdc.kill_margin_ps``. At ff, 1.71 V, 125 °C a killed node creeps 0.20 to 0.26 V through leakage (listed as ``tdc_fast_hot``).
+   * - C4
+     - A mutex grant held while both rings park high set the kill flop again after reset.
+     - high
+     - A polarity latch a pair arms only the mutex whose inputs both start low, and only while the slow enable is high. ``t_off`` is 26 ps at tt, 29 ps at ss_hot and 17 ps at ff_cold.
+     - ``tdc`` bench, repeated windows at one input.
+   * - C5
+     - Ten cycles started in lock measure the start state: a start frequency error of the first loop's size adds 60% to the figure.
+     - high
+     - The response is the difference of two ten-cycle transistor runs from one state, with a step of 3.5 plain LSB and without.
+     - ``loop`` bench at tt in the sign-off run, ``model_agreement``.

@@ -283,3 +283,12 @@ Second build: logic and model
    * - Relock after standby took 2.4 to 3.8 µs against 2 µs in the model and in the standby testbench.
      - The phase built up while the loop is open is pulled in through the integrator, whose tail at the 0.16 MHz zero lasts about 1 µs, and 500 ns of doubled bandwidth is too short for it.
      - Open. The model gives 1.2 to 1.6 µs with 1.5 to 2 µs of doubled bandwidth. The relock row is listed in signoff/pending.
+   * - A Vernier reading moved by ten times any error of the Vernier step.
+     - The kill's ten stages were a fixed time inside the Vernier offset.
+     - Decode removes the ten stages at the Vernier gain, so the window's zero follows the gain and the trim.
+   * - Each trim step jumped the fixed-window decode by about 125 ps.
+     - The trim loads the slow ring that plain windows count, and only the Vernier gain was moved with it.
+     - A trim step moves both TDC gains.
+   * - At words 15 + 1/3, 15.99 and 20.5 the Vernier gain walked out of range soon after lock and raised a calibration failure.
+     - Correlating the residue with the prediction's sign is biased when every Vernier window has nearly the same prediction.
+     - Residue and prediction are taken about their means, and only windows whose prediction strays from its mean move the gain.
