@@ -9,7 +9,8 @@ from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
 from .relock import PARKED, WAKE_CYCLES, Wake, relock_time_ns, run_wake
 
-# decode adds nothing to the first plain count after a realignment
+# Decode adds nothing to the first plain count after a realignment. Half a stage was tried and
+# raised the worst spur from -43 to -29 dBc at tt, since the lost part stage follows the word's pattern.
 REALIGN_CREDIT = 0.0
 
 LMS_GAIN_ERROR = 0.03

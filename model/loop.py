@@ -187,6 +187,8 @@ class FixedLogic:
         p = params
         if p.a != logic_fixed.POLE:
             raise ValueError(f"the logic's pole is {logic_fixed.POLE}, not {p.a}")
+        if p.realign_credit:
+            raise ValueError(f"the logic adds no realignment credit, not {p.realign_credit} stage")
         scale = (1 + p.tdc_gain_error) / p.t_dco_ps
         offset = (p.fixed_offset_ps + p.tdc_offset_error_ps) * scale
         self.registers = logic_fixed.Registers(
@@ -204,9 +206,10 @@ class FixedLogic:
         """Residue in DCO periods; with closed, the filter takes the window too."""
         regs = self.registers
         negative = count < 0
-        magnitude = abs(count)
+        # a Vernier window's ring runs on through the kill reach, which decode takes off again
+        magnitude = abs(count) + (logic_fixed.KILL_STAGES if mode == logic_fixed.MODE_VERNIER else 0)
         gain = regs.gain(mode)
-        offset = regs.offset(mode) - round(credit * gain / 2 ** (logic_fixed.GAIN_BITS - logic_fixed.OFFSET_BITS))
+        offset = regs.offset(mode)
         units = round(prediction * 2 ** logic_fixed.PREDICTION_BITS)
         residue = logic_fixed.residue(magnitude, negative, gain, units, offset) / 2 ** logic_fixed.RESIDUE_BITS
         if closed:

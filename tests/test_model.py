@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure.loop import step_mismatch_pct
-from model import blocks, calibration, corner, loop, noise, relock, transfer
+from model import blocks, calibration, corner, logic_fixed, loop, noise, relock, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -257,6 +257,34 @@ def test_realignment_loses_the_residue_once():
     assert sum(part["plain"] for part in parts) == pytest.approx(40.0)
 
 
+def test_realignment_credit_centres_the_lost_residue():
+    rng = np.random.default_rng(3)
+    means = {}
+    for credit in (0.0, 0.5):
+        tdc = loop.Tdc(loop.LoopParams(plain_lsb_ps=100.0, stages_per_lsb=1, realign_credit=credit))
+        lost = []
+        for window in rng.uniform(1000, 3000, 4000):
+            tdc.vernier(5.0)
+            lost.append(tdc.plain(window)[1]["realign"])
+        means[credit] = np.mean(lost)
+    assert means[0.0] == pytest.approx(-50.0, abs=3)
+    assert means[0.5] == pytest.approx(0.0, abs=3)
+
+
+def test_fixed_point_loop_refuses_a_credit_the_logic_lacks(logic_loop):
+    with pytest.raises(ValueError, match="credit"):
+        loop.Loop(replace(logic_loop, realign_credit=0.5, fixed_point=True))
+
+
+def test_fixed_point_vernier_window_removes_the_kill_reach(logic_loop):
+    # a Vernier window of 3 steps: the ring runs 3 + 10 stages, and decode takes off the ten
+    params = replace(logic_loop, ratio=20.1, vernier=True, fixed_point=True, vernier_step_ps=10.0)
+    fixed = loop.FixedLogic(params)
+    residue = fixed.window(3, logic_fixed.MODE_VERNIER, 0.0, closed=False)
+    assert residue * params.t_dco_ps == pytest.approx(30.0, abs=0.5)
+    assert fixed.window(-3, logic_fixed.MODE_VERNIER, 0.0, closed=False) * params.t_dco_ps == pytest.approx(-30.0, abs=0.5)
+
+
 def test_vernier_residue_carries_and_odd_offset_follows_sign():
     params = loop.LoopParams(vernier_step_ps=10.0, odd_vernier_ps=3.0)
     tdc = loop.Tdc(params)
@@ -486,7 +514,7 @@ def test_fixed_point_fine_words_match_the_logic_transcription(logic_loop):
     logic.window(1, *logic_fixed.tdc_pattern(position), logic_fixed.MODE_FIXED, 0)
     words = []
     for count, vernier, predicted in zip(run["count"], run["vernier"], run["prediction"]):
-        position += abs(int(count))
+        position += abs(int(count)) + (logic_fixed.KILL_STAGES if vernier else 0)
         mode = logic_fixed.MODE_VERNIER if vernier else logic_fixed.MODE_FIXED
         result = logic.window(int(count >= 0), *logic_fixed.tdc_pattern(position), mode,
                               round(predicted * 2 ** 17))
