@@ -63,7 +63,7 @@ module sequencer (
   localparam int SEARCH_TIMEOUT = 16384;
   localparam int LOCK_TIMEOUT   = 8192;
   localparam int WAKE_TIMEOUT   = 64;
-  localparam int WIDE_WINDOWS   = 25;
+  localparam int WIDE_WINDOWS   = 100;
   localparam int RELOCK_WINDOWS = 255;
 
   logic [14:0] timer;

@@ -270,9 +270,12 @@ class Loop:
             measured = count * p.vernier_step_ps
             mode = logic_fixed.MODE_VERNIER
         else:
-            count, errors = self.tdc.plain(delay + p.fixed_offset_ps)
-            measured = count * p.plain_lsb_ps - p.fixed_offset_ps
-            mode = logic_fixed.MODE_FIXED if count >= 0 else logic_fixed.MODE_SIGNED
+            # a fixed window runs from ref to ckv_late, and a ckv that comes before it needs a signed one
+            fixed = delay + p.fixed_offset_ps >= 0
+            offset = p.fixed_offset_ps if fixed else 0.0
+            count, errors = self.tdc.plain(delay + offset)
+            measured = count * p.plain_lsb_ps - offset
+            mode = logic_fixed.MODE_FIXED if fixed else logic_fixed.MODE_SIGNED
         credit = errors.pop("credit", 0.0)
         measured += credit * p.plain_lsb_ps
 

@@ -6,9 +6,14 @@ import numpy as np
 from .loop import FINE_MAX, MEAN_CYCLES, Loop, prediction
 
 DISCARDED = 4
-# request synchroniser, DCO start, divider release, settle, and the window that only sets the position
-WAKE_CYCLES = 7
-WIDE_NS = 500.0
+# the slope, scale and sum of the preload take three cycles, the write a fourth and the sequencer's
+# close a fifth, so five windows after the samples go unfiltered and the preload takes the sixth's place
+PRELOAD_WINDOW = DISCARDED + 5
+# ref edges from the request's fall to the divider's release, and on to the first sample's window
+RELEASE_CYCLES = 6
+OPEN_CYCLES = 3
+WAKE_CYCLES = RELEASE_CYCLES + OPEN_CYCLES
+WIDE_WINDOWS = 100
 PARKED = (0.1, 0.9)
 LIMIT_PS = 30.0
 
@@ -40,19 +45,22 @@ def relock_time_ns(error_ps, f_ref, limit_ps=LIMIT_PS, offset_cycles=0):
 def run_wake(params, wake, cycles=200):
     """The standby controller's wake: four discarded samples, preload, doubled bandwidth.
 
-    The DCO runs before the divider is released on a ref edge, so the first
-    window sees the drift and where the DCO stood at the release. The window
-    after the fourth sample is not filtered while the preload is written.
-    Returns the residual error of every cycle from the first window, the
-    fine words and the band step taken (+1 to a faster band).
+    The DCO runs before the divider is released on a ref edge, and the drift
+    runs on for OPEN_CYCLES before the first window, which also sees where
+    the DCO stood at the release. The loop stays open until the preload
+    takes the place of window PRELOAD_WINDOW, and the next WIDE_WINDOWS
+    windows are filtered with the bandwidth doubled. Returns the residual
+    error of every cycle from the first window, the fine words and the band
+    step taken (+1 to a faster band).
     """
     p = replace(params, fine_init=round(wake.parked * FINE_MAX),
                 initial_error_ps=wake.start_error_ps, frequency_error_hz=wake.drift_hz)
     pred = prediction(p.int_word, p.frac_word, cycles) if p.modulator else np.zeros(cycles)
     loop = Loop(p)
+    for _ in range(OPEN_CYCLES):
+        loop.advance()
     error, fine = np.empty(cycles), np.empty(cycles)
     samples = []
-    wide = int(round(WIDE_NS * 1e-9 * p.f_ref))
     bands = 0
 
     for k in range(cycles):
@@ -60,11 +68,11 @@ def run_wake(params, wake, cycles=200):
         residue, _, _, _ = loop.measure(pred[k])
         if k < DISCARDED:
             samples.append(residue)
-        elif k == DISCARDED:
+        elif k == PRELOAD_WINDOW:
             bands = preload(loop, samples, wake)
-        else:
+        elif k > PRELOAD_WINDOW:
             loop.judge_lock(residue)
-            doubled = k <= DISCARDED + wide
+            doubled = k <= PRELOAD_WINDOW + WIDE_WINDOWS
             loop.filter(residue, *((2.0, 4.0) if doubled else (1.0, 1.0)))
         loop.advance()
         fine[k] = loop.fine

@@ -419,6 +419,27 @@ def test_wake_preload_removes_the_drift(designed):
     assert np.mean(np.abs(error[-16:])) < 30
 
 
+def test_wake_holds_the_loop_open_until_the_preload(designed):
+    params = replace(designed, ratio=20.1, plain_lsb_ps=10.0)
+    wake = relock.Wake(drift_hz=5e6, start_error_ps=100.0, band_step_hz=21e6,
+                       measured_band_step_codes=21e6 / KDCO, measured_kdco=KDCO, parked=0.5)
+    error, fine, bands = relock.run_wake(params, wake, 40)
+    assert set(fine[:relock.PRELOAD_WINDOW]) == {512}
+    assert fine[relock.PRELOAD_WINDOW] == pytest.approx(512 - 5e6 / KDCO, abs=4)
+    # the drift runs on while the loop is open, OPEN_CYCLES before the first window too
+    slope = 5e6 / F_REF * params.t_dco_ps
+    assert error[0] == pytest.approx(100.0 - relock.OPEN_CYCLES * slope, abs=1)
+    assert error[relock.PRELOAD_WINDOW] - error[0] == pytest.approx(-relock.PRELOAD_WINDOW * slope, rel=0.05)
+
+
+def test_fixed_point_signed_window_reads_a_ckv_before_ckv_late(logic_loop):
+    params = replace(logic_loop, ratio=20.1, fixed_point=True, initial_error_ps=-2500.0, modulator=False)
+    model = loop.Loop(params)
+    residue, count, vernier, _ = model.measure(0.0)
+    assert count < 0 and not vernier
+    assert residue * params.t_dco_ps == pytest.approx(-2500.0, abs=params.plain_lsb_ps)
+
+
 # block measurements
 
 def synthetic_edges(start_ns=1.3, f0=1.0, df=0.02, tau=6.0, lag=0.3, step_ns=60.0):

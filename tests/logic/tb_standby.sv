@@ -133,10 +133,13 @@ module tb_standby #(
     end else if (!vmode) begin
       start = $realtime;
       #(TREF / 2 - 1);
-      lead = ckv_time > start - TREF / 2 ? start - ckv_time : -1.0;
+      lead = ckv_time > start - TREF / 2 ? start - ckv_time : -TREF;
       if (lead >= 0.0) begin
         sign = 1'b0;
         ring_run(lead + 40.0);
+      end else if (lead > -TREF / 2) begin
+        sign = 1'b1;
+        ring_run(40.0 - lead);
       end else begin
         sign = 1'b1;
         fork
