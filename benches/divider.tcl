@@ -9,36 +9,19 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 }
 set dir $env(SIGNOFF_DIR)
 
+source [file join $root benches spice_runs.tcl]
+
 # the external-clock deck and the dco-driven deck run at once, each in a folder of its own
 set channels {}
 foreach deck {divider divider_reach} {
-    set folder [file join $dir $deck]
-    file mkdir $folder
-    set in [open [file join $root benches $deck.sp] r]
-    set title [gets $in]
-    set body [string map [list {$ROOT} $root] [read $in]]
-    close $in
-    set out [open [file join $folder $deck.sp] w]
-    puts $out "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
-    close $out
-    cd $folder
-    lappend channels $deck [open "|ngspice -b $deck.sp >& $deck.log" w]
-    cd $root
+    write_deck $deck [file join $dir $deck]
+    lappend channels $deck [start_spice [file join $dir $deck] $deck]
 }
 
 set failed 0
 foreach {deck channel} $channels {
-    set log [file join $dir $deck $deck.log]
-    if {[catch {close $channel} message]} {
-        puts stderr "divider: ngspice failed on $deck ($message); see $log"
-        set failed 1
-        continue
-    }
-    set in [open $log r]
-    set text [read $in]
-    close $in
-    if {[regexp {(?mi)^\s*error\M.*$|^.*timestep too small.*$|^.*simulation\(s\) aborted.*$} $text line]} {
-        puts stderr "divider: $deck: [string trim $line]; see $log"
+    if {[catch {finish_spice [file join $dir $deck] $deck $channel} message]} {
+        puts stderr "divider: $message"
         set failed 1
         continue
     }

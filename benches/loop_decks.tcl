@@ -1,3 +1,5 @@
+source [file join $root benches spice_runs.tcl]
+
 proc fail {message} {
     global bench
     puts stderr "$bench: $message"
@@ -15,7 +17,6 @@ proc start_deck {name text} {
     return [list $name [open |[list ngspice -b $path >& $log] w]]
 }
 
-# the deck's `name = value` lines as a dict of lists
 proc finish_deck {started} {
     global dir
     lassign $started name channel
@@ -23,22 +24,9 @@ proc finish_deck {started} {
     if {[catch {close $channel} message]} {
         fail "ngspice failed on $name.sp ($message); see $log"
     }
-    set values [dict create]
-    set in [open $log r]
-    while {[gets $in line] >= 0} {
-        # gmin stepping may fail on the way to an operating point that source stepping then finds
-        if {[regexp -nocase {^\s*warning\y} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\y|\mfailed\M|out of interval} $line]} {
-            close $in
-            fail "$name.sp: $line"
-        }
-        if {[regexp {^([a-z_][a-z0-9_]*)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> key value]} {
-            dict lappend values $key $value
-        }
+    if {[catch {log_values $log $name.sp} values]} {
+        fail $values
     }
-    close $in
     return $values
 }
 

@@ -29,22 +29,12 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root benches spice_runs.tcl]
+
 proc scan_values {log name} {
-    set values [dict create]
-    set in [open $log r]
-    while {[gets $in line] >= 0} {
-        if {[regexp -nocase {^\s*warning\y} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\y|\mfailed\M|out of interval|timestep too small} $line]} {
-            close $in
-            fail "$name: $line; see $log"
-        }
-        if {[regexp {^([a-z_][a-z0-9_.]*)\s+=\s+([-+0-9.eE]+)(\s|$)} $line -> key value]} {
-            dict lappend values $key $value
-        }
+    if {[catch {log_values $log $name} values]} {
+        fail $values
     }
-    close $in
     return $values
 }
 

@@ -10,50 +10,26 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-# each window plan runs in a folder of its own, with the corner's header and cells after the deck's title
-proc write_plan {plan deck} {
-    global root dir vdd env
-    set folder [file join $dir $plan]
-    file mkdir $folder
-    set in [open [file join $root benches $deck.sp] r]
-    set title [gets $in]
-    set body [string map [list {$ROOT} $root] [read $in]]
-    close $in
-    set out [open [file join $folder $deck.sp] w]
-    puts $out "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
-    close $out
+source [file join $root benches spice_runs.tcl]
 
+# each window plan runs in a folder of its own
+proc write_plan {plan deck} {
+    global dir vdd
+    set folder [file join $dir $plan]
+    write_deck $deck $folder
     if {$plan ne "threshold" && [catch {exec python3 -m measure.tdc stimulus $plan $vdd > [file join $folder tdc_stimulus.sp]} message]} {
         error "no stimulus for $plan: $message"
     }
 }
 
-# ngspice starts in the plan's folder; closing the pipe waits for it and reports its exit
 proc start_plan {plan deck} {
-    global root dir
-    set folder [file join $dir $plan]
-    cd $folder
-    set channel [open "|ngspice -b $deck.sp >& $deck.log" w]
-    cd $root
-    return $channel
+    global dir
+    return [start_spice [file join $dir $plan] $deck]
 }
 
 proc finish_plan {plan deck channel} {
-    global root dir
-    set folder [file join $dir $plan]
-    set log [file join $folder $deck.log]
-    if {[catch {close $channel} message]} {
-        error "ngspice failed on $plan ($message); see $log"
-    }
-    set in [open $log r]
-    set text [read $in]
-    close $in
-    foreach pattern {{(?mi)^\s*error\M.*$} {(?mi)^.*timestep too small.*$} {(?mi)^.*simulation interrupted.*$}
-                     {(?mi)^.*simulation\(s\) aborted.*$}} {
-        if {[regexp $pattern $text line]} {
-            error "$plan: [string trim $line]; see $log"
-        }
-    }
+    global dir
+    finish_spice [file join $dir $plan] $deck $channel
 }
 
 proc measure_plan {plan} {
