@@ -552,7 +552,8 @@ proc loop_deck {vvp record cycles shift_ns {step_ps 0} {step_edge 0}} {
     append deck [enables $enable]
     append deck [logic_instance $vvp $record $analog_controls $analog_controls]
 
-    append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
+    # only the measured nodes are kept, so that three corners of long runs fit in memory
+    append deck ".control\nset num_threads=1\nsave v(ref) v(ckv) v(xtop.dco_out)\ntran 20p ${stop}n 0 20p\n"
     append deck [edge_measures $cycles]
     set tail [expr {$stop - 340.0}]
     if {$tail > 0} {
@@ -583,7 +584,7 @@ cw_ref ref 0 7f
 xckv ckv_src ckv vdd 0 bench_driver
 xlate late_src ckv_late vdd 0 bench_driver
 "
-    append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
+    append deck ".control\nset num_threads=1\nsave v(ref) v(ckv)\ntran 20p ${stop}n 0 20p\n"
     append deck [edge_measures $cycles]
     append deck ".endc\n.end\n"
     return $deck
