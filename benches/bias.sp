@@ -8,8 +8,10 @@ vsense vdd vdd_bias 0
 xbias vdd_bias 0 nbias pbias bias
 
 * dco gates on nbias and pbias
-xloadn vdd nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5.8 nf=1 mult=4 m=4
-xloadp 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=1.26 nf=1 mult=3 m=3
+xloadn vdd nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5.8 nf=1 mult=8 m=8
+xloadb vdd nbias 0 0 sky130_fd_pr__nfet_01v8 L=6 W=16.63 nf=1 mult=4 m=4
+xloadp 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=1.26 nf=1 mult=7 m=7
+xloadr 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=6 nf=1 mult=2 m=2
 
 * probe mirrors of one unit each, drains held at mid-rail
 vprobe_n probe_n 0 pwl 0 0 1u {vdd/2}
@@ -20,7 +22,8 @@ xprobe_p probe_p pbias vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=24 nf=1 mult=1 m=1
 .options method=trap
 .control
 set num_threads=1
-let tstop = 5u
+* the filter settles with about 14 us, so the final current is read well after it
+let tstop = 60u
 tran 1n $&tstop 0 2n
 
 let unit_n = -i(vprobe_n)

@@ -57,34 +57,34 @@ C {lab_pin.sym} 1170 -250 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1170 -280 0 1 {name=l31 lab=vss}
 T {pulls pcore down until the core conducts} 1210 -270 0 0 0.2 0.2 {}
 T {reference filter} 300 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 140 0 0 {name=RF L=90 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 320 140 0 0 {name=RF L=400 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 110 0 0 {name=l32 lab=ncore}
 C {lab_pin.sym} 320 170 0 0 {name=l33 lab=nbias}
 C {lab_pin.sym} 300 140 0 0 {name=l34 lab=vss}
-T {about 0.5 Mohm} 350 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=MCF L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 3 Mohm, with MCF and the starve mirror gates on nbias a corner near 10 kHz} 350 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=MCF L=20 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 110 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 140 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 620 170 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 620 140 0 1 {name=l38 lab=vss}
-T {about 0.9 pF in inversion, corner near 350 kHz} 660 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MBY L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 3.3 pF in inversion} 660 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MBY L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 110 0 1 {name=l39 lab=ncore}
 C {lab_pin.sym} 880 140 0 0 {name=l40 lab=release}
 C {lab_pin.sym} 920 170 0 1 {name=l41 lab=nbias}
 C {lab_pin.sym} 920 140 0 1 {name=l42 lab=vss}
-T {shorts RF at power-up, so the filter does not hold back start-up} 960 120 0 0 0.2 0.2 {}
+T {shorts RF at power-up, so the filter does not hold back start-up; wide, so nbias follows ncore closely while it is on} 960 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 60 0 0 {name=MCP L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1180 60 0 0 {name=l44 lab=pcore}
 C {lab_pin.sym} 1220 90 0 1 {name=l45 lab=charge}
 C {lab_pin.sym} 1220 60 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MCN L=1 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=MCN L=1 W=2.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 1 {name=l47 lab=charge}
 C {lab_pin.sym} 1180 220 0 0 {name=l48 lab=nbias}
 C {lab_pin.sym} 1220 250 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1220 220 0 1 {name=l50 lab=vss}
-T {a little stronger than MCP at the final nbias, so MBY lets go just short of the final current} 1260 230 0 0 0.2 0.2 {}
+T {a little stronger than MCP at the final nbias, so MBY lets go once the core has settled; at W = 2.25 MBY stays on at ss_hot} 1260 230 0 0 0.2 0.2 {}
 T {pbias from the filtered nbias} 300 400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MON L=3 W=8.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 530 0 1 {name=l51 lab=pbias}
@@ -146,3 +146,9 @@ C {lab_pin.sym} 1800 -270 0 0 {name=l90 lab=vss}
 C {capa.sym} 1900 -300 0 0 {name=CW9 m=1 value=3f}
 C {lab_pin.sym} 1900 -330 0 0 {name=l91 lab=release}
 C {lab_pin.sym} 1900 -270 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 140 0 0 {name=MCC L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 110 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1980 140 0 0 {name=l94 lab=charge}
+C {lab_pin.sym} 2020 170 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2020 140 0 1 {name=l96 lab=vss}
+T {about 0.9 pF: the small difference current of MCP and MCN takes about a microsecond to pull charge down, so MBY holds nbias on ncore until the core has settled} 2060 150 0 0 0.2 0.2 {}

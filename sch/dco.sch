@@ -29,66 +29,68 @@ C {ipin.sym} -600 -40 0 0 {name=p20 lab=fine1}
 C {ipin.sym} -600 0 0 0 {name=p21 lab=fine0}
 C {opin.sym} -600 60 0 0 {name=p22 lab=out}
 T {starve reference} 0 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MNB L=2 W=6.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MNB L=6 W=16.63 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=pstarve}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=vss}
-T {base starve current, two nbias units at three times their area, W set at L = 2 for 20 uA each plus the 5 uA of MR} 60 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MPD L=0.5 W=3.86 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {base starve current, four units of 20 uA plus the 10 uA of MR; L = 6 for flicker noise, W trimmed to the current of 6.5/2 at tt} 60 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MPD L=0.5 W=3.86 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 -640 0 0 {name=l6 lab=pstarve}
 C {lab_pin.sym} 20 -610 0 1 {name=l7 lab=pstarve}
 C {lab_pin.sym} 20 -640 0 1 {name=l8 lab=vdd}
-T {ring ratio 31, trimmed to centre the band range} 60 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MPM L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ring ratio 15.5, trimmed to centre the band range; twice the reference current halves the share of the mirrors' noise, and the ring's own length keeps the ratio at every corner} 60 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MPM L=0.5 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -480 0 0 {name=l10 lab=pstarve}
 C {lab_pin.sym} 20 -450 0 1 {name=l11 lab=nstarve}
 C {lab_pin.sym} 20 -480 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MND L=0.5 W=1.93 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MND L=4 W=9.32 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l13 lab=nstarve}
 C {lab_pin.sym} -20 -320 0 0 {name=l14 lab=nstarve}
 C {lab_pin.sym} 20 -290 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -320 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MNBX L=2 W=5.8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {ratio 15.5 to the ring; L = 4 for flicker noise, the largest source of the ring current's noise, W trimmed to the current of 1.93/0.5 at tt} 60 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MNBX L=2 W=5.8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l17 lab=dummy}
 C {lab_pin.sym} -20 -160 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 20 -130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF L=0.5 W=10 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF L=0.5 W=10 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=follow}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=dummy}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vss}
 T {follower holds dummy at pstarve; wide, and with a large base current, so its Vgs moves little with the code} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MR L=0.5 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MR L=0.5 W=18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l186 lab=follow}
 C {lab_pin.sym} -20 160 0 0 {name=l187 lab=follow}
 C {lab_pin.sym} 20 190 0 1 {name=l188 lab=pstarve}
 C {lab_pin.sym} 20 160 0 1 {name=l189 lab=vss}
 T {replica of MF, W trimmed for no offset at mid code at tt} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MPRS L=3 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MPRS L=3 W=6 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 1 {name=l190 lab=vdd}
 C {lab_pin.sym} -20 -1000 0 0 {name=l191 lab=pbias}
 C {lab_pin.sym} 20 -970 0 1 {name=l192 lab=follow}
 C {lab_pin.sym} 20 -1000 0 1 {name=l193 lab=vdd}
-T {about 5 uA through MR into pstarve} 60 -990 0 0 0.2 0.2 {}
+T {about 10 uA through MR into pstarve} 60 -990 0 0 0.2 0.2 {}
 C {capa.sym} 2400 420 0 0 {name=CW16 m=1 value=4f}
 C {lab_pin.sym} 2400 390 0 0 {name=l194 lab=follow}
 C {lab_pin.sym} 2400 450 0 0 {name=l195 lab=vss}
 T {fine dac reference} 700 -900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MPDAC L=3 W=1.26 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MPDAC L=3 W=1.26 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 -800 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 720 -770 0 1 {name=l27 lab=ndac}
 C {lab_pin.sym} 720 -800 0 1 {name=l28 lab=vdd}
+T {seven units against the halved ring ratio and the steeper nstarve diode; keeps the lsb under 100 kHz at tt} 760 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -640 0 0 {name=MNDAC L=3 W=1.41 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -670 0 1 {name=l29 lab=ndac}
 C {lab_pin.sym} 680 -640 0 0 {name=l30 lab=ndac}
 C {lab_pin.sym} 720 -610 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 -640 0 1 {name=l32 lab=vss}
-T {with MPDAC sets the segment of 32 lsb, slightly wide to keep the lsb under 100 kHz} 760 -660 0 0 0.2 0.2 {}
+T {with MPDAC sets the segment of 32 lsb; the cells' own shape, so the ratio holds at every corner} 760 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -480 0 0 {name=MNLO L=3 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -510 0 1 {name=l33 lab=pdaclo}
 C {lab_pin.sym} 680 -480 0 0 {name=l34 lab=ndac}
