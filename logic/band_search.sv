@@ -36,7 +36,6 @@ module band_search (
 
   localparam int SETTLE         = 8;
   localparam int SEARCH_WINDOW  = 256;
-  localparam int CENTRE_WINDOW  = 1024;
   localparam int GAIN_WINDOW    = 4096;
 
   // ckv edges, counted in their own domain and read through a gray code
@@ -66,8 +65,7 @@ module band_search (
 
   // steps
   typedef enum logic [3:0] {
-    IDLE, SEARCH, NEAR, NEXT, CENTRE_LOW, CENTRE_HIGH, DIVIDE_CENTRE, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I,
-    DIVIDE_STEP, DIVIDE_FINE, SCALE
+    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I, DIVIDE_STEP, DIVIDE_FINE, SCALE
   } step_t;
 
   step_t       step;
@@ -78,7 +76,6 @@ module band_search (
   logic [2:0]  bit_index;
   logic [5:0]  code;
   logic [18:0] cycles, cycles_near, cycles_next, cycles_low;
-  logic [8:0]  gain_code_low;
   logic [5:0]  top, bits;
   logic [1:0]  encoded;
   logic [12:0] window;
@@ -157,14 +154,6 @@ module band_search (
   logic [18:0]        step_cycles;
   logic signed [26:0] fine_offset;
 
-  // the short counts at codes 256 and 768, scaled to the gain window
-  logic [20:0]        centre_low, centre_difference;
-  logic signed [26:0] centre_offset;
-
-  assign centre_low        = {cycles_low, 2'b00};
-  assign centre_difference = {cycles - cycles_low, 2'b00};
-  assign centre_offset     = $signed({6'd0, ratio}) - $signed({2'd0, centre_low, 4'd0});
-
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       step               <= IDLE;
@@ -177,7 +166,6 @@ module band_search (
       cycles_near        <= '0;
       cycles_next        <= '0;
       cycles_low         <= '0;
-      gain_code_low      <= '0;
       busy               <= 1'b0;
       done               <= 1'b0;
       out_of_range       <= 1'b0;
@@ -288,10 +276,10 @@ module band_search (
             cycles_near <= cycles;
             if (band_value == 6'd63) begin
               cycles_next <= '0;
-              step        <= CENTRE_LOW;
+              step        <= GAIN_LOW;
               fine_load   <= 1'b1;
               fine_value  <= 10'd256;
-              window      <= 13'(CENTRE_WINDOW);
+              window      <= 13'(GAIN_WINDOW);
             end else begin
               step       <= NEXT;
               band_load  <= 1'b1;
@@ -307,61 +295,20 @@ module band_search (
               band_load  <= 1'b1;
               band_value <= band_value - 6'd1;
             end
-            step       <= CENTRE_LOW;
+            step       <= GAIN_LOW;
             fine_load  <= 1'b1;
             fine_value <= 10'd256;
-            window     <= 13'(CENTRE_WINDOW);
+            window     <= 13'(GAIN_WINDOW);
             timer      <= 13'(SETTLE);
           end
 
-        // The DCO's fine curve bends, so the gain is counted over 512 codes centred where the band
-        // meets N.f, which two short counts at codes 256 and 768 find first.
-        CENTRE_LOW:
-          if (ready) begin
-            cycles_low <= cycles;
-            step       <= CENTRE_HIGH;
-            fine_load  <= 1'b1;
-            fine_value <= 10'd768;
-            timer      <= 13'(SETTLE);
-          end
-
-        CENTRE_HIGH:
-          if (ready) begin
-            if (cycles <= cycles_low || centre_difference < 21'd512 || centre_difference > 21'd65535) begin
-              fine_load         <= 1'b1;
-              fine_value        <= 10'd512;
-              gain_out_of_range <= 1'b1;
-              busy              <= 1'b0;
-              step              <= IDLE;
-            end else begin
-              fine_offset  <= centre_offset;
-              dividend     <= 40'(centre_offset[26] ? -centre_offset : centre_offset) << 5;
-              divisor      <= 16'(centre_difference);
-              remainder    <= '0;
-              quotient     <= '0;
-              division_bit <= 6'd40;
-              dividing     <= 1'b1;
-              step         <= DIVIDE_CENTRE;
-            end
-          end
-
-        // the centre is kept at 256 to 767, so both codes of the count stay in range
-        DIVIDE_CENTRE:
-          if (!dividing) begin
-            gain_code_low <= fine_offset[26] ? 9'd0 : quotient > 40'd511 ? 9'd511 : 9'(quotient);
-            step          <= GAIN_LOW;
-            fine_load     <= 1'b1;
-            fine_value    <= fine_offset[26] ? 10'd0 : quotient > 40'd511 ? 10'd511 : 10'(quotient);
-            window        <= 13'(GAIN_WINDOW);
-            timer         <= 13'(SETTLE);
-          end
-
+        // fine gain from codes 256 and 768
         GAIN_LOW:
           if (ready) begin
             cycles_low <= cycles;
             step       <= GAIN_HIGH;
             fine_load  <= 1'b1;
-            fine_value <= {1'b0, gain_code_low} + 10'd512;
+            fine_value <= 10'd768;
             timer      <= 13'(SETTLE);
           end
 
@@ -447,11 +394,11 @@ module band_search (
           if (!dividing) begin
             step <= IDLE;
             busy <= 1'b0;
-            if (fine_offset[26] ? quotient > 40'(gain_code_low) : quotient > 40'(10'd1023 - {1'b0, gain_code_low}))
+            if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767)
               out_of_range <= 1'b1;
             else begin
               fine_load  <= 1'b1;
-              fine_value <= fine_offset[26] ? 10'(40'(gain_code_low) - quotient) : 10'(40'(gain_code_low) + quotient);
+              fine_value <= fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient);
               step       <= SCALE;
               busy       <= 1'b1;
               scale_index <= '0;

@@ -18,16 +18,10 @@ DESIGN_POLE_NS = 8.52
 
 @dataclass(frozen=True)
 class GainFormat:
-    """How band search measures the fine gain and how the PI gains are held.
-
-    A short count at codes low_code and high_code finds the code that puts the
-    band on N.f, and the fine gain is then counted over span codes centred there.
-    """
+    """How band search measures the fine gain and how the PI gains are held."""
     window_cycles: int = 4096         # reference cycles a count of ckv edges lasts
-    coarse_cycles: int = 1024         # the same for the two counts that find the centre
     low_code: int = 256
     high_code: int = 768
-    span: int = 512
     mantissa_bits: int = 5            # gain = m 2^e with 2^(bits - 1) <= m < 2^bits
     phases: int = 16                  # start phases tried for each count
 
@@ -43,56 +37,18 @@ def quantise_mantissa(value, bits):
     return mantissa * 2.0 ** exponent
 
 
-def _counts(frequency, modulus, f_ref, window, form):
-    """DCO cycles that band search counts in a window, over the count's start phases.
+def measured_fine_gains(f_low, f_high, modulus, f_ref, form=GainFormat()):
+    """Every fine gain that band search can read, Hz per LSB, over the counts' start phases.
 
     Each count is the number of ckv edges in a window, floor(W f / (N f_ref) + phase),
     so each can be one edge short or over whatever the window.
     """
-    scale = modulus * f_ref / window
+    scale = modulus * f_ref / form.window_cycles
     phases = np.arange(form.phases) / form.phases
-    return np.unique(np.floor(frequency / scale + phases)) * modulus
-
-
-def measured_fine_gains(f_low, f_high, modulus, f_ref, form=GainFormat(), span=None):
-    """Every fine gain that two counts over span codes can read, Hz per LSB."""
-    span = form.high_code - form.low_code if span is None else span
-    low = _counts(f_low, modulus, f_ref, form.window_cycles, form)
-    high = _counts(f_high, modulus, f_ref, form.window_cycles, form)
+    low = np.floor(f_low / scale + phases)
+    high = np.floor(f_high / scale + phases)
     difference = np.unique(high[:, None] - low[None, :])
-    return difference * f_ref / form.window_cycles / span
-
-
-def centre_codes(frequency, target_hz, modulus, f_ref, form=GainFormat()):
-    """Every centre of the fine gain's counts that the short counts can give.
-
-    The logic scales both short counts to the long window and divides as it
-    does for the fine word, truncating, then keeps the span inside the range.
-    """
-    scale = form.window_cycles / form.coarse_cycles
-    low = _counts(frequency(form.low_code), modulus, f_ref, form.coarse_cycles, form) * scale
-    high = _counts(frequency(form.high_code), modulus, f_ref, form.coarse_cycles, form) * scale
-    target = target_hz * form.window_cycles / f_ref
-    centres = set()
-    for first in low:
-        for second in high:
-            if second <= first:
-                continue
-            offset = target - first
-            codes = math.floor(abs(offset) * (form.high_code - form.low_code) / (second - first))
-            centre = form.low_code + (codes if offset >= 0 else -codes)
-            centres.add(min(max(centre, form.span // 2), 1023 - form.span // 2))
-    return sorted(centres)
-
-
-def band_search_gains(frequency, target_hz, modulus, f_ref, form=GainFormat()):
-    """Every fine gain that band search can read, Hz per LSB, over its centres and the counts' phases."""
-    gains = [measured_fine_gains(frequency(centre - form.span // 2), frequency(centre + form.span // 2),
-                                 modulus, f_ref, form, form.span)
-             for centre in centre_codes(frequency, target_hz, modulus, f_ref, form)]
-    if not gains:
-        raise ValueError("band search reads no fine gain: the short counts do not rise")
-    return np.unique(np.concatenate(gains))
+    return difference * scale / (form.high_code - form.low_code)
 
 
 @dataclass(frozen=True)
@@ -123,6 +79,17 @@ def loaded_gains(constants, measured_kdco, form=GainFormat()):
                                      form.mantissa_bits)
     integral = quantise_mantissa(constants.integral_hz / measured_kdco, form.mantissa_bits)
     return proportional / a, integral, a
+
+
+def calibration_cases(params, constants, f_low, f_high, modulus, gain_errors=(0.0,),
+                      form=GainFormat()):
+    """One loop for each fine gain that band search can read and each TDC gain residue."""
+    cases = []
+    for measured in measured_fine_gains(f_low, f_high, modulus, params.f_ref, form):
+        kp, ki, a = loaded_gains(constants, measured, form)
+        for error in gain_errors:
+            cases.append(replace(params, kp=kp, ki=ki, a=a, tdc_gain_error=error))
+    return cases
 
 
 def worst_bandwidth_peaking(cases):

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 
 from .calibration import (LOGIC_DELAY, GainFormat, loaded_gains, logic_constants,
-                          band_search_gains, worst_bandwidth_peaking)
+                          measured_fine_gains, worst_bandwidth_peaking)
 from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
 from .relock import PARKED, WAKE_CYCLES, Wake, relock_time_ns, run_wake
@@ -76,6 +76,8 @@ class Corner:
             raise ValueError("the measured band does not reach the target inside the fine range")
         self.lock_code = min(real, key=lambda r: abs(r - 512))
         self.kdco = float(np.polyval(np.polyder(self.fit), self.lock_code))
+        self.f_low = float(np.polyval(self.fit, form.low_code))
+        self.f_high = float(np.polyval(self.fit, form.high_code))
         self.constants = logic_constants(self.f_ref)
         table = ()
         if "dco_l_offsets_hz" in values:
@@ -104,8 +106,8 @@ class Corner:
     def measured_gains(self, ratio=None):
         ratio = self.ratio if ratio is None else ratio
         scale = ratio / self.ratio
-        return band_search_gains(lambda code: float(np.polyval(self.fit, code)) * scale, ratio * self.f_ref,
-                                 math.floor(ratio), self.f_ref, self.form)
+        return measured_fine_gains(self.f_low * scale, self.f_high * scale, math.floor(ratio),
+                                   self.f_ref, self.form)
 
     def cases(self, ratio=None, gain_errors=(-LMS_GAIN_ERROR, LMS_GAIN_ERROR), extremes=True):
         """Loops with the gains the logic loads, over the calibration's error."""

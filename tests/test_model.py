@@ -205,34 +205,6 @@ def test_measured_fine_gain_is_off_by_a_count_at_most():
     assert np.all(np.abs(gains / true - 1) < 0.05)
 
 
-def curved_dco(code, slope_low=63e3, slope_high=48e3, f_256=998.4e6):
-    # the fine gain falls linearly from slope_low at code 256 to slope_high at code 768
-    bend = (slope_high - slope_low) / 512 / 2
-    return f_256 + slope_low * (code - 256) + bend * (code - 256) ** 2
-
-
-def test_band_search_reads_the_gain_at_the_lock_code():
-    form = calibration.GainFormat()
-    target = curved_dco(360)
-    local = 63e3 + (48e3 - 63e3) * (360 - 256) / 512
-    gains = calibration.band_search_gains(curved_dco, target, 20, F_REF, form)
-    assert np.all(np.abs(gains / local - 1) < 0.03)
-    # the old two-point gain from codes 256 and 768 is over 7% under it
-    secant = (curved_dco(768) - curved_dco(256)) / 512
-    assert secant / local - 1 < -0.07
-
-
-def test_band_search_centre_keeps_its_codes_in_range():
-    form = calibration.GainFormat()
-    low = calibration.centre_codes(curved_dco, curved_dco(100), 20, F_REF, form)
-    high = calibration.centre_codes(curved_dco, curved_dco(990), 20, F_REF, form)
-    assert low == [256] and high == [767]
-    near = calibration.centre_codes(curved_dco, curved_dco(600), 20, F_REF, form)
-    assert all(abs(centre - 600) < 40 for centre in near)
-    with pytest.raises(ValueError):
-        calibration.band_search_gains(lambda code: 1e9, 1e9, 20, F_REF, form)
-
-
 def test_loaded_gains_follow_the_inverse_of_the_measured_gain():
     constants = calibration.logic_constants(F_REF)
     kp, ki, a = calibration.loaded_gains(constants, KDCO)
