@@ -20,11 +20,13 @@ set starve {xdco.pstarve xdco.nstarve}
 set coarse_bands {0 8 16 24 32 40 48 56 63}
 set segment 10.0
 
-# kicks of 3 fC, each 10 ps wide, 4.618 periods apart so that their phases spread evenly
+# kicks of 3 fC, each 10 ps wide, on n0, n1 and n2 in turn; 5.049 periods apart, so the phase on
+# the kicked node steps by about 0.382 of a cycle and the phases spread evenly even where the
+# chosen band runs a few percent off the target (at 4.618 a band 1% fast bunched them into half a cycle)
 set kicks 45
 set charge 3e-15
 set kick_width 10e-12
-set spacing 4.618
+set spacing 5.049
 set inject 2e-6
 set phases 32
 

@@ -15,6 +15,7 @@ STARVE_NOISE = "dco_noise_starve_{node}.txt"
 RING_NODES = 3
 REFERENCE_CYCLES = 20
 SETTLE_CYCLES = 2.0
+MAX_PHASE_GAP = 0.2
 STARVE_SETTLE = 35e-9
 OFFSETS = (1e4, 1e5, 1e6, 1e7)
 FIT_OFFSET = 1e6
@@ -202,6 +203,12 @@ def kick_responses(setup, time, nodes):
     phases = np.empty(len(centres))
     for k, (node, centre) in enumerate(setup["kick"]):
         phases[k] = ((centre - anchors[node, True] - before[k]) / period) % 1.0
+
+    # the Fourier fit of the ISF is meaningless where the kicks leave part of the cycle bare
+    ordered = np.sort(phases)
+    gap = max(np.max(np.diff(ordered), initial=0.0), ordered[0] + 1 - ordered[-1])
+    if gap > MAX_PHASE_GAP:
+        raise DataError(f"the kicks leave {gap:.2f} of a cycle without a sample")
     return period, anchors, phases, shifts
 
 

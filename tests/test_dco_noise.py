@@ -16,12 +16,12 @@ CHARGE = 1e-15
 VDD = 1.8
 
 
-def ring_waveform(folder, isf, kicks=30, step=2e-12, starve_steps=((0.01, 2e-6), (-0.02, 2e-6))):
+def ring_waveform(folder, isf, kicks=30, step=2e-12, starve_steps=((0.01, 2e-6), (-0.02, 2e-6)), spacing=5.618):
     """Three nodes a third of a period apart whose phase jumps by isf(x) * CHARGE at each kick,
     x being the kicked node's phase from its rising crossing; then two frequency steps."""
     settle = 10 * PERIOD
     first = settle + 20 * PERIOD
-    gap = 5.618 * PERIOD
+    gap = spacing * PERIOD
     centres = first + gap * np.arange(kicks)
     kick_end = centres[-1] + gap
     on = kick_end + 20 * PERIOD
@@ -193,3 +193,10 @@ def test_largest_parts_in_either_order(parts):
     assert ranked[0][2] == pytest.approx(75.0)
     with pytest.raises(dco_noise.DataError):
         dco_noise.largest_parts({"a": 0.0}, 1)
+
+
+def test_bunched_kick_phases_fail(tmp_path):
+    # a third of a period past a whole number, so every kick lands near one phase of its node
+    ring_waveform(tmp_path, lambda x: 1e12 * math.sin(2 * math.pi * x), spacing=5.34)
+    with pytest.raises(dco_noise.DataError):
+        responses(tmp_path)
