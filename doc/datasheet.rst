@@ -3,7 +3,7 @@ watgro datasheet
 
 watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz for the clock tree of a network-on-chip. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade divider and compared with the reference by a time-to-digital converter of two gated ring oscillators. The rings keep their state between windows, so the quantisation error is first-order shaped. The TDC runs either plain (the slow ring counts the whole window) or Vernier (both rings run and a mutex at each stage pair stops them where the fast ring catches up). A MASH 1-1 modulator dithers the divider, and the logic subtracts its predicted phase from every TDC sample before a proportional-integral filter drives the fine word.
 
-No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run. They are not signed off while any row stands in signoff/pending.
+No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run, except the loop bench's two runs, which the sign-off run takes at tt and ``make loop-corners`` at ss_hot and ff_cold. The corners are not signed off while any row stands in signoff/pending.
 
 Operating conditions
 --------------------
@@ -160,7 +160,7 @@ The fine word from window k changes 50 ns after the ``ref`` edge that opened the
 Standby
 -------
 
-On ``standby_req`` the output gate closes, then the divider and the DCO stop, one falling edge of ``ref`` apart, and band, fine word, trim, integrator and LMS state are held. The bias stays on. On wake the DCO restarts, the divider is released two cycles later on a ``ref`` edge and the TDC one cycle after that. The four residues that follow are not filtered. Their phase slope preloads the integrator (and steps the band if the fine word would leave its middle 80%), and the loop closes with doubled bandwidth for 25 cycles while loss of lock is held off. A word accepted during standby marks the stored codes invalid, so the wake runs band search before the loop closes.
+On ``standby_req`` the output gate closes, then the divider and the DCO stop, one falling edge of ``ref`` apart, and band, fine word, trim, integrator and LMS state are held. The bias stays on. On wake the DCO restarts, the divider is released two cycles later on a ``ref`` edge and the TDC one cycle after that. The four residues that follow are not filtered. Their phase slope preloads the integrator (and steps the band if the fine word would leave its middle 80%), and the loop closes with doubled bandwidth for 100 cycles (2 µs) while loss of lock is held off. A word accepted during standby marks the stored codes invalid, so the wake runs band search before the loop closes.
 
 Plots
 -----

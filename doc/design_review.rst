@@ -19,7 +19,7 @@ Findings of the first review
      - At N.f 20.1 a +500 ps plain window runs the slow ring 670 ps and the fast ring 170 ps, so a following 30 ps Vernier window starts with the rings 490 ps apart, four times the latch range.
      - high
      - Before a Vernier window that follows a plain window or a wake, both rings are set to the slow ring's own stage pattern by the realignment drivers in ``gro_core``, driven by ``realign`` from ``tdc_decode``.
-     - ``tdc`` bench, windows in the modulator's order at N.f 20.1 (``tdc.order_errors``). Realignment is built and driven by the logic. The sequence ran (12 modulator cycles, two of them Vernier) but its Vernier windows misread, because Vernier mode does not work yet (8 order errors at tt, 10 at ss_hot); the row is pending.
+     - ``tdc`` bench, windows in the modulator's order at N.f 20.1 (``tdc.order_errors``). Met: 0 order errors at tt, ss_hot and ff_cold in the sign-off run of .ci/run at commit 9535ce8, after the Vernier repairs of B1 and B2.
    * - 2
      - The ``ref`` domain read the ``ckv``-domain prediction on the edge that overwrote it, so 19 to 27% of reads at tt took the next cycle's prediction or a torn word.
      - high
@@ -29,37 +29,37 @@ Findings of the first review
      - For inputs under about two Vernier steps the fast ring starts ahead in every Vernier window (3 ps repeated reads 31 ps, order errors in 200 of 200 windows).
      - high
      - Fixed offset ``t_off`` in the lagging enable in ``tdc_arbiter``, subtracted in decode (parameter ``T_OFF_PS``).
-     - ``tdc`` bench, 200 repeated Vernier windows at 0, ±2, ±5 and ±10 ps. ``t_off`` is built, but Vernier mode does not work yet, so the repeated windows misread (mean readings of about 1 ns); the bench runs 3 windows a delay, not 200, to fit its run time. Pending.
+     - ``tdc`` bench, repeated Vernier windows at 0, ±2, ±5 and ±10 ps and inputs spread across one step. ``t_off`` is a sized delay of 26 ps at tt, 29 ps at ss_hot and 17 ps at ff_cold (C4), and the repeated windows read right at every corner in the sign-off run at commit 9535ce8. The plan's 200 windows a delay were cut to what fits the bench's run time.
    * - 4
      - The stop latency through the enable tree (318 to 720 ps at tt) cannot fit under two stage delays.
      - high
      - The firing latch in ``tdc_sampler`` stops both rings through the local kill of the next cells.
-     - ``tdc`` bench prints ``tdc.kill_margin_ps`` at every corner. The local kill is built. The margin reads -2,179 ps at tt and -4,731 ps at ss_hot, because windows with no catch-up run until ``ref`` falls. Pending.
+     - ``tdc`` bench prints ``tdc.kill_margin_ps`` at every corner. Met after B1 and C3: the least margin is 156 ps at tt, 195 ps at ss_hot and 194 ps at ff_cold in the sign-off run at commit 9535ce8.
    * - 5
      - The kill latency enters the signed plain count with the arbiter's sign, and the modulator turns that odd offset into spurs of -15 dBc at 100 ps.
      - high
      - A replica of the stop path in the leading enable, and odd offsets by sign in decode. In lock the plain window is now of fixed order (A1), so no odd offset enters a locked loop in plain mode.
-     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps``. The odd offset is -17.7 ps at tt and -58.6 ps at ss_hot; the replica cancels it only in part, and the LMS that removes the rest is not built. The model's spur sweep is planned.
+     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps`` (-57.9 ps at tt). The replica cancels it only in part, and ``lms_cal`` tracks the rest by sign. The model's spur sweep over the plan's words gives -43.1 dBc at tt, -42.3 dBc at ss_hot and -46.9 dBc at ff_cold.
    * - 6
      - Mode choice and lock used the raw residue, which carries up to one plain LSB, so lock never rose in fractional mode.
      - high
      - Mode select in ``tdc_decode`` uses the prediction plus the 16-window mean residue, Vernier only inside ±40 ps and only once locked.
-     - Planned: the self-checking logic bench around the model (lock detection is not built, ``LOCKED`` is a preset).
+     - ``lock_detect`` is built. The logic bench's cold starts at 20.1, 20.37, 20.5, 15.99 and 15 + 1/3 raise lock and never drop it once set.
    * - 7
      - After a trim step Vernier mode never came back, so calibration could hang.
      - high
-     - Step measured at two trim codes at start-up, scaled gain loaded after a trim step, a time-out on every calibration step.
-     - Planned with ``lms_cal`` and the sequencer, neither built.
+     - ``lms_cal`` decides the trim every 16 Vernier windows from the Vernier gain, moves both TDC gains by a trim step, and raises a calibration failure when the trim runs out. Every calibration step of the sequencer has a time-out.
+     - Logic bench: trim_step_15 and trim_step_6_5 end at a code inside 8.5 to 11.5 ps, and trim_out_of_reach ends in a reported calibration failure. In integer mode the trim does not move, because the calibration dither is not built (listed as ``lms_integer_dither``).
    * - 8
      - Relock after a 20 °C drift missed 2 µs and set the sticky loss-of-lock flag.
      - high
-     - Fine range and band centring, preload from the phase slope of four discarded samples, doubled bandwidth for 500 ns.
-     - Planned: ``model`` relock at every corner. The DCO bench already measures the temperature coefficient (``dco.tc_ppm_per_c``).
+     - Fine range and band centring, preload from the phase slope of four discarded samples, doubled bandwidth for 100 windows (2 µs).
+     - ``model`` relock follows ``standby_ctrl`` and the sequencer at every corner, worst over drift sign and parked word: 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold (model on the block measurements of schematic model-bench runs). The Icarus testbench tb_standby relocks in 93 cycles at +0.2% and 51 cycles at -0.2%.
    * - 9
      - The jitter budget understated the plain share and left out mode mixing (17 to 21 ps at ss_hot).
      - high
      - Plain LSB at most 230 ps at ss_hot, pole at four times the bandwidth, new budget table.
-     - Planned: ``model`` jitter at ss_hot. The plain LSB is 163 ps at tt and 207 ps at ss_hot (under 230 ps).
+     - ``model`` jitter by source at every corner. The plain LSB is 189 ps at tt. The row misses on the DCO's own noise (B4, listed in signoff/pending), and every TDC and modulator share is under 7 ps.
    * - 10
      - Every normal ``clk_out`` pulse is shorter than two DCO periods, and one window's plain count differs from the delay by up to L/LSB + 1.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - 100 transistor cycles at 4 to 13 ms a point is 26 to 83 minutes a corner.
      - medium
      - One loop run of about 50 cycles serves lock and agreement, its cost measured first.
-     - Ten loop cycles at ss_hot were timed before the loop bench grew. Ten cycles took 1,149 s with a 10 ps step and 611 s with the final 20 ps step, KLU and the default truncation tolerance, on one core of a loaded machine. So the whole loop runs at tt alone, and ss_hot and ff_cold wait for the two-run scheme. One ``tdc`` bench run takes 17 to 21 minutes, so its mismatch samples are not run.
+     - Ten loop cycles at ss_hot took 1,149 s with a 10 ps step and 611 s with the final 20 ps step, KLU and the default truncation tolerance, on one core of a loaded machine. The whole loop left CI for ``make lock``, and the loop bench runs the two-run scheme of C5 (B10). The ``tdc`` bench's mismatch samples run the trim ramp alone.
 
 Findings of the second review
 -----------------------------
@@ -87,17 +87,17 @@ Findings of the second review
      - In fractional mode the arbiter starts the slow ring with the earlier edge and decode applies the sign, so the sample error is s[k](q[k-1] - q[k]). With signs + then - two samples sum to q0 - 2q1 + q2, and the plain error becomes roughly white: about 30 ps rms at ss_hot against the 10 ps budget.
      - high
      - In lock the plain window always starts on ``ref`` and stops on ``ckv_late``, the divider output retimed by two DCO periods, so the ring always runs forward. The constant offset is subtracted in decode (``FIXED_OFFSET_PS``). The arbiter's sign stays for acquisition and Vernier mode.
-     - Fixed. The loop runs in this mode. ``tdc`` bench prints ``tdc.shaping_error_ps``. The fixed-mode readings are linear at tt and ss_hot. The bench's shaping figure (240 ps at tt) is spoiled by the broken Vernier windows placed between its fixed windows.
+     - Fixed. The loop runs in this mode. ``tdc`` bench prints ``tdc.shaping_error_ps`` (78.6 ps at tt in a ``signoff sim`` of the bench at commit b706798, from windows of both modes in the modulator's order).
    * - A2
      - Held ring nodes leak during a long standby or come up at random after power-up, and the slow ring can wake with three transitions. Realignment copies the slow ring's pattern, so it spreads the bad pattern to both rings.
      - high
      - ``rst`` forces both rings into one single-transition pattern (even nodes low, odd nodes high) and clears the counter. The logic holds ``tdc_rst`` for two reference cycles after reset.
-     - Fixed for power-up: ``tdc`` bench starts from a corrupted pattern (``tdc.bad_start_errors``). 0 windows read wrong after the reset at tt and ss_hot. The reset before the first window after a wake belongs to ``standby_ctrl``, which is not built.
+     - ``tdc`` bench starts from a corrupted pattern (``tdc.bad_start_errors``): 0 windows read wrong after the reset at every corner. ``standby_ctrl`` resets the TDC before the first window after a wake (tb_standby).
    * - A3
      - Sleep at word 15 (750 MHz), write word 22, wake. The stored codes restart the DCO at 750 MHz, each ``ckv`` edge falls a further 9.3 ns behind, the first sample exceeds the 8 ns range and the loop slips cycles with loss of lock held off.
      - high
      - ``cfg_regs`` must mark the stored codes invalid whenever the accepted word changes, standby included, and the sequencer must then run band search and gain measurement before the loop closes.
-     - Not built (``cfg_regs``, ``standby_ctrl``, band search). Listed in signoff/pending.
+     - ``cfg_regs`` marks the codes invalid on a word accepted in standby, and the wake then runs band search. Logic bench case standby_new_word passes.
    * - A4
      - On ``clk_out`` the steady pulse is half a DCO period, so the runt threshold of finding 10 is zero or negative and a 100 ps sliver at wake passes.
      - medium

@@ -40,6 +40,9 @@ Loop and benches
    * - The transistor loop settles about 120 ps below the model's response, so the model agreement reads 105% at tt (72% in the later sign-off run).
      - The TDC's readings agree with the edges at the transistor nodes to 20 ps (37 ps rms, about its LSB). The fine word settles 9 LSB below its preset, so the closed loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path (its zero near 0.2 MHz) still holds that error as a phase offset. A longer open-loop run (16 cycles, outside CI) holds its frequency to ±40 kHz, so the DCO does not drift there, and the DCO alone has a static gain of 94 kHz per LSB near the preset with a step of 1.75 LSB from 511 to 512. The closed loop needs code 508 where the open-loop run and the static gain give 517, so the DCO runs faster when its fine word moves every cycle than the static codes say. Its bias lines settle over about 20 ns after a fine step, about one reference cycle.
      - The cause was found later: the fine DAC pumped charge from the starve node (see the DCO section of the second build). The DAC now steers each cell's current to the starve node or to a dummy node held at its voltage, and the ten-cycle comparison with the model takes the difference of two runs from one state.
+   * - The settling run at tt was killed after 52 minutes, while the loop bench ran at three corners on one machine.
+     - ngspice kept every node's vector of every time point, 3.6 GB for the settling run and about 3 GB for each whole-loop run, and the machine's 24 GB ran out.
+     - The long loop decks keep only the nodes that their measures read (``ref``, ``ckv`` and the DCO output). A 400 ns settling run then takes 1.5 GB instead of 2.3 GB, in the same time and with the same windows.
 
 DCO
 ---
@@ -282,7 +285,7 @@ Second build: logic and model
      - The rows are continuous assignments.
    * - Relock after standby took 2.4 to 3.8 µs against 2 µs in the model and in the standby testbench.
      - The phase built up while the loop is open is pulled in through the integrator, whose tail at the 0.16 MHz zero lasts about 1 µs, and 500 ns of doubled bandwidth is too short for it.
-     - Open. The model gives 1.2 to 1.6 µs with 1.5 to 2 µs of doubled bandwidth. The relock row is listed in signoff/pending.
+     - The wake keeps the doubled bandwidth for 100 windows (2 µs). The model then gives 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold; 75 windows were too few at ss_hot and ff_cold, and 127 did no better than 100.
    * - A Vernier reading moved by ten times any error of the Vernier step.
      - The kill's ten stages were a fixed time inside the Vernier offset.
      - Decode removes the ten stages at the Vernier gain, so the window's zero follows the gain and the trim.
@@ -292,3 +295,18 @@ Second build: logic and model
    * - At words 15 + 1/3, 15.99 and 20.5 the Vernier gain walked out of range soon after lock and raised a calibration failure.
      - Correlating the residue with the prediction's sign is biased when every Vernier window has nearly the same prediction.
      - Residue and prediction are taken about their means, and only windows whose prediction strays from its mean move the gain.
+   * - The model's fractional spur read -22.7 dBc at tt and ss_hot, while the same words with plain windows only gave -57 dBc.
+     - Decode removes the kill's ten stages from every Vernier window, but the model's TDC never added them to a Vernier count, so each Vernier window read 100 to 120 ps early in the word's pattern.
+     - The model's Vernier count carries the kill reach. The worst spur is then -43.1 dBc at tt, -42.3 dBc at ss_hot and -46.9 dBc at ff_cold.
+   * - A decode credit of half a stage on the first plain count after a realignment, built in ``tdc_decode`` and matched bit-exact by the model, raised the worst spur to -29 to -34 dBc.
+     - The fraction of a stage lost at a realignment depends on the fixed window's span and the word's pattern, so a constant credit adds a tone of its own.
+     - Not built. The model keeps a credit of zero.
+   * - In the model's relock at ff_cold the fourth wake sample was about 2 ns off and the loop slipped.
+     - A window whose ``ckv`` came before ``ckv_late`` was measured as a fixed window and decoded as a signed one.
+     - The model measures such a window as the signed window that the logic decodes.
+   * - In tb_standby one wake sample was garbage and the preload clamped the fine word to 0, so relock took 710 and 10,802 cycles.
+     - The testbench's TDC read a ``ckv`` that came after ``ref`` as missing.
+     - The testbench's TDC reads it. Both standby runs relock in 93 and 51 cycles.
+   * - Band search's fine gain, counted over 512 codes centred where the band meets N.f, brought the model's bandwidth at ss_hot to 2.15 MHz but raised the logic bench's failures from 9 to 14.
+     - The centred count adds about 2,100 cycles to band search, and the first Vernier windows after lock, already marginal (listed in signoff/pending), then opened over 60 ps in four more cases. The old two-point count with the same added cycles failed three of them.
+     - Taken back. Band search counts the gain from codes 256 and 768, and the bandwidth row at ss_hot stays listed.
