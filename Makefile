@@ -74,10 +74,9 @@ lock: netlist
 	signoff sim benches/lock.toml loop --corner tt
 	PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
-# the loop bench's two runs at the corners that CI leaves out (about 45 minutes each)
+# the loop bench's two runs at the corners that CI leaves out, side by side (about an hour, six cores)
 loop-corners: netlist
-	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ss_hot
-	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ff_cold
+	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ss_hot,ff_cold --out build/signoff/loop_corners
 
 clean:
 	rm -rf build

@@ -165,12 +165,12 @@ Findings of the review of the first loop
      - The lock row was judged on a loop that had not settled (a 35 ps ramp over 16 cycles scores 9.3 ps).
      - medium
      - The settling run lasts 80 cycles after its first window, and ``loop.drift_ps`` bounds what is left.
-     - ``loop`` bench at tt in the sign-off run, ``lock_settled``. An earlier settling run at tt on the logic before its extra pipeline cycle gave 1.68 ps and a drift of 6.64 ps.
+     - ``loop`` bench at tt in the sign-off run, ``lock_settled``: a drift of 13.3 ps at tt in the sign-off run at commit 9535ce8. At ss_hot (``make loop-corners`` at commit b706798) the drift is 31.7 ps: with plain windows only the locked residue wanders inside the 240 ps plain LSB. Listed in signoff/pending.
    * - B10
      - CI cost 75 to 85 minutes, and the TDC deck's 0.1 ns step turned a 10 ps input into 5 ps.
      - medium
      - The whole transistor loop left CI (``make lock``), the TDC bench runs short window plans with the step each needs (5 ps in Vernier plans) side by side, the divider's two decks run side by side, and a mismatch sample runs the trim ramp alone.
-     - CI's printed wall time. The loop's two runs cost about 80 core-minutes a corner, so CI runs them at tt and ``make loop-corners`` runs ss_hot and ff_cold. Not met: listed as ``ci_time``.
+     - CI's printed wall time. The loop's two runs cost about 80 core-minutes a corner, so CI runs them at tt and ``make loop-corners`` runs ss_hot and ff_cold. At ff_cold the whole loop's start run found no operating point in 36 minutes of gmin stepping. The long loop decks keep only their measured nodes, because three corners at once ran out of memory. Not met: CI took 78 minutes for the last landing, listed as ``ci_time``.
    * - B11
      - ``measure.tdc`` exited 0 when a group could not be measured, and the DCO's fine gain was timed while the starve bias settled.
      - medium
@@ -218,4 +218,4 @@ Findings of the review of the revised plan
      - Ten cycles started in lock measure the start state: a start frequency error of the first loop's size adds 60% to the figure.
      - high
      - The response is the difference of two ten-cycle transistor runs from one state, with a step of 3.5 plain LSB and without.
-     - ``loop`` bench at tt in the sign-off run, ``model_agreement``.
+     - ``loop`` bench at tt in the sign-off run, ``model_agreement``: 0.96% at tt (sign-off run at commit 9535ce8) and 2.6% at ss_hot (``make loop-corners`` at commit b706798).

@@ -48,9 +48,10 @@ The Makefile puts .venv/bin first on PATH, so the benches that `signoff` starts 
 | the whole sign-off run | `make signoff` | see the results |
 | everything CI runs | `make test` | |
 | the whole transistor loop at tt, with its lock-transient plot | `make lock` | about an hour |
+| the loop bench's two runs at ss_hot and ff_cold, which CI leaves out | `make loop-corners` | about an hour and a half, six cores |
 | the synthesis and placement estimate of the logic at the slow corner | `make synth` | a few minutes |
 
-`make test` runs the unit tests, the logic testbenches, prints the open items of signoff/pending and then runs `signoff run signoff/watgro.toml`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment and runs `make test`. It aims at 30 minutes on 8 cores and prints its own wall time and core count.
+`make test` runs the unit tests, the logic testbenches, prints the open items of signoff/pending and then runs `signoff run signoff/watgro.toml`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment and runs `make test`, and prints its own wall time and core count. The specification's aim is 30 minutes on 8 cores. CI takes well over an hour today, mostly in the transistor benches of the TDC, the divider and the loop, and this is listed in signoff/pending as ``ci_time``.
 
 ## Results
 
@@ -60,7 +61,20 @@ The table is made by scripts/results_table.py from the spec/values.csv of the si
 No sign-off run has been tabulated yet.
 <!-- end of results -->
 
-The loop rows come from two runs at each corner. The settling run closes the loop with the TDC on transistors and the logic in d_cosim, while a behavioural DCO and divider stand in, fitted to the corner's own DCO and divider decks in the same bench run. It starts from codes loaded into the logic's registers with a 200 ps phase error and lasts until its integral tail has gone. The step pair is two short runs of the whole transistor loop from one state in lock, one with a phase step of at least three plain LSB and one without, whose difference is compared with the model's response to the same step. The whole transistor loop at tt runs outside CI as `make lock`.
+The loop rows come from two runs at each corner. The settling run closes the loop with the TDC on transistors and the logic in d_cosim, while a behavioural DCO and divider stand in, fitted to the corner's own DCO and divider decks in the same bench run. It starts from codes loaded into the logic's registers with a 200 ps phase error and lasts until its integral tail has gone. The step pair is two short runs of the whole transistor loop from one state in lock, one with a phase step of at least three plain LSB and one without, whose difference is compared with the model's response to the same step. The sign-off run takes the two runs at tt. Their cost is about 80 core-minutes a corner, so the runs at ss_hot and ff_cold are `make loop-corners`, and the whole transistor loop at tt is `make lock`.
+
+## Runs outside CI
+
+These runs are too long for CI. Each was run once, on the schematic, and its figures are kept here with the commit it ran on. A row that misses in them stays in signoff/pending.
+
+| Run | Commit | Figures |
+|---|---|---|
+| loop bench at ss_hot (`make loop-corners`, then run as `signoff sim` with `LOOP_ALL_CORNERS=1`) | b706798 | phase error 2.2 ps (``lock`` met), drift 31.7 ps (``lock_settled`` missed, 15 ps allowed), step mismatch 2.6% (``model_agreement`` met), count error 0.50 LSB, correction of the right sign. Settling run from 200 ps, step of 840 ps. |
+| loop bench at ff_cold (the same) | b706798 and 3afdbfa | not measured: the whole loop's start run did not find its operating point. Dynamic gmin stepping failed, and true gmin stepping had not ended after 21 minutes (b706798) and 36 minutes (3afdbfa), when the runs were stopped. The block fits and the open-loop settling run at ff_cold did converge. |
+| crossings of the output buffer: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C, and ss_hot and ff_cold with the passives at the other extreme | 37bcb96 | edge 130.1, 97.2, 117.8 and 87.2 ps, duty 48.6 to 50.4%, no runts: met |
+| crossings of the divider: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C | 37bcb96 | 0 modulus errors, 0 runts, DCO-driven reach at 1.047 and 1.598 GHz counted right: met |
+| crossings of the TDC, Vernier windows at 0, +2 and -5 ps | 60c1b8a | ss at 1.71 V and -40 °C: step about 12 ps, least kill margin 407 ps. ff at 1.71 V and 125 °C: step about 10 ps, kill margin 379 ps, but the killed node creeps 0.20 to 0.26 V within the window (listed as ``tdc_fast_hot``) |
+| crossings of the DCO and the bias in a short deck, before the noise redesign | 266b6a5 | ss at 1.71 V and -40 °C: highest band 1.073 GHz, bias start-up 105 ns. ff at 1.71 V and 125 °C: bands 1.534 to 1.594 GHz at the top, bias start-up 277 ns |
 
 ## Layout
 
