@@ -150,7 +150,7 @@ Findings of the review of the first loop
      - The window-to-fine-word path missed the slow corner by about 6 ns.
      - high
      - Position from a table of the phase pattern, carry-save trees into single adders, prediction times gain a cycle early, gains as short mantissas, and one added cycle (loop delay 2.5 reference periods, for which the model designs the gains).
-     - ``make synth`` (Yosys, OpenROAD placement, OpenSTA at ss_100C_1v60 with a 5% derate): still misses, window path -5.0 ns and state path -1.6 ns, 37,033 cells. Listed as ``logic_timing`` until the routed flow runs.
+     - ``make synth`` (Yosys, OpenROAD placement, OpenSTA at ss_100C_1v60 with a 5% derate): still misses. At commit 5c0edb2: 37,051 cells, window path -0.62 ns, state path -2.30 ns, and a worst slack of -8.36 ns on a max_delay endpoint of the ref group. Listed as ``logic_timing`` until the routed flow runs.
    * - B7
      - The mode was decided on the ``ckv``-to-``ref`` crossing (-3.24 ns at ss), and the modulator had no acquisition hold.
      - high
