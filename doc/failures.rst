@@ -227,7 +227,16 @@ Second build: DCO and bias
      - Half the fixed stage load, a wider enable device and a 1.33 times larger DAC reference.
    * - The bias filter took only 1.2 to 2 dB off the DCO's phase noise at 1 MHz.
      - Its corner (about 350 kHz) is above most of the 100 kHz to 1 MHz band that sets the jitter, and the starve mirrors and the ``nstarve`` diode, which it does not reach, hold most of the flicker noise.
-     - Open. The jitter row is listed in signoff/pending.
+     - The reference filter moved to about 8 kHz (2.95 MΩ of high-resistance poly, a 20 by 20 µm MOS capacitor) and the starve mirrors to half their ratio with longer devices. The model's jitter went from 23.7 to 12.96 ps at tt and from 40.5 to 17.6 ps at ff_cold, where it still misses (listed in signoff/pending).
+   * - Five to ten times the gate area of the starve mirrors took much less off L(1 MHz) than the 1/(WL) rule of flicker noise gives.
+     - With L of 2 µm and more the mirrors sit near their white-noise floor at 1 MHz, which area does not lower.
+     - The mirror ratio was halved, so more reference current carries the same ring current.
+   * - With the 8 kHz reference filter the bias reached only 96% of its current 1 µs after power-up.
+     - The start-up bypass let go before the core had settled, and the filter then took over with its 20 µs time constant.
+     - The bypass lets go later (a wider bypass device and a MOS capacitor on the comparator node). At ss, 1.71 V, -40 °C it now never lets go (listed as ``bias_slow_cold``).
+   * - The DCO noise bench printed an ISF rms of 15.6 and a model jitter of 104 ps without an error.
+     - The kicks were spaced from the target frequency. The band chosen ran 1.2% fast, so the kicks covered only 0.6 of a cycle.
+     - The kicks are 5.049 periods apart, and the measurement fails when more than 0.2 of a cycle has no sample.
    * - The phase-noise estimate read the ISF's DC term biased.
      - A slow drift of the DCO's frequency after start-up added about 0.12 ps to every kick's measured delay when the quiet windows were compared by their medians.
      - The delay is taken as the step between two fitted lines with one shared slope, and the ISF as a least-squares Fourier series.

@@ -74,6 +74,7 @@ These runs are too long for CI. Each was run once, on the schematic, and its fig
 | crossings of the output buffer: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C, and ss_hot and ff_cold with the passives at the other extreme | 37bcb96 | edge 130.1, 97.2, 117.8 and 87.2 ps, duty 48.6 to 50.4%, no runts: met |
 | crossings of the divider: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C | 37bcb96 | 0 modulus errors, 0 runts, DCO-driven reach at 1.047 and 1.598 GHz counted right: met |
 | crossings of the TDC, Vernier windows at 0, +2 and -5 ps | 60c1b8a | ss at 1.71 V and -40 °C: step about 12 ps, least kill margin 407 ps. ff at 1.71 V and 125 °C: step about 10 ps, kill margin 379 ps, but the killed node creeps 0.20 to 0.26 V within the window (listed as ``tdc_fast_hot``) |
+| crossings of the DCO and the bias, whole benches: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C | 37bcb96 | ss at 1.71 V and -40 °C: no band reaches 1.1 GHz (highest 1.047 GHz, listed as ``dco_slow_cold``), and the bias starts in 495 ns but its start-up bypass never lets go (bypass gate at 1.707 V), so the reference filter is shorted there (listed as ``bias_slow_cold``). ff at 1.71 V and 125 °C: 0.615 to 1.598 GHz, overlap 3.84%, toggle excess 0.17 LSB, bias start-up 321 ns with the bypass released: met |
 | crossings of the DCO and the bias in a short deck, before the noise redesign | 266b6a5 | ss at 1.71 V and -40 °C: highest band 1.073 GHz, bias start-up 105 ns. ff at 1.71 V and 125 °C: bands 1.534 to 1.594 GHz at the top, bias start-up 277 ns |
 
 ## Layout
