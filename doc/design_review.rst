@@ -139,8 +139,8 @@ Findings of the review of the first loop
    * - B4
      - Flicker noise of the bias put 170 nV/√Hz on ``pstarve`` at 1 MHz, about -80 dBc/Hz and 31 ps alone.
      - high
-     - An RC filter in the bias reference branch only (about 0.5 MΩ of high-resistance poly and 0.9 pF of MOS capacitance, corner near 350 kHz), with a start-up bypass. The DCO's noise comes from the ``dco_noise`` script (impulse sensitivity from charge kicks, device noise from ``.noise`` at held operating points), run inside the ``model`` bench.
-     - ``model`` bench, jitter by source. Not met: L(1 MHz) is -88.4, -91.5 and -83.1 dBc/Hz at tt, ss_hot and ff_cold against the -95 the budget needs, and the DCO alone gives 23 to 40 ps. The filter's corner is above most of the 100 kHz to 1 MHz band that sets the jitter, and the ``nstarve`` diode and starve mirrors, which the filter does not reach, hold most of the flicker noise. Listed.
+     - An RC filter in the bias reference branch only (2.95 MΩ of high-resistance poly and a 20 by 20 µm MOS capacitor, corner near 8 kHz), with a start-up bypass, and starve mirrors at half their ratio with longer devices. The DCO's noise comes from the ``dco_noise`` script (impulse sensitivity from charge kicks, device sources from ``.noise`` at held operating points).
+     - ``model`` bench, jitter by source. L(1 MHz) is -93.3 and -89.6 dBc/Hz at tt and ff_cold (-88.4 and -83.1 before), and the jitter is 12.96 ps at tt (met) and 17.6 ps at ff_cold (``signoff sim`` of the model bench at commit 3afdbfa), where the white noise of the starve mirrors now leads. The ff_cold row is listed in signoff/pending.
    * - B5
      - The bandwidth and peaking rows passed by construction, because the model bench designed the gains for the gain it had just measured.
      - high
