@@ -69,10 +69,12 @@ signoff: netlist
 
 test: test-python test-logic signoff
 
-# the whole transistor loop at tt, with its lock-transient plot (outside CI, about an hour)
+# the whole transistor loop at tt (outside CI, about an hour and a half); the plot is made even
+# when a row misses, and make then reports the bench's status
 lock: netlist
-	signoff sim benches/lock.toml loop --corner tt
-	PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	signoff sim benches/lock.toml loop --corner tt; status=$$?; \
+	  PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
+	  "make lock at commit $$(git rev-parse --short HEAD)" && exit $$status
 
 # the loop bench's two runs at the corners that CI leaves out, side by side (about an hour, six cores)
 loop-corners: netlist

@@ -47,7 +47,7 @@ The Makefile puts .venv/bin first on PATH, so the benches that `signoff` starts 
 | one bench at one corner while designing | `signoff sim signoff/watgro.toml BENCH --corner tt` | minutes |
 | the whole sign-off run | `make signoff` | see the results |
 | everything CI runs | `make test` | |
-| the whole transistor loop at tt, with its lock-transient plot | `make lock` | about an hour |
+| the whole transistor loop at tt, with its lock-transient plot | `make lock` | about an hour and a half |
 | the loop bench's two runs at ss_hot and ff_cold, which CI leaves out | `make loop-corners` | about an hour and a half, six cores |
 | the synthesis and placement estimate of the logic at the slow corner | `make synth` | a few minutes |
 
@@ -69,6 +69,7 @@ These runs are too long for CI. Each was run once, on the schematic, and its fig
 
 | Run | Commit | Figures |
 |---|---|---|
+| whole transistor loop at tt (`make lock`), doc/plots/lock_tt.png | 3afdbfa | 46 cycles from a 288 ps phase error: mean deviation 4.3 ps over the last 16 cycles, but the phase first rises by about 50 ps over four cycles and then settles toward about +50 ps, where the model's response from the same phase error settles toward -30 ps, so the drift over the last 32 cycles is 69.5 ps and the agreement with the model 88.5%. A whole run carries its start state (design review, C5), so these rows are judged on the two-run scheme. |
 | loop bench at ss_hot (`make loop-corners`, then run as `signoff sim` with `LOOP_ALL_CORNERS=1`) | b706798 | phase error 2.2 ps (``lock`` met), drift 31.7 ps (``lock_settled`` missed, 15 ps allowed), step mismatch 2.6% (``model_agreement`` met), count error 0.50 LSB, correction of the right sign. Settling run from 200 ps, step of 840 ps. |
 | loop bench at ff_cold (the same) | b706798 and 3afdbfa | not measured: the whole loop's start run did not find its operating point. Dynamic gmin stepping failed, and true gmin stepping had not ended after 21 minutes (b706798) and 36 minutes (3afdbfa), when the runs were stopped. The block fits and the open-loop settling run at ff_cold did converge. |
 | crossings of the output buffer: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C, and ss_hot and ff_cold with the passives at the other extreme | 37bcb96 | edge 130.1, 97.2, 117.8 and 87.2 ps, duty 48.6 to 50.4%, no runts: met |
