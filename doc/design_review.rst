@@ -39,7 +39,7 @@ Findings of the first review
      - The kill latency enters the signed plain count with the arbiter's sign, and the modulator turns that odd offset into spurs of -15 dBc at 100 ps.
      - high
      - A replica of the stop path in the leading enable, and odd offsets by sign in decode. In lock the plain window is now of fixed order (A1), so no odd offset enters a locked loop in plain mode.
-     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps`` (-57.9 ps at tt). The replica cancels it only in part, and ``lms_cal`` tracks the rest by sign. The model's spur sweep over the plan's words gives -43.1 dBc at tt, -42.3 dBc at ss_hot and -46.9 dBc at ff_cold.
+     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps`` (-57.9 ps at tt). The replica cancels it only in part, and ``lms_cal`` tracks the rest by sign. The model's spur sweep over the plan's words gives -42.6 dBc at tt, -42.1 dBc at ss_hot and -46.5 dBc at ff_cold in the sign-off run of .ci/run in a clean clone of commit b06c3d5.
    * - 6
      - Mode choice and lock used the raw residue, which carries up to one plain LSB, so lock never rose in fractional mode.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - Relock after a 20 °C drift missed 2 µs and set the sticky loss-of-lock flag.
      - high
      - Fine range and band centring, preload from the phase slope of four discarded samples, doubled bandwidth for 100 windows (2 µs).
-     - ``model`` relock follows ``standby_ctrl`` and the sequencer at every corner, worst over drift sign and parked word: 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold (model on the block measurements of schematic model-bench runs). The Icarus testbench tb_standby relocks in 93 cycles at +0.2% and 51 cycles at -0.2%.
+     - ``model`` relock follows ``standby_ctrl`` and the sequencer at every corner, worst over drift sign and parked word: 1520 ns at tt, 1620 ns at ss_hot and 2620 ns at ff_cold in the sign-off run of .ci/run in a clean clone of commit b06c3d5. The ff_cold figure misses and is listed in signoff/pending. The Icarus testbench tb_standby relocks in 93 cycles at +0.2% and 51 cycles at -0.2%.
    * - 9
      - The jitter budget understated the plain share and left out mode mixing (17 to 21 ps at ss_hot).
      - high
@@ -140,7 +140,7 @@ Findings of the review of the first loop
      - Flicker noise of the bias put 170 nV/√Hz on ``pstarve`` at 1 MHz, about -80 dBc/Hz and 31 ps alone.
      - high
      - An RC filter in the bias reference branch only (2.95 MΩ of high-resistance poly and a 20 by 20 µm MOS capacitor, corner near 8 kHz), with a start-up bypass, and starve mirrors at half their ratio with longer devices. The DCO's noise comes from the ``dco_noise`` script (impulse sensitivity from charge kicks, device sources from ``.noise`` at held operating points).
-     - ``model`` bench, jitter by source. L(1 MHz) is -93.3 and -89.6 dBc/Hz at tt and ff_cold (-88.4 and -83.1 before), and the jitter is 12.96 ps at tt (met) and 17.6 ps at ff_cold (``signoff sim`` of the model bench at commit 3afdbfa), where the white noise of the starve mirrors now leads. The ff_cold row is listed in signoff/pending.
+     - ``model`` bench, jitter by source: 12.96 ps at tt, 13.03 ps at ss_hot and 17.59 ps at ff_cold in the sign-off run of .ci/run in a clean clone of commit b06c3d5. At ff_cold the DCO alone gives 16.4 ps, its L(1 MHz) of -89.6 dBc/Hz set by the white noise of the starve mirrors (-83.1 before the redesign). The ff_cold row is listed in signoff/pending.
    * - B5
      - The bandwidth and peaking rows passed by construction, because the model bench designed the gains for the gain it had just measured.
      - high

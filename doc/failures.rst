@@ -294,7 +294,7 @@ Second build: logic and model
      - The rows are continuous assignments.
    * - Relock after standby took 2.4 to 3.8 µs against 2 µs in the model and in the standby testbench.
      - The phase built up while the loop is open is pulled in through the integrator, whose tail at the 0.16 MHz zero lasts about 1 µs, and 500 ns of doubled bandwidth is too short for it.
-     - The wake keeps the doubled bandwidth for 100 windows (2 µs). The model then gives 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold; 75 windows were too few at ss_hot and ff_cold, and 127 did no better than 100.
+     - The wake keeps the doubled bandwidth for 100 windows (2 µs). The model then gave 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold; 75 windows were too few at ss_hot and ff_cold, and 127 did no better than 100. With the DCO of the noise redesign the ff_cold figure is 2620 ns (listed in signoff/pending).
    * - A Vernier reading moved by ten times any error of the Vernier step.
      - The kill's ten stages were a fixed time inside the Vernier offset.
      - Decode removes the ten stages at the Vernier gain, so the window's zero follows the gain and the trim.

@@ -61,9 +61,22 @@ def cell(samples):
     return f"{low:.4g} to {high:.4g}"
 
 
+# a model row is the loop model fitted to the blocks measured at the corner; the logic rows run RTL
+def source_text(row, netlists):
+    if not netlists:
+        return "no value"
+    blocks = ", ".join(sorted(SOURCES.get(kind, kind) for kind in netlists))
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return f"model on {blocks} blocks"
+    if bench == "logic":
+        return "RTL"
+    return blocks
+
+
 def table(limits, values, run_name):
     lines = [
-        f"From {run_name}. A blank cell was not run at that corner; signoff/pending lists every unmet row.",
+        f"From {run_name}. A blank cell has no value from that corner in the run; signoff/pending lists every unmet row.",
         "",
         "| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
         "|---|---|" + "---|" * len(CORNERS) + "---|",
@@ -71,7 +84,7 @@ def table(limits, values, run_name):
     for name, row in limits.items():
         measured = values.get(name, {})
         corners = [cell(measured.get(corner, [])) for corner in CORNERS]
-        source = ", ".join(sorted(SOURCES.get(kind, kind) for kind in measured.get("netlist", ()))) or "not run"
+        source = source_text(row, measured.get("netlist", ()))
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(corners) + f" | {source} |")
     return "\n".join(lines)
