@@ -25,6 +25,9 @@ GAIN_FRACTION = 19
 RECENTRE_LOW = 102 << STATE_BITS
 RECENTRE_HIGH = 921 << STATE_BITS
 
+# windows of doubled bandwidth after a wake
+WIDE_WINDOWS = 100
+
 MODE_SIGNED, MODE_VERNIER, MODE_FIXED = 0, 1, 2
 
 # the filter's pole, 20 / 32, about four times the bandwidth

@@ -3,6 +3,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from .logic_fixed import WIDE_WINDOWS
 from .loop import FINE_MAX, MEAN_CYCLES, Loop, prediction
 
 DISCARDED = 4
@@ -13,7 +14,6 @@ PRELOAD_WINDOW = DISCARDED + 5
 RELEASE_CYCLES = 6
 OPEN_CYCLES = 3
 WAKE_CYCLES = RELEASE_CYCLES + OPEN_CYCLES
-WIDE_WINDOWS = 100
 PARKED = (0.1, 0.9)
 LIMIT_PS = 30.0
 
