@@ -39,7 +39,7 @@ Findings of the first review
      - The kill latency enters the signed plain count with the arbiter's sign, and the modulator turns that odd offset into spurs of -15 dBc at 100 ps.
      - high
      - A replica of the stop path in the leading enable, and odd offsets by sign in decode. In lock the plain window is now of fixed order (A1), so no odd offset enters a locked loop in plain mode.
-     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps`` (-57.9 ps at tt). The replica cancels it only in part, and ``lms_cal`` tracks the rest by sign. The model's spur sweep over the plan's words gives -42.6 dBc at tt, -42.1 dBc at ss_hot and -46.5 dBc at ff_cold in the sign-off run of .ci/run in a clean clone of commit b06c3d5.
+     - ``tdc`` bench plain counts at ±0.3 to ±1.3 ns print ``tdc.odd_offset_ps`` (-57.9 ps at tt in a ``signoff sim`` of the bench at commit b706798, schematic). The replica cancels it only in part, and ``lms_cal`` tracks the rest by sign. The model's spur sweep over the plan's words gives -42.6 dBc at tt, -42.1 dBc at ss_hot and -46.5 dBc at ff_cold in the sign-off run of .ci/run in a clean clone of commit b06c3d5.
    * - 6
      - Mode choice and lock used the raw residue, which carries up to one plain LSB, so lock never rose in fractional mode.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - The jitter budget understated the plain share and left out mode mixing (17 to 21 ps at ss_hot).
      - high
      - Plain LSB at most 230 ps at ss_hot, pole at four times the bandwidth, new budget table.
-     - ``model`` jitter by source at every corner. The plain LSB is 189 ps at tt. The row misses on the DCO's own noise (B4, listed in signoff/pending), and every TDC and modulator share is under 7 ps.
+     - ``model`` jitter by source at every corner. The plain LSB is 189 ps at tt (``tdc`` bench, ``signoff sim`` at commit b706798, schematic). The row misses on the DCO's own noise (B4, listed in signoff/pending), and every TDC and modulator share is under 7 ps.
    * - 10
      - Every normal ``clk_out`` pulse is shorter than two DCO periods, and one window's plain count differs from the delay by up to L/LSB + 1.
      - high

@@ -42,7 +42,7 @@ Loop and benches
      - The cause was found later: the fine DAC pumped charge from the starve node (see the DCO section of the second build). The DAC now steers each cell's current to the starve node or to a dummy node held at its voltage, and the ten-cycle comparison with the model takes the difference of two runs from one state.
    * - The settling run at tt was killed after 52 minutes, while the loop bench ran at three corners on one machine.
      - ngspice kept every node's vector of every time point, 3.6 GB for the settling run and about 3 GB for each whole-loop run, and the machine's 24 GB ran out.
-     - The long loop decks keep only the nodes that their measures read (``ref``, ``ckv`` and the DCO output). A 400 ns settling run then takes 1.5 GB instead of 2.3 GB, in the same time and with the same windows.
+     - The long loop decks keep only the nodes that their measures read (``ref``, ``ckv`` and the DCO output). The tt settling deck of the sign-off run at commit 9535ce8, cut to 400 ns and run with ngspice alone both ways, then took 1.5 GB instead of 2.3 GB, in the same time and with the same windows.
 
 DCO
 ---
@@ -227,7 +227,7 @@ Second build: DCO and bias
      - Half the fixed stage load, a wider enable device and a 1.33 times larger DAC reference.
    * - The bias filter took only 1.2 to 2 dB off the DCO's phase noise at 1 MHz.
      - Its corner (about 350 kHz) is above most of the 100 kHz to 1 MHz band that sets the jitter, and the starve mirrors and the ``nstarve`` diode, which it does not reach, hold most of the flicker noise.
-     - The reference filter moved to about 8 kHz (2.95 MΩ of high-resistance poly, a 20 by 20 µm MOS capacitor) and the starve mirrors to half their ratio with longer devices. The model's jitter went from 23.7 to 12.96 ps at tt and from 40.5 to 17.6 ps at ff_cold, where it still misses (listed in signoff/pending).
+     - The reference filter moved to about 8 kHz (2.95 MΩ of high-resistance poly, a 20 by 20 µm MOS capacitor) and the starve mirrors to half their ratio with longer devices. The model's jitter on the schematic blocks went from 23.7 to 12.96 ps at tt and from 40.5 to 17.59 ps at ff_cold (sign-off runs of .ci/run at commits 9535ce8 and b06c3d5), where it still misses (listed in signoff/pending).
    * - Five to ten times the gate area of the starve mirrors took much less off L(1 MHz) than the 1/(WL) rule of flicker noise gives.
      - With L of 2 µm and more the mirrors sit near their white-noise floor at 1 MHz, which area does not lower.
      - The mirror ratio was halved, so more reference current carries the same ring current.
@@ -294,7 +294,7 @@ Second build: logic and model
      - The rows are continuous assignments.
    * - Relock after standby took 2.4 to 3.8 µs against 2 µs in the model and in the standby testbench.
      - The phase built up while the loop is open is pulled in through the integrator, whose tail at the 0.16 MHz zero lasts about 1 µs, and 500 ns of doubled bandwidth is too short for it.
-     - The wake keeps the doubled bandwidth for 100 windows (2 µs). The model then gave 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold; 75 windows were too few at ss_hot and ff_cold, and 127 did no better than 100. With the DCO of the noise redesign the ff_cold figure is 2620 ns (listed in signoff/pending).
+     - The wake keeps the doubled bandwidth for 100 windows (2 µs). The model then gave 1420 ns at tt, 1640 ns at ss_hot and 1800 ns at ff_cold (at commit 5c0edb2, on the block measurements of schematic model-bench runs); 75 windows were too few at ss_hot and ff_cold, and 127 did no better than 100. With the DCO of the noise redesign the ff_cold figure is 2620 ns in the sign-off run of .ci/run at commit b06c3d5 (listed in signoff/pending).
    * - A Vernier reading moved by ten times any error of the Vernier step.
      - The kill's ten stages were a fixed time inside the Vernier offset.
      - Decode removes the ten stages at the Vernier gain, so the window's zero follows the gain and the trim.
@@ -306,7 +306,7 @@ Second build: logic and model
      - Residue and prediction are taken about their means, and only windows whose prediction strays from its mean move the gain.
    * - The model's fractional spur read -22.7 dBc at tt and ss_hot, while the same words with plain windows only gave -57 dBc.
      - Decode removes the kill's ten stages from every Vernier window, but the model's TDC never added them to a Vernier count, so each Vernier window read 100 to 120 ps early in the word's pattern.
-     - The model's Vernier count carries the kill reach. The worst spur is then -43.1 dBc at tt, -42.3 dBc at ss_hot and -46.9 dBc at ff_cold.
+     - The model's Vernier count carries the kill reach. The worst spur is then -43.1 dBc at tt, -42.3 dBc at ss_hot and -46.9 dBc at ff_cold (model at commit 5c0edb2 on the block measurements of schematic model-bench runs), and -42.6, -42.1 and -46.5 dBc in the sign-off run of .ci/run at commit b06c3d5.
    * - A decode credit of half a stage on the first plain count after a realignment, built in ``tdc_decode`` and matched bit-exact by the model, raised the worst spur to -29 to -34 dBc.
      - The fraction of a stage lost at a realignment depends on the fixed window's span and the word's pattern, so a constant credit adds a tone of its own.
      - Not built. The model keeps a credit of zero.
