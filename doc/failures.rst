@@ -227,7 +227,7 @@ Second build: DCO and bias
      - Half the fixed stage load, a wider enable device and a 1.33 times larger DAC reference.
    * - The bias filter took only 1.2 to 2 dB off the DCO's phase noise at 1 MHz.
      - Its corner (about 350 kHz) is above most of the 100 kHz to 1 MHz band that sets the jitter, and the starve mirrors and the ``nstarve`` diode, which it does not reach, hold most of the flicker noise.
-     - The reference filter moved to about 8 kHz (2.95 MΩ of high-resistance poly, a 20 by 20 µm MOS capacitor) and the starve mirrors to half their ratio with longer devices. The model's jitter on the schematic blocks went from 23.7 to 12.96 ps at tt and from 40.5 to 17.59 ps at ff_cold (sign-off runs of .ci/run at commits 9535ce8 and b06c3d5), where it still misses (listed in signoff/pending).
+     - The reference filter moved to about 8 kHz (2.95 MΩ of high-resistance poly, a 20 by 20 µm MOS capacitor) and the starve mirrors to half their ratio with longer devices. The model's jitter on the schematic blocks went from 23.7 to 12.96 ps at tt and from 40.5 to 17.59 ps at ff_cold (model bench runs at commit 9535ce8, then the sign-off run of .ci/run at commit b06c3d5), where it still misses (listed in signoff/pending).
    * - Five to ten times the gate area of the starve mirrors took much less off L(1 MHz) than the 1/(WL) rule of flicker noise gives.
      - With L of 2 µm and more the mirrors sit near their white-noise floor at 1 MHz, which area does not lower.
      - The mirror ratio was halved, so more reference current carries the same ring current.
