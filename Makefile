@@ -76,9 +76,10 @@ lock: netlist
 	  PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
 	  "make lock at commit $$(git rev-parse --short HEAD)" && exit $$status
 
-# the loop bench's two runs at the corners that CI leaves out, side by side (about an hour, six cores)
+# the loop bench's two runs at every corner, side by side (about an hour on nine cores); CI
+# leaves them out
 loop-corners: netlist
-	LOOP_ALL_CORNERS=1 signoff sim signoff/watgro.toml loop --corner ss_hot,ff_cold --out build/signoff/loop_corners
+	LOOP_RUNS=1 signoff sim signoff/watgro.toml loop --corner tt,ss_hot,ff_cold --out build/signoff/loop_corners
 
 clean:
 	rm -rf build

@@ -16,9 +16,9 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 
-# the two runs cost about 80 core-minutes a corner, so a sign-off run takes them at tt alone and
-# `make loop-corners` runs the other corners outside CI
-if {$mode eq "loop" && $corner ne "tt" && ![info exists env(LOOP_ALL_CORNERS)]} {
+# the two runs cost about 80 core-minutes and 45 minutes of wall time a corner, more than CI's
+# time holds, so only `make loop-corners` runs them
+if {$mode eq "loop" && ![info exists env(LOOP_RUNS)]} {
     puts stderr "loop: the two runs at $corner run outside CI (make loop-corners), because CI's time cannot hold them"
     exit 1
 }

@@ -552,8 +552,11 @@ proc loop_deck {vvp record cycles shift_ns {step_ps 0} {step_edge 0}} {
     append deck [enables $enable]
     append deck [logic_instance $vvp $record $analog_controls $analog_controls]
 
-    # only the measured nodes are kept, so that three corners of long runs fit in memory
-    append deck ".control\nset num_threads=1\nsave v(ref) v(ckv) v(xtop.dco_out)\ntran 20p ${stop}n 0 20p\n"
+    # only the measured nodes are kept, so that three corners of long runs fit in memory. At
+    # ff_cold the default search failed at every event iteration of time zero, each failure taking
+    # minutes; without source stepping and with a short transient operating point, gmin stepping
+    # finds it there
+    append deck ".control\nset num_threads=1\noptran 1 1 0 1n 200n 0\nsave v(ref) v(ckv) v(xtop.dco_out)\ntran 20p ${stop}n 0 20p\n"
     append deck [edge_measures $cycles]
     set tail [expr {$stop - 340.0}]
     if {$tail > 0} {
