@@ -74,9 +74,11 @@ proc bits {value width} {
 }
 
 # dco alone, its output loaded with the divider's clock input and the output buffer's
-# input (15 fF); one period figure for each {band fine} point, timed from 40 ns because the
-# starve node settles with a time constant of about 7 ns after the enable
-proc dco_deck {points} {
+# input (15 fF); one period figure for each {band fine} point, none slower than period_ns. Each
+# settled point is timed over 16 periods from 40 ns, because the starve node settles with a time
+# constant of about 9 ns after the enable and is 0.005% of the period off at 40 ns. A sweep only
+# places the target among the bands, so it steps the bands of one run and times 4 periods a step.
+proc dco_deck {points period_ns {style settled}} {
     global vdd
     set half [expr {$vdd / 2}]
     set deck [deck_head "dco at the loop's corner"]
@@ -86,19 +88,61 @@ cload dco_out 0 15f
 ven en_drive 0 pwl(0 0 1n 0 1.06n {vdd})
 ren en_drive en 2k
 "
-    foreach name {band5 band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} {
+    set band_names {band5 band4 band3 band2 band1 band0}
+    set fine_names {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
+
+    if {$style eq "sweep"} {
+        set settle_ns 20.0
+        set segment_ns [expr {2.0 + 5 * $period_ns}]
+        foreach name $band_names {
+            set wave($name) ""
+        }
+        foreach point $points index [lsearch -all $points *] {
+            set begin [expr {$settle_ns + $index * $segment_ns}]
+            set end [expr {$begin + $segment_ns - 0.06}]
+            foreach name $band_names value [bits [lindex $point 0] 6] {
+                set level [expr {$value * $vdd}]
+                if {$index == 0} {
+                    append wave($name) "0 $level "
+                }
+                append wave($name) "${begin}n $level ${end}n $level "
+            }
+        }
+        foreach name $band_names {
+            append deck "v$name ${name}_drive 0 pwl([string trim $wave($name)])\nr$name ${name}_drive $name 2k\n"
+        }
+        foreach name $fine_names value [bits [lindex $points 0 1] 10] {
+            append deck [control_source $name [expr {$value * $vdd}]]
+        }
+        set stop [expr {$settle_ns + [llength $points] * $segment_ns}]
+        append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
+        foreach index [lsearch -all $points *] {
+            set from [expr {$settle_ns + $index * $segment_ns + 2.0}]
+            set to [expr {$settle_ns + ($index + 1) * $segment_ns}]
+            append deck "meas tran early when v(dco_out)=$half rise=1 from=${from}n to=${to}n
+meas tran late when v(dco_out)=$half rise=5 from=${from}n to=${to}n
+let dco_period = (late - early) / 4
+print dco_period
+"
+        }
+        append deck ".endc\n.end\n"
+        return $deck
+    }
+
+    foreach name [concat $band_names $fine_names] {
         append deck [control_source $name 0]
     }
+    set stop [expr {40.0 + 17 * $period_ns}]
     append deck ".control\nset num_threads=1\n"
     foreach point $points {
         lassign $point band fine
-        foreach name {band5 band4 band3 band2 band1 band0} value [bits $band 6] {
+        foreach name $band_names value [bits $band 6] {
             append deck "alter v$name dc = [expr {$value * $vdd}]\n"
         }
-        foreach name {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0} value [bits $fine 10] {
+        foreach name $fine_names value [bits $fine 10] {
             append deck "alter v$name dc = [expr {$value * $vdd}]\n"
         }
-        append deck "tran 20p 80n 0 20p
+        append deck "tran 20p ${stop}n 0 20p
 meas tran early when v(dco_out)=$half rise=1 td=40n
 meas tran late when v(dco_out)=$half rise=17 td=40n
 let dco_period = (late - early) / 16
@@ -805,7 +849,7 @@ proc dco_fit {f_target} {
     foreach band {0 8 16 24 32 40 48 56 63} {
         lappend coarse [list $band 512]
     }
-    set periods [need [run_deck dco_coarse [dco_deck $coarse]] dco_period [llength $coarse]]
+    set periods [need [run_deck dco_coarse [dco_deck $coarse 2.6 sweep]] dco_period [llength $coarse]]
 
     # the period is close to linear in the band code, so interpolate between coarse points
     set target_period [expr {1.0 / $f_target}]
@@ -827,7 +871,8 @@ proc dco_fit {f_target} {
     foreach band [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
         lappend fine_points [list $band 256] [list $band 512] [list $band 768]
     }
-    set periods [need [run_deck dco_fine [dco_deck $fine_points]] dco_period [llength $fine_points]]
+    set bound [expr {1.2e9 / $f_target}]
+    set periods [need [run_deck dco_fine [dco_deck $fine_points $bound]] dco_period [llength $fine_points]]
     set table [dict create]
     foreach point $fine_points period $periods {
         dict set table [lindex $point 0] [lindex $point 1] [expr {1.0 / $period}]
