@@ -42,22 +42,22 @@ proc measure_plan {plan} {
 
 # a mismatch sample serves the Vernier step alone, so it runs the trim ramp alone; the kill margins
 # of the Vernier plans take the run devices' thresholds at the corner
-set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain vernier tdc_vernier wide tdc_vernier spread tdc_vernier
-           order tdc_vernier}
+set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain vernier tdc_vernier wide tdc_vernier far tdc_vernier
+           spread tdc_vernier order tdc_vernier}
 if {[llength $argv]} {
     set plans $argv
 } elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set plans {trim}
 } else {
-    set plans {trim vernier plain order wide spread}
+    set plans {plain order vernier wide far spread trim}
 }
-set windowed [lmap plan $plans {expr {$plan in {vernier wide spread order}}}]
+set windowed [lmap plan $plans {expr {$plan in {vernier wide far spread order}}}]
 if {"threshold" ni $plans && 1 in $windowed} {
     set plans [linsert $plans 0 threshold]
 }
 
 # every plan runs even after one has failed, so that the log holds all that could be measured;
-# up to three decks run at once, which keeps the slow corner's plans inside the bench's time
+# up to three decks run at once, the longest first
 set failed 0
 set ready {}
 foreach plan $plans {

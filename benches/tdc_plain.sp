@@ -1,6 +1,6 @@
 * tdc plain windows: stage fit, odd offset and range from +-0.2 to +-9 ns
 
-.options method=trap
+.options method=trap klu
 * a stage of about 95 ps at tt is all that a plain count resolves, so no finer step is needed
 .param max_step=40p
 vsupply vdd 0 {vdd}

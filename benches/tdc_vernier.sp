@@ -1,6 +1,6 @@
 * tdc Vernier windows: repeated at 0, +-2, +-5 and +-10 ps, spread over one step, or in the modulator's order at N.f 20.1
 
-.options method=trap
+.options method=trap klu
 .param max_step=5p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice

@@ -280,7 +280,7 @@ def inl_figures(edges, windows, vdd):
 
 
 def plain_figures(table, edges, vdd, windows=None):
-    windows = plan.schedule(plan.plain_plan()) if windows is None else windows
+    windows = plan.plan_windows("plain") if windows is None else windows
     results = readings(table, windows, vdd)
     figures = fixed_figures(windows, results)
     stage = figures["stage_ps"] * 1e-12
@@ -454,17 +454,22 @@ def repeated_figures(table, edges, vdd, vth_n, vth_p, windows, delays):
 
 
 def vernier_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.schedule(plan.vernier_plan()) if windows is None else windows
+    windows = plan.plan_windows("vernier") if windows is None else windows
     return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.VERNIER_DELAYS)
 
 
 def wide_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.schedule(plan.wide_plan()) if windows is None else windows
+    windows = plan.plan_windows("wide") if windows is None else windows
     return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.WIDE_DELAYS)
 
 
+def far_figures(table, edges, vdd, vth_n, vth_p, windows=None):
+    windows = plan.plan_windows("far") if windows is None else windows
+    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.FAR_DELAYS)
+
+
 def spread_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.schedule(plan.spread_plan()) if windows is None else windows
+    windows = plan.plan_windows("spread") if windows is None else windows
     results = readings(table, windows, vdd)
     figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
     group_values(windows, results, "spread")
@@ -472,7 +477,7 @@ def spread_figures(table, edges, vdd, vth_n, vth_p, windows=None):
 
 
 def order_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.schedule(plan.order_plan()) if windows is None else windows
+    windows = plan.plan_windows("order") if windows is None else windows
     results = readings(table, windows, vdd)
     figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
     group_values(windows, results, "mash_vernier")
@@ -545,7 +550,8 @@ def thresholds(folder):
     return read_log_value(log, "vth_n"), read_log_value(log, "vth_p")
 
 
-WINDOW_FIGURES = {"vernier": vernier_figures, "wide": wide_figures, "spread": spread_figures, "order": order_figures}
+WINDOW_FIGURES = {"vernier": vernier_figures, "wide": wide_figures, "far": far_figures, "spread": spread_figures,
+                  "order": order_figures}
 
 
 def measure_plan(name, folder, vdd, scale=1.0):
@@ -556,12 +562,12 @@ def measure_plan(name, folder, vdd, scale=1.0):
         vth_n, vth_p = thresholds(folder)
         return {"run_vth_n_v": vth_n, "run_vth_p_v": abs(vth_p)}
     if name == "plain":
-        windows = plan.schedule(plan.plain_plan(), scale)
+        windows = plan.plan_windows("plain", scale)
         return plain_figures(read_table(reads_path, READ_COLUMNS), read_table(edges_path, PLAIN_EDGE_COLUMNS),
                              vdd, windows)
     if name in WINDOW_FIGURES:
         vth_n, vth_p = thresholds(os.path.join(folder, os.pardir, "threshold"))
-        windows = plan.schedule(plan.PLANS[name](), scale)
+        windows = plan.plan_windows(name, scale)
         return WINDOW_FIGURES[name](read_table(reads_path, READ_COLUMNS),
                                     read_table(edges_path, VERNIER_EDGE_COLUMNS), vdd, vth_n, vth_p, windows)
     raise ValueError(f"no window plan {name}")
@@ -571,7 +577,7 @@ def stimulus(name, vdd, scale=1.0):
     if name == "trim":
         text, stop = plan.trim_stimulus(vdd)
     elif name in plan.PLANS:
-        text, stop = plan.stimulus(plan.schedule(plan.PLANS[name](), scale), vdd)
+        text, stop = plan.stimulus(plan.plan_windows(name, scale), vdd)
     else:
         raise ValueError(f"no window plan {name}")
     # the rings have no unique operating point, so the run starts from the reset pulse instead of one

@@ -9,8 +9,9 @@ RESET_END = 2.5e-9
 FIRST_WINDOW = 5e-9
 SETTLE = 4e-9
 VERNIER_SETTLE = 5e-9
-VERNIER_LEAD = 2e-9
 LEAD = 1.5e-9
+# a Vernier window after another needs no mode change or realignment, only the kills cleared
+VERNIER_LEAD = 0.5e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
@@ -30,7 +31,8 @@ PLAIN_REPEATS = 2
 
 # Vernier deck
 VERNIER_DELAYS = (0.0, 2e-12, -2e-12)
-WIDE_DELAYS = (5e-12, -5e-12, 10e-12, -10e-12)
+WIDE_DELAYS = (5e-12, -5e-12)
+FAR_DELAYS = (10e-12, -10e-12)
 VERNIER_REPEATS = 2
 ZERO_REPEATS = 3
 SPREAD_DELAYS = tuple((-1) ** k * (2.5 * k + 1) * 1e-12 for k in range(4))
@@ -43,13 +45,18 @@ DCO_PERIOD = 1e-9
 MASH_RESIDUE = 3e-12
 VERNIER_WINDOW = 40e-12
 LATE_PERIODS = 2
+# the plain deck keeps SETTLE, because a shorter gap between windows moves the ring's start by a few ps
+# and with it a third of its counts by one stage
+MASH_SETTLE = 3e-9
 
 # trim deck
 TRIM_CODES = 8
-TRIM_SEGMENT = 7e-9
-TRIM_SETTLE = 0.5e-9
-TRIM_RESET = (0.2e-9, 1.2e-9)
+TRIM_RESET = (0.1e-9, 0.8e-9)
 GO_DELAY = 0.5e-9
+TRIM_SETTLE = 0.5e-9
+TRIM_RUN = 4.8e-9
+TRIM_TAIL = 0.3e-9
+TRIM_SEGMENT = TRIM_RESET[1] + GO_DELAY + TRIM_RUN + TRIM_TAIL
 
 
 class Window(NamedTuple):
@@ -111,8 +118,16 @@ def vernier_plan():
     return groups
 
 
+def repeated_plan(delays):
+    return [("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS) for delay in delays]
+
+
 def wide_plan():
-    return [("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS) for delay in WIDE_DELAYS]
+    return repeated_plan(WIDE_DELAYS)
+
+
+def far_plan():
+    return repeated_plan(FAR_DELAYS)
 
 
 def spread_plan():
@@ -131,29 +146,41 @@ def order_plan():
     return groups
 
 
-PLANS = {"plain": plain_plan, "vernier": vernier_plan, "wide": wide_plan, "spread": spread_plan, "order": order_plan}
+PLANS = {"plain": plain_plan, "vernier": vernier_plan, "wide": wide_plan, "far": far_plan, "spread": spread_plan,
+         "order": order_plan}
 
 
 def time_scale(process, temperature):
     return SLOW_SCALE if process == "ss" or temperature > 85 else 1.0
 
 
-def schedule(groups, scale=1.0):
+def schedule(groups, scale=1.0, settle=SETTLE):
     windows = []
-    start = FIRST_WINDOW
+    read = None
     previous = "fixed"
     for mode, group, delays in groups:
         for delay in delays:
-            start += max(-delay, 0.0)
             vernier = mode == "vernier"
             stretch = scale if vernier else 1.0
-            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if vernier else SETTLE))
+            if read is None:
+                start = FIRST_WINDOW
+            elif vernier and previous == "vernier":
+                start = read + stretch * VERNIER_LEAD
+            else:
+                start = read + LEAD
+            start += max(-delay, 0.0)
+            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if vernier else settle))
             # a Vernier window after a plain one starts from realigned rings
-            realign = mode == "vernier" and previous != "vernier"
+            realign = vernier and previous != "vernier"
             windows.append(Window(start, delay, mode, group, read, realign))
-            start = read + stretch * (VERNIER_LEAD if vernier else LEAD)
             previous = mode
     return windows
+
+
+def plan_windows(name, scale=1.0):
+    if name not in PLANS:
+        raise ValueError(f"no window plan {name}")
+    return schedule(PLANS[name](), scale, MASH_SETTLE if name == "order" else SETTLE)
 
 
 def _pwl(points):
@@ -211,8 +238,9 @@ def trim_stimulus(vdd, codes=TRIM_CODES):
     resets, runs, changes = [], [], [[] for _ in range(3)]
     for code in range(codes):
         origin = code * TRIM_SEGMENT
+        go = origin + TRIM_RESET[1] + GO_DELAY
         resets.append((origin + TRIM_RESET[0], origin + TRIM_RESET[1]))
-        runs.append((origin + TRIM_RESET[1] + GO_DELAY, origin + TRIM_SEGMENT - GO_DELAY))
+        runs.append((go, go + TRIM_RUN))
         for bit in range(3):
             changes[bit].append((origin + TRIM_RESET[0] / 2, vdd * ((code >> bit) & 1)))
     lines = [f"vrst_s rst_s 0 {_pwl(_pulses(resets, vdd))}", f"vgo_s go_s 0 {_pwl(_pulses(runs, vdd))}"]
@@ -223,5 +251,5 @@ def trim_stimulus(vdd, codes=TRIM_CODES):
 
 def trim_segments(codes=TRIM_CODES):
     """(code, begin, end) of the part of each segment in which the rings run at that code."""
-    begin = TRIM_RESET[1] + GO_DELAY + TRIM_SETTLE
-    return [(code, code * TRIM_SEGMENT + begin, (code + 1) * TRIM_SEGMENT - GO_DELAY) for code in range(codes)]
+    go = TRIM_RESET[1] + GO_DELAY
+    return [(code, code * TRIM_SEGMENT + go + TRIM_SETTLE, code * TRIM_SEGMENT + go + TRIM_RUN) for code in range(codes)]

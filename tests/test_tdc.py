@@ -372,9 +372,12 @@ def test_shaping_error_known_answer():
     assert shaped < 0.7 * stage
     unshaped, _ = tdc.shaping_error(windows, shaping_results(windows, stage, False))
     assert unshaped > 1.2 * stage
-    wide = plan.schedule(plan.wide_plan())
-    assert sorted({w.delay for w in wide}) == sorted(plan.WIDE_DELAYS)
-    order = plan.schedule(plan.order_plan())
+    wide = plan.plan_windows("wide")
+    far = plan.plan_windows("far")
+    assert sorted({w.delay for w in wide + far}) == [-10e-12, -5e-12, 5e-12, 10e-12]
+    for windows in (wide, far):
+        assert [sum(w.delay == d for w in windows) for d in sorted({w.delay for w in windows})] == [2, 2]
+    order = plan.plan_windows("order")
     assert tdc.shaping_error(order, shaping_results(order, stage, True))[0] <= stage
 
 
@@ -466,15 +469,61 @@ def test_plans_hold_their_groups():
         repeats = plan.ZERO_REPEATS if delay == 0 else plan.VERNIER_REPEATS
         assert sum(w.group == plan.group_name("vernier", delay) for w in vernier) == repeats
     assert vernier[0].realign and not any(w.realign for w in vernier[1:])
-    wide = plan.schedule(plan.wide_plan())
-    assert sorted({w.delay for w in wide}) == sorted(plan.WIDE_DELAYS)
-    order = plan.schedule(plan.order_plan())
+    wide = plan.plan_windows("wide")
+    far = plan.plan_windows("far")
+    assert sorted({w.delay for w in wide + far}) == [-10e-12, -5e-12, 5e-12, 10e-12]
+    for windows in (wide, far):
+        assert [sum(w.delay == d for w in windows) for d in sorted({w.delay for w in windows})] == [2, 2]
+    order = plan.plan_windows("order")
     assert [w.mode for w in order] == ["fixed"] * 6 + ["vernier", "fixed"]
     assert order[6].realign
     plain = plan.schedule(plan.plain_plan())
     assert max(abs(w.delay) for w in plain) == pytest.approx(9e-9)
     for window, following in zip(plain, plain[1:]):
         assert following.start + min(following.delay, 0) > window.read
+
+
+def test_vernier_windows_follow_each_other_once_the_kills_clear():
+    for name in ("vernier", "wide", "far", "spread"):
+        for scale in (1.0, plan.SLOW_SCALE):
+            windows = plan.plan_windows(name, scale)
+            assert windows[0].start == plan.FIRST_WINDOW + max(-windows[0].delay, 0.0)
+            for window, following in zip(windows, windows[1:]):
+                lead = following.start + min(following.delay, 0.0) - window.read
+                assert lead == pytest.approx(scale * plan.VERNIER_LEAD)
+                # kills clear within 0.8 ns of ref falling at ss_hot
+                assert following.start + min(following.delay, 0.0) - (window.read - plan.REF_TAIL) >= 1.5e-9
+    order = plan.plan_windows("order")
+    for window, following in zip(order, order[1:]):
+        assert following.start + min(following.delay, 0.0) - window.read == pytest.approx(plan.LEAD)
+
+
+def test_each_plain_window_is_read_its_settle_after_the_later_edge():
+    for name, settle in (("plain", plan.SETTLE), ("order", plan.MASH_SETTLE)):
+        for window in plan.plan_windows(name):
+            if window.mode != "vernier":
+                later = window.start + max(window.delay, 0.0)
+                assert -1e-15 < window.read - later - settle < plan.GRID
+    assert plan.MASH_SETTLE < plan.SETTLE
+    with pytest.raises(ValueError):
+        plan.plan_windows("nothing")
+
+
+def test_trim_segments_follow_the_run_pulses():
+    text, stop = plan.trim_stimulus(VDD)
+    go = [line for line in text.splitlines() if line.startswith("vgo_s")][0]
+    points = [float(value[:-1]) * 1e-9 + plan.EDGE / 2 for value in go[go.index("(") + 1:-1].split()[0::2]]
+    rises, falls = points[1::4], points[3::4]
+    segments = plan.trim_segments()
+    assert len(rises) == len(falls) == len(segments) == plan.TRIM_CODES
+    assert stop == pytest.approx(plan.TRIM_CODES * plan.TRIM_SEGMENT)
+    for (code, begin, end), rise, fall in zip(segments, rises, falls):
+        assert begin == pytest.approx(rise + plan.TRIM_SETTLE)
+        assert end == pytest.approx(fall)
+        assert end - begin == pytest.approx(plan.TRIM_RUN - plan.TRIM_SETTLE)
+        # the rings run free from the end of their reset, and stop before the next segment's reset
+        assert rise == pytest.approx(code * plan.TRIM_SEGMENT + plan.TRIM_RESET[1] + plan.GO_DELAY)
+        assert fall < (code + 1) * plan.TRIM_SEGMENT + plan.TRIM_RESET[0]
 
 
 def test_slow_corners_stretch_the_windows():
@@ -489,7 +538,7 @@ def test_slow_corners_stretch_the_windows():
 
 
 def test_stimulus_covers_every_window():
-    for name in ("trim", "plain", "vernier", "wide", "spread", "order"):
+    for name in ("trim", "plain", "vernier", "wide", "far", "spread", "order"):
         text = tdc.stimulus(name, VDD)
         assert text.rstrip().splitlines()[-1].startswith(".tran ")
     windows = plan.schedule(plan.vernier_plan())
@@ -513,7 +562,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
         tdc.read_table(os.path.join(CASES, "tdc_missing_column_reads.txt"), tdc.READ_COLUMNS)
     with pytest.raises(ValueError):
         tdc.read_table(os.path.join(CASES, "tdc_text_in_edges.txt"), tdc.TRIM_EDGE_COLUMNS)
-    for name in ("trim", "threshold", "plain", "vernier", "wide", "spread", "order"):
+    for name in ("trim", "threshold", "plain", "vernier", "wide", "far", "spread", "order"):
         done = run_measure(name, str(tmp_path), folder=tmp_path)
         assert done.returncode != 0
         assert b" = " not in done.stdout
@@ -530,7 +579,7 @@ def test_a_group_that_cannot_be_measured_fails(tmp_path):
     with open(tmp_path / "threshold" / "tdc_threshold.log", "w") as log:
         log.write("vth_n = 5.7e-01\nvth_p = 5.6e-01\n")
     assert run_measure("threshold", str(tmp_path / "threshold"), folder=tmp_path).stdout == b"run_vth_n_v = 0.570\nrun_vth_p_v = 0.560\n"
-    for name in ("plain", "vernier", "wide", "spread", "order"):
+    for name in ("plain", "vernier", "wide", "far", "spread", "order"):
         (tmp_path / name).mkdir()
         for table in ("tdc_reads.txt", "tdc_edges.txt"):
             np.savetxt(tmp_path / name / table, rows, header=" ".join(["time"] + columns), comments="")
