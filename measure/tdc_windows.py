@@ -10,8 +10,9 @@ FIRST_WINDOW = 5e-9
 SETTLE = 4e-9
 VERNIER_SETTLE = 5e-9
 LEAD = 1.5e-9
-# a Vernier window after another needs no mode change or realignment, only the kills cleared
-VERNIER_LEAD = 0.5e-9
+# a Vernier window after another needs no mode change or realignment, but a ref edge 1.5 ns after
+# the last one fell at tt found the sampler not yet cleared and missed its catch-up
+VERNIER_LEAD = 1e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9

@@ -491,8 +491,7 @@ def test_vernier_windows_follow_each_other_once_the_kills_clear():
             for window, following in zip(windows, windows[1:]):
                 lead = following.start + min(following.delay, 0.0) - window.read
                 assert lead == pytest.approx(scale * plan.VERNIER_LEAD)
-                # kills clear within 0.8 ns of ref falling at ss_hot
-                assert following.start + min(following.delay, 0.0) - (window.read - plan.REF_TAIL) >= 1.5e-9
+                assert following.start + min(following.delay, 0.0) - (window.read - plan.REF_TAIL) > 2e-9 - 1e-15
     order = plan.plan_windows("order")
     for window, following in zip(order, order[1:]):
         assert following.start + min(following.delay, 0.0) - window.read == pytest.approx(plan.LEAD)
