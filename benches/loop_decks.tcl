@@ -546,7 +546,9 @@ cload clk_out 0 200f
 }
 
 # logic in d_cosim between bridges, the outputs named in driven through the source impedance of
-# a logic cell; the reset falls after power-up, because the registers reset on an edge
+# a logic cell; the reset falls after power-up, because the registers reset on an edge. The
+# registers are unknown at the operating point, and an unknown output is driven low: at mid-rail
+# on every control line the whole loop's operating point was not found at ff_cold
 proc logic_instance {vvp record outputs driven} {
     global vdd analog_readings
     set half [expr {$vdd / 2}]
@@ -557,7 +559,7 @@ aread \[ref ckv rstn $analog_readings\] \[$digital_in\] to_digital
 alogic \[$digital_in\] \[$digital_out\] logic
 adrive \[[lmap name $driven {string cat d_ $name}]\] \[[lmap name $driven {string cat $name _drive}]\] to_analog
 .model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
-.model to_analog dac_bridge(out_low=0 out_high=$vdd out_undef=$half input_load=1f t_rise=50p t_fall=50p)
+.model to_analog dac_bridge(out_low=0 out_high=$vdd out_undef=0 input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim(delay=300p simulation=\"ivlng\" sim_args=\[\"$vvp\" \"+record+$record\"\])
 "
     foreach name $driven {
@@ -596,11 +598,8 @@ proc loop_deck {vvp record cycles shift_ns {step_ps 0} {step_edge 0}} {
     append deck [enables $enable]
     append deck [logic_instance $vvp $record $analog_controls $analog_controls]
 
-    # only the measured nodes are kept, so that three corners of long runs fit in memory. At
-    # ff_cold the default search failed at every event iteration of time zero, each failure taking
-    # minutes; without source stepping and with a short transient operating point, gmin stepping
-    # finds it there
-    append deck ".control\nset num_threads=1\noptran 1 1 0 1n 200n 0\nsave v(ref) v(ckv) v(xtop.dco_out)\ntran 20p ${stop}n 0 20p\n"
+    # only the measured nodes are kept, so that three corners of long runs fit in memory
+    append deck ".control\nset num_threads=1\nsave v(ref) v(ckv) v(xtop.dco_out)\ntran 20p ${stop}n 0 20p\n"
     append deck [edge_measures $cycles]
     set tail [expr {$stop - 340.0}]
     if {$tail > 0} {

@@ -41,8 +41,8 @@ Loop and benches
      - The TDC's readings agree with the edges at the transistor nodes to 20 ps (37 ps rms, about its LSB). The fine word settles 9 LSB below its preset, so the closed loop started about 850 kHz fast, where the open-loop correction predicted 43 kHz, and the slow integral path (its zero near 0.2 MHz) still holds that error as a phase offset. A longer open-loop run (16 cycles, outside CI) holds its frequency to ±40 kHz, so the DCO does not drift there, and the DCO alone has a static gain of 94 kHz per LSB near the preset with a step of 1.75 LSB from 511 to 512. The closed loop needs code 508 where the open-loop run and the static gain give 517, so the DCO runs faster when its fine word moves every cycle than the static codes say. Its bias lines settle over about 20 ns after a fine step, about one reference cycle.
      - The cause was found later: the fine DAC pumped charge from the starve node (see the DCO section of the second build). The DAC now steers each cell's current to the starve node or to a dummy node held at its voltage, and the ten-cycle comparison with the model takes the difference of two runs from one state.
    * - At ff_cold the loop bench's whole-loop start run found no operating point: dynamic gmin stepping failed, and true gmin stepping ran 21 minutes (commit b706798) and 36 minutes (commit 3afdbfa) before the runs were stopped.
-     - Not traced. The block fits and the open-loop settling run (the TDC and the logic around a behavioural DCO) converge at ff_cold.
-     - Open. The loop rows at ff_cold are not measured (listed in signoff/pending).
+     - The log of the 36-minute run holds 18 rounds of the same search: dynamic and true gmin stepping failed, source stepping failed, and the transient operating point then succeeded, after which the next event iteration of the co-simulated logic at time zero asked for a new operating point and the search began again, each round taking minutes. The block fits and the open-loop settling run (the TDC and the logic around a behavioural DCO) converge at ff_cold.
+     - The logic's registers are unknown at the operating point, and the bridges drove every unknown output at mid-rail, so the operating point was sought with every band, fine, modulus and TDC control line half on. The bridges now drive an unknown output low, and the reset sets the lines within 3 ns, long before the DCO is enabled. Two start runs at ff_cold with this change found the operating point by true gmin stepping within minutes, one of them with source stepping off as well. Skipping source stepping alone (``optran 1 1 0 1n 200n 0``) found it in one deck and not in the next.
    * - The settling run at tt was killed after 52 minutes, while the loop bench ran at three corners on one machine.
      - ngspice kept every node's vector of every time point, 3.6 GB for the settling run and about 3 GB for each whole-loop run, and the machine's 24 GB ran out.
      - The long loop decks keep only the nodes that their measures read (``ref``, ``ckv`` and the DCO output). The tt settling deck of the sign-off run at commit 9535ce8, cut to 400 ns and run with ngspice alone both ways, then took 1.5 GB instead of 2.3 GB, in the same time and with the same windows.
