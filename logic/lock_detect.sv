@@ -14,7 +14,8 @@ module lock_detect (
   input  logic               clamped,
   input  logic               updated,
   output logic               lock,
-  output logic               lol
+  output logic               lol,
+  output logic               settled
 );
 
   // 16 times 50 ps and 1 ns, in 2^-12 dco periods at 20 ns / N.f
@@ -34,6 +35,9 @@ module lock_detect (
   logic [4:0]  filled;
   logic [6:0]  good;
   logic [2:0]  bad;
+
+  // half of the lock count: the loop has settled enough to measure the fixed offset
+  assign settled = lock || good[5];
 
   assign mean_magnitude = residue_sum[21] ? 22'(-residue_sum) : 22'(residue_sum);
   assign raw_magnitude  = residue[17] ? 18'(-residue) : 18'(residue);

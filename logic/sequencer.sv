@@ -33,6 +33,8 @@ module sequencer (
   output logic       lms_load,
   output logic       lms_enable,
   output logic       lms_gain_enable,
+  output logic       lms_measure,
+  output logic       acquire,
   output logic       vernier_block,
   output logic       codes_valid,
   output logic       relocking,
@@ -49,6 +51,7 @@ module sequencer (
   localparam logic [3:0] TRACK   = 4'd3;
   localparam logic [3:0] STANDBY = 4'd4;
   localparam logic [3:0] FAILED  = 4'd5;
+  localparam logic [3:0] MEASURE = 4'd6;
 
   localparam logic [3:0] FAIL_BAND_RANGE    = 4'd1;
   localparam logic [3:0] FAIL_SEARCH_TIME   = 4'd2;
@@ -65,17 +68,28 @@ module sequencer (
   localparam int WAKE_TIMEOUT   = 64;
   localparam int WIDE_WINDOWS   = 100;
   localparam int RELOCK_WINDOWS = 255;
+  localparam int MEASURE_WINDOWS = 192;
+  localparam int ACQUIRE_WINDOWS = 24;
 
   logic [14:0] timer;
   logic [6:0]  wide_count;
   logic [7:0]  relock_count;
   logic        lock_seen;
+  logic        measure_gain;
+  logic [5:0]  acquire_count;
 
-  assign tdc_clear       = state != TRACK && state != STANDBY;
+  // the tdc gain is measured with the loop open before the loop closes on it
+  assign tdc_clear       = state != TRACK && state != STANDBY && state != MEASURE;
   assign filter_enable   = state == TRACK;
   assign modulator_hold  = state == BIAS || state == SEARCH || state == FAILED || integer_mode;
   assign standby_allowed = state == TRACK || state == FAILED || state == STANDBY;
-  assign lms_enable      = state == TRACK && !lms_freeze && relock_count == '0;
+  assign lms_enable      = (state == TRACK || state == MEASURE) && !lms_freeze && relock_count == '0;
+  assign lms_measure     = state == MEASURE;
+
+  // After band search the loop pulls the phase in on its proportional path alone, since band search
+  // has already set the frequency, and an integrator that took up the pull-in would leave a tail of
+  // some microseconds. The doubled bandwidth of a wake then takes up the rest of the frequency error.
+  assign acquire         = state == TRACK && acquire_count != '0;
   assign lms_gain_enable = !integer_mode;
   assign wide            = wide_count != '0;
   assign relocking       = relock_count != '0;
@@ -98,6 +112,8 @@ module sequencer (
       wide_count    <= '0;
       relock_count  <= '0;
       lock_seen     <= 1'b0;
+      measure_gain  <= 1'b0;
+      acquire_count <= '0;
     end else begin
       search_start  <= 1'b0;
       search_abort  <= 1'b0;
@@ -109,6 +125,8 @@ module sequencer (
         timer <= timer - 15'd1;
       if (wide_count != '0)
         wide_count <= wide_count - 7'd1;
+      if (acquire_count != '0)
+        acquire_count <= acquire_count - 6'd1;
       if (relock_count != '0 && !lock)
         relock_count <= relock_count - 8'd1;
       else if (lock)
@@ -129,6 +147,7 @@ module sequencer (
         cal_fail      <= 1'b0;
         fail_step     <= '0;
         vernier_block <= 1'b0;
+        measure_gain  <= 1'b0;
       end else if ((start || word_new) && state != STANDBY && state != BIAS) begin
         state        <= SEARCH;
         search_abort <= 1'b1;
@@ -153,6 +172,7 @@ module sequencer (
           end else if (search_done) begin
             state         <= CLOSE;
             timer         <= 15'(CLOSE_CYCLES);
+            measure_gain  <= 1'b1;
             codes_valid   <= 1'b1;
             cal_fail      <= 1'b0;
             fail_step     <= '0;
@@ -166,14 +186,30 @@ module sequencer (
                           : search_out_of_range ? FAIL_BAND_RANGE : FAIL_SEARCH_TIME;
           end
 
-        // the modulator runs for a few cycles before the tdc is released, so every window's prediction is live
+        // The modulator runs for a few cycles before the tdc is released, so every window's prediction
+        // is live. After band search the plain gain is measured with the loop open first; a close
+        // command takes the gains as written.
         CLOSE:
+          if (timer == '0 && measure_gain) begin
+            state    <= MEASURE;
+            lms_load <= 1'b1;
+            timer    <= 15'(MEASURE_WINDOWS);
+          end else if (timer == '0) begin
+            state        <= TRACK;
+            lms_load     <= 1'b1;
+            closed       <= 1'b1;
+            timer        <= 15'(LOCK_TIMEOUT);
+            lock_seen    <= 1'b0;
+          end
+
+        MEASURE:
           if (timer == '0) begin
-            state     <= TRACK;
-            lms_load  <= 1'b1;
-            closed    <= 1'b1;
-            timer     <= 15'(LOCK_TIMEOUT);
-            lock_seen <= 1'b0;
+            state         <= TRACK;
+            closed        <= 1'b1;
+            timer         <= 15'(LOCK_TIMEOUT);
+            lock_seen     <= 1'b0;
+            acquire_count <= 6'(ACQUIRE_WINDOWS);
+            wide_count    <= 7'(WIDE_WINDOWS);
           end
 
         TRACK: begin

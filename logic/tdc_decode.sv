@@ -5,7 +5,9 @@ module tdc_decode (
   input  logic               rst_n,
   input  logic               clear,
   input  logic               locked,
+  input  logic               settled,
   input  logic               plain_only,
+  input  logic               zero_measured,
   input  logic [20:0]        ratio,
   input  logic [15:0]        gain_plain,
   input  logic [15:0]        gain_vernier,
@@ -24,6 +26,7 @@ module tdc_decode (
   output logic signed [10:0] count_signed,
   output logic               negative,
   output logic               vernier,
+  output logic               measure_only,
   output logic               window_valid,
   output logic signed [21:0] bias_plus_next,
   output logic signed [21:0] bias_minus_next,
@@ -48,6 +51,7 @@ module tdc_decode (
   localparam logic [1:0] MODE_SIGNED  = 2'd0;
   localparam logic [1:0] MODE_VERNIER = 2'd1;
   localparam logic [1:0] MODE_FIXED   = 2'd2;
+  localparam logic [1:0] MODE_ZERO    = 2'd3;
 
   // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (40 ps, 200 ps and 8 ns at 20 ns / N.f)
   logic [31:0]        ratio_wide;
@@ -93,8 +97,16 @@ module tdc_decode (
 
   // mode of the window after next, from the captured copy and the 16-window mean residue
   logic signed [31:0] expected;
-  logic               vernier_ok, fixed_ok;
+  logic               vernier_ok, zero_ok, fixed_ok;
   logic [1:0]         mode_next;
+
+  // Until the fixed offset has been measured, a window that lies within 320 ps of the loop's zero is
+  // a signed plain window (MODE_ZERO) instead of a Vernier window. The fixed decode carries the plain
+  // gain's error times two dco periods, which would open the first Vernier windows that far off,
+  // while a signed window reads a phase this small to a few picoseconds. The filter skips such a
+  // window, so the loop holds the fixed zero while it is measured against the true one.
+  logic signed [31:0] zero_limit;
+  assign zero_limit = vernier_limit <<< 3;
 
   // The fixed window is chosen from the latest residue, locked or not, because a phase that slews
   // runs ahead of the mean and a fixed window that misses ckv_late saturates. The first windows after
@@ -104,9 +116,10 @@ module tdc_decode (
 
   assign expected        = 32'(prediction_ahead) + (32'(residue_sum >>> 4) <<< 5);
   assign expected_latest = 32'(prediction_ahead) + (32'(residue) <<< 5);
-  assign vernier_ok = locked && !plain_only && expected > -vernier_limit && expected < vernier_limit;
+  assign vernier_ok = locked && !plain_only && zero_measured && expected > -vernier_limit && expected < vernier_limit;
+  assign zero_ok    = settled && !plain_only && !zero_measured && expected > -zero_limit && expected < zero_limit;
   assign fixed_ok   = fresh == '0 && expected_latest >= fixed_low && expected_latest <= fixed_high;
-  assign mode_next  = vernier_ok ? MODE_VERNIER : fixed_ok ? MODE_FIXED : MODE_SIGNED;
+  assign mode_next  = vernier_ok ? MODE_VERNIER : zero_ok ? MODE_ZERO : fixed_ok ? MODE_FIXED : MODE_SIGNED;
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n)           fresh <= '1;
@@ -148,7 +161,7 @@ module tdc_decode (
     else        realign_clear <= realign_set;
 
   // window registers
-  logic               sign_q, valid_q;
+  logic               sign_q, valid_q, zero_window;
   logic [4:0]         lap_q;
   logic [8:0]         ph_q;
   logic [1:0]         mode_q;
@@ -204,6 +217,7 @@ module tdc_decode (
 
   assign negative     = mode_q != MODE_FIXED && !sign_q;
   assign vernier      = mode_q == MODE_VERNIER;
+  assign measure_only = mode_q == MODE_ZERO;
   assign window_valid = valid_q && previous_valid;
 
   // the residue takes a cycle of its own, from the registered count
@@ -268,6 +282,7 @@ module tdc_decode (
       ref_q              <= '0;
       fixed              <= 1'b1;
       vmode              <= 1'b0;
+      zero_window        <= 1'b0;
       realign_set        <= 1'b0;
       residue            <= '0;
       residue_valid      <= 1'b0;
@@ -331,7 +346,7 @@ module tdc_decode (
       lap_q        <= lap;
       ph_q         <= ph;
       valid_q      <= !clear;
-      mode_q       <= {fixed, vmode & !fixed};
+      mode_q       <= zero_window ? MODE_ZERO : {fixed, vmode & !fixed};
       bias_plus    <= bias_plus_next;
       bias_minus   <= bias_minus_next;
       prediction_q <= prediction_next;
@@ -351,11 +366,13 @@ module tdc_decode (
       index_ahead      <= index;
 
       if (clear) begin
-        fixed <= 1'b1;
-        vmode <= 1'b0;
+        fixed       <= 1'b1;
+        vmode       <= 1'b0;
+        zero_window <= 1'b0;
       end else begin
-        fixed <= mode_next == MODE_FIXED;
-        vmode <= mode_next == MODE_VERNIER;
+        fixed       <= mode_next == MODE_FIXED;
+        vmode       <= mode_next == MODE_VERNIER;
+        zero_window <= mode_next == MODE_ZERO;
         if (mode_next == MODE_VERNIER && !(vmode && !fixed))
           realign_set <= !realign_set;
       end

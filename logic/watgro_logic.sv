@@ -105,9 +105,9 @@ module watgro_logic (
   logic search_busy, search_done, search_out_of_range, search_gain_out_of_range;
   logic standby, waking, wake_done, wake_search, tdc_hold, en_out_allowed;
   logic tdc_clear, filter_enable, wide, modulator_hold, search_start, search_abort;
-  logic standby_allowed, standby_abort, lms_load, lms_enable, lms_gain_enable, vernier_block;
+  logic standby_allowed, standby_abort, lms_load, lms_enable, lms_gain_enable, lms_measure, acquire, vernier_block;
   logic codes_valid, relocking, lock_clear, lol_clear, closed;
-  logic trim_exhausted, gain_exhausted;
+  logic trim_exhausted, gain_exhausted, zero_measured, settled;
 
   sequencer control (
     .ref_clk, .rst_n (ref_rst_n), .close, .start, .word_new, .word_valid, .word_settled,
@@ -115,7 +115,8 @@ module watgro_logic (
     .search_busy, .search_done, .search_out_of_range, .search_gain_out_of_range,
     .standby, .waking, .wake_done, .wake_search, .lock, .trim_exhausted, .gain_exhausted,
     .state, .tdc_clear, .filter_enable, .wide, .modulator_hold, .search_start, .search_abort,
-    .standby_allowed, .standby_abort, .lms_load, .lms_enable, .lms_gain_enable, .vernier_block,
+    .standby_allowed, .standby_abort, .lms_load, .lms_enable, .lms_gain_enable, .lms_measure, .acquire,
+    .vernier_block,
     .codes_valid, .relocking, .lock_clear, .lol_clear, .closed, .cal_fail, .fail_step
   );
 
@@ -155,7 +156,7 @@ module watgro_logic (
   // decode and mode select
   logic [9:0]         count, sample, window_sample;
   logic signed [10:0] count_signed;
-  logic               negative, vernier, window_valid;
+  logic               negative, vernier, measure_only, window_valid;
   logic signed [21:0] bias_plus_next, bias_minus_next, residue_sum;
   logic signed [17:0] residue;
   logic               residue_valid, saturated, residue_negative;
@@ -166,10 +167,11 @@ module watgro_logic (
   logic [8:0]         window_ph;
 
   tdc_decode decoder (
-    .ref_clk, .rst_n (ref_rst_n), .clear (tdc_rst), .locked (lock), .plain_only (plain_only || vernier_block),
+    .ref_clk, .rst_n (ref_rst_n), .clear (tdc_rst), .locked (lock), .settled, .plain_only (plain_only || vernier_block),
+    .zero_measured,
     .ratio, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier,
     .sign, .lap, .ph, .prediction, .index,
-    .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier, .window_valid,
+    .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier, .measure_only, .window_valid,
     .bias_plus_next, .bias_minus_next,
     .residue, .residue_valid, .saturated, .residue_sum, .residue_prediction, .residue_negative, .residue_mode,
     .sample, .window_sample, .window_ref, .window_index, .window_lap, .window_ph, .mismatches
@@ -192,9 +194,10 @@ module watgro_logic (
 
   pi_filter loop_filter (
     .ref_clk, .rst_n (ref_rst_n), .enable (filter_enable), .wide,
-    .proportional, .integral, .gain_plain, .gain_vernier,
+    .proportional, .integral (acquire ? 9'd0 : integral), .gain_plain, .gain_vernier,
     .band_step, .band_at_slowest (band == 6'd63), .band_at_fastest (band == 6'd0),
-    .count (count_signed), .negative, .vernier, .window_valid, .bias_plus_next, .bias_minus_next,
+    .count (count_signed), .negative, .vernier, .window_valid (window_valid && !measure_only),
+    .bias_plus_next, .bias_minus_next,
     .load_fine, .load_fine_value, .load_integrator, .load_integrator_value,
     .fine, .integrator, .state (filter_state), .clamped, .updated,
     .band_slower (filter_slower), .band_faster (filter_faster)
@@ -202,17 +205,18 @@ module watgro_logic (
 
   lms_cal calibration (
     .ref_clk, .rst_n (ref_rst_n), .load (lms_load), .enable (lms_enable), .gain_enable (lms_gain_enable),
+    .measure (lms_measure), .locked (lock),
     .ratio, .trim, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier, .vernier_trim_step,
     .residue, .residue_valid, .residue_prediction, .residue_negative, .residue_mode,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
     .offset_fixed_value, .offset_plain_value, .offset_vernier_value,
-    .trim_exhausted, .gain_exhausted
+    .trim_exhausted, .gain_exhausted, .zero_measured
   );
 
   lock_detect lock_detector (
     .ref_clk, .rst_n (ref_rst_n), .clear (lock_clear), .clear_lol (lol_clear),
     .enable (filter_enable), .hold_off (relocking), .ratio,
-    .residue, .residue_valid, .residue_sum, .clamped, .updated, .lock, .lol
+    .residue, .residue_valid, .residue_sum, .clamped, .updated, .lock, .lol, .settled
   );
 
   standby_ctrl standby_control (

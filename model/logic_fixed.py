@@ -29,6 +29,7 @@ RECENTRE_HIGH = 921 << STATE_BITS
 WIDE_WINDOWS = 100
 
 MODE_SIGNED, MODE_VERNIER, MODE_FIXED = 0, 1, 2
+MODE_ZERO = 3                 # a signed window near zero, read before Vernier windows are trusted
 
 # the filter's pole, 20 / 32, about four times the bandwidth
 POLE_NUMERATOR = 20
@@ -284,6 +285,15 @@ class Loop:
         regs = self.registers
         gain = regs.gain(mode)
         offset = regs.offset(mode)
+        if mode == MODE_ZERO:
+            # measured for the fixed offset only; the filter skips it
+            return {
+                "count": count,
+                "residue": residue(count, negative, gain, prediction, offset),
+                "fine": self.filt.fine,
+                "integrator": self.filt.integ_q,
+                "clamped": self.filt.clamped,
+            }
         extra_p, extra_i = (1, 2) if self.wide else (0, 0)
         p = combine(regs.proportional, gain, extra_p)
         q = combine(regs.integral, gain, extra_i)

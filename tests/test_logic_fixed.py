@@ -132,6 +132,20 @@ def test_combined_gain_and_bias_scale():
     assert lf.scale_bias((6 << 5) | 29, 1 << 17) == 29 << 12
 
 
+def test_zero_window_reads_a_residue_and_leaves_the_filter():
+    registers = lf.Registers(proportional=372, integral=208, gain_plain=5269, gain_vernier=659,
+                             offset_fixed=8398, offset_plain=165, offset_vernier=165)
+    loop = lf.Loop(registers, previous=lf.ring_position(*lf.tdc_pattern(100)))
+    before = loop.filt
+    out = loop.window(1, *lf.tdc_pattern(103), lf.MODE_ZERO, 0)
+    assert out["count"] == 3
+    assert out["residue"] == lf.residue(3, False, 5269, 0, 165) != 0
+    assert loop.filt == before
+    # the next window counts from the zero window's position, and a signed one moves the filter
+    out = loop.window(1, *lf.tdc_pattern(106), lf.MODE_SIGNED, 0)
+    assert out["count"] == 3 and loop.filt != before
+
+
 # modulator
 
 @pytest.mark.parametrize("word,fraction", [(20, 6554), (15, 0), (22, 65535), (17, 32768)])

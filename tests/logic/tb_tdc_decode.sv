@@ -12,6 +12,7 @@ module tb_tdc_decode;
   localparam int OFFSET_PLAIN = 165;
 
   logic               ref_clk = 1'b0, rst_n = 1'b1, clear = 1'b1, sign = 1'b1, locked = 1'b0;
+  logic               zero_measured = 1'b1, measure_only;
   logic [4:0]         lap = '0;
   logic [8:0]         ph = 9'b010101010;
   logic signed [19:0] prediction = '0;
@@ -30,10 +31,11 @@ module tb_tdc_decode;
   logic [8:0]         window_ph;
 
   tdc_decode dut (
-    .ref_clk, .rst_n, .clear, .locked, .plain_only (1'b0), .ratio (21'(RATIO)),
+    .ref_clk, .rst_n, .clear, .locked, .settled (locked), .plain_only (1'b0), .zero_measured, .ratio (21'(RATIO)),
     .gain_plain (16'(GAIN_PLAIN)), .gain_vernier (16'(GAIN_VERNIER)), .offset_fixed (16'(OFFSET_FIXED)),
     .offset_plain (16'(OFFSET_PLAIN)), .offset_vernier (16'(OFFSET_PLAIN)),
     .sign, .lap, .ph, .prediction, .index, .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier,
+    .measure_only,
     .window_valid, .bias_plus_next, .bias_minus_next, .residue, .residue_valid, .saturated,
     .residue_sum, .residue_prediction, .residue_negative, .residue_mode, .sample, .window_sample, .window_ref,
     .window_index, .window_lap, .window_ph, .mismatches
@@ -119,6 +121,23 @@ module tb_tdc_decode;
     check(realign === 1'b1, "realign after the falling edge before the first Vernier window");
     @(posedge ref_clk) #100;
     check(realign === 1'b0, "realign ends on the rising edge");
+    release dut.residue_sum;
+
+    // until the fixed offset is measured, a window within 320 ps of zero is a signed window that the
+    // filter skips, and no Vernier window opens
+    zero_measured = 1'b0;
+    prediction = 20'sd20000;
+    force dut.residue_sum = '0;
+    repeat (2) @(negedge ref_clk);
+    #100;
+    check(vmode === 1'b0 && fixed === 1'b0, "a signed window near zero before the fixed offset is measured");
+    window(40, 1'b1);
+    #100;
+    check(measure_only === 1'b1, "the filter skips a window that measures the fixed offset");
+    prediction = 20'sd60000;
+    repeat (2) @(negedge ref_clk);
+    #100;
+    check(fixed === 1'b1, "fixed mode beyond 320 ps");
     release dut.residue_sum;
 
     $display("tb_tdc_decode: %0d passed, %0d failed", passed, failed);
