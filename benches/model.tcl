@@ -19,6 +19,8 @@ set frac_word 6554
 set ratio [expr {$int_word + (2 * $frac_word + 1) / 131072.0}]
 set f_target [expr {$ratio * $f_ref}]
 set fine_codes {256 384 512 640 768}
+# every point from here on lies within a band step and half the fine range of the target
+set period_bound [expr {1.2 / $f_target}]
 set drift_c 20.0
 
 # the Vernier step is held to 8 to 12 ps by its own row; the model takes the upper end
@@ -127,9 +129,11 @@ proc static_sources {} {
     return $lines
 }
 
+# the run stops once the 20th edge can have come at the slowest period expected
 proc period_lines {} {
-    global half
-    return "tran 20p 55n 0 20p
+    global half period_bound
+    set stop [expr {3.0 + 20 * $period_bound * 1e9}]
+    return "tran 20p ${stop}n 0 20p
 meas tran early when v(dco_out)=$half rise=4
 meas tran late when v(dco_out)=$half rise=20
 let dco_period = (late - early) / 16
@@ -144,6 +148,47 @@ proc points_deck {points} {
     append deck [static_sources] ".control\nset num_threads=1\n"
     foreach point $points {
         append deck [set_codes {*}$point] [period_lines]
+    }
+    return "$deck.endc\n.end\n"
+}
+
+# every band of the list in one run at mid code, a step each segment once the starve node has
+# settled; 4 periods from 2 ns into each step place the target among the bands
+proc sweep_deck {bands} {
+    global vdd half band_names fine_names
+    set deck [dco_deck "dco bands at mid code for the loop model"]
+    set settle 20.0
+    set segment 15.0
+    foreach name $band_names {
+        set wave($name) ""
+    }
+    foreach band $bands index [lsearch -all $bands *] {
+        set begin [expr {$settle + $index * $segment}]
+        set end [expr {$begin + $segment - 0.06}]
+        foreach name $band_names value [bits $band 6] {
+            set level [expr {$value * $vdd}]
+            if {$index == 0} {
+                append wave($name) "0 $level "
+            }
+            append wave($name) "${begin}n $level ${end}n $level "
+        }
+    }
+    foreach name $band_names {
+        append deck "v$name ${name}_drive 0 pwl([string trim $wave($name)])\n"
+    }
+    foreach name $fine_names value [bits 512 10] {
+        append deck "v$name ${name}_drive 0 dc [expr {$value * $vdd}]\n"
+    }
+    set stop [expr {$settle + [llength $bands] * $segment}]
+    append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
+    foreach index [lsearch -all $bands *] {
+        set from [expr {$settle + $index * $segment + 2.0}]
+        set to [expr {$settle + ($index + 1) * $segment}]
+        append deck "meas tran early when v(dco_out)=$half rise=1 from=${from}n to=${to}n
+meas tran late when v(dco_out)=$half rise=5 from=${from}n to=${to}n
+let dco_period = (late - early) / 4
+print dco_period
+"
     }
     return "$deck.endc\n.end\n"
 }
@@ -186,7 +231,7 @@ proc frequencies {periods} {
 
 # band that puts the target nearest mid code
 set coarse {0 8 16 24 32 40 48 56 63}
-set periods [need [run_deck dco_coarse [points_deck [lmap band $coarse {list $band 512}]]] dco_period [llength $coarse]]
+set periods [need [run_deck dco_coarse [sweep_deck $coarse]] dco_period [llength $coarse]]
 set estimate ""
 foreach band [lrange $coarse 0 end-1] next [lrange $coarse 1 end] \
         f [frequencies [lrange $periods 0 end-1]] g [frequencies [lrange $periods 1 end]] {
