@@ -56,7 +56,7 @@ clate out_late 0 5f
 set num_threads=1
 shell iverilog -g2012 -o divider_stimulus.vvp $ROOT/tests/cases/divider_stimulus.sv
 save v(clk) v(en) v(mod4) v(mod3) v(mod2) v(mod1) v(mod0) v(out) v(out_late) i(vdut)
-tran 20p 1290n
+tran 20p 1150n
 set wr_singlescale
 set wr_vecnames
 wrdata divider.dat v(clk) v(en) v(mod4) v(mod3) v(mod2) v(mod1) v(mod0) v(out) v(out_late) i(vdut)

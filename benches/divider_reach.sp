@@ -40,7 +40,7 @@ creach_late reach_out_late 0 5f
 set num_threads=1
 shell iverilog -g2012 -o divider_stimulus.vvp $ROOT/tests/cases/divider_stimulus.sv
 save v(reach_clk) v(reach_en) v(reach_mod4) v(reach_mod3) v(reach_mod2) v(reach_mod1) v(reach_mod0) v(reach_out)
-tran 20p 460n
+tran 20p 280n
 set wr_singlescale
 set wr_vecnames
 wrdata divider_reach.dat v(reach_clk) v(reach_en) v(reach_mod4) v(reach_mod3) v(reach_mod2) v(reach_mod1) v(reach_mod0) v(reach_out)

@@ -16,7 +16,7 @@ REACH_MODULI = range(14, 25)
 
 # a pulse or stop edge can follow en falling by this many clk periods at most
 STOP_LATENCY_PERIODS = 3
-POWER_PERIODS = 8
+POWER_PERIODS = 4
 # the logic changes mod this long after out rises
 MOD_CHANGE_WINDOW = (0.3e-9, 2e-9)
 POWER_CLOCK_HZ = 1.1e9
@@ -233,7 +233,7 @@ def measure_reach(table, vdd):
     stop = en_falls[0] if en_falls.size else time[-1]
 
     edges = out_rises[(out_rises > start) & (out_rises < stop)]
-    if edges.size < 2 * len(REACH_MODULI):
+    if edges.size < len(REACH_MODULI) + 1:
         raise ValueError(f"only {edges.size} divider periods from the dco")
     modulus = sample_word(time, [table[bit] for bit in REACH_BITS], edges, vdd)
     missing = sorted(set(REACH_MODULI) - set(modulus[:-1].tolist()))

@@ -247,3 +247,35 @@ def test_reach_missing_modulus_or_no_enable_fails():
     table["v(reach_en)"] = np.zeros(table["time"].size)
     with pytest.raises(ValueError):
         divider.measure_reach(table, VDD)
+
+
+# the stimulus's own order: each modulus once, in steps of -2 to +3, and the period that en cuts
+REACH_ORDER = [14, 17, 15, 18, 16, 19, 22, 20, 23, 21, 24, 24]
+
+
+def test_reach_each_modulus_once():
+    moduli = REACH_ORDER
+    figures = divider.measure_reach(reach_table(moduli[:-1], moduli), VDD)
+    assert figures["reach_errors"] == 0
+    assert figures["reach_periods"] == len(REACH_ORDER) - 1
+
+    periods = list(moduli[:-1])
+    periods[6] -= 1
+    figures = divider.measure_reach(reach_table(periods, moduli), VDD)
+    assert figures["reach_errors"] == 1
+
+
+def test_reach_cut_short_fails():
+    moduli = REACH_ORDER[:-2]
+    with pytest.raises(ValueError):
+        divider.measure_reach(reach_table(moduli[:-1], moduli), VDD)
+
+
+def test_power_from_the_last_periods():
+    edges, moduli = steady_run()
+    table = synth(edges, moduli)
+    # the current doubles inside the fifth period from the end, which a window of four periods leaves out
+    change = (edges[-6] + 1) * T
+    table["i(vdut)"] = np.where(table["time"] < change, -CURRENT, -2 * CURRENT)
+    figures = divider.measure(table, VDD)
+    assert figures["power_mw"] == pytest.approx(VDD * 2 * CURRENT * 1e3, rel=1e-3)

@@ -58,16 +58,17 @@ module divider_stimulus (
     end
   end
 
-  // the second divider runs the moduli of band search and the modulator from the dco at its
-  // fastest, a new modulus every period: up through the range, down again, then it stops
-  localparam int REACH_FIRST = 14;
+  // the second divider runs each modulus of band search and the modulator once from the dco at
+  // its fastest, a new modulus every period in steps of -2 to +3, then it stops
   localparam int REACH_COUNT = 11;
+  localparam logic [5 * REACH_COUNT - 1:0] REACH_ORDER = {5'd24, 5'd21, 5'd23, 5'd20, 5'd22, 5'd19,
+                                                          5'd16, 5'd18, 5'd15, 5'd17, 5'd14};
 
   int reach_edges = 0;
 
   // it starts once the dco's starve node has settled
   initial begin
-    reach_mod = 5'(REACH_FIRST);
+    reach_mod = REACH_ORDER[4:0];
     reach_en = 1'b0;
     dco_en = 1'b0;
     #500 dco_en = 1'b1;
@@ -77,10 +78,8 @@ module divider_stimulus (
   always @(posedge reach_out) begin
     reach_edges = reach_edges + 1;
     if (reach_edges < REACH_COUNT)
-      reach_mod <= 5'(REACH_FIRST + reach_edges);
-    else if (reach_edges < 2 * REACH_COUNT)
-      reach_mod <= 5'(REACH_FIRST + 2 * REACH_COUNT - 1 - reach_edges);
-    else if (reach_edges == 2 * REACH_COUNT + 1) begin
+      reach_mod <= REACH_ORDER[5 * reach_edges +: 5];
+    else if (reach_edges == REACH_COUNT + 1) begin
       reach_en <= 1'b0;
       #10000 dco_en <= 1'b0;
     end
