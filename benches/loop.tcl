@@ -69,6 +69,13 @@ set registers [dict merge $registers [dict create INT_WORD $int_word FRAC_WORD $
     BAND $band TRIM $tdc_trim CONTROL 12]]
 set parameters [dict merge $gains [dict create FINE_INIT $fine_init LAG_NS $lag_ns]]
 
+# the codes rest at their presets until the logic's reset
+foreach {prefix value width} [list band $band 6 fine $fine_init 10 mod $int_word 5 trim $tdc_trim 3] {
+    foreach bit [bits $value $width] index [lreverse [lsearch -all [bits $value $width] *]] {
+        dict set rest_levels $prefix$index $bit
+    }
+}
+
 puts "preset_band = $band"
 puts "preset_fine = $fine_init"
 puts "fine_khz_per_lsb = [format %.2f [expr {$fine_gain / 1e3}]]"
