@@ -12,7 +12,7 @@ set vdd $env(SIGNOFF_VDD)
 # the dco alone runs about 0.3% faster than with its loads in the top, so the preset aims 1% high
 set f_target 1.111e9
 set modulus 22
-set cycles 10
+set cycles 5
 
 set bench power
 source [file join $root benches loop_decks.tcl]
@@ -48,17 +48,21 @@ foreach node {sign lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0}
     append deck "c$node $node 0 5f\n"
 }
 
-# the first 50 ns start the blocks, the next 10 reference cycles are measured
+# the first 50 ns start the blocks, the next 5 reference cycles are measured. The free-running dco
+# gains about 0.24 ns a cycle on ref, so the tdc windows and the supply current creep up across
+# the window (0.02 mW a cycle at tt)
 set from 50
 set to [expr {$from + 20 * $cycles}]
+# 20 dco periods a reference cycle, which fit the window at 1.1 GHz
+set periods [expr {20 * $cycles}]
 append deck ".control
 set num_threads=1
 tran 20p ${to}n 0 20p
 meas tran supply avg i(vdd) from=${from}n to=${to}n
 meas tran early when v(xtop.dco_out)=$half rise=1 td=${from}n
-meas tran late when v(xtop.dco_out)=$half rise=201 td=${from}n
+meas tran late when v(xtop.dco_out)=$half rise=[expr {$periods + 1}] td=${from}n
 let total_mw = -supply * $vdd * 1000
-let dco_ghz = 200 / (late - early) / 1e9
+let dco_ghz = $periods / (late - early) / 1e9
 print total_mw dco_ghz
 .endc
 .end
