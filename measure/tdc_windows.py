@@ -52,11 +52,12 @@ MASH_SETTLE = 3e-9
 
 # trim deck
 TRIM_CODES = 8
-TRIM_RESET = (0.1e-9, 0.8e-9)
+# a reset of 0.7 ns left the rings at ss_hot in another state at go, and moved the step by 1.6%
+TRIM_RESET = (0.2e-9, 1.2e-9)
 GO_DELAY = 0.5e-9
 TRIM_SETTLE = 0.5e-9
 TRIM_RUN = 4.8e-9
-TRIM_TAIL = 0.3e-9
+TRIM_TAIL = 0.5e-9
 TRIM_SEGMENT = TRIM_RESET[1] + GO_DELAY + TRIM_RUN + TRIM_TAIL
 
 
