@@ -8,6 +8,7 @@ module lms_cal (
   input  logic               gain_enable,
   input  logic               measure,
   input  logic               locked,
+  input  logic               remeasure,
   input  logic [20:0]        ratio,
   input  logic [2:0]         trim,
   input  logic [15:0]        gain_plain,
@@ -30,7 +31,8 @@ module lms_cal (
   output logic signed [15:0] offset_vernier_value,
   output logic               trim_exhausted,
   output logic               gain_exhausted,
-  output logic               zero_measured
+  output logic               zero_measured,
+  output logic               vernier_trusted
 );
 
   localparam logic [1:0] MODE_SIGNED  = 2'd0;
@@ -59,16 +61,18 @@ module lms_cal (
   // residue in periods), a time constant of some hundreds of windows
   logic [25:0]        plain_acc, vernier_acc;
   logic signed [23:0] fixed_offset_acc, plain_offset_acc, vernier_offset_acc;
-  logic signed [25:0] correlation, vernier_correlation;
+  logic signed [25:0] correlation, locked_correlation, vernier_correlation;
   logic signed [23:0] odd;
   logic [3:0]         vernier_updates;
   logic [4:0]         zero_count;
-  logic               vernier_negative, vernier_trusted;
+  logic               vernier_negative;
 
-  // The plain gain is taken from the change of the residue between two plain windows of one mode and
-  // sign against the change of their predictions, so the phase that the loop has not yet pulled in,
-  // and the offsets, drop out. A pair moves the gain by dr / 2^12 in the loop, and by dr / 2^7 while
-  // it is measured with the loop open, some 30 windows a time constant for a 200 ps stage.
+  // Until lock, the plain gain is taken from the change of the residue between two plain windows of one
+  // mode and sign against the change of their predictions, so the phase that the loop has not pulled
+  // in, and the offsets, drop out. A pair moves the gain by dr / 2^7 while the loop is open, some 30
+  // windows a time constant for a 200 ps stage, and by dr / 2^12 in the loop. In lock, a window moves
+  // it by r / 2^12 against the sign of its prediction, since a difference there would take up the
+  // loop's own answer to the window before.
   logic signed [17:0] residue_previous;
   logic signed [19:0] prediction_previous;
   logic [1:0]         mode_previous;
@@ -84,8 +88,9 @@ module lms_cal (
                           && (residue_mode == MODE_FIXED || residue_mode == MODE_SIGNED);
   assign plain_informative = plain_pair && (prediction_step >= 21'sd8192 || prediction_step <= -21'sd8192)
                           && residue_step < 19'sd16384 && residue_step > -19'sd16384;
-  assign correlation       = prediction_step[20] ? 26'(residue_step) <<< (measure ? 7 : 2)
-                                                 : -(26'(residue_step) <<< (measure ? 7 : 2));
+  assign correlation        = prediction_step[20] ? 26'(residue_step) <<< (measure ? 7 : 2)
+                                                  : -(26'(residue_step) <<< (measure ? 7 : 2));
+  assign locked_correlation = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
 
   // Vernier windows are few and lie within 40 ps, so one moves the Vernier gain by r / 2^5, some 25
   // windows a time constant, with the residue limited to 1/32 period against outliers. At some words
@@ -160,6 +165,9 @@ module lms_cal (
         zero_measured      <= 1'b0;
         vernier_trusted    <= 1'b0;
         previous_valid     <= 1'b0;
+      end else if (remeasure) begin
+        zero_count    <= 5'(ZERO_WINDOWS - ZERO_TRIM_WINDOWS);
+        zero_measured <= 1'b0;
       end else if (enable && residue_valid) begin
         tdc_load            <= 1'b1;
         residue_previous    <= residue;
@@ -195,8 +203,8 @@ module lms_cal (
           vernier_mean_acc    <= vernier_mean_acc + 15'(vernier_residue);
           prediction_mean_acc <= prediction_mean_acc + 23'(prediction_spread);
         end else begin
-          if (gain_enable && plain_informative)
-            plain_acc <= plain_acc + 26'(correlation);
+          if (gain_enable && (locked ? !measure : plain_informative))
+            plain_acc <= plain_acc + 26'(locked ? locked_correlation : correlation);
           // an odd offset read while the loop pulls in would take up the phase error
           if (residue_mode == MODE_SIGNED && locked)
             plain_offset_acc <= plain_offset_acc + odd;
@@ -206,7 +214,7 @@ module lms_cal (
             || vernier_acc[25:24] == 2'b11 || vernier_acc[25:10] < 16'd16)
           gain_exhausted <= 1'b1;
 
-        // Every 16 Vernier windows, and 8 after a trim step, since the estimate has settled by then: a
+        // Every 16 Vernier windows, and 12 after a trim step, since the estimate has settled by then: a
         // Vernier step outside its window moves the trim one code, and at code 0 or 7 the trim is
         // exhausted. The trim loads the slow ring, which plain windows count,
         // so both gains move by VERNIER_TRIM_STEP, and the fixed offset is measured again before the next
@@ -223,7 +231,7 @@ module lms_cal (
               zero_count      <= 5'(ZERO_WINDOWS - ZERO_TRIM_WINDOWS);
               zero_measured   <= 1'b0;
               vernier_trusted <= 1'b0;
-              vernier_updates <= 4'd8;
+              vernier_updates <= 4'd4;
             end
           end else if (vernier_acc[25:10] < step_low) begin
             if (trim_value == 3'd7)
@@ -235,7 +243,7 @@ module lms_cal (
               zero_count      <= 5'(ZERO_WINDOWS - ZERO_TRIM_WINDOWS);
               zero_measured   <= 1'b0;
               vernier_trusted <= 1'b0;
-              vernier_updates <= 4'd8;
+              vernier_updates <= 4'd4;
             end
           end else
             vernier_trusted <= 1'b1;

@@ -7,6 +7,7 @@ module lock_detect (
   input  logic               clear_lol,
   input  logic               enable,
   input  logic               hold_off,
+  input  logic               hold_lock,
   input  logic [20:0]        ratio,
   input  logic signed [17:0] residue,
   input  logic               residue_valid,
@@ -37,7 +38,7 @@ module lock_detect (
   logic [2:0]  bad;
 
   // half of the lock count: the loop has settled enough to measure the fixed offset
-  assign settled = lock || good[5];
+  assign settled = lock || good[6] || good[5];
 
   assign mean_magnitude = residue_sum[21] ? 22'(-residue_sum) : 22'(residue_sum);
   assign raw_magnitude  = residue[17] ? 18'(-residue) : 18'(residue);
@@ -67,7 +68,7 @@ module lock_detect (
             good <= good + 7'd1;
         end else
           good <= '0;
-        if (good == 7'd64 && !lock)
+        if (good == 7'd64 && !lock && !hold_lock)
           lock <= 1'b1;
 
         // loss of lock: four raw samples over 1 ns in a row, or a clamped fine word

@@ -21,6 +21,7 @@ module sequencer (
   input  logic       lock,
   input  logic       trim_exhausted,
   input  logic       gain_exhausted,
+  input  logic       vernier_trusted,
   output logic [3:0] state,
   output logic       tdc_clear,
   output logic       filter_enable,
@@ -35,6 +36,8 @@ module sequencer (
   output logic       lms_gain_enable,
   output logic       lms_measure,
   output logic       acquire,
+  output logic       calibrating,
+  output logic       remeasure,
   output logic       vernier_block,
   output logic       codes_valid,
   output logic       relocking,
@@ -70,6 +73,7 @@ module sequencer (
   localparam int RELOCK_WINDOWS = 255;
   localparam int MEASURE_WINDOWS = 192;
   localparam int ACQUIRE_WINDOWS = 24;
+  localparam int CALIBRATION_WINDOWS = 4095;
 
   logic [14:0] timer;
   logic [6:0]  wide_count;
@@ -77,11 +81,12 @@ module sequencer (
   logic        lock_seen;
   logic        measure_gain;
   logic [5:0]  acquire_count;
+  logic [11:0] calibration_count;
 
   // the tdc gain is measured with the loop open before the loop closes on it
   assign tdc_clear       = state != TRACK && state != STANDBY && state != MEASURE;
   assign filter_enable   = state == TRACK;
-  assign modulator_hold  = state == BIAS || state == SEARCH || state == FAILED || integer_mode;
+  assign modulator_hold  = state == BIAS || state == SEARCH || state == FAILED;
   assign standby_allowed = state == TRACK || state == FAILED || state == STANDBY;
   assign lms_enable      = (state == TRACK || state == MEASURE) && !lms_freeze && relock_count == '0;
   assign lms_measure     = state == MEASURE;
@@ -90,7 +95,11 @@ module sequencer (
   // has already set the frequency, and an integrator that took up the pull-in would leave a tail of
   // some microseconds. The doubled bandwidth of a wake then takes up the rest of the frequency error.
   assign acquire         = state == TRACK && acquire_count != '0;
-  assign lms_gain_enable = !integer_mode;
+
+  // In integer mode every window has the same prediction, so after band search the tdc is calibrated
+  // with the modulator at N + 1/256, and lock is declared only once the window has ended: when a trim
+  // check finds the Vernier gain in its window, or after CALIBRATION_WINDOWS.
+  assign lms_gain_enable = !integer_mode || calibrating;
   assign wide            = wide_count != '0;
   assign relocking       = relock_count != '0;
 
@@ -114,7 +123,11 @@ module sequencer (
       lock_seen     <= 1'b0;
       measure_gain  <= 1'b0;
       acquire_count <= '0;
+      calibrating   <= 1'b0;
+      calibration_count <= '0;
+      remeasure     <= 1'b0;
     end else begin
+      remeasure     <= 1'b0;
       search_start  <= 1'b0;
       search_abort  <= 1'b0;
       standby_abort <= 1'b0;
@@ -127,6 +140,17 @@ module sequencer (
         wide_count <= wide_count - 7'd1;
       if (acquire_count != '0)
         acquire_count <= acquire_count - 6'd1;
+      if (calibrating && calibration_count != '0)
+        calibration_count <= calibration_count - 12'd1;
+
+      // the window's end moves the dco by 1/256 of a period a reference cycle, so the fixed offset is
+      // measured again and the bandwidth doubled
+      if (calibrating && (vernier_trusted || calibration_count == '0 || state != TRACK)) begin
+        calibrating <= 1'b0;
+        remeasure   <= state == TRACK;
+        if (state == TRACK)
+          wide_count <= 7'(WIDE_WINDOWS);
+      end
       if (relock_count != '0 && !lock)
         relock_count <= relock_count - 8'd1;
       else if (lock)
@@ -210,6 +234,8 @@ module sequencer (
             lock_seen     <= 1'b0;
             acquire_count <= 6'(ACQUIRE_WINDOWS);
             wide_count    <= 7'(WIDE_WINDOWS);
+            calibrating   <= integer_mode;
+            calibration_count <= 12'(CALIBRATION_WINDOWS);
           end
 
         TRACK: begin

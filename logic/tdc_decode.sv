@@ -97,14 +97,15 @@ module tdc_decode (
 
   // mode of the window after next, from the captured copy and the 16-window mean residue
   logic signed [31:0] expected;
-  logic               vernier_ok, zero_ok, fixed_ok;
+  logic               vernier_ok, zero_ok, fixed_ok, zero_window;
   logic [1:0]         mode_next;
 
   // Until the fixed offset has been measured, a window that lies within 320 ps of the loop's zero is
   // a signed plain window (MODE_ZERO) instead of a Vernier window. The fixed decode carries the plain
   // gain's error times two dco periods, which would open the first Vernier windows that far off,
   // while a signed window reads a phase this small to a few picoseconds. The filter skips such a
-  // window, so the loop holds the fixed zero while it is measured against the true one.
+  // window, so the loop holds the fixed zero while it is measured against the true one, and at most
+  // every other window is one, so the loop never runs open.
   logic signed [31:0] zero_limit;
   assign zero_limit = vernier_limit <<< 3;
 
@@ -117,7 +118,8 @@ module tdc_decode (
   assign expected        = 32'(prediction_ahead) + (32'(residue_sum >>> 4) <<< 5);
   assign expected_latest = 32'(prediction_ahead) + (32'(residue) <<< 5);
   assign vernier_ok = locked && !plain_only && zero_measured && expected > -vernier_limit && expected < vernier_limit;
-  assign zero_ok    = settled && !plain_only && !zero_measured && expected > -zero_limit && expected < zero_limit;
+  assign zero_ok    = settled && !plain_only && !zero_measured && !zero_window
+                   && expected > -zero_limit && expected < zero_limit;
   assign fixed_ok   = fresh == '0 && expected_latest >= fixed_low && expected_latest <= fixed_high;
   assign mode_next  = vernier_ok ? MODE_VERNIER : zero_ok ? MODE_ZERO : fixed_ok ? MODE_FIXED : MODE_SIGNED;
 
@@ -161,7 +163,7 @@ module tdc_decode (
     else        realign_clear <= realign_set;
 
   // window registers
-  logic               sign_q, valid_q, zero_window;
+  logic               sign_q, valid_q;
   logic [4:0]         lap_q;
   logic [8:0]         ph_q;
   logic [1:0]         mode_q;

@@ -107,15 +107,15 @@ module watgro_logic (
   logic tdc_clear, filter_enable, wide, modulator_hold, search_start, search_abort;
   logic standby_allowed, standby_abort, lms_load, lms_enable, lms_gain_enable, lms_measure, acquire, vernier_block;
   logic codes_valid, relocking, lock_clear, lol_clear, closed;
-  logic trim_exhausted, gain_exhausted, zero_measured, settled;
+  logic trim_exhausted, gain_exhausted, zero_measured, settled, vernier_trusted, calibrating, remeasure;
 
   sequencer control (
     .ref_clk, .rst_n (ref_rst_n), .close, .start, .word_new, .word_valid, .word_settled,
     .integer_mode (word_mode == 2'd0), .lms_freeze,
     .search_busy, .search_done, .search_out_of_range, .search_gain_out_of_range,
-    .standby, .waking, .wake_done, .wake_search, .lock, .trim_exhausted, .gain_exhausted,
+    .standby, .waking, .wake_done, .wake_search, .lock, .trim_exhausted, .gain_exhausted, .vernier_trusted,
     .state, .tdc_clear, .filter_enable, .wide, .modulator_hold, .search_start, .search_abort,
-    .standby_allowed, .standby_abort, .lms_load, .lms_enable, .lms_gain_enable, .lms_measure, .acquire,
+    .standby_allowed, .standby_abort, .lms_load, .lms_enable, .lms_gain_enable, .lms_measure, .acquire, .calibrating, .remeasure,
     .vernier_block,
     .codes_valid, .relocking, .lock_clear, .lol_clear, .closed, .cal_fail, .fail_step
   );
@@ -134,7 +134,7 @@ module watgro_logic (
   );
 
   // modulator, held in the ckv domain through a synchroniser
-  logic [1:0]         hold_sync;
+  logic [1:0]         hold_sync, calibrate_sync;
   logic signed [19:0] prediction;
   logic [15:0]        index;
 
@@ -142,8 +142,12 @@ module watgro_logic (
     if (!ckv_rst_n) hold_sync <= '1;
     else            hold_sync <= {hold_sync[0], modulator_hold};
 
+  always_ff @(posedge ckv or negedge ckv_rst_n)
+    if (!ckv_rst_n) calibrate_sync <= '0;
+    else            calibrate_sync <= {calibrate_sync[0], calibrating};
+
   mash11 modulator (
-    .ckv, .rst_n (ckv_rst_n), .hold (hold_sync[1] || ckv_integer),
+    .ckv, .rst_n (ckv_rst_n), .hold (hold_sync[1]), .integer_mode (ckv_integer), .calibrate (calibrate_sync[1]),
     .int_word (ckv_int_word), .frac_word (ckv_frac_word),
     .div_mod, .prediction, .index
   );
@@ -167,7 +171,8 @@ module watgro_logic (
   logic [8:0]         window_ph;
 
   tdc_decode decoder (
-    .ref_clk, .rst_n (ref_rst_n), .clear (tdc_rst), .locked (lock), .settled, .plain_only (plain_only || vernier_block),
+    .ref_clk, .rst_n (ref_rst_n), .clear (tdc_rst), .locked (lock || (calibrating && settled)), .settled,
+    .plain_only (plain_only || vernier_block),
     .zero_measured,
     .ratio, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier,
     .sign, .lap, .ph, .prediction, .index,
@@ -205,17 +210,17 @@ module watgro_logic (
 
   lms_cal calibration (
     .ref_clk, .rst_n (ref_rst_n), .load (lms_load), .enable (lms_enable), .gain_enable (lms_gain_enable),
-    .measure (lms_measure), .locked (lock),
+    .measure (lms_measure), .locked (lock), .remeasure,
     .ratio, .trim, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier, .vernier_trim_step,
     .residue, .residue_valid, .residue_prediction, .residue_negative, .residue_mode,
     .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value,
     .offset_fixed_value, .offset_plain_value, .offset_vernier_value,
-    .trim_exhausted, .gain_exhausted, .zero_measured
+    .trim_exhausted, .gain_exhausted, .zero_measured, .vernier_trusted
   );
 
   lock_detect lock_detector (
     .ref_clk, .rst_n (ref_rst_n), .clear (lock_clear), .clear_lol (lol_clear),
-    .enable (filter_enable), .hold_off (relocking), .ratio,
+    .enable (filter_enable), .hold_off (relocking), .hold_lock (calibrating), .ratio,
     .residue, .residue_valid, .residue_sum, .clamped, .updated, .lock, .lol, .settled
   );
 

@@ -252,6 +252,49 @@ def mash11(int_word, frac_word, edges, hold=False, held=1):
     return moduli, predictions
 
 
+CALIBRATION_FRACTION = 256   # integer mode's calibration window runs at N + 1/256
+CALIBRATION_EXIT = 2048      # the window ends at an edge with |phase| under 1/64 period
+
+
+def mash11_integer(int_word, requests):
+    """Moduli and predictions in integer mode, one pair per ckv edge, from the hold.
+
+    requests[j] is the calibration request at edge j. While it is high the
+    modulator runs at N + CALIBRATION_FRACTION / 2^16; once it falls, it runs
+    on to an edge with no modulus offset in flight and its phase within
+    CALIBRATION_EXIT of zero, and holds from that edge.
+    """
+    size = 1 << 17
+    fraction = 2 * CALIBRATION_FRACTION + 1
+    centre = 2 * fraction
+    acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
+    phase = centre
+    calibrating = False
+    moduli, predictions = [], []
+    for request in requests:
+        leaving = calibrating and not request and offset_ahead == 0 and abs(_wrap(phase, 20)) < CALIBRATION_EXIT
+        running = request or (calibrating and not leaving)
+        if not running:
+            acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
+            phase = centre
+            div_mod, prediction = int_word, 0
+        else:
+            sum1 = acc1 + fraction
+            sum2 = acc2 + acc1
+            offset_next = carry1_prev + carry2 - carry2_prev
+            div_mod = int_word + offset_ahead
+            prediction = phase + offset_ahead * size
+            phase = phase + offset_ahead * size - fraction
+            acc1, acc2 = sum1 % size, sum2 % size
+            carry1_prev, carry2_prev = carry1, carry2
+            carry1, carry2 = sum1 // size, sum2 // size
+            offset_ahead = offset_next
+        calibrating = running
+        moduli.append(div_mod)
+        predictions.append(_wrap(prediction, 20))
+    return moduli, predictions
+
+
 def _wrap(value, bits):
     value &= (1 << bits) - 1
     return value - (1 << bits) if value >> (bits - 1) else value

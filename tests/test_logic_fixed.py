@@ -186,6 +186,27 @@ def test_mash11_matches_the_logic(tmp_path):
     assert rows == list(zip(moduli, predictions))
 
 
+def test_integer_calibration_matches_the_logic(tmp_path):
+    dump = tmp_path / "calibration.txt"
+    _icarus("tb_mash11", [ROOT / "logic" / "mash11.sv", ROOT / "tests" / "logic" / "tb_mash11.sv"],
+            f"+calibration_dump={dump}", tmp_path=tmp_path)
+    rows = [tuple(map(int, line.split())) for line in dump.read_text().splitlines()]
+    requests = [10 <= k < 2000 for k in range(3000)]
+    moduli, predictions = lf.mash11_integer(20, requests)
+    assert len(rows) == 3000
+    assert rows == list(zip(moduli, predictions))
+
+
+def test_integer_calibration_ends_at_zero():
+    requests = [k < 1500 for k in range(4000)]
+    moduli, predictions = lf.mash11_integer(20, requests)
+    end = max(k for k, p in enumerate(predictions) if p != 0) + 1
+    assert 1500 <= end < 4000 and set(moduli[end:]) == {20} and set(predictions[end:]) == {0}
+    # the whole window adds its fraction, and it ends with the last prediction within 1/64 period
+    assert abs(predictions[end - 1]) < lf.CALIBRATION_EXIT + (2 * lf.CALIBRATION_FRACTION + 1)
+    assert any(m != 20 for m in moduli[:end])
+
+
 def test_fine_words_match_the_logic(tmp_path):
     record = tmp_path / "loop.rec"
     sources = sorted((ROOT / "logic").glob("*.sv")) + [ROOT / "tests" / "logic" / "watgro_preset.sv",

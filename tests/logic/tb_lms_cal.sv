@@ -20,14 +20,14 @@ module tb_lms_cal;
   logic signed [15:0] offset_fixed_value, offset_plain_value, offset_vernier_value;
 
   lms_cal dut (
-    .ref_clk, .rst_n, .load, .enable, .gain_enable (1'b1), .measure (1'b0), .locked (1'b1),
+    .ref_clk, .rst_n, .load, .enable, .gain_enable (1'b1), .measure (1'b0), .locked (1'b1), .remeasure (1'b0),
     .ratio (21'(RATIO)), .trim,
     .gain_plain (16'd5269), .gain_vernier, .offset_fixed (16'sd8398), .offset_plain (16'sd165),
     .offset_vernier (16'sd165),
     .vernier_trim_step (16'sd79), .residue, .residue_valid, .residue_prediction, .residue_negative,
     .residue_mode, .tdc_load, .trim_value, .gain_plain_value, .gain_vernier_value, .offset_fixed_value,
     .offset_plain_value,
-    .offset_vernier_value, .trim_exhausted, .gain_exhausted, .zero_measured
+    .offset_vernier_value, .trim_exhausted, .gain_exhausted, .zero_measured, .vernier_trusted ()
   );
 
   initial forever #10000 ref_clk = !ref_clk;

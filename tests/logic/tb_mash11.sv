@@ -4,7 +4,7 @@ module tb_mash11;
 
   `include "check.svh"
 
-  logic        ckv = 1'b0, rst_n = 1'b0, hold = 1'b1;
+  logic        ckv = 1'b0, rst_n = 1'b0, hold = 1'b1, integer_mode = 1'b0, calibrate = 1'b0;
   logic [4:0]  int_word;
   logic [15:0] frac_word;
   logic [4:0]  div_mod;
@@ -133,11 +133,37 @@ module tb_mash11;
     $fclose(file);
   endtask
 
+  // +calibration_dump=FILE writes the registers after each of 3000 edges in integer mode, the calibration
+  // requested from edge 10 to edge 1999
+  task automatic calibration_dump(input string name);
+    int file;
+    file = $fopen(name, "w");
+    if (file == 0) $fatal(1, "tb_mash11: cannot open %s", name);
+    int_word = 20;
+    frac_word = 0;
+    integer_mode = 1'b1;
+    hold = 1'b0;
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    for (int k = 0; k < 3000; k++) begin
+      calibrate = k >= 10 && k < 2000;
+      #10 ckv = 1'b1;
+      #10 ckv = 1'b0;
+      $fdisplay(file, "%0d %0d", div_mod, prediction);
+    end
+    $fclose(file);
+  endtask
+
   string dump_name;
 
   initial begin
     if ($value$plusargs("dump=%s", dump_name)) begin
       dump(dump_name);
+      $finish;
+    end
+    if ($value$plusargs("calibration_dump=%s", dump_name)) begin
+      calibration_dump(dump_name);
       $finish;
     end
 

@@ -13,6 +13,8 @@ module tb_tdc_decode;
 
   logic               ref_clk = 1'b0, rst_n = 1'b1, clear = 1'b1, sign = 1'b1, locked = 1'b0;
   logic               zero_measured = 1'b1, measure_only;
+  int                 signed_windows, vernier_windows, skipped;
+  logic               previous_signed, consecutive;
   logic [4:0]         lap = '0;
   logic [8:0]         ph = 9'b010101010;
   logic signed [19:0] prediction = '0;
@@ -123,17 +125,33 @@ module tb_tdc_decode;
     check(realign === 1'b0, "realign ends on the rising edge");
     release dut.residue_sum;
 
-    // until the fixed offset is measured, a window within 320 ps of zero is a signed window that the
-    // filter skips, and no Vernier window opens
+    // until the fixed offset is measured, every other window within 320 ps of zero is a signed window
+    // that the filter skips, and no Vernier window opens
     zero_measured = 1'b0;
     prediction = 20'sd20000;
     force dut.residue_sum = '0;
-    repeat (2) @(negedge ref_clk);
-    #100;
-    check(vmode === 1'b0 && fixed === 1'b0, "a signed window near zero before the fixed offset is measured");
-    window(40, 1'b1);
-    #100;
-    check(measure_only === 1'b1, "the filter skips a window that measures the fixed offset");
+    begin
+      signed_windows = 0;
+      vernier_windows = 0;
+      skipped = 0;
+      previous_signed = 1'b0;
+      consecutive = 1'b0;
+      for (int k = 0; k < 8; k++) begin
+        window(40 + 3 * k, 1'b1);
+        #100;
+        if (vmode) vernier_windows++;
+        if (!vmode && !fixed) begin
+          signed_windows++;
+          if (previous_signed) consecutive = 1'b1;
+        end
+        previous_signed = !vmode && !fixed;
+        if (measure_only) skipped++;
+      end
+      check(signed_windows == 4 && !consecutive && vernier_windows == 0,
+            $sformatf("%0d signed windows of 8 near zero, consecutive %b, %0d Vernier", signed_windows,
+                      consecutive, vernier_windows));
+      check(skipped == 4, $sformatf("the filter skips %0d of the 8 windows", skipped));
+    end
     prediction = 20'sd60000;
     repeat (2) @(negedge ref_clk);
     #100;
