@@ -545,14 +545,15 @@ cload clk_out 0 200f
 "
 }
 
-# levels of the logic's outputs before its reset, by name; a line not named rests low
+# levels of the control lines before the logic's reset, by name; a line not named rests low
 set rest_levels [dict create tdc_rst 1]
 
 # logic in d_cosim between bridges, the outputs named in driven through the source impedance of
 # a logic cell; the reset falls after power-up, because the registers reset on an edge. The
-# registers are unknown at the operating point, so each line rests at its level in rest_levels
-# until the reset: the whole loop's operating point at ff_cold was not found with every line at
-# mid-rail or low, and was found with the codes at the presets and the tdc held in reset
+# registers are unknown at the operating point, and the whole loop's operating point at ff_cold
+# was not found with the lines low or at mid-rail, but was with the codes at their presets and
+# the tdc held in reset. So a 100 ohm pull holds each line at its level in rest_levels at time
+# zero and fades out by 0.5 ns, before the logic's reset sets the lines
 proc logic_instance {vvp record outputs driven} {
     global vdd analog_readings rest_levels
     set half [expr {$vdd / 2}]
@@ -561,21 +562,14 @@ proc logic_instance {vvp record outputs driven} {
     set deck "vrstn rstn 0 pwl(0 {vdd} 1n {vdd} 1.06n 0 3n 0 3.06n {vdd})
 aread \[ref ckv rstn $analog_readings\] \[$digital_in\] to_digital
 alogic \[$digital_in\] \[$digital_out\] logic
+adrive \[[lmap name $driven {string cat d_ $name}]\] \[[lmap name $driven {string cat $name _drive}]\] to_analog
 .model to_digital adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high=$vdd out_undef=0 input_load=1f t_rise=50p t_fall=50p)
-.model to_analog_high dac_bridge(out_low=0 out_high=$vdd out_undef=$vdd input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim(delay=300p simulation=\"ivlng\" sim_args=\[\"$vvp\" \"+record+$record\"\])
 "
-    set groups [dict create to_analog {} to_analog_high {}]
     foreach name $driven {
-        set high [expr {[dict exists $rest_levels $name] && [dict get $rest_levels $name]}]
-        dict lappend groups [expr {$high ? "to_analog_high" : "to_analog"}] $name
-    }
-    dict for {model names} $groups {
-        if {[llength $names]} {
-            append deck "adrive_$model \[[lmap name $names {string cat d_ $name}]\]\
-                \[[lmap name $names {string cat $name _drive}]\] $model\n"
-        }
+        set level [expr {[dict exists $rest_levels $name] && [dict get $rest_levels $name] ? $vdd : 0}]
+        append deck "bhold_$name $name 0 i = (v($name) - $level) / 100 * max(0, 1 - time / 0.5n)\n"
     }
     foreach name $driven {
         append deck "r$name ${name}_drive $name 2k\n"
