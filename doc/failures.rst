@@ -42,7 +42,7 @@ Loop and benches
      - The cause was found later: the fine DAC pumped charge from the starve node (see the DCO section of the second build). The DAC now steers each cell's current to the starve node or to a dummy node held at its voltage, and the ten-cycle comparison with the model takes the difference of two runs from one state.
    * - At ff_cold the loop bench's whole-loop start run found no operating point: dynamic gmin stepping failed, and true gmin stepping ran 21 minutes (commit b706798) and 36 minutes (commit 3afdbfa) before the runs were stopped.
      - The log of the 36-minute run holds 18 rounds of the same search: dynamic and true gmin stepping failed, source stepping failed, and the transient operating point then succeeded, after which the next event iteration of the co-simulated logic at time zero asked for a new operating point and the search began again, each round taking minutes. The block fits and the open-loop settling run (the TDC and the logic around a behavioural DCO) converge at ff_cold.
-     - The logic's registers are unknown at the operating point, and the bridges drove every unknown output at mid-rail, so the operating point was sought with every band, fine, modulus and TDC control line half on. The bridges now drive an unknown output low, and the reset sets the lines within 3 ns, long before the DCO is enabled. Two start runs at ff_cold with this change found the operating point by true gmin stepping within minutes, one of them with source stepping off as well. Skipping source stepping alone (``optran 1 1 0 1n 200n 0``) found it in one deck and not in the next.
+     - The logic's registers are unknown at the operating point, and the bridges drove every unknown output at mid-rail. The whole analog top at ff_cold with its control lines on DC sources and no logic showed where the difficulty lies: with the codes at their presets and the TDC in reset, gmin stepping found the operating point in about three minutes; with every line low, or with the TDC out of reset, gmin and source stepping failed. The TDC's mutexes and flops have more than one state when not held in reset. Setting the bridges' level for an unknown output did not help in the loop deck. A 100 ohm pull, fading out by 0.5 ns, now holds each control line at its preset level with the TDC in reset at the operating point, before the logic's reset sets the lines at 1 to 3 ns and long before the DCO is enabled. The start run at ff_cold (commit a3e5b14) then found its operating point by dynamic gmin stepping at once.
    * - The settling run at tt was killed after 52 minutes, while the loop bench ran at three corners on one machine.
      - ngspice kept every node's vector of every time point, 3.6 GB for the settling run and about 3 GB for each whole-loop run, and the machine's 24 GB ran out.
      - The long loop decks keep only the nodes that their measures read (``ref``, ``ckv`` and the DCO output). The tt settling deck of the sign-off run at commit 9535ce8, cut to 400 ns and run with ngspice alone both ways, then took 1.5 GB instead of 2.3 GB, in the same time and with the same windows.
