@@ -106,7 +106,7 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
    * - 0
      - CONTROL
      - [0] close, [1] start, [2] lms_freeze, [3] plain_only, [7:4] state (read)
-     - close the loop from the loaded codes without band search, or run the start-up sequence (both pulses); state 0 bias wait, 1 search, 2 close, 3 track, 4 standby, 5 failed
+     - close the loop from the loaded codes without band search, or run the start-up sequence (both pulses); state 0 bias wait, 1 search, 2 close, 3 track, 4 standby, 5 failed, 6 plain gain measurement
    * - 1
      - CODES
      - [5:0] band, [10:8] trim
@@ -151,7 +151,9 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
 Operation
 ---------
 
-After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. It measures the fine gain from codes 256 and 768 over 4096 cycles each and loads the loop gains as the model's loop constants over the measured gain, so the bandwidth follows the DCO at every corner. The whole sequence takes about 10,600 reference cycles (212 µs). The loop then closes with the modulator running: the first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods) or, once locked and within ±40 ps of the predicted phase, Vernier.
+After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. It measures the fine gain from codes 256 and 768 over 4096 cycles each and loads the loop gains as the model's loop constants over the measured gain, so the bandwidth follows the DCO at every corner. The whole sequence takes about 10,600 reference cycles (212 µs). The modulator then runs with the loop still open for 192 windows, in which the plain gain is measured from the change of residue between like windows, so that the phase still to be pulled in drops out. The loop closes on its proportional path alone for 24 windows, since band search has already set the frequency, and then runs at doubled bandwidth for 100 windows. The first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods). Once the loop has settled, every other window near zero is a signed plain window that measures the fixed offset (32 of them, 16 after a trim step) and is not filtered. After that, a window that is locked and within ±40 ps of the predicted phase is Vernier.
+
+In integer mode the Vernier gain cannot be measured at a constant modulus, so after band search the modulator runs at N + 1/256 until the Vernier gain is judged good (at most 4095 windows), and then returns to N at an edge with no modulus offset in flight. Lock is asserted only after that. A close command (CONTROL[0]) loads the gains as written and skips the plain gain measurement, the pull-in and this calibration window.
 
 Lock is asserted after 64 cycles in which the 16-cycle mean residue stays under 50 ps. Loss of lock is raised after four raw samples in a row over 1 ns, or a clamped fine word, and held until reset or a new word.
 

@@ -49,7 +49,7 @@ Findings of the first review
      - After a trim step Vernier mode never came back, so calibration could hang.
      - high
      - ``lms_cal`` decides the trim every 16 Vernier windows from the Vernier gain, moves both TDC gains by a trim step, and raises a calibration failure when the trim runs out. Every calibration step of the sequencer has a time-out.
-     - Logic bench: trim_step_15 and trim_step_6_5 end at a code inside 8.5 to 11.5 ps, and trim_out_of_reach ends in a reported calibration failure. In integer mode the trim does not move, because the calibration dither is not built (listed as ``lms_integer_dither``).
+     - Logic bench: trim_step_15 and trim_step_6_5 end at a code inside 8.5 to 11.5 ps, and trim_out_of_reach ends in a reported calibration failure. In integer mode the plan's zero-mean dither on the modulator cannot calibrate the Vernier gain, because a whole-modulus step moves ``ckv`` by a DCO period, outside the Vernier window, and a dither of the prediction alone is followed by the loop; it was built, walked the trim the wrong way and was dropped. Integer mode now calibrates with the modulator at N + 1/256 before lock is declared: trim_step_6_5_integer passes, and trim_step_15_integer ends one code too far at 7.5 ps (commit 8e1385e, listed under ``logic_bench``).
    * - 8
      - Relock after a 20 °C drift missed 2 µs and set the sticky loss-of-lock flag.
      - high
@@ -150,12 +150,12 @@ Findings of the review of the first loop
      - The window-to-fine-word path missed the slow corner by about 6 ns.
      - high
      - Position from a table of the phase pattern, carry-save trees into single adders, prediction times gain a cycle early, gains as short mantissas, and one added cycle (loop delay 2.5 reference periods, for which the model designs the gains).
-     - ``make synth`` (Yosys, OpenROAD placement, OpenSTA at ss_100C_1v60 with a 5% derate): still misses. At commit 5c0edb2: 37,051 cells, window path -0.62 ns, state path -2.30 ns, and a worst slack of -8.36 ns on a max_delay endpoint of the ref group. Listed as ``logic_timing`` until the routed flow runs.
+     - ``make synth`` (Yosys, OpenROAD placement, OpenSTA at ss_100C_1v60 with a 5% derate): still misses. At commit 5c0edb2: 37,051 cells, window path -0.62 ns, state path -2.30 ns, and a worst slack of -8.36 ns on a max_delay endpoint of the ref group. At commit 8e1385e, after the calibration steps of the third build: 38,054 cells, window path -2.62 ns, state path -3.92 ns, mode path -0.13 ns. Listed as ``logic_timing`` until the routed flow runs.
    * - B7
      - The mode was decided on the ``ckv``-to-``ref`` crossing (-3.24 ns at ss), and the modulator had no acquisition hold.
      - high
      - The modulator runs a divider cycle ahead so that only registers cross, the mode is computed from the captured copy, and a hold input zeroes the prediction during band search only.
-     - Icarus testbench tb_capture (``ckv`` swept ±1.33 ns about ``ref``), the logic bench's ckv sweeps, and the mode path's +3.1 ns in the synthesis estimate.
+     - Icarus testbench tb_capture (``ckv`` swept ±1.33 ns about ``ref``), the logic bench's ckv sweeps, and the mode path's +3.1 ns in the synthesis estimate (-0.13 ns at commit 8e1385e, after the signed windows that measure the fixed offset added a comparator pair and a mux level).
    * - B8
      - The model had no noise, INL, signed or Vernier mode and no relock, and it rounded where the logic truncated.
      - high
