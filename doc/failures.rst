@@ -322,3 +322,29 @@ Second build: logic and model
    * - Band search's fine gain, counted over 512 codes centred where the band meets N.f, brought the model's bandwidth at ss_hot to 2.15 MHz but raised the logic bench's failures from 9 to 14.
      - The centred count adds about 2,100 cycles to band search, and the first Vernier windows after lock, already marginal (listed in signoff/pending), then opened over 60 ps in four more cases. The old two-point count with the same added cycles failed three of them.
      - Taken back. Band search counts the gain from codes 256 and 768, and the bandwidth row at ss_hot stays listed.
+
+Third build: logic
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first Vernier windows after lock opened 89 to 162 ps off in four cases of the logic bench.
+     - The fixed decode carried the plain gain's error, and the gain's LMS had moved that gain the wrong way during pull-in, while the phase still being pulled in correlated with the prediction.
+     - The plain gain is measured with the loop open after band search, from the change of residue between like windows, and signed windows near zero measure the fixed offset before any Vernier window.
+   * - With the measuring windows filtered, the measured fixed offset kept a third of its error (trim_step_6_5 opened at -76 ps).
+     - The loop followed half of each correction that a measuring window made.
+     - The filter skips a measuring window, and at most every other window measures, so the loop never runs open.
+   * - The Vernier odd offset and the fixed offset walked off together.
+     - While every Vernier window had one sign, an odd offset could not be told from the phase.
+     - The odd offset learns only across a change of sign.
+   * - A settle flag taken from bit 5 of lock's count fell at 64 while lock was held off.
+     - The count stops at 64.
+     - The flag is a register of its own.
+   * - The plan's zero-mean dither on the modulator walked the trim the wrong way in both integer-mode cases.
+     - A whole-modulus step moves ``ckv`` by a DCO period, outside the Vernier window, and a dither of the prediction alone is followed by the loop, so neither carries the Vernier gain.
+     - Integer mode calibrates with the modulator at N + 1/256 before lock is declared. trim_step_15_integer still ends one code too far (listed in signoff/pending).
