@@ -343,8 +343,8 @@ Third build: logic
      - While every Vernier window had one sign, an odd offset could not be told from the phase.
      - The odd offset learns only across a change of sign.
    * - A settle flag taken from bit 5 of lock's count fell at 64 while lock was held off.
-     - The count stops at 64.
-     - The flag is a register of its own.
+     - The count stops at 64, where bit 5 is clear.
+     - The flag is lock or either of the count's top two bits.
    * - The plan's zero-mean dither on the modulator walked the trim the wrong way in both integer-mode cases.
      - A whole-modulus step moves ``ckv`` by a DCO period, outside the Vernier window, and a dither of the prediction alone is followed by the loop, so neither carries the Vernier gain.
      - Integer mode calibrates with the modulator at N + 1/256 before lock is declared. trim_step_15_integer still ends one code too far (listed in signoff/pending).
