@@ -1,8 +1,8 @@
 * tdc rings running free through the eight trim codes in one ramp
 
 .options method=trap klu
-* steps by code agree within 0.05 ps at maximum steps of 20 and 30 ps, so the coarser one serves
-.param max_step=30p
+* steps by code agree within 0.03 ps at maximum steps of 10 and 20 ps, so the coarser one serves
+.param max_step=20p
 vsupply vdd 0 {vdd}
 .include $ROOT/benches/bench_cells.spice
 .include tdc_stimulus.sp
