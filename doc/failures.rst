@@ -323,6 +323,26 @@ Second build: logic and model
      - The centred count adds about 2,100 cycles to band search, and the first Vernier windows after lock, already marginal (listed in signoff/pending), then opened over 60 ps in four more cases. The old two-point count with the same added cycles failed three of them.
      - Taken back. Band search counts the gain from codes 256 and 768, and the bandwidth row at ss_hot stays listed.
 
+Third build: benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the next ``ref`` edge 1.5 ns after the last one fell, back-to-back Vernier windows missed their catch-up.
+     - The sampler had not cleared by then.
+     - The next edge comes 2 ns after ``ref`` falls (3 ns before), the least that reads right.
+   * - A 0.7 ns reset between trim codes in the trim ramp moved the Vernier step at ss_hot by 1.6%.
+     - The rings had not settled from the reset when the next code's laps began.
+     - The ramp keeps its 1 ns reset and 7 ns segments.
+   * - A 30 ps maximum step in the trim ramp moved the Vernier step at ff_cold by 3% (8.790 to 8.517 ps) and ran slower there.
+     - The step is too coarse for the ring's edges at the fast corner.
+     - The ramp keeps its step.
+
 Third build: logic
 ------------------
 
