@@ -337,10 +337,10 @@ Third build: benches
      - The sampler had not cleared by then.
      - The next edge comes 2 ns after ``ref`` falls (3 ns before), the least that reads right.
    * - A 0.7 ns reset between trim codes in the trim ramp moved the Vernier step at ss_hot by 1.6%.
-     - The rings had not settled from the reset when the next code's laps began.
+     - Not traced. The change was withdrawn because it moved the figure.
      - The ramp keeps its 1 ns reset and 7 ns segments.
    * - A 30 ps maximum step in the trim ramp moved the Vernier step at ff_cold by 3% (8.790 to 8.517 ps) and ran slower there.
-     - The step is too coarse for the ring's edges at the fast corner.
+     - Not traced beyond the figure's move. The change was withdrawn.
      - The ramp keeps its step.
 
 Third build: logic
