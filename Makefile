@@ -67,7 +67,9 @@ signoff: netlist
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/watgro.toml
 
-test: test-python test-logic signoff
+# the unit tests and the logic testbenches run beside the sign-off run, which ends last
+test:
+	$(MAKE) -j 3 test-python test-logic signoff
 
 # the whole transistor loop at tt (outside CI, about an hour and a half); the plot is made even
 # when a row misses, and make then reports the bench's status
