@@ -2,6 +2,7 @@
 # usage: tclsh benches/dco_noise.tcl ?target_hz?
 
 set root [pwd]
+source [file join $root benches spice_runs.tcl]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "dco_noise: $name is not set"
@@ -72,14 +73,6 @@ proc need {values key {count 1}} {
         fail "measure $key missing or short"
     }
     return [dict get $values $key]
-}
-
-proc bits {value width} {
-    set result {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend result [expr {($value >> $bit) & 1}]
-    }
-    return $result
 }
 
 proc python {arguments} {

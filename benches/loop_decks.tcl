@@ -65,14 +65,6 @@ proc control_source {node value} {
     return "v$node ${node}_drive 0 dc $value\nr$node ${node}_drive $node 2k\n"
 }
 
-proc bits {value width} {
-    set result {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend result [expr {($value >> $bit) & 1}]
-    }
-    return $result
-}
-
 # dco alone, its output loaded with the divider's clock input and the output buffer's
 # input (15 fF); one period figure for each {band fine} point, none slower than period_ns. Each
 # settled point is timed over 16 periods from 40 ns, because the starve node settles with a time
@@ -94,22 +86,9 @@ ren en_drive en 2k
     if {$style eq "sweep"} {
         set settle_ns 20.0
         set segment_ns [expr {2.0 + 5 * $period_ns}]
-        foreach name $band_names {
-            set wave($name) ""
-        }
-        foreach point $points index [lsearch -all $points *] {
-            set begin [expr {$settle_ns + $index * $segment_ns}]
-            set end [expr {$begin + $segment_ns - 0.06}]
-            foreach name $band_names value [bits [lindex $point 0] 6] {
-                set level [expr {$value * $vdd}]
-                if {$index == 0} {
-                    append wave($name) "0 $level "
-                }
-                append wave($name) "${begin}n $level ${end}n $level "
-            }
-        }
-        foreach name $band_names {
-            append deck "v$name ${name}_drive 0 pwl([string trim $wave($name)])\nr$name ${name}_drive $name 2k\n"
+        set waves [band_steps [lmap point $points {lindex $point 0}] $settle_ns $segment_ns $vdd]
+        dict for {name wave} $waves {
+            append deck "v$name ${name}_drive 0 pwl($wave)\nr$name ${name}_drive $name 2k\n"
         }
         foreach name $fine_names value [bits [lindex $points 0 1] 10] {
             append deck [control_source $name [expr {$value * $vdd}]]

@@ -76,14 +76,6 @@ proc need {values key {count 1}} {
     return [dict get $values $key]
 }
 
-proc bits {value width} {
-    set result {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend result [expr {($value >> $bit) & 1}]
-    }
-    return $result
-}
-
 set band_names {band5 band4 band3 band2 band1 band0}
 set fine_names {fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0}
 
@@ -159,22 +151,8 @@ proc sweep_deck {bands} {
     set deck [dco_deck "dco bands at mid code for the loop model"]
     set settle 20.0
     set segment 15.0
-    foreach name $band_names {
-        set wave($name) ""
-    }
-    foreach band $bands index [lsearch -all $bands *] {
-        set begin [expr {$settle + $index * $segment}]
-        set end [expr {$begin + $segment - 0.06}]
-        foreach name $band_names value [bits $band 6] {
-            set level [expr {$value * $vdd}]
-            if {$index == 0} {
-                append wave($name) "0 $level "
-            }
-            append wave($name) "${begin}n $level ${end}n $level "
-        }
-    }
-    foreach name $band_names {
-        append deck "v$name ${name}_drive 0 pwl([string trim $wave($name)])\n"
+    dict for {name wave} [band_steps $bands $settle $segment $vdd] {
+        append deck "v$name ${name}_drive 0 pwl($wave)\n"
     }
     foreach name $fine_names value [bits 512 10] {
         append deck "v$name ${name}_drive 0 dc [expr {$value * $vdd}]\n"

@@ -56,3 +56,30 @@ proc log_values {log name} {
     close $in
     return $values
 }
+
+# a code as a list of bits, most significant first
+proc bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# pwl points of each band line for one run that steps through bands, a band each segment_ns
+# from settle_ns, the lines held at the first band before it
+proc band_steps {bands settle_ns segment_ns vdd} {
+    set waves [dict create]
+    foreach band $bands index [lsearch -all $bands *] {
+        set begin [expr {$settle_ns + $index * $segment_ns}]
+        set end [expr {$begin + $segment_ns - 0.06}]
+        foreach bit {5 4 3 2 1 0} value [bits $band 6] {
+            set level [expr {$value * $vdd}]
+            if {$index == 0} {
+                dict append waves band$bit "0 $level "
+            }
+            dict append waves band$bit "${begin}n $level ${end}n $level "
+        }
+    }
+    return [dict map {name wave} $waves {string trim $wave}]
+}

@@ -212,6 +212,38 @@ def filter_step(filt, count, negative, p, q, bp, bi, recentre=0):
 
 # modulator
 
+class _Mash11:
+    """Registers of the MASH 1-1 for a fraction in 2^-17, held at the phase centre."""
+
+    size = 1 << 17
+
+    def __init__(self, fraction, centre):
+        self.fraction = fraction
+        self.centre = centre
+        self.hold()
+
+    def hold(self):
+        self.acc1 = self.acc2 = 0
+        self.carry1 = self.carry1_prev = self.carry2 = self.carry2_prev = 0
+        self.offset_ahead = 0
+        self.phase = self.centre
+
+    def step(self, int_word):
+        """One ckv edge: the modulus and the prediction that the registers then hold."""
+        # the second stage adds the first stage's register, and the first carry waits a cycle
+        sum1 = self.acc1 + self.fraction
+        sum2 = self.acc2 + self.acc1
+        offset_next = self.carry1_prev + self.carry2 - self.carry2_prev
+        div_mod = int_word + self.offset_ahead
+        prediction = self.phase + self.offset_ahead * self.size
+        self.phase = prediction - self.fraction
+        self.acc1, self.acc2 = sum1 % self.size, sum2 % self.size
+        self.carry1_prev, self.carry2_prev = self.carry1, self.carry2
+        self.carry1, self.carry2 = sum1 // self.size, sum2 // self.size
+        self.offset_ahead = offset_next
+        return div_mod, _wrap(prediction, 20)
+
+
 def mash11(int_word, frac_word, edges, hold=False, held=1):
     """Moduli and predictions of the modulator, one pair per ckv edge.
 
@@ -221,34 +253,16 @@ def mash11(int_word, frac_word, edges, hold=False, held=1):
     is the modulus of the divider cycle that starts at edge j + 1,
     prediction[j] the phase of edge j + 2 in 2^-17 DCO period.
     """
-    size = 1 << 17
-    fraction = 0 if hold else 2 * frac_word + 1
-    centre = 2 * (2 * frac_word + 1)
-    acc1 = acc2 = 0
-    carry1 = carry1_prev = carry2 = carry2_prev = 0
-    offset_ahead = 0
-    div_mod = 20
-    phase = 0
+    modulator = _Mash11(0 if hold else 2 * frac_word + 1, 2 * (2 * frac_word + 1))
     moduli, predictions = [], []
     for edge in range(edges):
         if hold or edge < held:
-            acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
-            phase = centre
+            modulator.hold()
             div_mod, prediction = int_word, 0
         else:
-            # the second stage adds the first stage's register, and the first carry waits a cycle
-            sum1 = acc1 + fraction
-            sum2 = acc2 + acc1
-            offset_next = carry1_prev + carry2 - carry2_prev
-            div_mod = int_word + offset_ahead
-            prediction = phase + offset_ahead * size
-            phase = phase + offset_ahead * size - fraction
-            acc1, acc2 = sum1 % size, sum2 % size
-            carry1_prev, carry2_prev = carry1, carry2
-            carry1, carry2 = sum1 // size, sum2 // size
-            offset_ahead = offset_next
+            div_mod, prediction = modulator.step(int_word)
         moduli.append(div_mod)
-        predictions.append(_wrap(prediction, 20))
+        predictions.append(prediction)
     return moduli, predictions
 
 
@@ -264,34 +278,22 @@ def mash11_integer(int_word, requests):
     on to an edge with no modulus offset in flight and its phase within
     CALIBRATION_EXIT of zero, and holds from that edge.
     """
-    size = 1 << 17
     fraction = 2 * CALIBRATION_FRACTION + 1
-    centre = 2 * fraction
-    acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
-    phase = centre
+    modulator = _Mash11(fraction, 2 * fraction)
     calibrating = False
     moduli, predictions = [], []
     for request in requests:
-        leaving = calibrating and not request and offset_ahead == 0 and abs(_wrap(phase, 20)) < CALIBRATION_EXIT
+        leaving = (calibrating and not request and modulator.offset_ahead == 0
+                   and abs(_wrap(modulator.phase, 20)) < CALIBRATION_EXIT)
         running = request or (calibrating and not leaving)
-        if not running:
-            acc1 = acc2 = carry1 = carry1_prev = carry2 = carry2_prev = offset_ahead = 0
-            phase = centre
-            div_mod, prediction = int_word, 0
+        if running:
+            div_mod, prediction = modulator.step(int_word)
         else:
-            sum1 = acc1 + fraction
-            sum2 = acc2 + acc1
-            offset_next = carry1_prev + carry2 - carry2_prev
-            div_mod = int_word + offset_ahead
-            prediction = phase + offset_ahead * size
-            phase = phase + offset_ahead * size - fraction
-            acc1, acc2 = sum1 % size, sum2 % size
-            carry1_prev, carry2_prev = carry1, carry2
-            carry1, carry2 = sum1 // size, sum2 // size
-            offset_ahead = offset_next
+            modulator.hold()
+            div_mod, prediction = int_word, 0
         calibrating = running
         moduli.append(div_mod)
-        predictions.append(_wrap(prediction, 20))
+        predictions.append(prediction)
     return moduli, predictions
 
 
