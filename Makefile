@@ -78,7 +78,7 @@ lock: netlist
 	  PYTHONPATH=$(CURDIR) python3 scripts/plot_lock.py build/signoff/watgro_lock.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
 	  "make lock at commit $$(git rev-parse --short HEAD)" && exit $$status
 
-# the loop bench's two runs at every corner, side by side (about an hour on nine cores); CI
+# the loop bench's two runs at every corner, side by side (over an hour on nine cores); CI
 # leaves them out
 loop-corners: netlist
 	LOOP_RUNS=1 signoff sim signoff/watgro.toml loop --corner tt,ss_hot,ff_cold --out build/signoff/loop_corners

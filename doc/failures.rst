@@ -342,6 +342,9 @@ Third build: benches
    * - A 30 ps maximum step in the trim ramp moved the Vernier step at ff_cold by 3% (8.790 to 8.517 ps) and ran slower there.
      - Not traced beyond the figure's move. The change was withdrawn.
      - The ramp keeps its step.
+   * - The settling run at ff_cold missed ``lock_settled`` with a drift of 15.42 ps over its last 32 cycles (commit a3e5b14), where tt and ss_hot met it with 6.82 and 9.68 ps.
+     - The residue still fell from about 58 to 37 ps over the last 50 of 80 cycles, the tail of the integral path, whose zero near 0.16 MHz gives a time constant of about 50 cycles.
+     - The settling run lasts 120 cycles. It has not been run again.
 
 Third build: logic
 ------------------

@@ -48,7 +48,7 @@ The Makefile puts .venv/bin first on PATH, so the benches that `signoff` starts 
 | the whole sign-off run | `make signoff` | see the results |
 | everything CI runs | `make test` | |
 | the whole transistor loop at tt, with its lock-transient plot | `make lock` | about an hour and a half |
-| the loop bench's two runs at tt, ss_hot and ff_cold, which CI leaves out | `make loop-corners` | about an hour on nine cores |
+| the loop bench's two runs at tt, ss_hot and ff_cold, which CI leaves out | `make loop-corners` | over an hour on nine cores |
 | the synthesis and placement estimate of the logic at the slow corner | `make synth` | a few minutes |
 
 `make test` prints the open items of signoff/pending and runs `signoff run signoff/watgro.toml`, with the unit tests and the logic testbenches beside it. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment and runs `make test`, and prints its own wall time and core count. The specification's aim is 30 minutes on 8 cores. CI takes well over an hour today, mostly in the transistor benches of the TDC, the divider and the loop, and this is listed in signoff/pending as ``ci_time``.
@@ -95,19 +95,18 @@ From the sign-off run of .ci/run in a clean clone of commit b06c3d5 with an empt
 | logic_power (stretch) | reported |  |  |  | no value |
 <!-- end of results -->
 
-The loop bench ran at tt in that run, where it printed a phase error of 3.62 ps (``lock``), a drift of 6.82 ps (``lock_settled``) and a step mismatch of 1.21% (``model_agreement``). The sign-off run keeps no value of a row that has a corner without one, and the loop bench's runs at ss_hot and ff_cold are outside CI, so these three rows have no value in the table.
-
-The loop rows come from two runs at each corner. The settling run closes the loop with the TDC on transistors and the logic in d_cosim, while a behavioural DCO and divider stand in, fitted to the corner's own DCO and divider decks in the same bench run. It starts from codes loaded into the logic's registers with a 200 ps phase error and lasts until its integral tail has gone. The step pair is two short runs of the whole transistor loop from one state in lock, one with a phase step of at least three plain LSB and one without, whose difference is compared with the model's response to the same step. The sign-off run takes the two runs at tt. Their cost is about 80 core-minutes a corner, so the runs at ss_hot and ff_cold are `make loop-corners`, and the whole transistor loop at tt is `make lock`.
+The loop rows come from two runs at each corner. The settling run closes the loop with the TDC on transistors and the logic in d_cosim, while a behavioural DCO and divider stand in, fitted to the corner's own DCO and divider decks in the same bench run. It starts from codes loaded into the logic's registers with a 200 ps phase error and lasts 120 cycles, until its integral tail has gone. The step pair is two short runs of the whole transistor loop from one state in lock, one with a phase step of at least three plain LSB and one without, whose difference is compared with the model's response to the same step. The two runs cost about 80 core-minutes and 50 minutes of wall time a corner, more than CI's 45 minutes can hold, so the sign-off run's loop bench stops at once with that reason, the four loop rows stand in signoff/pending, and `make loop-corners` runs them at tt, ss_hot and ff_cold (figures below). The whole transistor loop at tt is `make lock`.
 
 ## Runs outside CI
 
-These runs are too long for CI. Each was run once, on the schematic, and its figures are kept here with the commit it ran on. A row that misses in them stays in signoff/pending.
+These runs are too long for CI. Each was run once, on the schematic, and its figures are kept here with the commit it ran on. A row that misses in them stays in signoff/pending. The loop bench's runs at b7b8ab0, 7f2683b and a3e5b14 hold the same bench, logic and circuits; the commits between them change other benches and records only.
 
 | Run | Commit | Figures |
 |---|---|---|
 | whole transistor loop at tt (`make lock`), doc/plots/lock_tt.png | 3afdbfa | 46 cycles from a 288 ps phase error: mean deviation 4.3 ps over the last 16 cycles, but the phase first rises by about 50 ps over four cycles and then settles toward about +50 ps, where the model's response from the same phase error settles toward -30 ps, so the drift over the last 32 cycles is 69.5 ps and the agreement with the model 88.5%. A whole run carries its start state (design review, C5), so these rows are judged on the two-run scheme. |
-| loop bench at ss_hot (`make loop-corners`, then run as `signoff sim` with `LOOP_ALL_CORNERS=1`) | b706798 | phase error 2.2 ps (``lock`` met), drift 31.7 ps (``lock_settled`` missed, 15 ps allowed), step mismatch 2.6% (``model_agreement`` met), count error 0.50 LSB, correction of the right sign. Settling run from 200 ps, step of 840 ps. |
-| loop bench at ff_cold (the same) | b706798 and 3afdbfa | not measured: the whole loop's start run did not find its operating point. Dynamic gmin stepping failed, and true gmin stepping had not ended after 21 minutes (b706798) and 36 minutes (3afdbfa), when the runs were stopped. The block fits and the open-loop settling run at ff_cold did converge. |
+| loop bench at tt (`make loop-corners`) | b7b8ab0 | phase error 3.62 ps (``lock_tt`` and ``lock`` met), drift 6.82 ps (``lock_settled`` met), step mismatch 1.75% (``model_agreement`` met), count error 0.02 LSB, correction of the right sign. Settling run of 80 cycles from 199 ps, step of 660 ps. 50 minutes on three cores. |
+| loop bench at ss_hot (the same) | 7f2683b | phase error 2.97 ps, drift 9.68 ps, step mismatch 1.08%, count error 0.00 LSB, correction of the right sign: met. Settling run of 80 cycles from 200 ps, step of 840 ps. 51 minutes. |
+| loop bench at ff_cold (the same) | a3e5b14 | phase error 1.58 ps and step mismatch 3.34% met, count error -0.46 LSB, correction of the right sign. Drift 15.42 ps over the last 32 cycles of an 80-cycle settling run (``lock_settled`` missed), while the residue still fell from about 58 to 37 ps on the integral path's tail. Step of 530 ps. 55 minutes. |
 | crossings of the output buffer: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C, and ss_hot and ff_cold with the passives at the other extreme | 37bcb96 | edge 130.1, 97.2, 117.8 and 87.2 ps, duty 48.6 to 50.4%, no runts: met |
 | crossings of the divider: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C | 37bcb96 | 0 modulus errors, 0 runts, DCO-driven reach at 1.047 and 1.598 GHz counted right: met |
 | crossings of the TDC, Vernier windows at 0, +2 and -5 ps | 60c1b8a | ss at 1.71 V and -40 °C: step about 12 ps, least kill margin 407 ps. ff at 1.71 V and 125 °C: step about 10 ps, kill margin 379 ps, but the killed node creeps 0.20 to 0.26 V within the window (listed as ``tdc_fast_hot``) |
