@@ -93,18 +93,7 @@ ren en_drive en 2k
         foreach name $fine_names value [bits [lindex $points 0 1] 10] {
             append deck [control_source $name [expr {$value * $vdd}]]
         }
-        set stop [expr {$settle_ns + [llength $points] * $segment_ns}]
-        append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
-        foreach index [lsearch -all $points *] {
-            set from [expr {$settle_ns + $index * $segment_ns + 2.0}]
-            set to [expr {$settle_ns + ($index + 1) * $segment_ns}]
-            append deck "meas tran early when v(dco_out)=$half rise=1 from=${from}n to=${to}n
-meas tran late when v(dco_out)=$half rise=5 from=${from}n to=${to}n
-let dco_period = (late - early) / 4
-print dco_period
-"
-        }
-        append deck ".endc\n.end\n"
+        append deck [band_step_periods [llength $points] $settle_ns $segment_ns $half] ".endc\n.end\n"
         return $deck
     }
 

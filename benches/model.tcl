@@ -157,17 +157,7 @@ proc sweep_deck {bands} {
     foreach name $fine_names value [bits 512 10] {
         append deck "v$name ${name}_drive 0 dc [expr {$value * $vdd}]\n"
     }
-    set stop [expr {$settle + [llength $bands] * $segment}]
-    append deck ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
-    foreach index [lsearch -all $bands *] {
-        set from [expr {$settle + $index * $segment + 2.0}]
-        set to [expr {$settle + ($index + 1) * $segment}]
-        append deck "meas tran early when v(dco_out)=$half rise=1 from=${from}n to=${to}n
-meas tran late when v(dco_out)=$half rise=5 from=${from}n to=${to}n
-let dco_period = (late - early) / 4
-print dco_period
-"
-    }
+    append deck [band_step_periods [llength $bands] $settle $segment $half]
     return "$deck.endc\n.end\n"
 }
 

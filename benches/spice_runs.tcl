@@ -83,3 +83,19 @@ proc band_steps {bands settle_ns segment_ns vdd} {
     }
     return [dict map {name wave} $waves {string trim $wave}]
 }
+
+# the run and four periods timed from 2 ns into each of count band steps
+proc band_step_periods {count settle_ns segment_ns half} {
+    set stop [expr {$settle_ns + $count * $segment_ns}]
+    set text ".control\nset num_threads=1\ntran 20p ${stop}n 0 20p\n"
+    for {set index 0} {$index < $count} {incr index} {
+        set from [expr {$settle_ns + $index * $segment_ns + 2.0}]
+        set to [expr {$settle_ns + ($index + 1) * $segment_ns}]
+        append text "meas tran early when v(dco_out)=$half rise=1 from=${from}n to=${to}n
+meas tran late when v(dco_out)=$half rise=5 from=${from}n to=${to}n
+let dco_period = (late - early) / 4
+print dco_period
+"
+    }
+    return $text
+}

@@ -330,22 +330,15 @@ class Loop:
         regs = self.registers
         gain = regs.gain(mode)
         offset = regs.offset(mode)
-        if mode == MODE_ZERO:
-            # measured for the fixed offset only; the filter skips it
-            return {
-                "count": count,
-                "residue": residue(count, negative, gain, prediction, offset),
-                "fine": self.filt.fine,
-                "integrator": self.filt.integ_q,
-                "clamped": self.filt.clamped,
-            }
-        extra_p, extra_i = (1, 2) if self.wide else (0, 0)
-        p = combine(regs.proportional, gain, extra_p)
-        q = combine(regs.integral, gain, extra_i)
-        value = bias(prediction, offset, negative)
-        bp = scale_bias(regs.proportional, value, extra_p)
-        bi = scale_bias(regs.integral, value, extra_i)
-        self.filt = filter_step(self.filt, count, negative, p, q, bp, bi)
+        # a window that measures the fixed offset only is skipped by the filter
+        if mode != MODE_ZERO:
+            extra_p, extra_i = (1, 2) if self.wide else (0, 0)
+            p = combine(regs.proportional, gain, extra_p)
+            q = combine(regs.integral, gain, extra_i)
+            value = bias(prediction, offset, negative)
+            bp = scale_bias(regs.proportional, value, extra_p)
+            bi = scale_bias(regs.integral, value, extra_i)
+            self.filt = filter_step(self.filt, count, negative, p, q, bp, bi)
         return {
             "count": count,
             "residue": residue(count, negative, gain, prediction, offset),
