@@ -164,13 +164,13 @@ Findings of the review of the first loop
    * - B9
      - The lock row was judged on a loop that had not settled (a 35 ps ramp over 16 cycles scores 9.3 ps).
      - medium
-     - The settling run lasts 80 cycles after its first window, and ``loop.drift_ps`` bounds what is left.
-     - ``loop`` bench at tt in the sign-off run, ``lock_settled``: a drift of 13.3 ps at tt in the sign-off run at commit 9535ce8. At ss_hot (``make loop-corners`` at commit b706798) the drift is 31.7 ps: with plain windows only the locked residue wanders inside the 240 ps plain LSB. Listed in signoff/pending.
+     - The settling run lasts 120 cycles after its first window (80 until commit 8d1f6f7), and ``loop.drift_ps`` bounds what is left.
+     - ``loop`` bench, ``lock_settled``, in ``make loop-corners`` with an 80-cycle settling run: 6.82 ps at tt (commit b7b8ab0) and 9.68 ps at ss_hot (7f2683b), met, and 15.42 ps at ff_cold (a3e5b14), missed, while the residue still fell from about 58 to 37 ps on the integral path's tail. The settling run was lengthened to 120 cycles for that tail at commit 8d1f6f7, and no corner has been run with it yet. The earlier 31.7 ps at ss_hot (commit b706798) was on the DCO before its noise redesign.
    * - B10
      - CI cost 75 to 85 minutes, and the TDC deck's 0.1 ns step turned a 10 ps input into 5 ps.
      - medium
-     - The whole transistor loop left CI (``make lock``), the TDC bench runs short window plans with the step each needs (5 ps in Vernier plans) side by side, the divider's two decks run side by side, and a mismatch sample runs the trim ramp alone.
-     - CI's printed wall time. The loop's two runs cost about 80 core-minutes a corner, so CI runs them at tt and ``make loop-corners`` runs ss_hot and ff_cold. At ff_cold the whole loop's start run found no operating point in 36 minutes of gmin stepping. The long loop decks keep only their measured nodes, because three corners at once ran out of memory. Not met: CI took 78 minutes for the last landing, listed as ``ci_time``.
+     - The whole transistor loop left CI (``make lock``), the TDC bench runs short window plans with the step each needs (5 ps in Vernier plans), the divider's two decks run side by side, and a mismatch sample runs the trim ramp alone. The loop bench's two runs cost about 80 core-minutes and 50 minutes of wall time a corner, which CI's 45 minutes cannot hold beside the other benches, so they left CI at every corner for ``make loop-corners``. The TDC window plans use KLU and shorter gaps between Vernier windows, the DCO fits step their coarse bands in one run, the divider's DCO-driven deck runs each modulus once, and the power bench averages five reference cycles.
+     - CI's printed wall time. Not met: 55 minutes for the run of .ci/run at commit 886cc3b, with loop runs beside it, and 84 minutes for the landing before, listed as ``ci_time``. The loop rows come from ``make loop-corners`` at every corner (README). At ff_cold the whole loop's start run found no operating point until its control lines were held at their preset levels with the TDC in reset at time zero (Design failures, Loop and benches). The long loop decks keep only their measured nodes, because three corners at once ran out of memory.
    * - B11
      - ``measure.tdc`` exited 0 when a group could not be measured, and the DCO's fine gain was timed while the starve bias settled.
      - medium
@@ -218,4 +218,4 @@ Findings of the review of the revised plan
      - Ten cycles started in lock measure the start state: a start frequency error of the first loop's size adds 60% to the figure.
      - high
      - The response is the difference of two ten-cycle transistor runs from one state, with a step of 3.5 plain LSB and without.
-     - ``loop`` bench at tt in the sign-off run, ``model_agreement``: 0.96% at tt (sign-off run at commit 9535ce8) and 2.6% at ss_hot (``make loop-corners`` at commit b706798).
+     - ``loop`` bench in ``make loop-corners``, ``model_agreement``: 1.75% at tt (commit b7b8ab0), 1.08% at ss_hot (7f2683b) and 3.34% at ff_cold (a3e5b14).

@@ -51,7 +51,7 @@ The Makefile puts .venv/bin first on PATH, so the benches that `signoff` starts 
 | the loop bench's two runs at tt, ss_hot and ff_cold, which CI leaves out | `make loop-corners` | over an hour on nine cores |
 | the synthesis and placement estimate of the logic at the slow corner | `make synth` | a few minutes |
 
-`make test` prints the open items of signoff/pending and runs `signoff run signoff/watgro.toml`, with the unit tests and the logic testbenches beside it. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment and runs `make test`, and prints its own wall time and core count. The specification's aim is 30 minutes on 8 cores. CI takes well over an hour today, mostly in the transistor benches of the TDC, the divider and the loop, and this is listed in signoff/pending as ``ci_time``.
+`make test` prints the open items of signoff/pending and runs `signoff run signoff/watgro.toml`, with the unit tests and the logic testbenches beside it. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment and runs `make test`, and prints its own wall time and core count. The specification's aim is 30 minutes on 8 cores. CI took 55 minutes in its last run here, with other runs beside it, mostly in the transistor benches of the TDC, the divider and the model, and this is listed in signoff/pending as ``ci_time``. The loop bench's runs are outside CI.
 
 ## Results
 
