@@ -170,7 +170,7 @@ Findings of the review of the first loop
      - CI cost 75 to 85 minutes, and the TDC deck's 0.1 ns step turned a 10 ps input into 5 ps.
      - medium
      - The whole transistor loop left CI (``make lock``), the TDC bench runs short window plans with the step each needs (5 ps in Vernier plans), the divider's two decks run side by side, and a mismatch sample runs the trim ramp alone. The loop bench's two runs cost about 80 core-minutes and 50 minutes of wall time a corner, which CI's 45 minutes cannot hold beside the other benches, so they left CI at every corner for ``make loop-corners``. The TDC window plans use KLU and shorter gaps between Vernier windows, the DCO fits step their coarse bands in one run, the divider's DCO-driven deck runs each modulus once, and the power bench averages five reference cycles.
-     - CI's printed wall time. Not met: 55 minutes for the run of .ci/run at commit 886cc3b, with loop runs beside it, and 84 minutes for the landing before, listed as ``ci_time``. The loop rows come from ``make loop-corners`` at every corner (README). At ff_cold the whole loop's start run found no operating point until its control lines were held at their preset levels with the TDC in reset at time zero (Design failures, Loop and benches). The long loop decks keep only their measured nodes, because three corners at once ran out of memory.
+     - CI's printed wall time. Not met: 55 and 59 minutes for the runs of .ci/run at commits 886cc3b and d4020a5, with loop runs beside them, and 84 minutes for the landing before, listed as ``ci_time``. The loop rows come from ``make loop-corners`` at every corner (README). At ff_cold the whole loop's start run found no operating point until its control lines were held at their preset levels with the TDC in reset at time zero (Design failures, Loop and benches). The long loop decks keep only their measured nodes, because three corners at once ran out of memory.
    * - B11
      - ``measure.tdc`` exited 0 when a group could not be measured, and the DCO's fine gain was timed while the starve bias settled.
      - medium
