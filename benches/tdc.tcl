@@ -12,12 +12,16 @@ set vdd $env(SIGNOFF_VDD)
 
 source [file join $root benches spice_runs.tcl]
 
-# each window plan runs in a folder of its own; a trim deck runs the codes given
-proc write_plan {plan deck {codes {}}} {
-    global dir vdd
+set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain sweep tdc_vernier order tdc_vernier}
+
+# each window plan runs in a folder of its own; a trim deck runs the codes given, and the Vernier
+# plans run at the code that the trim plan's walk picks
+proc write_plan {plan {codes {}}} {
+    global dir vdd decks
     set folder [file join $dir $plan]
+    set deck [dict get $decks [expr {[string match trim* $plan] ? "trim" : $plan}]]
     write_deck $deck $folder
-    set arguments [list stimulus [expr {$deck eq "tdc_trim" ? "trim" : $plan}] $vdd]
+    set arguments [list stimulus [expr {[string match trim* $plan] ? "trim" : $plan}] $vdd]
     if {$codes ne ""} {
         lappend arguments $codes
     }
@@ -26,14 +30,19 @@ proc write_plan {plan deck {codes {}}} {
     }
 }
 
-proc start_plan {plan deck} {
-    global dir
-    return [start_spice [file join $dir $plan] $deck]
+proc deck_of {plan} {
+    global decks
+    return [dict get $decks [expr {[string match trim* $plan] ? "trim" : $plan}]]
 }
 
-proc finish_plan {plan deck channel} {
+proc start_plan {plan} {
     global dir
-    finish_spice [file join $dir $plan] $deck $channel
+    return [start_spice [file join $dir $plan] [deck_of $plan]]
+}
+
+proc finish_plan {plan channel} {
+    global dir
+    finish_spice [file join $dir $plan] [deck_of $plan] $channel
 }
 
 proc measure_plan {plan {more {}}} {
@@ -42,6 +51,42 @@ proc measure_plan {plan {more {}}} {
         error "$plan: $figures"
     }
     puts $figures
+    return $figures
+}
+
+# TDC_DECKS caps the decks that run at once; a plan started beyond it waits for the oldest
+set parallel 3
+if {[info exists env(TDC_DECKS)] && $env(TDC_DECKS) ne ""} {
+    set parallel $env(TDC_DECKS)
+}
+set running [dict create]
+set simulated {}
+set failed 0
+
+proc finish {plan} {
+    global running failed simulated
+    set channel [dict get $running $plan]
+    dict unset running $plan
+    if {[catch {finish_plan $plan $channel} message]} {
+        puts stderr "tdc: $message"
+        set failed 1
+        return 0
+    }
+    lappend simulated $plan
+    return 1
+}
+
+proc launch {plan {codes {}}} {
+    global running parallel failed
+    if {[catch {write_plan $plan $codes} message]} {
+        puts stderr "tdc: $message"
+        set failed 1
+        return
+    }
+    while {[dict size $running] >= $parallel} {
+        finish [lindex [dict keys $running] 0]
+    }
+    dict set running $plan [start_plan $plan]
 }
 
 # a trim walk that leaves the codes run so far gets a further deck with the codes it needs next
@@ -56,77 +101,70 @@ proc trim_more {} {
             return $more
         }
         set plan trim_$round
-        write_plan $plan tdc_trim $codes
-        finish_plan $plan tdc_trim [start_plan $plan tdc_trim]
+        launch $plan $codes
+        finish $plan
         lappend more [file join $dir $plan]
     }
     error "trim: the walk needs more codes after three further decks"
 }
 
-# a mismatch sample serves the Vernier step alone, so it runs the trim ramp alone, over the reset code and
-# its neighbours; the kill margins of the Vernier plans take the run devices' thresholds at the corner
+# a mismatch sample serves the Vernier step alone, so it runs the trim ramp alone, over the reset code
+# and its neighbours; the Vernier plans need the trim plan's code and the run devices' thresholds first
 set trim_codes {}
-set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain vernier tdc_vernier wide tdc_vernier far tdc_vernier
-           spread tdc_vernier order tdc_vernier}
 if {[llength $argv]} {
     set plans $argv
 } elseif {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set plans {trim}
     set trim_codes [exec python3 -m measure.tdc trim_codes]
 } else {
-    set plans {plain order vernier wide far spread trim}
+    set plans {plain sweep order}
 }
-set windowed [lmap plan $plans {expr {$plan in {vernier wide far spread order}}}]
-if {"threshold" ni $plans && 1 in $windowed} {
-    set plans [linsert $plans 0 threshold]
+set second [lmap plan $plans {expr {$plan in {sweep order} ? $plan : [continue]}}]
+set first [lmap plan $plans {expr {$plan ni {sweep order} ? $plan : [continue]}}]
+foreach plan {trim threshold} {
+    if {[llength $second] && $plan ni $first} {
+        set first [linsert $first 0 $plan]
+    }
 }
-
-# every plan runs even after one has failed, so that the log holds all that could be measured;
-# TDC_DECKS caps the decks that run at once, the longest first
-set parallel 3
-if {[info exists env(TDC_DECKS)] && $env(TDC_DECKS) ne ""} {
-    set parallel $env(TDC_DECKS)
-}
-set failed 0
-set ready {}
-foreach plan $plans {
+foreach plan [concat $first $second] {
     if {![dict exists $decks $plan]} {
         puts stderr "tdc: no window plan $plan"
-        set failed 1
-    } elseif {[catch {write_plan $plan [dict get $decks $plan] [expr {$plan eq "trim" ? $trim_codes : ""}]} message]} {
-        puts stderr "tdc: $message"
-        set failed 1
-    } else {
-        lappend ready $plan
+        exit 1
     }
 }
 
-set running {}
-set simulated {}
-foreach plan $ready {
-    if {[llength $running] >= 2 * $parallel} {
-        set running [lassign $running oldest channel]
-        if {[catch {finish_plan $oldest [dict get $decks $oldest] $channel} message]} {
-            puts stderr "tdc: $message"
+# every plan runs even after one has failed, so that the log holds all that could be measured
+foreach plan $first {
+    launch $plan [expr {$plan eq "trim" ? $trim_codes : ""}]
+}
+
+# the trim walk picks the code of the Vernier plans, and the thresholds serve their kill margins
+set code ""
+foreach plan {trim threshold} {
+    if {[dict exists $running $plan]} {
+        finish $plan
+    }
+    if {$plan in $simulated} {
+        if {[catch {measure_plan $plan [expr {$plan eq "trim" ? [trim_more] : ""}]} figures]} {
+            puts stderr "tdc: $figures"
             set failed 1
-        } else {
-            lappend simulated $oldest
+        } elseif {$plan eq "trim"} {
+            regexp -line {^trim_code = (\d+)$} $figures -> code
         }
     }
-    lappend running $plan [start_plan $plan [dict get $decks $plan]]
 }
-foreach {plan channel} $running {
-    if {[catch {finish_plan $plan [dict get $decks $plan] $channel} message]} {
-        puts stderr "tdc: $message"
-        set failed 1
-    } else {
-        lappend simulated $plan
-    }
+if {[llength $second] && $code eq ""} {
+    puts stderr "tdc: no trim code for the Vernier plans"
+    exit 1
 }
-
-# thresholds first, since the Vernier plans' kill margins read them
-foreach plan [lsort -command {apply {{a b} {expr {($b eq "threshold") - ($a eq "threshold")}}}} $simulated] {
-    if {[catch {measure_plan $plan [expr {$plan eq "trim" ? [trim_more] : ""}]} message]} {
+foreach plan $second {
+    launch $plan $code
+}
+foreach plan [dict keys $running] {
+    finish $plan
+}
+foreach plan $simulated {
+    if {$plan ni {trim threshold} && ![string match trim_* $plan] && [catch {measure_plan $plan} message]} {
         puts stderr "tdc: $message"
         set failed 1
     }

@@ -1,4 +1,4 @@
-* tdc Vernier windows: repeated at 0, +-2, +-5 and +-10 ps, spread over one step, or in the modulator's order at N.f 20.1
+* tdc Vernier windows: the sweep across the window and beyond it, or the modulator's order at N.f 20.1
 
 .options method=trap klu
 * the stimulus paces each window at 5 ps; the clears, reads and realignment between them take this

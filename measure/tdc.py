@@ -15,6 +15,10 @@ RESET_PATTERN = (0, 1, 0, 1, 0, 1, 0, 1, 0)
 
 # mutex j kills the cell KILL_REACH stages on, in both rings
 KILL_REACH = 10
+# readings of a Vernier window that caught up at the first stage pair
+FIRST_PAIR = 0
+SWEEP_MIN_DELAYS = 9
+SWEEP_MIN_REPEATS = 4
 
 LAP_COLUMNS = tuple(f"lap{k}" for k in (4, 3, 2, 1, 0))
 PHASE_COLUMNS = tuple(f"ph{i}" for i in range(STAGES - 1, -1, -1))
@@ -461,37 +465,68 @@ def kill_figures(edges, windows, vdd, vth_n, vth_p):
             "spurious_kills": sum(margin[-1] for margin in margins), "missed_catches": missed}
 
 
-def repeated_figures(table, edges, vdd, vth_n, vth_p, windows, delays):
-    """Kill figures and the mean signed count of each group of repeated windows."""
+def vernier_stages(result):
+    """A Vernier window's reading as the logic decodes it: the stages that the slow ring moved, less the
+    kill's constant stages; the sign plays no part."""
+    return result[0] - KILL_REACH
+
+
+def flagged(result):
+    """A window that caught up at the first stage pair or not within a lap, which decode flags."""
+    stages = vernier_stages(result)
+    return stages <= FIRST_PAIR or stages > FIRST_PAIR + STAGES
+
+
+def linearity(means):
+    """Fit of the mean reading (stages) against the delay (s), given as {delay: mean}: the largest distance
+    of a mean from the fitted line in steps of that line, the input-referred step (s) and the reading at
+    zero input (stages)."""
+    if len(means) < SWEEP_MIN_DELAYS:
+        raise ValueError(f"the sweep needs {SWEEP_MIN_DELAYS} delays, not {len(means)}")
+    delays = np.array(sorted(means), dtype=float)
+    values = np.array([means[delay] for delay in sorted(means)], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a mean reading that is not a number")
+    slope, intercept = np.polyfit(delays, values, 1)
+    if slope <= 0:
+        raise ValueError("Vernier readings do not rise with the delay")
+    # a distance in stages is a distance in steps of the fitted line
+    worst = float(np.max(np.abs(values - (intercept + slope * delays))))
+    return worst, 1.0 / slope, float(intercept)
+
+
+def sweep_means(windows, results):
+    """Mean reading at each delay of the sweep; every delay needs SWEEP_MIN_REPEATS valid windows in a row."""
+    found = {}
+    for window, result in zip(windows, results):
+        if window.group.startswith("sweep_"):
+            found.setdefault(window.delay, []).append(result)
+    means = {}
+    for delay, values in found.items():
+        if None in values:
+            raise ValueError(f"invalid reading at {delay * 1e12:+g} ps")
+        if len(values) < SWEEP_MIN_REPEATS:
+            raise ValueError(f"{len(values)} windows at {delay * 1e12:+g} ps")
+        means[delay] = float(np.mean([vernier_stages(value) for value in values]))
+    return means
+
+
+def sweep_figures(table, edges, vdd, vth_n, vth_p, windows=None, trim=None):
+    windows = plan.plan_windows("sweep") if windows is None else windows
     results = readings(table, windows, vdd)
     figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
-    for delay in delays:
-        values = group_values(windows, results, plan.group_name("vernier", delay))
+    inl, step, zero = linearity(sweep_means(windows, results))
+    figures.update({"vernier_inl_steps": inl, "vernier_step_input_ps": step * 1e12,
+                    "vernier_zero_stages": zero, "vernier_tv_ps": (zero - FIRST_PAIR) * step * 1e12})
+    figures["vernier_flagged"] = sum(result is None or flagged(result) for result in results)
+    figures["vernier_flagged_inside"] = sum(result is None or flagged(result)
+                                            for window, result in zip(windows, results)
+                                            if abs(window.delay) <= plan.VERNIER_WINDOW + 1e-15)
+    group_values(windows, results, "pair")
+    for delay in plan.SWEEP_DELAYS:
         name = ("p" if delay > 0 else "m" if delay < 0 else "") + f"{abs(delay) * 1e12:g}"
-        figures[f"vernier_count_{name}"] = float(np.mean([(1 if v[1] else -1) * v[0] for v in values]))
-    return figures
-
-
-def vernier_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.plan_windows("vernier") if windows is None else windows
-    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.VERNIER_DELAYS)
-
-
-def wide_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.plan_windows("wide") if windows is None else windows
-    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.WIDE_DELAYS)
-
-
-def far_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.plan_windows("far") if windows is None else windows
-    return repeated_figures(table, edges, vdd, vth_n, vth_p, windows, plan.FAR_DELAYS)
-
-
-def spread_figures(table, edges, vdd, vth_n, vth_p, windows=None):
-    windows = plan.plan_windows("spread") if windows is None else windows
-    results = readings(table, windows, vdd)
-    figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
-    group_values(windows, results, "spread")
+        figures[f"vernier_mean_{name}"] = float(np.mean([vernier_stages(r) for w, r in zip(windows, results)
+                                                         if w.group == plan.group_name("sweep", delay)]))
     return figures
 
 
@@ -621,8 +656,7 @@ def thresholds(folder):
     return read_log_value(log, "vth_n"), read_log_value(log, "vth_p")
 
 
-WINDOW_FIGURES = {"vernier": vernier_figures, "wide": wide_figures, "far": far_figures, "spread": spread_figures,
-                  "order": order_figures}
+WINDOW_FIGURES = {"sweep": sweep_figures, "order": order_figures}
 
 
 def measure_plan(name, folder, vdd, scale=1.0, more=()):
@@ -651,30 +685,35 @@ def measure_plan(name, folder, vdd, scale=1.0, more=()):
 SAMPLE_CODES = (TRIM_RESET_CODE - 1, TRIM_RESET_CODE, TRIM_RESET_CODE + 1)
 
 
-def stimulus(name, vdd, scale=1.0, codes=tuple(range(plan.TRIM_CODES))):
+def stimulus(name, vdd, scale=1.0, codes=tuple(range(plan.TRIM_CODES)), trim=TRIM_RESET_CODE):
     if name == "trim":
         text, stop = plan.trim_stimulus(vdd, codes)
         text = "* trim codes " + " ".join(str(code) for code in codes) + "\n" + text
     elif name in plan.PLANS:
         paced = None if name == "plain" else plan.plain_step(name)
-        text, stop = plan.stimulus(plan.plan_windows(name, scale), vdd, scale, paced)
+        text, stop = plan.stimulus(plan.plan_windows(name, scale, trim), vdd, scale, paced)
     else:
         raise ValueError(f"no window plan {name}")
     # the rings have no unique operating point, so the run starts from the reset pulse instead of one
     return text + f".tran {plan.GRID * 1e9:g}n {stop * 1e9:.4f}n 0 {{max_step}} uic\n"
 
 
-INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills", "missed_catches")
+INTEGER_FIGURES = ("bad_start_errors", "order_errors", "trim_code", "kills", "spurious_kills", "missed_catches",
+                   "vernier_flagged", "vernier_flagged_inside")
 
 
 def main(argv):
     try:
         scale = plan.time_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), float(os.environ.get("SIGNOFF_TEMP", 27)))
         if len(argv) in (4, 5) and argv[1] == "stimulus":
-            codes = [int(code) for code in argv[4].split(",")] if len(argv) == 5 else range(plan.TRIM_CODES)
-            if len(argv) == 5 and argv[2] != "trim":
-                raise ValueError("only the trim plan takes codes")
-            sys.stdout.write(stimulus(argv[2], float(argv[3]), scale, tuple(codes)))
+            if argv[2] == "trim":
+                codes = [int(code) for code in argv[4].split(",")] if len(argv) == 5 else range(plan.TRIM_CODES)
+                sys.stdout.write(stimulus("trim", float(argv[3]), scale, tuple(codes)))
+                return 0
+            trim = int(argv[4]) if len(argv) == 5 else TRIM_RESET_CODE
+            if not 0 <= trim < plan.TRIM_CODES:
+                raise ValueError(f"no trim code {trim}")
+            sys.stdout.write(stimulus(argv[2], float(argv[3]), scale, trim=trim))
             return 0
         if len(argv) >= 2 and argv[1] == "trim_codes":
             codes = codes_needed(argv[2:], float(os.environ["SIGNOFF_VDD"])) if len(argv) > 2 else SAMPLE_CODES
@@ -682,7 +721,7 @@ def main(argv):
             return 0
         if len(argv) < 3 or (len(argv) > 3 and argv[1] != "trim"):
             raise ValueError("usage: python3 -m measure.tdc PLAN FOLDER | trim FOLDER... | trim_codes [FOLDER...]"
-                             " | stimulus PLAN VDD [CODES]")
+                             " | stimulus trim VDD [CODES] | stimulus PLAN VDD [TRIM]")
         figures = measure_plan(argv[1], argv[2], float(os.environ["SIGNOFF_VDD"]), scale, argv[3:])
     except (ValueError, KeyError, OSError) as error:
         print(f"tdc: {error}", file=sys.stderr)

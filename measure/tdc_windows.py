@@ -10,9 +10,10 @@ FIRST_WINDOW = 5e-9
 SETTLE = 4e-9
 VERNIER_SETTLE = 5e-9
 LEAD = 1.5e-9
-# a Vernier window after another needs no mode change or realignment, but a ref edge 1.5 ns after
-# the last one fell at tt found the sampler not yet cleared and missed its catch-up
-VERNIER_LEAD = 1e-9
+# The sampler and the catchers clear up to 6.9 ns after ref at tt when the catch-up comes late, and a
+# window that opens before that is missed or, after a change of mode, misread; so whatever follows a
+# Vernier window waits VERNIER_LEAD after its read.
+VERNIER_LEAD = 2e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
@@ -30,13 +31,15 @@ ODD_DELAYS = (0.3e-9, 0.8e-9, 1.3e-9)
 RANGE_DELAYS = (0.2e-9, 1e-9, 4e-9, 8e-9, 9e-9)
 PLAIN_REPEATS = 2
 
-# Vernier deck
-VERNIER_DELAYS = (0.0, 2e-12, -2e-12)
-WIDE_DELAYS = (5e-12, -5e-12)
-FAR_DELAYS = (10e-12, -10e-12)
-VERNIER_REPEATS = 2
-ZERO_REPEATS = 3
-SPREAD_DELAYS = tuple((-1) ** k * (2.5 * k + 1) * 1e-12 for k in range(4))
+# Vernier sweep: the window that the logic opens Vernier windows in, with inputs beyond it out to three
+# times the loop's phase error (12 ps rms at ss_hot), and one back-to-back pair at the end
+VERNIER_WINDOW = 25e-12
+PHASE_SPREAD = 12e-12
+SWEEP_POINTS = 9
+SWEEP_REPEATS = 4
+SWEEP_DELAYS = tuple(float(d) for d in np.round(np.linspace(-VERNIER_WINDOW, VERNIER_WINDOW, SWEEP_POINTS), 15))
+OUTSIDE_DELAYS = tuple(round(sign * (VERNIER_WINDOW + k * PHASE_SPREAD), 15) for k in (1.5, 3) for sign in (-1, 1))
+PAIR_DELAY = 3e-12
 
 # modulator-order deck
 MASH_RATIO = 20.1
@@ -44,26 +47,28 @@ MASH_CYCLES = 12
 MASH_FIRST = 4
 DCO_PERIOD = 1e-9
 MASH_RESIDUE = 3e-12
-VERNIER_WINDOW = 40e-12
 LATE_PERIODS = 2
 # the plain deck keeps SETTLE, because a shorter gap between windows moves the ring's start by a few ps
 # and with it a third of its counts by one stage
 MASH_SETTLE = 3e-9
 
 # time steps: fine inside each window and coarse between them, where only the clears, reads and
-# realignment move; the rings start about 1.2 ns after the later enable edge and, at tt, a Vernier
-# race ends with its kills within 2.5 ns of ref and a plain run 1.3 ns after its later edge
+# realignment move. At tt the rings start 1.6 ns after ref in a Vernier window, and the race ends with
+# its kills 3.1 ns after the later edge inside the window and 4.2 ns beyond it, where the catch-up takes
+# a lap; a plain run ends 1.3 ns after its later edge
 VERNIER_STEP = 5e-12
 PLAIN_STEP = 40e-12
 FINE_LEAD = 0.1e-9
 # the pacers' frequency times the step they allow, and the time their envelope takes to switch
 PACER_SPEED = 0.37
 PACER_EDGE = 0.1e-12
-VERNIER_FINE = 2.8e-9
+VERNIER_FINE = 3.4e-9
+OUTSIDE_FINE = 4.5e-9
 PLAIN_FINE = 1.6e-9
 
 # trim deck
 TRIM_CODES = 8
+TRIM_RESET_CODE = 4
 # a reset of 0.7 ns left the rings at ss_hot in another state at go, and moved the step by 1.6%
 TRIM_RESET = (0.2e-9, 1.2e-9)
 GO_DELAY = 0.5e-9
@@ -80,7 +85,7 @@ class Window(NamedTuple):
     group: str
     read: float
     realign: bool = False
-    trim: int = 4
+    trim: int = TRIM_RESET_CODE
 
 
 def on_grid(time):
@@ -124,28 +129,11 @@ def plain_plan():
     return groups
 
 
-def vernier_plan():
-    groups = []
-    for delay in VERNIER_DELAYS:
-        repeats = ZERO_REPEATS if delay == 0 else VERNIER_REPEATS
-        groups.append(("vernier", group_name("vernier", delay), [delay] * repeats))
+def sweep_plan():
+    groups = [("vernier", group_name("sweep", delay), [delay] * SWEEP_REPEATS) for delay in SWEEP_DELAYS]
+    groups += [("vernier", group_name("outside", delay), [delay]) for delay in OUTSIDE_DELAYS]
+    groups.append(("vernier", "pair", [PAIR_DELAY] * 2))
     return groups
-
-
-def repeated_plan(delays):
-    return [("vernier", group_name("vernier", delay), [delay] * VERNIER_REPEATS) for delay in delays]
-
-
-def wide_plan():
-    return repeated_plan(WIDE_DELAYS)
-
-
-def far_plan():
-    return repeated_plan(FAR_DELAYS)
-
-
-def spread_plan():
-    return [("vernier", "spread", list(SPREAD_DELAYS))]
 
 
 def order_plan():
@@ -160,8 +148,7 @@ def order_plan():
     return groups
 
 
-PLANS = {"plain": plain_plan, "vernier": vernier_plan, "wide": wide_plan, "far": far_plan, "spread": spread_plan,
-         "order": order_plan}
+PLANS = {"plain": plain_plan, "sweep": sweep_plan, "order": order_plan}
 
 
 def time_scale(process, temperature):
@@ -178,8 +165,8 @@ def schedule(groups, scale=1.0, settle=SETTLE):
             stretch = scale if vernier else 1.0
             if read is None:
                 start = FIRST_WINDOW
-            elif vernier and previous == "vernier":
-                start = read + stretch * VERNIER_LEAD
+            elif previous == "vernier":
+                start = read + scale * VERNIER_LEAD
             else:
                 start = read + LEAD
             start += max(-delay, 0.0)
@@ -191,10 +178,11 @@ def schedule(groups, scale=1.0, settle=SETTLE):
     return windows
 
 
-def plan_windows(name, scale=1.0):
+def plan_windows(name, scale=1.0, trim=TRIM_RESET_CODE):
     if name not in PLANS:
         raise ValueError(f"no window plan {name}")
-    return schedule(PLANS[name](), scale, MASH_SETTLE if name == "order" else SETTLE)
+    windows = schedule(PLANS[name](), scale, MASH_SETTLE if name == "order" else SETTLE)
+    return [window._replace(trim=trim) for window in windows]
 
 
 def _pwl(points, digits=4):
@@ -226,7 +214,8 @@ def fine_spans(windows, scale=1.0, plain_step=PLAIN_STEP):
     for window in windows:
         vernier = window.mode == "vernier"
         begin = window.start + min(window.delay, 0.0) - FINE_LEAD
-        end = window.start + max(window.delay, 0.0) + scale * (VERNIER_FINE if vernier else PLAIN_FINE)
+        tail = PLAIN_FINE if not vernier else VERNIER_FINE if abs(window.delay) <= VERNIER_WINDOW + 1e-15 else OUTSIDE_FINE
+        end = window.start + max(window.delay, 0.0) + scale * tail
         spans.append((begin, min(end, window.read), VERNIER_STEP if vernier else plain_step))
     return spans
 

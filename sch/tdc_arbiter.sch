@@ -23,12 +23,16 @@ C {opin.sym} -400 -80 0 0 {name=p14 lab=stop}
 C {opin.sym} -400 -40 0 0 {name=p15 lab=stop_b}
 C {opin.sym} -400 0 0 0 {name=p16 lab=clr}
 C {opin.sym} -400 40 0 0 {name=p17 lab=sign}
-T {input muxes; ref passes a dummy mux so that both clocks see the same gates} 0 -680 0 0 0.3 0.3 {}
-C {sch/tdc_inv.sym} 0 -600 0 0 {name=xfixed wn=0.42 wp=0.84}
+C {ipin.sym} -400 80 0 0 {name=p18 lab=trim2}
+C {ipin.sym} -400 120 0 0 {name=p19 lab=trim1}
+C {ipin.sym} -400 160 0 0 {name=p20 lab=trim0}
+T {input muxes; in Vernier mode ref comes through its delay line and ckv leaves the catchers for the Vernier catcher} 0 -680 0 0 0.3 0.3 {}
+C {sch/tdc_nor2.sym} 0 -600 0 0 {name=xfixed wn=0.42 wp=1.68}
 C {lab_pin.sym} -60 -600 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -60 -580 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -60 -560 0 0 {name=l3 lab=fixed}
-C {lab_pin.sym} 60 -560 0 1 {name=l4 lab=fixed_b}
+C {lab_pin.sym} -60 -540 0 0 {name=l285 lab=vmode}
+C {lab_pin.sym} 60 -560 0 1 {name=l4 lab=ckv_select}
 C {sch/tdc_inv.sym} 300 -600 0 0 {name=xvmode wn=0.42 wp=0.84}
 C {lab_pin.sym} 240 -600 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 240 -580 0 0 {name=l6 lab=vss}
@@ -43,13 +47,13 @@ C {sch/tdc_nand2.sym} 0 -400 0 0 {name=xma1 wn=0.84 wp=0.84}
 C {lab_pin.sym} -60 -400 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -60 -380 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -60 -360 0 0 {name=l15 lab=ref}
-C {lab_pin.sym} -60 -340 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} -60 -340 0 0 {name=l16 lab=vmode_b}
 C {lab_pin.sym} 60 -360 0 1 {name=l17 lab=ma1}
 C {sch/tdc_nand2.sym} 300 -400 0 0 {name=xma2 wn=0.84 wp=0.84}
 C {lab_pin.sym} 240 -400 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 240 -380 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 240 -360 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 240 -340 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 240 -360 0 0 {name=l20 lab=ref_vernier}
+C {lab_pin.sym} 240 -340 0 0 {name=l21 lab=vmode}
 C {lab_pin.sym} 360 -360 0 1 {name=l22 lab=ma2}
 C {sch/tdc_nand2.sym} 600 -400 0 0 {name=xma wn=0.84 wp=0.84}
 C {lab_pin.sym} 540 -400 0 0 {name=l23 lab=vdd}
@@ -67,7 +71,7 @@ C {sch/tdc_nand2.sym} 300 -200 0 0 {name=xmb2 wn=0.84 wp=0.84}
 C {lab_pin.sym} 240 -200 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 240 -180 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 240 -160 0 0 {name=l35 lab=ckv}
-C {lab_pin.sym} 240 -140 0 0 {name=l36 lab=fixed_b}
+C {lab_pin.sym} 240 -140 0 0 {name=l36 lab=ckv_select}
 C {lab_pin.sym} 360 -160 0 1 {name=l37 lab=mb2}
 C {sch/tdc_nand2.sym} 600 -200 0 0 {name=xmb wn=0.84 wp=0.84}
 C {lab_pin.sym} 540 -200 0 0 {name=l38 lab=vdd}
@@ -123,25 +127,89 @@ C {lab_pin.sym} 1440 -380 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1440 -360 0 0 {name=l78 lab=lag_b}
 C {lab_pin.sym} 1440 -340 0 0 {name=l79 lab=vmode}
 C {lab_pin.sym} 1560 -360 0 1 {name=l80 lab=stop_raw}
-C {sch/tdc_inv.sym} 1500 -200 0 0 {name=xclrdb wn=0.42 wp=0.84}
-C {lab_pin.sym} 1440 -200 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1440 -180 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1440 -160 0 0 {name=l83 lab=clrd}
-C {lab_pin.sym} 1560 -160 0 1 {name=l84 lab=clrd_b}
-C {sch/tdc_nand2.sym} 1500 0 0 0 {name=xfblock wn=0.84 wp=0.84}
-C {lab_pin.sym} 1440 0 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1440 20 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 1440 40 0 0 {name=l87 lab=vmode}
-C {lab_pin.sym} 1440 60 0 0 {name=l88 lab=clrd_b}
-C {lab_pin.sym} 1560 40 0 1 {name=l89 lab=fblock}
 C {sch/tdc_nor2.sym} 1500 200 0 0 {name=xfgr wn=0.84 wp=3.36}
 C {lab_pin.sym} 1440 200 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 1440 220 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1440 240 0 0 {name=l92 lab=lag_b}
-C {lab_pin.sym} 1440 260 0 0 {name=l93 lab=fblock}
+C {lab_pin.sym} 1440 240 0 0 {name=l92 lab=lead_b}
+C {lab_pin.sym} 1440 260 0 0 {name=l93 lab=vernier_b}
 C {lab_pin.sym} 1560 240 0 1 {name=l94 lab=fgo_raw}
-T {twin of xsgr; the fast ring runs in Vernier mode only} 1440 300 0 0 0.2 0.2 {}
-T {t_off: the lagging enable's delay cell carries the capacitor, its twins on the leading enable and the stop do not} 1800 -680 0 0 0.3 0.3 {}
+T {twin of xsgr; taking lead_b holds the fast enable behind the slow one whatever the input} 1440 300 0 0 0.2 0.2 {}
+three ring cells in each enable after the gate: the fast enable passes slow cells and the others fast cells,
+so the fast ring starts over a step behind whatever the input, which the gate's own skew would not give;
+the cells invert, so the drivers' outputs are swapped} 1800 -720 0 0 0.3 0.3 {}
+C {sch/tdc_fast_stage.sym} 1800 -800 0 0 {name=xsgc}
+C {lab_pin.sym} 1740 -800 0 0 {name=l286 lab=vdd}
+C {lab_pin.sym} 1740 -780 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 1740 -760 0 0 {name=l288 lab=sgo_delay}
+C {lab_pin.sym} 1860 -760 0 1 {name=l289 lab=sgo_cell1}
+C {sch/tdc_fast_stage.sym} 2100 -800 0 0 {name=xstc}
+C {lab_pin.sym} 2040 -800 0 0 {name=l290 lab=vdd}
+C {lab_pin.sym} 2040 -780 0 0 {name=l291 lab=vss}
+C {lab_pin.sym} 2040 -760 0 0 {name=l292 lab=stop_delay}
+C {lab_pin.sym} 2160 -760 0 1 {name=l293 lab=stop_cell1}
+C {sch/tdc_slow_stage.sym} 2400 -800 0 0 {name=xfgc}
+C {lab_pin.sym} 2340 -800 0 0 {name=l294 lab=vdd}
+C {lab_pin.sym} 2340 -780 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 2340 -760 0 0 {name=l296 lab=fgo_delay}
+C {lab_pin.sym} 2340 -740 0 0 {name=l297 lab=tb2}
+C {lab_pin.sym} 2340 -720 0 0 {name=l298 lab=tb1}
+C {lab_pin.sym} 2340 -700 0 0 {name=l299 lab=tb0}
+C {lab_pin.sym} 2460 -760 0 1 {name=l300 lab=fgo_cell1}
+C {sch/tdc_fast_stage.sym} 1800 -1400 0 0 {name=xsgc2}
+C {lab_pin.sym} 1740 -1400 0 0 {name=l445 lab=vdd}
+C {lab_pin.sym} 1740 -1380 0 0 {name=l446 lab=vss}
+C {lab_pin.sym} 1740 -1360 0 0 {name=l447 lab=sgo_cell1}
+C {lab_pin.sym} 1860 -1360 0 1 {name=l448 lab=sgo_cell2}
+C {sch/tdc_fast_stage.sym} 2100 -1400 0 0 {name=xstc2}
+C {lab_pin.sym} 2040 -1400 0 0 {name=l453 lab=vdd}
+C {lab_pin.sym} 2040 -1380 0 0 {name=l454 lab=vss}
+C {lab_pin.sym} 2040 -1360 0 0 {name=l455 lab=stop_cell1}
+C {lab_pin.sym} 2160 -1360 0 1 {name=l456 lab=stop_cell2}
+C {sch/tdc_slow_stage.sym} 2400 -1500 0 0 {name=xfgc2}
+C {lab_pin.sym} 2340 -1500 0 0 {name=l461 lab=vdd}
+C {lab_pin.sym} 2340 -1480 0 0 {name=l462 lab=vss}
+C {lab_pin.sym} 2340 -1460 0 0 {name=l463 lab=fgo_cell1}
+C {lab_pin.sym} 2340 -1440 0 0 {name=l464 lab=tb2}
+C {lab_pin.sym} 2340 -1420 0 0 {name=l465 lab=tb1}
+C {lab_pin.sym} 2340 -1400 0 0 {name=l466 lab=tb0}
+C {lab_pin.sym} 2460 -1460 0 1 {name=l467 lab=fgo_cell2}
+C {sch/tdc_fast_stage.sym} 1800 -1300 0 0 {name=xsgc3}
+C {lab_pin.sym} 1740 -1300 0 0 {name=l449 lab=vdd}
+C {lab_pin.sym} 1740 -1280 0 0 {name=l450 lab=vss}
+C {lab_pin.sym} 1740 -1260 0 0 {name=l451 lab=sgo_cell2}
+C {lab_pin.sym} 1860 -1260 0 1 {name=l452 lab=sgo_cell}
+C {sch/tdc_fast_stage.sym} 2100 -1300 0 0 {name=xstc3}
+C {lab_pin.sym} 2040 -1300 0 0 {name=l457 lab=vdd}
+C {lab_pin.sym} 2040 -1280 0 0 {name=l458 lab=vss}
+C {lab_pin.sym} 2040 -1260 0 0 {name=l459 lab=stop_cell2}
+C {lab_pin.sym} 2160 -1260 0 1 {name=l460 lab=stop_cell}
+C {sch/tdc_slow_stage.sym} 2400 -1300 0 0 {name=xfgc3}
+C {lab_pin.sym} 2340 -1300 0 0 {name=l468 lab=vdd}
+C {lab_pin.sym} 2340 -1280 0 0 {name=l469 lab=vss}
+C {lab_pin.sym} 2340 -1260 0 0 {name=l470 lab=fgo_cell2}
+C {lab_pin.sym} 2340 -1240 0 0 {name=l471 lab=tb2}
+C {lab_pin.sym} 2340 -1220 0 0 {name=l472 lab=tb1}
+C {lab_pin.sym} 2340 -1200 0 0 {name=l473 lab=tb0}
+C {lab_pin.sym} 2460 -1260 0 1 {name=l474 lab=fgo_cell}
+T {the last cell of each line drives a ring cell, as a ring node does} 1800 -1000 0 0 0.2 0.2 {}
+C {sch/tdc_fast_stage.sym} 1800 -1100 0 0 {name=xsgl}
+C {lab_pin.sym} 1740 -1100 0 0 {name=l430 lab=vdd}
+C {lab_pin.sym} 1740 -1080 0 0 {name=l431 lab=vss}
+C {lab_pin.sym} 1740 -1060 0 0 {name=l432 lab=sgo_cell}
+C {lab_pin.sym} 1860 -1060 0 1 {name=l433 lab=sgo_load}
+C {sch/tdc_fast_stage.sym} 2100 -1100 0 0 {name=xstl}
+C {lab_pin.sym} 2040 -1100 0 0 {name=l434 lab=vdd}
+C {lab_pin.sym} 2040 -1080 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 2040 -1060 0 0 {name=l436 lab=stop_cell}
+C {lab_pin.sym} 2160 -1060 0 1 {name=l437 lab=stop_load}
+C {sch/tdc_slow_stage.sym} 2400 -1100 0 0 {name=xfgl}
+C {lab_pin.sym} 2340 -1100 0 0 {name=l438 lab=vdd}
+C {lab_pin.sym} 2340 -1080 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} 2340 -1060 0 0 {name=l440 lab=fgo_cell}
+C {lab_pin.sym} 2340 -1040 0 0 {name=l441 lab=tb2}
+C {lab_pin.sym} 2340 -1020 0 0 {name=l442 lab=tb1}
+C {lab_pin.sym} 2340 -1000 0 0 {name=l443 lab=tb0}
+C {lab_pin.sym} 2460 -1060 0 1 {name=l444 lab=fgo_load}
 C {sch/tdc_delay.sym} 1800 -600 0 0 {name=xdsgo wc=1.5}
 C {lab_pin.sym} 1740 -600 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1740 -580 0 0 {name=l96 lab=vss}
@@ -154,31 +222,30 @@ C {lab_pin.sym} 1740 -380 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1740 -360 0 0 {name=l102 lab=stop_raw}
 C {lab_pin.sym} 1740 -340 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1860 -360 0 1 {name=l104 lab=stop_delay}
-C {sch/tdc_delay.sym} 1800 -200 0 0 {name=xdfgo wc=0.7}
+C {sch/tdc_delay.sym} 1800 -200 0 0 {name=xdfgo wc=1.5}
 C {lab_pin.sym} 1740 -200 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1740 -180 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1740 -160 0 0 {name=l107 lab=fgo_raw}
-C {lab_pin.sym} 1740 -140 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 1740 -140 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 1860 -160 0 1 {name=l109 lab=fgo_delay}
-T {about 25 ps at tt} 1870 -130 0 0 0.2 0.2 {}
 C {sch/tdc_driver.sym} 2100 -600 0 0 {name=xsgo}
 C {lab_pin.sym} 2040 -600 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 2040 -580 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 2040 -560 0 0 {name=l112 lab=sgo_delay}
-C {lab_pin.sym} 2160 -560 0 1 {name=l113 lab=sgo}
-C {lab_pin.sym} 2160 -540 0 1 {name=l114 lab=sgo_b}
+C {lab_pin.sym} 2040 -560 0 0 {name=l112 lab=sgo_cell}
+C {lab_pin.sym} 2160 -560 0 1 {name=l113 lab=sgo_b}
+C {lab_pin.sym} 2160 -540 0 1 {name=l114 lab=sgo}
 C {sch/tdc_driver.sym} 2100 -400 0 0 {name=xstop}
 C {lab_pin.sym} 2040 -400 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 2040 -380 0 0 {name=l116 lab=vss}
-C {lab_pin.sym} 2040 -360 0 0 {name=l117 lab=stop_delay}
-C {lab_pin.sym} 2160 -360 0 1 {name=l118 lab=stop}
-C {lab_pin.sym} 2160 -340 0 1 {name=l119 lab=stop_b}
+C {lab_pin.sym} 2040 -360 0 0 {name=l117 lab=stop_cell}
+C {lab_pin.sym} 2160 -360 0 1 {name=l118 lab=stop_b}
+C {lab_pin.sym} 2160 -340 0 1 {name=l119 lab=stop}
 C {sch/tdc_driver.sym} 2100 -200 0 0 {name=xfgo}
 C {lab_pin.sym} 2040 -200 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} 2040 -180 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 2040 -160 0 0 {name=l122 lab=fgo_delay}
-C {lab_pin.sym} 2160 -160 0 1 {name=l123 lab=fgo}
-C {lab_pin.sym} 2160 -140 0 1 {name=l124 lab=fgo_b}
+C {lab_pin.sym} 2040 -160 0 0 {name=l122 lab=fgo_cell}
+C {lab_pin.sym} 2160 -160 0 1 {name=l123 lab=fgo_b}
+C {lab_pin.sym} 2160 -140 0 1 {name=l124 lab=fgo}
 T {end of window and delayed clear} 0 100 0 0 0.3 0.3 {}
 C {sch/tdc_inv.sym} 0 200 0 0 {name=xqa wn=0.42 wp=0.84}
 C {lab_pin.sym} -60 200 0 0 {name=l125 lab=vdd}
@@ -287,7 +354,7 @@ C {lab_pin.sym} 2040 640 0 0 {name=l207 lab=sign_b}
 C {lab_pin.sym} 2160 640 0 1 {name=l208 lab=sign}
 T {wire loads, 2.5 fF a net unless marked} 0 800 0 0 0.3 0.3 {}
 C {capa.sym} 0 880 0 0 {name=C1 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 850 0 0 {name=l209 lab=fixed_b}
+C {lab_pin.sym} 0 850 0 0 {name=l209 lab=ckv_select}
 C {lab_pin.sym} 0 910 0 0 {name=l210 lab=vss}
 C {capa.sym} 80 880 0 0 {name=C2 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 80 850 0 0 {name=l211 lab=vmode_b}
@@ -337,12 +404,6 @@ C {lab_pin.sym} 1200 910 0 0 {name=l240 lab=vss}
 C {capa.sym} 1280 880 0 0 {name=C17 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1280 850 0 0 {name=l241 lab=fgo_raw}
 C {lab_pin.sym} 1280 910 0 0 {name=l242 lab=vss}
-C {capa.sym} 1360 880 0 0 {name=C18 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1360 850 0 0 {name=l243 lab=clrd_b}
-C {lab_pin.sym} 1360 910 0 0 {name=l244 lab=vss}
-C {capa.sym} 1440 880 0 0 {name=C19 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 850 0 0 {name=l245 lab=fblock}
-C {lab_pin.sym} 1440 910 0 0 {name=l246 lab=vss}
 C {capa.sym} 1520 880 0 0 {name=C20 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1520 850 0 0 {name=l247 lab=qa_n}
 C {lab_pin.sym} 1520 910 0 0 {name=l248 lab=vss}
@@ -401,3 +462,133 @@ C {capa.sym} 1040 1000 0 0 {name=C38 m=1 value=22f footprint=1206 device="cerami
 C {lab_pin.sym} 1040 970 0 0 {name=l283 lab=rst}
 C {lab_pin.sym} 1040 1030 0 0 {name=l284 lab=vss}
 T {60 um each for clr, clr_b and sign, 200 um for rst} 1060 990 0 0 0.2 0.2 {}
+T {t_v: ref passes a fast cell and ckv a slow one before the catchers, and the enables three more pairs after
+the gate, so t_v and the least gap follow the step over corner and trim; the narrower ckv gate adds
+the rest of t_v, which keeps the window's negative edge clear of the least gap} 0 1200 0 0 0.3 0.3 {}
+C {sch/tdc_inv.sym} 0 1300 0 0 {name=xtb2 wn=0.84 wp=1.68}
+C {lab_pin.sym} -60 1300 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} -60 1320 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} -60 1340 0 0 {name=l303 lab=trim2}
+C {lab_pin.sym} 60 1340 0 1 {name=l304 lab=tb2}
+C {sch/tdc_inv.sym} 300 1300 0 0 {name=xtb1 wn=0.84 wp=1.68}
+C {lab_pin.sym} 240 1300 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 240 1320 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 240 1340 0 0 {name=l307 lab=trim1}
+C {lab_pin.sym} 360 1340 0 1 {name=l308 lab=tb1}
+C {sch/tdc_inv.sym} 600 1300 0 0 {name=xtb0 wn=0.84 wp=1.68}
+C {lab_pin.sym} 540 1300 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 540 1320 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 540 1340 0 0 {name=l311 lab=trim0}
+C {lab_pin.sym} 660 1340 0 1 {name=l312 lab=tb0}
+C {sch/tdc_nand2.sym} -300 1500 0 0 {name=xrefin wn=0.84 wp=0.84}
+C {lab_pin.sym} -360 1500 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} -360 1520 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} -360 1540 0 0 {name=l403 lab=ref}
+C {lab_pin.sym} -360 1560 0 0 {name=l404 lab=vmode}
+C {lab_pin.sym} -240 1540 0 1 {name=l405 lab=ref_gated}
+C {sch/tdc_fast_stage.sym} 0 1500 0 0 {name=xref1}
+C {lab_pin.sym} -60 1500 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} -60 1520 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} -60 1540 0 0 {name=l315 lab=ref_gated}
+C {lab_pin.sym} 60 1540 0 1 {name=l316 lab=ref_vernier}
+C {sch/tdc_nand2.sym} -300 1700 0 0 {name=xckvin wn=0.78 wp=0.84}
+C {lab_pin.sym} -360 1700 0 0 {name=l406 lab=vdd}
+C {lab_pin.sym} -360 1720 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} -360 1740 0 0 {name=l408 lab=ckv}
+C {lab_pin.sym} -360 1760 0 0 {name=l409 lab=vmode}
+C {lab_pin.sym} -240 1740 0 1 {name=l410 lab=ckv_gated}
+C {sch/tdc_slow_stage.sym} 0 1700 0 0 {name=xckv1}
+C {lab_pin.sym} -60 1700 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} -60 1720 0 0 {name=l330 lab=vss}
+C {lab_pin.sym} -60 1740 0 0 {name=l331 lab=ckv_gated}
+C {lab_pin.sym} -60 1760 0 0 {name=l332 lab=tb2}
+C {lab_pin.sym} -60 1780 0 0 {name=l333 lab=tb1}
+C {lab_pin.sym} -60 1800 0 0 {name=l334 lab=tb0}
+C {lab_pin.sym} 60 1740 0 1 {name=l335 lab=ckv_vernier}
+T {Vernier catcher, a twin of the ref path from mux to leading enable} 1200 1400 0 0 0.3 0.3 {}
+C {sch/tdc_nand2.sym} 1200 1500 0 0 {name=xmv1 wn=0.84 wp=0.84}
+C {lab_pin.sym} 1140 1500 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 1140 1520 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 1140 1540 0 0 {name=l356 lab=ckv_vernier}
+C {lab_pin.sym} 1140 1560 0 0 {name=l357 lab=vmode}
+C {lab_pin.sym} 1260 1540 0 1 {name=l358 lab=mv1}
+C {sch/tdc_nand2.sym} 1500 1500 0 0 {name=xmv2 wn=0.84 wp=0.84}
+C {lab_pin.sym} 1440 1500 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 1440 1520 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 1440 1540 0 0 {name=l361 lab=vss}
+C {lab_pin.sym} 1440 1560 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 1560 1540 0 1 {name=l363 lab=mv2}
+C {sch/tdc_nand2.sym} 1800 1500 0 0 {name=xmv wn=0.84 wp=0.84}
+C {lab_pin.sym} 1740 1500 0 0 {name=l364 lab=vdd}
+C {lab_pin.sym} 1740 1520 0 0 {name=l365 lab=vss}
+C {lab_pin.sym} 1740 1540 0 0 {name=l366 lab=mv1}
+C {lab_pin.sym} 1740 1560 0 0 {name=l367 lab=mv2}
+C {lab_pin.sym} 1860 1540 0 1 {name=l368 lab=vclk}
+C {sch/tdc_flop.sym} 1200 1700 0 0 {name=xfv}
+C {lab_pin.sym} 1140 1700 0 0 {name=l369 lab=vdd}
+C {lab_pin.sym} 1140 1720 0 0 {name=l370 lab=vss}
+C {lab_pin.sym} 1140 1740 0 0 {name=l371 lab=vdd}
+C {lab_pin.sym} 1140 1760 0 0 {name=l372 lab=vclk}
+C {lab_pin.sym} 1140 1780 0 0 {name=l373 lab=clr}
+C {lab_pin.sym} 1140 1800 0 0 {name=l374 lab=clr_b}
+C {lab_pin.sym} 1260 1740 0 1 {name=l375 lab=qv}
+C {sch/tdc_nor2.sym} 1500 1700 0 0 {name=xvernier wn=1.68 wp=3.36}
+C {lab_pin.sym} 1440 1700 0 0 {name=l376 lab=vdd}
+C {lab_pin.sym} 1440 1720 0 0 {name=l377 lab=vss}
+C {lab_pin.sym} 1440 1740 0 0 {name=l378 lab=qv}
+C {lab_pin.sym} 1440 1760 0 0 {name=l379 lab=vss}
+C {lab_pin.sym} 1560 1740 0 1 {name=l380 lab=vernier_b}
+T {dummies: qv and vernier_b carry the loads of qa and lead_b, or the catchers would skew t_v by tens of ps} 1200 1860 0 0 0.2 0.2 {}
+C {sch/tdc_nand2.sym} 1800 1700 0 0 {name=xqvlag wn=6.72 wp=1.68}
+C {lab_pin.sym} 1740 1700 0 0 {name=l411 lab=vdd}
+C {lab_pin.sym} 1740 1720 0 0 {name=l412 lab=vss}
+C {lab_pin.sym} 1740 1740 0 0 {name=l413 lab=qv}
+C {lab_pin.sym} 1740 1760 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 1860 1740 0 1 {name=l415 lab=qv_lag}
+C {sch/tdc_inv.sym} 2100 1700 0 0 {name=xqvn wn=0.42 wp=0.84}
+C {lab_pin.sym} 2040 1700 0 0 {name=l416 lab=vdd}
+C {lab_pin.sym} 2040 1720 0 0 {name=l417 lab=vss}
+C {lab_pin.sym} 2040 1740 0 0 {name=l418 lab=qv}
+C {lab_pin.sym} 2160 1740 0 1 {name=l419 lab=qv_n}
+C {sch/tdc_nand2.sym} 2400 1700 0 0 {name=xqvmx wn=0.84 wp=0.84}
+C {lab_pin.sym} 2340 1700 0 0 {name=l420 lab=vdd}
+C {lab_pin.sym} 2340 1720 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 2340 1740 0 0 {name=l422 lab=qv}
+C {lab_pin.sym} 2340 1760 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 2460 1740 0 1 {name=l424 lab=qv_mx}
+C {sch/tdc_nor2.sym} 2700 1700 0 0 {name=xvernierload wn=0.84 wp=3.36}
+C {lab_pin.sym} 2640 1700 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 2640 1720 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 2640 1740 0 0 {name=l427 lab=vernier_b}
+C {lab_pin.sym} 2640 1760 0 0 {name=l428 lab=vdd}
+C {lab_pin.sym} 2760 1740 0 1 {name=l429 lab=vernier_load}
+C {capa.sym} 0 1900 0 0 {name=C39 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1870 0 0 {name=l381 lab=ref_gated}
+C {lab_pin.sym} 0 1930 0 0 {name=l382 lab=vss}
+C {capa.sym} 80 1900 0 0 {name=C40 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 80 1870 0 0 {name=l383 lab=ckv_gated}
+C {lab_pin.sym} 80 1930 0 0 {name=l384 lab=vss}
+C {capa.sym} 160 1900 0 0 {name=C41 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 1870 0 0 {name=l385 lab=mv1}
+C {lab_pin.sym} 160 1930 0 0 {name=l386 lab=vss}
+C {capa.sym} 240 1900 0 0 {name=C42 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 240 1870 0 0 {name=l387 lab=mv2}
+C {lab_pin.sym} 240 1930 0 0 {name=l388 lab=vss}
+C {capa.sym} 320 1900 0 0 {name=C43 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1870 0 0 {name=l389 lab=vclk}
+C {lab_pin.sym} 320 1930 0 0 {name=l390 lab=vss}
+C {capa.sym} 400 1900 0 0 {name=C44 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1870 0 0 {name=l391 lab=qv}
+C {lab_pin.sym} 400 1930 0 0 {name=l392 lab=vss}
+C {capa.sym} 480 1900 0 0 {name=C45 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 1870 0 0 {name=l393 lab=vernier_b}
+C {lab_pin.sym} 480 1930 0 0 {name=l394 lab=vss}
+C {capa.sym} 560 1900 0 0 {name=C46 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 1870 0 0 {name=l395 lab=sgo_cell}
+C {lab_pin.sym} 560 1930 0 0 {name=l396 lab=vss}
+C {capa.sym} 640 1900 0 0 {name=C47 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1870 0 0 {name=l397 lab=stop_cell}
+C {lab_pin.sym} 640 1930 0 0 {name=l398 lab=vss}
+C {capa.sym} 720 1900 0 0 {name=C48 m=1 value=2.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 720 1870 0 0 {name=l399 lab=fgo_cell}
+C {lab_pin.sym} 720 1930 0 0 {name=l400 lab=vss}

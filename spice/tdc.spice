@@ -2,7 +2,7 @@
 + lap4 lap3 lap2 lap1 lap0 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 
 xarbiter vdd vss ref ckv ckv_late rst vmode fixed catch sgo sgo_b fgo fgo_b stop stop_b clr sign
-+ tdc_arbiter
++ trim2 trim1 trim0 tdc_arbiter
 
 * kill and killb are named by the cell they stop
 xcore vdd vss rst trim2 trim1 trim0 sgo sgo_b fgo fgo_b stop stop_b realign

@@ -373,11 +373,6 @@ def test_shaping_error_known_answer():
     assert shaped < 0.7 * stage
     unshaped, _ = tdc.shaping_error(windows, shaping_results(windows, stage, False))
     assert unshaped > 1.2 * stage
-    wide = plan.plan_windows("wide")
-    far = plan.plan_windows("far")
-    assert sorted({w.delay for w in wide + far}) == [-10e-12, -5e-12, 5e-12, 10e-12]
-    for windows in (wide, far):
-        assert [sum(w.delay == d for w in windows) for d in sorted({w.delay for w in windows})] == [2, 2]
     order = plan.plan_windows("order")
     assert tdc.shaping_error(order, shaping_results(order, stage, True))[0] <= stage
 
@@ -448,6 +443,7 @@ def test_lms_code_steps_toward_the_window_either_way():
     assert tdc.lms_code({c: v - 10e-12 for c, v in rising.items()}) == 7
 
 
+
 def test_trim_fails_when_a_ring_stops():
     table = free_ring_table([10.0] * 8)
     segment = plan.trim_segments()[5]
@@ -465,16 +461,20 @@ def test_mash_phase_stays_bounded_and_repeats():
 
 
 def test_plans_hold_their_groups():
-    vernier = plan.schedule(plan.vernier_plan())
-    for delay in plan.VERNIER_DELAYS:
-        repeats = plan.ZERO_REPEATS if delay == 0 else plan.VERNIER_REPEATS
-        assert sum(w.group == plan.group_name("vernier", delay) for w in vernier) == repeats
-    assert vernier[0].realign and not any(w.realign for w in vernier[1:])
-    wide = plan.plan_windows("wide")
-    far = plan.plan_windows("far")
-    assert sorted({w.delay for w in wide + far}) == [-10e-12, -5e-12, 5e-12, 10e-12]
-    for windows in (wide, far):
-        assert [sum(w.delay == d for w in windows) for d in sorted({w.delay for w in windows})] == [2, 2]
+    sweep = plan.plan_windows("sweep", trim=3)
+    delays = [w.delay for w in sweep if w.group.startswith("sweep_")]
+    assert min(delays) == -plan.VERNIER_WINDOW and max(delays) == plan.VERNIER_WINDOW
+    assert len(set(delays)) >= tdc.SWEEP_MIN_DELAYS
+    for delay in set(delays):
+        group = [k for k, w in enumerate(sweep) if w.delay == delay and w.group.startswith("sweep_")]
+        assert len(group) >= tdc.SWEEP_MIN_REPEATS and group == list(range(group[0], group[-1] + 1))
+    outside = [w.delay for w in sweep if w.group.startswith("outside_")]
+    assert max(outside) == pytest.approx(plan.VERNIER_WINDOW + 3 * plan.PHASE_SPREAD)
+    assert min(outside) == pytest.approx(-plan.VERNIER_WINDOW - 3 * plan.PHASE_SPREAD)
+    assert [w.delay for w in sweep if w.group == "pair"] == [plan.PAIR_DELAY] * 2
+    assert sweep[0].realign and not any(w.realign for w in sweep[1:])
+    assert {w.trim for w in sweep} == {3}
+    assert {w.trim for w in plan.plan_windows("order")} == {plan.TRIM_RESET_CODE}
     order = plan.plan_windows("order")
     assert [w.mode for w in order] == ["fixed"] * 6 + ["vernier", "fixed"]
     assert order[6].realign
@@ -485,7 +485,7 @@ def test_plans_hold_their_groups():
 
 
 def test_vernier_windows_follow_each_other_once_the_kills_clear():
-    for name in ("vernier", "wide", "far", "spread"):
+    for name in ("sweep",):
         for scale in (1.0, plan.SLOW_SCALE):
             windows = plan.plan_windows(name, scale)
             assert windows[0].start == plan.FIRST_WINDOW + max(-windows[0].delay, 0.0)
@@ -493,9 +493,12 @@ def test_vernier_windows_follow_each_other_once_the_kills_clear():
                 lead = following.start + min(following.delay, 0.0) - window.read
                 assert lead == pytest.approx(scale * plan.VERNIER_LEAD)
                 assert following.start + min(following.delay, 0.0) - (window.read - plan.REF_TAIL) > 2e-9 - 1e-15
-    order = plan.plan_windows("order")
-    for window, following in zip(order, order[1:]):
-        assert following.start + min(following.delay, 0.0) - window.read == pytest.approx(plan.LEAD)
+    for scale in (1.0, plan.SLOW_SCALE):
+        order = plan.plan_windows("order", scale)
+        for window, following in zip(order, order[1:]):
+            lead = plan.LEAD if window.mode != "vernier" else scale * plan.VERNIER_LEAD
+            assert following.start + min(following.delay, 0.0) - window.read == pytest.approx(lead)
+        assert any(w.mode == "vernier" for w in order[:-1])
 
 
 def test_each_plain_window_is_read_its_settle_after_the_later_edge():
@@ -530,18 +533,18 @@ def test_slow_corners_stretch_the_windows():
     assert plan.time_scale("tt", 27) == 1.0
     assert plan.time_scale("ff", -40) == 1.0
     assert plan.time_scale("ss", 125) == plan.time_scale("ss", -40) == plan.time_scale("tt", 125) == plan.SLOW_SCALE
-    windows = plan.schedule(plan.vernier_plan())
-    slow = plan.schedule(plan.vernier_plan(), plan.SLOW_SCALE)
+    windows = plan.schedule(plan.sweep_plan())
+    slow = plan.schedule(plan.sweep_plan(), plan.SLOW_SCALE)
     assert slow[-1].read - slow[0].start == pytest.approx(plan.SLOW_SCALE * (windows[-1].read - windows[0].start), rel=0.02)
     plain = plan.schedule(plan.plain_plan())
     assert plan.schedule(plan.plain_plan(), plan.SLOW_SCALE) == plain
 
 
 def test_stimulus_covers_every_window():
-    for name in ("trim", "plain", "vernier", "wide", "far", "spread", "order"):
+    for name in ("trim", "plain", "sweep", "order"):
         text = tdc.stimulus(name, VDD)
         assert text.rstrip().splitlines()[-1].startswith(".tran ")
-    windows = plan.schedule(plan.vernier_plan())
+    windows = plan.schedule(plan.sweep_plan())
     text, stop = plan.stimulus(windows, VDD)
     assert stop > windows[-1].read
     # ten sources and a pacer of an envelope and three sources with their capacitors
@@ -549,6 +552,8 @@ def test_stimulus_covers_every_window():
     assert plan.stimulus(windows, VDD, 1.0, None)[0].count("\n") == 10
     with pytest.raises(ValueError):
         tdc.stimulus("nothing", VDD)
+    trims = [line for line in tdc.stimulus("sweep", VDD, trim=5).splitlines() if line.startswith("vtrim")]
+    assert [line.split(None, 3)[-1] for line in trims] == [f"pwl(0.0000n {VDD:g})", "pwl(0.0000n 0)", f"pwl(0.0000n {VDD:g})"]
 
 
 def run_measure(*arguments, folder):
@@ -564,7 +569,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
         tdc.read_table(os.path.join(CASES, "tdc_missing_column_reads.txt"), tdc.READ_COLUMNS)
     with pytest.raises(ValueError):
         tdc.read_table(os.path.join(CASES, "tdc_text_in_edges.txt"), tdc.TRIM_EDGE_COLUMNS)
-    for name in ("trim", "threshold", "plain", "vernier", "wide", "far", "spread", "order"):
+    for name in ("trim", "threshold", "plain", "sweep", "order"):
         done = run_measure(name, str(tmp_path), folder=tmp_path)
         assert done.returncode != 0
         assert b" = " not in done.stdout
@@ -581,7 +586,7 @@ def test_a_group_that_cannot_be_measured_fails(tmp_path):
     with open(tmp_path / "threshold" / "tdc_threshold.log", "w") as log:
         log.write("vth_n = 5.7e-01\nvth_p = 5.6e-01\n")
     assert run_measure("threshold", str(tmp_path / "threshold"), folder=tmp_path).stdout == b"run_vth_n_v = 0.570\nrun_vth_p_v = 0.560\n"
-    for name in ("plain", "vernier", "wide", "far", "spread", "order"):
+    for name in ("plain", "sweep", "order"):
         (tmp_path / name).mkdir()
         for table in ("tdc_reads.txt", "tdc_edges.txt"):
             np.savetxt(tmp_path / name / table, rows, header=" ".join(["time"] + columns), comments="")
@@ -647,7 +652,7 @@ def edge_table(transitions, stop=50e-9):
 
 
 def test_a_ring_edge_outside_the_fine_steps_fails():
-    windows = plan.plan_windows("vernier")
+    windows = plan.plan_windows("sweep")[:3]
     begin, end, _ = plan.fine_spans(windows)[1]
     tdc.check_fine(edge_table([begin + 0.2e-9, end - 0.1e-9]), windows, VDD, 1.0, tdc.SLOW + tdc.FAST)
     with pytest.raises(ValueError, match="outside the fine steps"):
@@ -719,3 +724,75 @@ def test_a_sample_runs_the_codes_its_walk_needs(tmp_path):
     (tmp_path / "more" / "tdc_stimulus.sp").write_text("* trim codes six\n")
     with pytest.raises(ValueError, match="names no trim codes"):
         tdc.codes_needed([first, more], VDD)
+def sweep_line(step=10e-12, zero=14.0):
+    return {k * 5e-12: zero + k * 5e-12 / step for k in range(-5, 6)}
+
+
+def test_linearity_of_a_straight_sweep():
+    inl, step, zero = tdc.linearity(sweep_line())
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert step == pytest.approx(10e-12, rel=1e-6)
+    assert zero == pytest.approx(14.0)
+    assert tdc.linearity(sweep_line(step=5e-12))[1] == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_one_bent_point_gives_its_known_distance():
+    # the fit takes a share 1/n of a bend at the middle delay, so the distance left is 10/11 of it
+    for step in (10e-12, 5e-12):
+        means = sweep_line(step)
+        means[0.0] += 0.3
+        assert tdc.linearity(means)[0] == pytest.approx(0.3 * 10 / 11, rel=1e-6)
+
+
+def test_unequal_bends_in_both_orders():
+    delays = sorted(sweep_line())
+    for small, large in ((2, 8), (8, 2)):
+        means = sweep_line()
+        means[delays[small]] += 0.2
+        means[delays[large]] -= 0.6
+        design = np.column_stack([np.ones(len(delays)), delays])
+        values = np.array([means[d] for d in delays])
+        fitted = design @ np.linalg.solve(design.T @ design, design.T @ values)
+        assert tdc.linearity(means)[0] == pytest.approx(abs(values - fitted)[large], rel=1e-6)
+        assert tdc.linearity(means)[0] > 0.45
+        assert tdc.linearity({d: 2 * m for d, m in means.items()})[0] == pytest.approx(
+            2 * tdc.linearity(means)[0])
+
+
+def test_linearity_fails_on_a_short_falling_or_garbled_sweep():
+    means = sweep_line()
+    with pytest.raises(ValueError):
+        tdc.linearity({d: m for d, m in list(means.items())[:tdc.SWEEP_MIN_DELAYS - 1]})
+    with pytest.raises(ValueError):
+        tdc.linearity({d: -m for d, m in means.items()})
+    with pytest.raises(ValueError):
+        tdc.linearity({**means, 1e-12: float("nan")})
+
+
+def sweep_results(windows, step=5e-12, zero=14.0):
+    return [(int(round(tdc.KILL_REACH + zero + w.delay / step)), 0) for w in windows]
+
+
+def test_sweep_means_ignore_the_sign_and_need_every_window():
+    windows = plan.plan_windows("sweep")
+    results = sweep_results(windows)
+    means = tdc.sweep_means(windows, results)
+    assert sorted(means) == sorted(plan.SWEEP_DELAYS)
+    assert means[plan.SWEEP_DELAYS[0]] == pytest.approx(14.0 - 5)
+    assert means[plan.SWEEP_DELAYS[-1]] == pytest.approx(14.0 + 5)
+    signed = [(count, 1 - k % 2) for k, (count, _) in enumerate(results)]
+    assert tdc.sweep_means(windows, signed) == means
+    broken = list(results)
+    broken[5] = None
+    with pytest.raises(ValueError):
+        tdc.sweep_means(windows, broken)
+    short = [w for k, w in enumerate(windows) if k != 0]
+    with pytest.raises(ValueError):
+        tdc.sweep_means(short, results[1:])
+
+
+def test_flags_at_the_first_pair_and_past_a_lap():
+    assert tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR, 0))
+    assert not tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + 1, 0))
+    assert not tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + tdc.STAGES, 0))
+    assert tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + tdc.STAGES + 1, 1))

@@ -1,0 +1,23 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -20 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
+B 5 -62.5 17.5 -57.5 22.5 {name=vss dir=inout}
+B 5 -62.5 37.5 -57.5 42.5 {name=a dir=in}
+B 5 57.5 37.5 62.5 42.5 {name=y dir=out}
+T {vdd} -55 -6 0 0 0.15 0.15 {}
+T {vss} -55 14 0 0 0.15 0.15 {}
+T {a} -55 34 0 0 0.15 0.15 {}
+T {y} 55 34 0 1 0.15 0.15 {}
+T {@symname} -50 -40 0 0 0.2 0.2 {}
+T {@name} -50 65 0 0 0.2 0.2 {}
