@@ -65,7 +65,6 @@ module lms_cal (
   logic signed [23:0] odd;
   logic [3:0]         vernier_updates;
   logic [4:0]         zero_count;
-  logic               vernier_negative;
 
   // Until lock, the plain gain is taken from the change of the residue between two plain windows of one
   // mode and sign against the change of their predictions, so the phase that the loop has not pulled
@@ -92,7 +91,7 @@ module lms_cal (
                                                   : -(26'(residue_step) <<< (measure ? 7 : 2));
   assign locked_correlation = residue_prediction[19] ? 26'(residue) <<< 2 : -(26'(residue) <<< 2);
 
-  // Vernier windows are few and lie within 40 ps, so one moves the Vernier gain by r / 2^5, some 25
+  // Vernier windows are few and lie within 25 ps, so one moves the Vernier gain by r / 2^5, some 25
   // windows a time constant, with the residue limited to 1/32 period against outliers. At some words
   // every Vernier window has nearly the same prediction, which says nothing of the gain, so the
   // residue and the prediction are taken about their means over 8 windows, and only a window whose
@@ -139,7 +138,6 @@ module lms_cal (
       gain_exhausted     <= 1'b0;
       zero_count         <= '0;
       zero_measured      <= 1'b0;
-      vernier_negative   <= 1'b0;
       vernier_trusted    <= 1'b0;
       residue_previous   <= '0;
       prediction_previous <= '0;
@@ -193,13 +191,14 @@ module lms_cal (
             vernier_acc     <= vernier_acc + 26'(vernier_correlation);
             vernier_updates <= vernier_updates + 4'd1;
           end
-          // While every Vernier window has one sign, an odd offset cannot be told from the phase, and
-          // learning it there would walk the loop's zero off to one side with the fixed offset.
-          if (residue_negative != vernier_negative)
-            vernier_offset_acc <= vernier_offset_acc + odd;
-          vernier_negative    <= residue_negative;
+          // A Vernier window takes no sign, so its offset adds to the reading whatever the delay and
+          // Vernier windows alone cannot tell it from the phase. Until the trim check trusts the gain,
+          // the residue moves OFFSET_VERNIER to the zero that the fixed windows hold; from then on it
+          // moves the fixed offset, so that the two offsets never follow one residue together.
           if (vernier_trusted)
-            fixed_offset_acc  <= fixed_offset_acc - (24'(residue) <<< 5);
+            fixed_offset_acc   <= fixed_offset_acc - (24'(residue) <<< 5);
+          else
+            vernier_offset_acc <= vernier_offset_acc + 24'(residue);
           vernier_mean_acc    <= vernier_mean_acc + 15'(vernier_residue);
           prediction_mean_acc <= prediction_mean_acc + 23'(prediction_spread);
         end else begin

@@ -28,6 +28,7 @@ module tdc_decode (
   output logic               vernier,
   output logic               measure_only,
   output logic               window_valid,
+  output logic               flagged,
   output logic signed [21:0] bias_plus_next,
   output logic signed [21:0] bias_minus_next,
   output logic signed [17:0] residue,
@@ -53,42 +54,51 @@ module tdc_decode (
   localparam logic [1:0] MODE_FIXED   = 2'd2;
   localparam logic [1:0] MODE_ZERO    = 2'd3;
 
-  // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (40 ps, 200 ps and 8 ns at 20 ns / N.f)
+  // mode thresholds in 2^-17 dco periods, from N.f in 2^-16 (25 ps, 320 ps, 200 ps and 8 ns at 20 ns / N.f)
   logic [31:0]        ratio_wide;
 
   function automatic logic [15:0][47:0] ratio_times(input logic [15:0] factor);
     for (int j = 0; j < 16; j++)
       ratio_times[j] = factor[j] ? 48'(ratio) << j : 48'd0;
   endfunction
-  logic signed [31:0] vernier_limit, fixed_low, fixed_high;
+  logic signed [31:0] vernier_limit, zero_limit, fixed_low, fixed_high;
 
   assign ratio_wide = 32'(ratio);
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       vernier_limit <= '0;
+      zero_limit    <= '0;
       fixed_low     <= '0;
       fixed_high    <= '0;
     end else begin
-      vernier_limit <= $signed(32'(sum16_48(ratio_times(16'd262)) >> 16));
+      vernier_limit <= $signed(32'(sum16_48(ratio_times(16'd164)) >> 16));
+      zero_limit    <= $signed(32'(sum16_48(ratio_times(16'd262)) >> 16)) <<< 3;
       fixed_low     <= $signed(32'(sum16_48(ratio_times(16'd1311)) >> 16)) - (32'(offset_fixed) <<< 5);
       fixed_high    <= $signed(32'(sum16_48(ratio_times(16'd52429)) >> 16)) - (32'(offset_fixed) <<< 5);
     end
 
-  // A Vernier window stops both rings ten stages past the catch-up pair, so its zero is the kill reach
-  // at the Vernier gain plus OFFSET_VERNIER, and it follows the gain through the LMS and the trim.
+  // A Vernier window starts the slow ring on ref and the fast ring t_v after ckv, and stops both rings ten
+  // stages past the catch-up pair, so a zero input reads the kill reach plus t_v. Its zero is that many
+  // stages at the Vernier gain plus OFFSET_VERNIER; t_v is made of ring cells, so it follows the gain
+  // through the LMS and the trim.
   localparam int KILL_STAGES = 10;
+  localparam int LEAD_SIXTEENTHS = 70;  // t_v, 4.375 stages
 
-  logic signed [19:0] kill_offset;
+  // catch-up pairs a lap
+  localparam int LAP_PAIRS = 9;
+
+  logic signed [19:0] zero_sum;
   logic signed [15:0] vernier_zero;
 
-  assign kill_offset = $signed(20'((20'(gain_vernier) * 20'(KILL_STAGES) + 20'd8) >> 4)) + 20'(offset_vernier);
+  assign zero_sum = $signed(20'((24'(gain_vernier) * 24'(16 * KILL_STAGES + LEAD_SIXTEENTHS) + 24'd128) >> 8))
+                  + 20'(offset_vernier);
 
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n)
       vernier_zero <= '0;
     else
-      vernier_zero <= kill_offset > 20'sd32767 ? 16'sd32767 : kill_offset[15:0];
+      vernier_zero <= zero_sum > 20'sd32767 ? 16'sd32767 : zero_sum[15:0];
 
   // prediction pipeline: captured two windows ahead, then one window ahead
   logic signed [19:0] prediction_ahead, prediction_next, prediction_q;
@@ -106,8 +116,6 @@ module tdc_decode (
   // while a signed window reads a phase this small to a few picoseconds. The filter skips such a
   // window, so the loop holds the fixed zero while it is measured against the true one, and at most
   // every other window is one, so the loop never runs open.
-  logic signed [31:0] zero_limit;
-  assign zero_limit = vernier_limit <<< 3;
 
   // The fixed window is chosen from the latest residue, locked or not, because a phase that slews
   // runs ahead of the mean and a fixed window that misses ckv_late saturates. The first windows after
@@ -117,7 +125,9 @@ module tdc_decode (
 
   assign expected        = 32'(prediction_ahead) + (32'(residue_sum >>> 4) <<< 5);
   assign expected_latest = 32'(prediction_ahead) + (32'(residue) <<< 5);
-  assign vernier_ok = locked && !plain_only && zero_measured && expected > -vernier_limit && expected < vernier_limit;
+  // a flagged Vernier window makes the next window that can still be chosen a plain one
+  assign vernier_ok = locked && !plain_only && zero_measured && !flagged
+                   && expected > -vernier_limit && expected < vernier_limit;
   assign zero_ok    = settled && !plain_only && !zero_measured && !zero_window
                    && expected > -zero_limit && expected < zero_limit;
   assign fixed_ok   = fresh == '0 && expected_latest >= fixed_low && expected_latest <= fixed_high;
@@ -130,15 +140,15 @@ module tdc_decode (
 
   // Bias of the next window for each sign, in 2^-17 dco periods, registered with that window's mode
   // so that the filter scales a register. The sums for every mode are formed before the mode is known.
+  // A Vernier window has no sign, so its bias is the plus one.
   logic signed [21:0] bias_plus_early, bias_minus_early;
-  logic signed [21:0] plus_fixed, plus_plain, plus_vernier, minus_fixed, minus_plain, minus_vernier;
+  logic signed [21:0] plus_fixed, plus_plain, plus_vernier, minus_fixed, minus_plain;
 
   assign plus_fixed      = 22'(prediction_ahead) + (22'(offset_fixed) <<< 5);
   assign plus_plain      = 22'(prediction_ahead) + (22'(offset_plain) <<< 5);
   assign plus_vernier    = 22'(prediction_ahead) + (22'(vernier_zero) <<< 5);
   assign minus_fixed     = 22'(prediction_ahead) - (22'(offset_fixed) <<< 5);
   assign minus_plain     = 22'(prediction_ahead) - (22'(offset_plain) <<< 5);
-  assign minus_vernier   = 22'(prediction_ahead) - (22'(vernier_zero) <<< 5);
   assign bias_plus_next  = bias_plus_early;
   assign bias_minus_next = bias_minus_early;
 
@@ -149,12 +159,12 @@ module tdc_decode (
     end else begin
       bias_plus_early  <= clear || mode_next == MODE_FIXED ? plus_fixed
                         : mode_next == MODE_VERNIER ? plus_vernier : plus_plain;
-      bias_minus_early <= clear || mode_next == MODE_FIXED ? minus_fixed
-                        : mode_next == MODE_VERNIER ? minus_vernier : minus_plain;
+      bias_minus_early <= clear || mode_next == MODE_FIXED ? minus_fixed : minus_plain;
     end
 
   // The realign pulse runs from the falling edge to the next rising edge of ref. Its tail can overlap
-  // a Vernier window that ckv opens before ref, which is safe only if the tdc acts on its rising edge.
+  // the ckv edge of a Vernier window whose ckv comes before ref, which is safe only if the tdc acts on
+  // its rising edge.
   logic realign_set, realign_clear;
   assign realign = realign_set ^ realign_clear;
 
@@ -217,10 +227,14 @@ module tdc_decode (
   assign count_signed     = !negative ? (forward[10] ? forward_wrapped : forward)
                                       : (forward[10] ? backward_wrapped : backward);
 
-  assign negative     = mode_q != MODE_FIXED && !sign_q;
+  // only a signed plain window takes the arbiter's sign
+  assign negative     = (mode_q == MODE_SIGNED || mode_q == MODE_ZERO) && !sign_q;
   assign vernier      = mode_q == MODE_VERNIER;
   assign measure_only = mode_q == MODE_ZERO;
-  assign window_valid = valid_q && previous_valid;
+
+  // a catch-up at the first pair or past a lap; the filter, the LMS and the mean skip the window
+  assign flagged      = vernier && (count <= 10'(KILL_STAGES) || count > 10'(KILL_STAGES + LAP_PAIRS));
+  assign window_valid = valid_q && previous_valid && !flagged;
 
   // the residue takes a cycle of its own, from the registered count
   logic [15:0]        gain_q;

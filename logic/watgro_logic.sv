@@ -160,7 +160,7 @@ module watgro_logic (
   // decode and mode select
   logic [9:0]         count, sample, window_sample;
   logic signed [10:0] count_signed;
-  logic               negative, vernier, measure_only, window_valid;
+  logic               negative, vernier, measure_only, window_valid, flagged;
   logic signed [21:0] bias_plus_next, bias_minus_next, residue_sum;
   logic signed [17:0] residue;
   logic               residue_valid, saturated, residue_negative;
@@ -177,7 +177,7 @@ module watgro_logic (
     .ratio, .gain_plain, .gain_vernier, .offset_fixed, .offset_plain, .offset_vernier,
     .sign, .lap, .ph, .prediction, .index,
     .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier, .measure_only, .window_valid,
-    .bias_plus_next, .bias_minus_next,
+    .flagged, .bias_plus_next, .bias_minus_next,
     .residue, .residue_valid, .saturated, .residue_sum, .residue_prediction, .residue_negative, .residue_mode,
     .sample, .window_sample, .window_ref, .window_index, .window_lap, .window_ph, .mismatches
   );

@@ -14,6 +14,8 @@ RESIDUE_MIN = -(1 << 17)
 LAP_STAGES = 18
 RING_POSITIONS = LAP_STAGES * 32
 KILL_STAGES = 10             # a Vernier window stops this many stages past the catch-up pair
+LEAD_SIXTEENTHS = 70         # t_v, 4.375 stages, that the fast ring starts after ckv
+LAP_PAIRS = 9                # catch-up pairs a lap
 RESET_PATTERN = 0b010101010
 
 # band search
@@ -117,8 +119,18 @@ def window_count(position, previous):
 
 
 def vernier_zero(offset, gain):
-    """Offset of a Vernier window: the kill reach at the Vernier gain plus OFFSET_VERNIER, 2^-12 period."""
-    return min(((gain * KILL_STAGES + 8) >> 4) + offset, 2 ** 15 - 1)
+    """Offset of a Vernier window: the kill reach and t_v at the Vernier gain plus OFFSET_VERNIER, 2^-12 period."""
+    return min(((gain * (16 * KILL_STAGES + LEAD_SIXTEENTHS) + 128) >> 8) + offset, 2 ** 15 - 1)
+
+
+def flagged(count):
+    """A Vernier count that caught up at the first pair or not within a lap."""
+    return not KILL_STAGES < count <= KILL_STAGES + LAP_PAIRS
+
+
+def negative_window(sign, mode):
+    """Only a signed plain window takes the arbiter's sign."""
+    return mode in (MODE_SIGNED, MODE_ZERO) and not sign
 
 
 def bias(prediction, offset, negative):
@@ -312,7 +324,8 @@ class Loop:
     prediction. The first window after a TDC reset only sets the previous
     position. The combined gains and the scaled bias are taken from the
     registers as they stood for that window, which is what the logic's
-    one-cycle-ahead registers hold when the registers are steady.
+    one-cycle-ahead registers hold when the registers are steady. A flagged
+    Vernier window gives no residue and leaves the filter.
     """
     registers: Registers
     filt: FilterState = field(default_factory=FilterState)
@@ -326,7 +339,10 @@ class Loop:
             return None
         count = window_count(position, self.previous)
         self.previous = position
-        negative = mode != MODE_FIXED and not sign
+        if mode == MODE_VERNIER and flagged(count):
+            return {"count": count, "residue": None, "fine": self.filt.fine,
+                    "integrator": self.filt.integ_q, "clamped": self.filt.clamped, "flagged": True}
+        negative = negative_window(sign, mode)
         regs = self.registers
         gain = regs.gain(mode)
         offset = regs.offset(mode)
@@ -345,6 +361,7 @@ class Loop:
             "fine": self.filt.fine,
             "integrator": self.filt.integ_q,
             "clamped": self.filt.clamped,
+            "flagged": False,
         }
 
 
@@ -376,13 +393,16 @@ def read_record(path):
 
 def replay(rows, registers, filt=None):
     """Run a record's windows through Loop and list the windows whose count, residue, fine word or
-    integrator differ from the logic's. The first row's window starts from its own count; filt is
-    the filter state before it (the reset or preset state by default)."""
+    integrator differ from the logic's. The first row's window starts from its own count, and so does
+    a row after a gap in the window numbers, where the logic recorded no residue (a flagged Vernier
+    window); filt is the filter state before the first row (the reset or preset state by default)."""
     loop = Loop(registers, filt or FilterState())
-    first = rows[0]
-    loop.previous = (ring_position(first["lap"], first["ph"]) - first["sample"]) % RING_POSITIONS
     differences = []
+    last = None
     for row in rows:
+        if last is None or row["window"] != last + 1:
+            loop.previous = (ring_position(row["lap"], row["ph"]) - row["sample"]) % RING_POSITIONS
+        last = row["window"]
         out = loop.window(not row["negative"], row["lap"], row["ph"], row["mode"], row["prediction"])
         logic = (row["sample"], row["residue"], row["fine"], row["integrator"])
         model = (out["count"], out["residue"], out["fine"], out["integrator"])

@@ -14,6 +14,7 @@ RESIDUE_STEPS = 2 ** 12
 MEAN_CYCLES = 16
 LOCK_CYCLES = 64
 LOCK_WINDOW_PS = 50.0
+VERNIER_LEAD = logic_fixed.LEAD_SIXTEENTHS / 16   # t_v in Vernier steps, as decode takes it off
 
 
 @dataclass
@@ -38,9 +39,9 @@ class LoopParams:
     modulator: bool = True            # MASH 1-1 dither on the divider
     vernier: bool = False             # mode select; False keeps every window plain
     vernier_step_ps: float = 10.0
-    vernier_window_ps: float = 40.0   # Vernier only while the expected delay is inside this
+    vernier_window_ps: float = 25.0   # Vernier only while the expected delay is inside this
     odd_plain_ps: float = 0.0         # odd offset left after decode, plain windows, times the sign
-    odd_vernier_ps: float = 0.0       # the same for Vernier windows
+    odd_vernier_ps: float = 0.0       # offset left after decode, Vernier windows, whatever the delay
     stages_per_lsb: int = 1           # realignment keeps the counted ring's whole stages only
     realign_credit: float = 0.0       # LSB that decode adds to the first plain count after a realignment
     inl_lsb: tuple = field(default=())  # plain INL by ring position, LSB, one value per LSB of a lap
@@ -162,10 +163,14 @@ class Tdc:
         return sign * count, errors
 
     def vernier(self, delay_ps):
-        """Signed Vernier count of a delay and its errors; the residue carries between Vernier windows."""
+        """Catch-up pairs of a Vernier window and their errors.
+
+        ref starts the slow ring and ckv, t_v later, the fast ring, so the pairs run from
+        t_v ahead of the delay and never below zero; the residue carries between Vernier
+        windows, and a count of VERNIER_LEAD steps reads zero.
+        """
         p = self.p
-        sign = 1 if delay_ps >= 0 else -1
-        steps = (delay_ps + sign * p.odd_vernier_ps) / p.vernier_step_ps
+        steps = (delay_ps + p.odd_vernier_ps) / p.vernier_step_ps + VERNIER_LEAD
         if not p.quantise:
             return steps, {}
         if not self.last_vernier:
@@ -173,7 +178,10 @@ class Tdc:
         self.last_vernier = True
         count = math.floor(self.carry + steps) - math.floor(self.carry)
         self.carry += steps
-        errors = {"vernier": (count - steps) * p.vernier_step_ps, "odd": sign * p.odd_vernier_ps}
+        if count < 0:
+            count = 0
+            self.carry = float(math.floor(self.carry))
+        errors = {"vernier": (count - steps) * p.vernier_step_ps, "odd": p.odd_vernier_ps}
         return count, errors
 
 
@@ -205,9 +213,12 @@ class FixedLogic:
     def window(self, count, mode, prediction, credit=0.0, wide=False, closed=True):
         """Residue in DCO periods; with closed, the filter takes the window too."""
         regs = self.registers
-        negative = count < 0
+        vernier = mode == logic_fixed.MODE_VERNIER
+        negative = count < 0 and not vernier
         # a Vernier window's ring runs on through the kill reach, which decode takes off again
-        magnitude = abs(count) + (logic_fixed.KILL_STAGES if mode == logic_fixed.MODE_VERNIER else 0)
+        magnitude = abs(count) + (logic_fixed.KILL_STAGES if vernier else 0)
+        if vernier and logic_fixed.flagged(magnitude):
+            closed = False
         gain = regs.gain(mode)
         offset = regs.offset(mode)
         units = round(prediction * 2 ** logic_fixed.PREDICTION_BITS)
@@ -267,7 +278,7 @@ class Loop:
                    and abs(predicted * p.t_dco_ps + mean) < p.vernier_window_ps)
         if vernier:
             count, errors = self.tdc.vernier(delay)
-            measured = count * p.vernier_step_ps
+            measured = (count - VERNIER_LEAD) * p.vernier_step_ps
             mode = logic_fixed.MODE_VERNIER
         else:
             # a fixed window runs from ref to ckv_late, and a ckv that comes before it needs a signed one

@@ -20,6 +20,8 @@ KDCO_HZ = DESIGN_KDCO
 STAGE_PS = 80.0
 VERNIER_PS = 10.0
 T_OFF_PS = 26.0
+# decode takes the kill reach and t_v off a Vernier window, so only a mismatch is left
+VERNIER_OFFSET_PS = 0.0
 LATE_DELAY_PS = 50.0
 TRIM_UNIT_PS = 1.2
 BAND_STEP_PCT = 2.2
@@ -41,7 +43,7 @@ def defaults():
         "DEFAULT_GAIN_VERNIER": (16, round(VERNIER_PS / t_dco_ps * 2 ** 16)),
         "DEFAULT_OFFSET_FIXED": (16, round((2 * t_dco_ps + LATE_DELAY_PS) / t_dco_ps * 2 ** 12)),
         "DEFAULT_OFFSET_PLAIN": (16, round(T_OFF_PS / t_dco_ps * 2 ** 12)),
-        "DEFAULT_OFFSET_VERNIER": (16, round(T_OFF_PS / t_dco_ps * 2 ** 12)),
+        "DEFAULT_OFFSET_VERNIER": (16, round(VERNIER_OFFSET_PS / t_dco_ps * 2 ** 12)),
         "DEFAULT_VERNIER_TRIM_STEP": (16, round(TRIM_UNIT_PS / t_dco_ps * 2 ** 16)),
         "DEFAULT_FINE_GAIN": (16, round(dco_gain * FINE_GAIN_WINDOW * 512)),
         "DEFAULT_BAND_STEP": (10, round(BAND_STEP_PCT / 100 * RATIO * F_REF / KDCO_HZ)),
@@ -49,7 +51,7 @@ def defaults():
         "SCALE_GAIN_PLAIN": (25, round(STAGE_PS / t_dco_ps * 2 ** 16 * 2 ** 32 / RATIO_WORD)),
         "SCALE_GAIN_VERNIER": (25, round(VERNIER_PS / t_dco_ps * 2 ** 16 * 2 ** 32 / RATIO_WORD)),
         "SCALE_OFFSET_PLAIN": (25, round(T_OFF_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
-        "SCALE_OFFSET_VERNIER": (25, round(T_OFF_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
+        "SCALE_OFFSET_VERNIER": (25, round(VERNIER_OFFSET_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
         # a * kp and ki times the dco gain, which band search divides by the measured gain
         "LOOP_PROPORTIONAL": (24, round(POLE * kp0 * 2 ** 24)),
         "LOOP_INTEGRAL": (24, round(ki0 * 2 ** 24)),

@@ -76,15 +76,53 @@ def test_residue_known_values_and_sign():
     assert lf.residue(0, False, 100, 3200, 0) == -100
 
 
-def test_vernier_zero_adds_the_kill_reach():
-    # a 10 ps step at 20.1 (667 / 2^16 period) over ten stages is 100 ps, 417 / 2^12 period
-    assert lf.vernier_zero(107, 667) == 524
-    assert lf.vernier_zero(-107, 667) == 310
+def test_vernier_zero_adds_the_kill_reach_and_start_delay():
+    # a 10 ps step at 20.1 (667 / 2^16 period) over ten stages and t_v (14.375) is 143.75 ps, 599 / 2^12
+    assert lf.vernier_zero(0, 667) == 599
+    assert lf.vernier_zero(107, 667) == 706
+    assert lf.vernier_zero(-107, 667) == 492
     assert lf.vernier_zero(32000, 49151) == 2 ** 15 - 1
     registers = lf.Registers(0, 0, 5000, 667, 30, 40, 107)
-    assert registers.offset(lf.MODE_VERNIER) == 524
+    assert registers.offset(lf.MODE_VERNIER) == 706
     assert registers.offset(lf.MODE_FIXED) == 30
     assert registers.offset(lf.MODE_SIGNED) == 40
+
+
+def test_only_signed_plain_windows_take_the_sign():
+    assert lf.negative_window(0, lf.MODE_SIGNED) and lf.negative_window(0, lf.MODE_ZERO)
+    assert not lf.negative_window(0, lf.MODE_VERNIER) and not lf.negative_window(0, lf.MODE_FIXED)
+    assert not lf.negative_window(1, lf.MODE_SIGNED)
+
+
+def test_vernier_flags_at_the_first_pair_and_past_a_lap():
+    assert [lf.flagged(count) for count in (9, 10, 11, 19, 20, 30)] == [True, True, False, False, True, True]
+
+
+def test_negative_vernier_window_reads_below_its_zero():
+    # about -15 ps with t_v of 4.4 steps catches up at pair 2, 12 stages against a zero of 14.375;
+    # tb_tdc_decode reads the same window
+    registers = lf.Registers(proportional=372, integral=208, gain_plain=5269, gain_vernier=659,
+                             offset_fixed=8398, offset_plain=165, offset_vernier=-8)
+    loop = lf.Loop(registers, previous=lf.ring_position(*lf.tdc_pattern(100)))
+    out = loop.window(0, *lf.tdc_pattern(112), lf.MODE_VERNIER, 0)
+    assert out["count"] == 12 and not out["flagged"]
+    assert out["residue"] == (12 * 659 * 2 - 584 * 32 + 16) >> 5 == -90
+    # the same count with the sign high reads the same
+    loop = lf.Loop(registers, previous=lf.ring_position(*lf.tdc_pattern(100)))
+    assert loop.window(1, *lf.tdc_pattern(112), lf.MODE_VERNIER, 0)["residue"] == -90
+
+
+def test_flagged_window_leaves_the_filter():
+    registers = lf.Registers(proportional=372, integral=208, gain_plain=5269, gain_vernier=659,
+                             offset_fixed=8398, offset_plain=165, offset_vernier=0)
+    loop = lf.Loop(registers, previous=lf.ring_position(*lf.tdc_pattern(100)))
+    before = loop.filt
+    for position in (110, 130):
+        out = loop.window(1, *lf.tdc_pattern(position), lf.MODE_VERNIER, 0)
+        assert out["flagged"] and out["residue"] is None and loop.filt == before
+    # the next window counts from the flagged one's position
+    out = loop.window(1, *lf.tdc_pattern(144), lf.MODE_VERNIER, 0)
+    assert out["count"] == 14 and not out["flagged"] and loop.filt != before
 
 
 def test_residue_saturates():

@@ -4,7 +4,8 @@
 # 47 C, fine-word pole 7.47 ns, start delay 516 ps), with the band ends of the first build's sign-off
 # run at tt (0.571 to 1.461 GHz). TDC: slow-ring stage 81.6 ps from that sign-off run, t_off 25 ps from
 # the TDC design at tt, and a kill reach of ten stages, from the redesigned sampler (the mutex of pair j
-# stops cell j + 10 mod 9). The rest are design values or assumptions, because
+# stops cell j + 10 mod 9). The Vernier start delay t_v of 4.4 steps is the transistor TDC bench's at tt.
+# The rest are design values or assumptions, because
 # no bench measures them yet: band bit errors, jitter, Vernier step and trim step, odd offset.
 
 [reference]
@@ -29,7 +30,8 @@ late_delay_ps = 60.0           # ckv_late after two DCO periods
 fast_stage_ps = 71.6
 vernier_step_ps = 10.0         # at the reset trim code
 trim_step_ps = 2.5             # Vernier step added by each trim code
-t_off_ps = 25.0
+t_off_ps = 25.0                # signed plain windows, after the lagging edge
+tv_steps = 4.4                 # Vernier windows: ckv starts the fast ring this many steps late
 kill_stages = 10             # kill reach of ten stages, from the redesigned sampler
 odd_offset_ps = 3.0            # left by the replica in signed plain mode, with the arbiter's sign
 range_ps = 9000.0

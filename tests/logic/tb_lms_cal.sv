@@ -92,20 +92,28 @@ module tb_lms_cal;
       check(zero_measured === 1'b1, "fixed offset measured after 32 zero windows");
     end
 
-    // late Vernier windows move the fixed offset only once a trim check has found the gain in its window
+    // Late Vernier windows move the Vernier offset up until a trim check has found the gain in its
+    // window, whatever their sign input, and the fixed offset down from then on.
     begin
-      logic signed [15:0] start_offset;
+      logic signed [15:0] start_offset, start_vernier;
       start_offset = offset_fixed_value;
+      start_vernier = offset_vernier_value;
       late_windows(8, 2'd1);
       check(offset_fixed_value == start_offset,
             $sformatf("fixed offset %0d from %0d after late Vernier windows before the gain is judged",
                       offset_fixed_value, start_offset));
+      check(offset_vernier_value == start_vernier + 16'sd1,
+            $sformatf("Vernier offset %0d from %0d after 8 windows 40 / 2^12 late", offset_vernier_value,
+                      start_vernier));
       windows(16, 2'd1, 0);
       check(trim_value === 3'd2 && !trim_exhausted, $sformatf("trim %0d kept with the gain in its window", trim_value));
       start_offset = offset_fixed_value;
+      start_vernier = offset_vernier_value;
       late_windows(64, 2'd1);
       check(offset_fixed_value < start_offset,
             $sformatf("fixed offset %0d from %0d after late Vernier windows", offset_fixed_value, start_offset));
+      check(offset_vernier_value == start_vernier,
+            $sformatf("Vernier offset %0d from %0d once the gain is trusted", offset_vernier_value, start_vernier));
     end
 
     $display("tb_lms_cal: %0d passed, %0d failed", passed, failed);

@@ -10,17 +10,18 @@ module tb_tdc_decode;
   localparam int GAIN_VERNIER = 659;
   localparam int OFFSET_FIXED = 8398;
   localparam int OFFSET_PLAIN = 165;
+  localparam int OFFSET_VERNIER = -8;
 
   logic               ref_clk = 1'b0, rst_n = 1'b1, clear = 1'b1, sign = 1'b1, locked = 1'b0;
   logic               zero_measured = 1'b1, measure_only;
-  int                 signed_windows, vernier_windows, skipped;
+  int                 signed_windows, vernier_windows, skipped, position;
   logic               previous_signed, consecutive;
   logic [4:0]         lap = '0;
   logic [8:0]         ph = 9'b010101010;
   logic signed [19:0] prediction = '0;
   logic [15:0]        index = '0;
 
-  logic               fixed, vmode, realign, negative, vernier, window_valid, residue_valid, saturated;
+  logic               fixed, vmode, realign, negative, vernier, window_valid, flagged, residue_valid, saturated;
   logic               residue_negative;
   logic [9:0]         count, sample, window_sample;
   logic signed [10:0] count_signed;
@@ -35,10 +36,10 @@ module tb_tdc_decode;
   tdc_decode dut (
     .ref_clk, .rst_n, .clear, .locked, .settled (locked), .plain_only (1'b0), .zero_measured, .ratio (21'(RATIO)),
     .gain_plain (16'(GAIN_PLAIN)), .gain_vernier (16'(GAIN_VERNIER)), .offset_fixed (16'(OFFSET_FIXED)),
-    .offset_plain (16'(OFFSET_PLAIN)), .offset_vernier (16'(OFFSET_PLAIN)),
+    .offset_plain (16'(OFFSET_PLAIN)), .offset_vernier (16'(OFFSET_VERNIER)),
     .sign, .lap, .ph, .prediction, .index, .fixed, .vmode, .realign, .count, .count_signed, .negative, .vernier,
     .measure_only,
-    .window_valid, .bias_plus_next, .bias_minus_next, .residue, .residue_valid, .saturated,
+    .window_valid, .flagged, .bias_plus_next, .bias_minus_next, .residue, .residue_valid, .saturated,
     .residue_sum, .residue_prediction, .residue_negative, .residue_mode, .sample, .window_sample, .window_ref,
     .window_index, .window_lap, .window_ph, .mismatches
   );
@@ -113,7 +114,7 @@ module tb_tdc_decode;
     release dut.residue_sum;
     release dut.residue;
 
-    // once locked, Vernier mode inside 40 ps, with a realign pulse before its first window
+    // once locked, Vernier mode inside 25 ps, with a realign pulse before its first window
     locked = 1'b1;
     repeat (20) window(34, 1'b1);
     prediction = '0;
@@ -123,6 +124,61 @@ module tb_tdc_decode;
     check(realign === 1'b1, "realign after the falling edge before the first Vernier window");
     @(posedge ref_clk) #100;
     check(realign === 1'b0, "realign ends on the rising edge");
+
+    // Vernier windows read from ref whatever the sign input. The window just opened reads no stage
+    // and is flagged, which makes the one after next plain; four windows on, they are steady.
+    position = 34;
+    repeat (4) begin
+      position += 14;
+      window(position, 1'b0);
+    end
+    check(vernier === 1'b1 && !flagged && count === 10'd14 && !negative && count_signed === 11'sd14,
+          $sformatf("steady Vernier window: mode %b, flagged %b, count %0d, signed %0d", vernier, flagged,
+                    count, count_signed));
+    position += 19;
+    window(position, 1'b0);
+    check(vernier === 1'b1 && !flagged, "a catch-up at the ninth pair is not flagged");
+
+    // about -15 ps with t_v of 4.4 steps of 10 ps catches up at pair 2: 12 stages against a zero of 14.375
+    position += 12;
+    window(position, 1'b0);
+    check(vernier === 1'b1 && !flagged && count === 10'd12 && !negative && count_signed === 11'sd12,
+          $sformatf("negative Vernier window: mode %b, flagged %b, count %0d, signed %0d", vernier, flagged,
+                    count, count_signed));
+    repeat (2) begin
+      position += 14;
+      window(position, 1'b1);
+    end
+    check(residue_valid && residue == (12 * GAIN_VERNIER * 2 - ((GAIN_VERNIER * 230 + 128) / 256 + OFFSET_VERNIER) * 32 + 16) >>> 5
+          && residue == -18'sd90 && !residue_negative,
+          $sformatf("residue %0d of the negative Vernier window, negative %b", residue, residue_negative));
+    check(residue > -18'sd103 && residue < -18'sd61, $sformatf("negative Vernier window reads %0d, not -15 to -25 ps", residue));
+
+    // a catch-up at the first pair is flagged: no residue, and the window after next is plain
+    position += 10;
+    window(position, 1'b1);
+    check(vernier === 1'b1 && flagged === 1'b1, $sformatf("first pair: mode %b, flagged %b", vernier, flagged));
+    position += 14;
+    window(position, 1'b1);
+    check(vernier === 1'b1 && !flagged && count === 10'd14, "the window after a flagged one counts from it");
+    position += 14;
+    window(position, 1'b1);
+    check(vernier === 1'b0 && !residue_valid, $sformatf("after the first pair: mode %b, residue valid %b",
+                                                        vernier, residue_valid));
+
+    // and so is one that the lap does not catch
+    position += 14;
+    window(position, 1'b1);
+    check(vernier === 1'b1, "Vernier mode again after the plain window");
+    position += 20;
+    window(position, 1'b1);
+    check(vernier === 1'b1 && flagged === 1'b1, $sformatf("past a lap: mode %b, flagged %b", vernier, flagged));
+    repeat (2) begin
+      position += 14;
+      window(position, 1'b1);
+    end
+    check(vernier === 1'b0 && !residue_valid, $sformatf("after a lap: mode %b, residue valid %b",
+                                                        vernier, residue_valid));
     release dut.residue_sum;
 
     // until the fixed offset is measured, every other window within 320 ps of zero is a signed window

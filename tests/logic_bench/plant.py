@@ -29,6 +29,7 @@ class TdcParameters:
     vernier_step_ps: float = 10.0
     trim_step_ps: float = 2.5
     t_off_ps: float = 25.0
+    tv_steps: float = 4.4
     kill_stages: int = 10
     odd_offset_ps: float = 0.0
     range_ps: float = 9000.0
@@ -242,9 +243,11 @@ class Tdc:
     """Two gated rings that keep their state between windows; the slow ring is counted.
 
     Plain modes count slow-ring stages from the leading to the stopping edge, so the count's
-    quantisation error is carried to the next window. In Vernier mode the fast ring starts
-    t_off after the lagging edge and catches up by one Vernier step a stage pair; both rings
-    stop kill_stages past the catch-up.
+    quantisation error is carried to the next window. In Vernier mode ref starts the slow ring
+    and ckv, tv_steps Vernier steps later, the fast ring, whose enable waits for the slow
+    ring's, so the fast ring leads by the delay plus t_v and never by less than nothing. It
+    catches up by one Vernier step a stage pair, and both rings stop kill_stages past the
+    catch-up. The arbiter takes no decision in a Vernier window and reports 0.
     """
 
     def __init__(self, parameters, trim_reset):
@@ -279,7 +282,8 @@ class Tdc:
 
         if mode == "vernier" and delay_ps is not None:
             step = self.vernier_step(trim)
-            lead = abs(delay_ps) + p.t_off_ps
+            lead = delay_ps + p.tv_steps * step
+            sign = 0
             if step <= 0:
                 pairs = 0
             else:

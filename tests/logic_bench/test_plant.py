@@ -90,10 +90,29 @@ def test_vernier_count_and_trim():
     tdc = plant.Tdc(p, trim_reset=4)
     assert tdc.vernier_step(6) == pytest.approx(p.vernier_step_ps + 2 * p.trim_step_ps)
     window = tdc.measure("vernier", 40.0, None, 4)
-    assert window.stages == math.floor((40.0 + p.t_off_ps) / p.vernier_step_ps) + p.kill_stages
+    assert window.stages == math.floor(40.0 / p.vernier_step_ps + p.tv_steps) + p.kill_stages == 18
     # a larger step takes fewer pairs for the same input
     tdc.realign()
-    assert tdc.measure("vernier", 40.0, None, 7).stages < window.stages
+    assert tdc.measure("vernier", 40.0, None, 7).stages == 16
+
+
+@pytest.mark.parametrize("delay, stages", [(0.0, 14), (-15.0, 12), (15.0, 15), (-50.0, 10), (60.0, 20)])
+def test_vernier_counts_from_ref_for_both_signs(delay, stages):
+    # t_v of 4.4 steps of 10 ps: ckv 50 ps early catches up at the first pair and 60 ps late past a lap
+    p = plant.default_parameters().tdc
+    assert p.tv_steps == 4.4 and p.vernier_step_ps == 10.0
+    window = plant.Tdc(p, trim_reset=4).measure("vernier", delay, None, 4)
+    assert window.stages == stages and window.sign == 0
+
+
+def test_vernier_carries_its_remainder_and_never_counts_back():
+    p = plant.default_parameters().tdc
+    tdc = plant.Tdc(p, trim_reset=4)
+    counts = [tdc.measure("vernier", 2.5, None, 4).stages - p.kill_stages for _ in range(10)]
+    assert sum(counts) == 46 and set(counts) == {4, 5}
+    # ckv far ahead of ref: the gated fast ring starts with the slow one, and the remainder is lost
+    assert tdc.measure("vernier", -200.0, None, 4).stages == p.kill_stages
+    assert tdc.measure("vernier", 0.0, None, 4).stages == 14
 
 
 def test_saturation_at_range():
