@@ -276,24 +276,37 @@ def test_fixed_point_loop_refuses_a_credit_the_logic_lacks(logic_loop):
         loop.Loop(replace(logic_loop, realign_credit=0.5, fixed_point=True))
 
 
-def test_fixed_point_vernier_window_removes_the_kill_reach(logic_loop):
-    # a Vernier window of 3 steps: the ring runs 3 + 10 stages, and decode takes off the ten
+def test_fixed_point_vernier_window_removes_the_kill_reach_and_start_delay(logic_loop):
+    # a catch-up at pair 7: the ring runs 7 + 10 stages, and decode takes off the ten and 4.375 for t_v
     params = replace(logic_loop, ratio=20.1, vernier=True, fixed_point=True, vernier_step_ps=10.0)
     fixed = loop.FixedLogic(params)
-    residue = fixed.window(3, logic_fixed.MODE_VERNIER, 0.0, closed=False)
-    assert residue * params.t_dco_ps == pytest.approx(30.0, abs=0.5)
-    assert fixed.window(-3, logic_fixed.MODE_VERNIER, 0.0, closed=False) * params.t_dco_ps == pytest.approx(-30.0, abs=0.5)
+    residue = fixed.window(7, logic_fixed.MODE_VERNIER, 0.0, closed=False)
+    assert residue * params.t_dco_ps == pytest.approx(26.25, abs=0.5)
+    # pair 2 reads below the zero, with no sign to turn it round
+    assert fixed.window(2, logic_fixed.MODE_VERNIER, 0.0, closed=False) * params.t_dco_ps == pytest.approx(-23.75, abs=0.5)
 
 
-def test_vernier_residue_carries_and_odd_offset_follows_sign():
+def test_fixed_point_flagged_vernier_window_leaves_the_filter(logic_loop):
+    params = replace(logic_loop, ratio=20.1, vernier=True, fixed_point=True, vernier_step_ps=10.0)
+    fixed = loop.FixedLogic(params)
+    before = fixed.filt
+    fixed.window(0, logic_fixed.MODE_VERNIER, 0.0)
+    fixed.window(10, logic_fixed.MODE_VERNIER, 0.0)
+    assert fixed.filt == before
+    fixed.window(5, logic_fixed.MODE_VERNIER, 0.0)
+    assert fixed.filt != before
+
+
+def test_vernier_residue_carries_and_offset_keeps_its_sign():
     params = loop.LoopParams(vernier_step_ps=10.0, odd_vernier_ps=3.0)
     tdc = loop.Tdc(params)
-    # 4 ps read as 7 ps, so five windows carry 3.5 steps
-    counts = [tdc.vernier(4.0)[0] for _ in range(5)]
-    assert sum(counts) == 3 and set(counts) == {0, 1}
+    # 6 ps read as 9 ps, 0.9 step ahead of t_v (4.375), so five windows carry 26.375 pairs
+    counts = [tdc.vernier(6.0)[0] for _ in range(5)]
+    assert sum(counts) == 26 and set(counts) == {5, 6}
     count, errors = tdc.vernier(-4.0)
-    assert errors["odd"] == -3.0
-    assert count * 10.0 == pytest.approx(-4.0 + errors["odd"] + errors["vernier"])
+    assert errors["odd"] == 3.0
+    assert (count - loop.VERNIER_LEAD) * 10.0 == pytest.approx(-4.0 + errors["odd"] + errors["vernier"])
+    assert count < 5
 
 
 def test_inl_enters_the_count():
