@@ -257,7 +257,7 @@ def test_fine_words_match_the_logic(tmp_path):
     registers = lf.Registers(proportional=372, integral=208,
                              gain_plain=int(80.0 / t_dco * 65536 + 0.5), gain_vernier=659,
                              offset_fixed=int((2 * t_dco + 50.0) / t_dco * 4096 + 0.5),
-                             offset_plain=165, offset_vernier=165)
+                             offset_plain=165, offset_vernier=0)
     assert lf.replay(rows, registers) == []
     # a wrong gain must show
     registers.proportional += 1

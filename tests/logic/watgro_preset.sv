@@ -14,7 +14,7 @@ module watgro_preset #(
   parameter int GAIN_VERNIER   = 659,
   parameter int OFFSET_FIXED   = 8398,
   parameter int OFFSET_PLAIN   = 165,
-  parameter int OFFSET_VERNIER = 165,
+  parameter int OFFSET_VERNIER = 0,
   parameter int CONTROL        = 0
 ) (
   input  logic       ref_clk,
