@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "model: $name is not set"
         exit 2
@@ -23,13 +23,41 @@ set fine_codes {256 384 512 640 768}
 set period_bound [expr {1.2 / $f_target}]
 set drift_c 20.0
 
-# the Vernier step is held to 8 to 12 ps by its own row; the model takes the upper end
-set vernier_step_ps 12.0
-
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
 }
+
+# the Vernier sweep's input-referred step and zero at this corner, from the table that
+# scripts/tdc_corners.py writes from a run of the tdc bench
+proc tdc_corner {corner} {
+    global root
+    set in [open [file join $root benches tdc_corners.txt]]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    set header {}
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$header eq ""} {
+            set header $fields
+        } elseif {[lindex $fields 0] eq $corner && [llength $fields] == [llength $header]} {
+            foreach name $header value $fields {
+                dict set figures $name $value
+            }
+            return $figures
+        }
+    }
+    fail "benches/tdc_corners.txt has no line for $corner"
+}
+set sweep [tdc_corner $env(SIGNOFF_CORNER)]
+set vernier_step_ps [dict get $sweep vernier_step_input_ps]
+# the zero that decode takes off a Vernier window is a constant number of steps; the rest of the
+# measured zero is left to the LMS, and the model takes it uncalibrated
+set lead_steps [expr {[exec python3 -c "from model.logic_fixed import LEAD_SIXTEENTHS; print(LEAD_SIXTEENTHS)"] / 16.0}]
+set odd_vernier_ps [expr {([dict get $sweep vernier_zero_stages] - $lead_steps) * $vernier_step_ps}]
 
 source [file join $root benches spice_runs.tcl]
 
@@ -295,9 +323,8 @@ foreach line [split $fitted \n] {
     }
 }
 
-# plain TDC and DCO phase noise from their own benches' scripts; the Vernier deck is too long
-# for this bench, so the plain odd offset stands in for Vernier mode's, which shares its arbiter.
-# The noise is taken in the band found above, so its script skips its own band sweep
+# plain TDC and DCO phase noise from their own benches' scripts; the noise is taken in the band
+# found above, so its script skips its own band sweep
 set tdc [run_script tdc_plain [list tclsh [file join $root benches tdc.tcl] plain]]
 set stage_ps [need $tdc stage_ps]
 set inl {}
@@ -322,7 +349,7 @@ plain_lsb_ps $stage_ps
 vernier_step_ps $vernier_step_ps
 inl_lsb $inl
 odd_plain_ps [need $tdc odd_offset_ps]
-odd_vernier_ps [need $tdc odd_offset_ps]
+odd_vernier_ps $odd_vernier_ps
 dco_l1mhz_dbc [need $noise l1mhz_dbc]
 dco_flicker_corner_hz [expr {[need $noise flicker_corner_khz] * 1e3}]
 dco_l_offsets_hz 1e4 1e5 1e6 1e7

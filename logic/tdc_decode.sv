@@ -85,8 +85,9 @@ module tdc_decode (
   localparam int KILL_STAGES = 10;
   localparam int LEAD_SIXTEENTHS = 70;  // t_v, 4.375 stages
 
-  // catch-up pairs a lap
-  localparam int LAP_PAIRS = 9;
+  // catch-up pairs a lap; the rings start together at the earliest, and a catch-up at the first pair reads one
+  localparam int LAP_PAIRS  = 9;
+  localparam int FIRST_PAIR = 1;
 
   logic signed [19:0] zero_sum;
   logic signed [15:0] vernier_zero;
@@ -233,7 +234,7 @@ module tdc_decode (
   assign measure_only = mode_q == MODE_ZERO;
 
   // a catch-up at the first pair or past a lap; the filter, the LMS and the mean skip the window
-  assign flagged      = vernier && (count <= 10'(KILL_STAGES) || count > 10'(KILL_STAGES + LAP_PAIRS));
+  assign flagged      = vernier && (count <= 10'(KILL_STAGES + FIRST_PAIR) || count > 10'(KILL_STAGES + LAP_PAIRS));
   assign window_valid = valid_q && previous_valid && !flagged;
 
   // the residue takes a cycle of its own, from the registered count

@@ -15,8 +15,8 @@ RESET_PATTERN = (0, 1, 0, 1, 0, 1, 0, 1, 0)
 
 # mutex j kills the cell KILL_REACH stages on, in both rings
 KILL_REACH = 10
-# readings of a Vernier window that caught up at the first stage pair
-FIRST_PAIR = 0
+# the rings start together at the earliest, so a catch-up at the first stage pair reads one stage
+FIRST_PAIR = 1
 SWEEP_MIN_DELAYS = 9
 SWEEP_MIN_REPEATS = 4
 
@@ -474,7 +474,7 @@ def vernier_stages(result):
 def flagged(result):
     """A window that caught up at the first stage pair or not within a lap, which decode flags."""
     stages = vernier_stages(result)
-    return stages <= FIRST_PAIR or stages > FIRST_PAIR + STAGES
+    return stages <= FIRST_PAIR or stages > STAGES
 
 
 def linearity(means):
@@ -517,10 +517,10 @@ def sweep_figures(table, edges, vdd, vth_n, vth_p, windows=None, trim=None):
     figures = kill_figures(edges, windows, vdd, vth_n, vth_p)
     inl, step, zero = linearity(sweep_means(windows, results))
     figures.update({"vernier_inl_steps": inl, "vernier_step_input_ps": step * 1e12,
-                    "vernier_zero_stages": zero, "vernier_tv_ps": (zero - FIRST_PAIR) * step * 1e12})
-    figures["vernier_flagged"] = sum(result is None or flagged(result) for result in results)
-    figures["vernier_flagged_inside"] = sum(result is None or flagged(result)
-                                            for window, result in zip(windows, results)
+                    "vernier_zero_stages": zero, "vernier_tv_ps": zero * step * 1e12})
+    vernier = [(window, result) for window, result in zip(windows, results) if window.mode == "vernier"]
+    figures["vernier_flagged"] = sum(result is None or flagged(result) for _, result in vernier)
+    figures["vernier_flagged_inside"] = sum(result is None or flagged(result) for window, result in vernier
                                             if abs(window.delay) <= plan.VERNIER_WINDOW + 1e-15)
     group_values(windows, results, "pair")
     for delay in plan.SWEEP_DELAYS:

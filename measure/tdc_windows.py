@@ -12,8 +12,9 @@ VERNIER_SETTLE = 5e-9
 LEAD = 1.5e-9
 # The sampler and the catchers clear up to 6.9 ns after ref at tt when the catch-up comes late, and a
 # window that opens before that is missed or, after a change of mode, misread; so whatever follows a
-# Vernier window waits VERNIER_LEAD after its read.
-VERNIER_LEAD = 2e-9
+# Vernier window waits VERNIER_LEAD after its read. With t_v in the start path, 2 ns left a plain window
+# after a Vernier window at ss_hot reading 519 stages.
+VERNIER_LEAD = 3e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
@@ -131,8 +132,11 @@ def plain_plan():
 
 def sweep_plan():
     groups = [("vernier", group_name("sweep", delay), [delay] * SWEEP_REPEATS) for delay in SWEEP_DELAYS]
-    groups += [("vernier", group_name("outside", delay), [delay]) for delay in OUTSIDE_DELAYS]
     groups.append(("vernier", "pair", [PAIR_DELAY] * 2))
+    # decode follows a flagged window with a plain one, after which the rings are realigned
+    for delay in OUTSIDE_DELAYS:
+        groups += [("vernier", group_name("outside", delay), [delay]),
+                   ("fixed", "after_outside", [LATE_PERIODS * DCO_PERIOD])]
     return groups
 
 

@@ -16,6 +16,7 @@ RING_POSITIONS = LAP_STAGES * 32
 KILL_STAGES = 10             # a Vernier window stops this many stages past the catch-up pair
 LEAD_SIXTEENTHS = 70         # t_v, 4.375 stages, that the fast ring starts after ckv
 LAP_PAIRS = 9                # catch-up pairs a lap
+FIRST_PAIR = 1               # what a catch-up at the first pair reads
 RESET_PATTERN = 0b010101010
 
 # band search
@@ -125,7 +126,7 @@ def vernier_zero(offset, gain):
 
 def flagged(count):
     """A Vernier count that caught up at the first pair or not within a lap."""
-    return not KILL_STAGES < count <= KILL_STAGES + LAP_PAIRS
+    return not KILL_STAGES + FIRST_PAIR < count <= KILL_STAGES + LAP_PAIRS
 
 
 def negative_window(sign, mode):

@@ -95,7 +95,7 @@ def test_only_signed_plain_windows_take_the_sign():
 
 
 def test_vernier_flags_at_the_first_pair_and_past_a_lap():
-    assert [lf.flagged(count) for count in (9, 10, 11, 19, 20, 30)] == [True, True, False, False, True, True]
+    assert [lf.flagged(count) for count in (9, 10, 11, 12, 19, 20, 30)] == [True, True, True, False, False, True, True]
 
 
 def test_negative_vernier_window_reads_below_its_zero():

@@ -472,7 +472,12 @@ def test_plans_hold_their_groups():
     assert max(outside) == pytest.approx(plan.VERNIER_WINDOW + 3 * plan.PHASE_SPREAD)
     assert min(outside) == pytest.approx(-plan.VERNIER_WINDOW - 3 * plan.PHASE_SPREAD)
     assert [w.delay for w in sweep if w.group == "pair"] == [plan.PAIR_DELAY] * 2
-    assert sweep[0].realign and not any(w.realign for w in sweep[1:])
+    # each window beyond the window is followed by a plain one, and the Vernier window after it is realigned
+    for k, window in enumerate(sweep):
+        if window.group.startswith("outside_"):
+            assert sweep[k + 1].mode == "fixed" and (k + 2 == len(sweep) or sweep[k + 2].realign)
+    assert [w.realign for w in sweep] == [k == 0 or sweep[k - 1].mode == "fixed" for k in range(len(sweep))]
+    assert [w.group for w in sweep[36:38]] == ["pair", "pair"]
     assert {w.trim for w in sweep} == {3}
     assert {w.trim for w in plan.plan_windows("order")} == {plan.TRIM_RESET_CODE}
     order = plan.plan_windows("order")
@@ -491,7 +496,7 @@ def test_vernier_windows_follow_each_other_once_the_kills_clear():
             assert windows[0].start == plan.FIRST_WINDOW + max(-windows[0].delay, 0.0)
             for window, following in zip(windows, windows[1:]):
                 lead = following.start + min(following.delay, 0.0) - window.read
-                assert lead == pytest.approx(scale * plan.VERNIER_LEAD)
+                assert lead == pytest.approx(scale * plan.VERNIER_LEAD if window.mode == "vernier" else plan.LEAD)
                 assert following.start + min(following.delay, 0.0) - (window.read - plan.REF_TAIL) > 2e-9 - 1e-15
     for scale in (1.0, plan.SLOW_SCALE):
         order = plan.plan_windows("order", scale)
@@ -533,8 +538,9 @@ def test_slow_corners_stretch_the_windows():
     assert plan.time_scale("tt", 27) == 1.0
     assert plan.time_scale("ff", -40) == 1.0
     assert plan.time_scale("ss", 125) == plan.time_scale("ss", -40) == plan.time_scale("tt", 125) == plan.SLOW_SCALE
-    windows = plan.schedule(plan.sweep_plan())
-    slow = plan.schedule(plan.sweep_plan(), plan.SLOW_SCALE)
+    vernier_only = [group for group in plan.sweep_plan() if group[0] == "vernier"]
+    windows = plan.schedule(vernier_only)
+    slow = plan.schedule(vernier_only, plan.SLOW_SCALE)
     assert slow[-1].read - slow[0].start == pytest.approx(plan.SLOW_SCALE * (windows[-1].read - windows[0].start), rel=0.02)
     plain = plan.schedule(plan.plain_plan())
     assert plan.schedule(plan.plain_plan(), plan.SLOW_SCALE) == plain
@@ -547,8 +553,9 @@ def test_stimulus_covers_every_window():
     windows = plan.schedule(plan.sweep_plan())
     text, stop = plan.stimulus(windows, VDD)
     assert stop > windows[-1].read
-    # ten sources and a pacer of an envelope and three sources with their capacitors
-    assert text.count("\n") == 17
+    # ten sources, and for the Vernier and the plain windows a pacer each of an envelope and three
+    # sources with their capacitors
+    assert text.count("\n") == 24
     assert plan.stimulus(windows, VDD, 1.0, None)[0].count("\n") == 10
     with pytest.raises(ValueError):
         tdc.stimulus("nothing", VDD)
@@ -792,7 +799,6 @@ def test_sweep_means_ignore_the_sign_and_need_every_window():
 
 
 def test_flags_at_the_first_pair_and_past_a_lap():
-    assert tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR, 0))
-    assert not tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + 1, 0))
-    assert not tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + tdc.STAGES, 0))
-    assert tdc.flagged((tdc.KILL_REACH + tdc.FIRST_PAIR + tdc.STAGES + 1, 1))
+    # the first pair reads one stage
+    assert [tdc.flagged((tdc.KILL_REACH + stages, 0)) for stages in (-10, 0, 1, 2, 9, 10, 18)] == \
+        [True, True, True, False, False, True, True]

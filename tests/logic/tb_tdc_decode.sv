@@ -154,8 +154,8 @@ module tb_tdc_decode;
           $sformatf("residue %0d of the negative Vernier window, negative %b", residue, residue_negative));
     check(residue > -18'sd103 && residue < -18'sd61, $sformatf("negative Vernier window reads %0d, not -15 to -25 ps", residue));
 
-    // a catch-up at the first pair is flagged: no residue, and the window after next is plain
-    position += 10;
+    // a catch-up at the first pair, which reads one stage, is flagged: no residue, and the window after next is plain
+    position += 11;
     window(position, 1'b1);
     check(vernier === 1'b1 && flagged === 1'b1, $sformatf("first pair: mode %b, flagged %b", vernier, flagged));
     position += 14;
