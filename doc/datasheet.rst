@@ -1,7 +1,7 @@
 watgro datasheet
 ================
 
-watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz for the clock tree of a network-on-chip. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade divider and compared with the reference by a time-to-digital converter of two gated ring oscillators. The rings keep their state between windows, so the quantisation error is first-order shaped. The TDC runs either plain (the slow ring counts the whole window) or Vernier (both rings run and a mutex at each stage pair stops them where the fast ring catches up). A MASH 1-1 modulator dithers the divider, and the logic subtracts its predicted phase from every TDC sample before a proportional-integral filter drives the fine word.
+watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz for the clock tree of a network-on-chip. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade divider and compared with the reference by a time-to-digital converter of two gated ring oscillators. The rings keep their state between windows, so the quantisation error is first-order shaped. The TDC runs either plain (the slow ring counts the whole window) or Vernier (``ref`` starts the slow ring and ``ckv``, a fixed ``t_v`` of ring cells later, the fast ring, and a mutex at each stage pair stops both where the fast ring catches up; no decision is taken at the start). A MASH 1-1 modulator dithers the divider, and the logic subtracts its predicted phase from every TDC sample before a proportional-integral filter drives the fine word.
 
 No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run, the loop bench's two runs included, and the DCO and bias rows are judged at ss_cold (ss, 1.71 V, -40 °C) as well. The corners are not signed off while any row stands in signoff/pending.
 
@@ -130,7 +130,7 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
    * - 9, 10, 11
      - OFFSET_FIXED, OFFSET_PLAIN, OFFSET_VERNIER
      - [15:0] signed
-     - 2^-12 DCO period: the fixed window's offset, and ``t_off`` with each mode's odd offset; decode removes the kill's ten stages at the Vernier gain itself
+     - 2^-12 DCO period: the fixed window's offset, the plain mode's ``t_off`` with its odd offset, and what is left of a Vernier window's zero once decode has removed the kill's ten stages and ``t_v``'s 4.375 stages at the Vernier gain
    * - 12
      - VERNIER_TRIM_STEP
      - [15:0] signed
@@ -151,7 +151,7 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
 Operation
 ---------
 
-After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. It measures the fine gain from codes 256 and 768 over 4096 cycles each and loads the loop gains as the model's loop constants over the measured gain, so the bandwidth follows the DCO at every corner. The whole sequence takes about 10,600 reference cycles (212 µs). The modulator then runs with the loop still open for 192 windows, in which the plain gain is measured from the change of residue between like windows, so that the phase still to be pulled in drops out. The loop closes on its proportional path alone for 24 windows, since band search has already set the frequency, and then runs at doubled bandwidth for 100 windows. The first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods). Once the loop has settled, every other window near zero is a signed plain window that measures the fixed offset (32 of them, 16 after a trim step) and is not filtered. After that, a window that is locked and within ±40 ps of the predicted phase is Vernier.
+After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. It measures the fine gain from codes 256 and 768 over 4096 cycles each and loads the loop gains as the model's loop constants over the measured gain, so the bandwidth follows the DCO at every corner. The whole sequence takes about 10,600 reference cycles (212 µs). The modulator then runs with the loop still open for 192 windows, in which the plain gain is measured from the change of residue between like windows, so that the phase still to be pulled in drops out. The loop closes on its proportional path alone for 24 windows, since band search has already set the frequency, and then runs at doubled bandwidth for 100 windows. The first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods). Once the loop has settled, every other window near zero is a signed plain window that measures the fixed offset (32 of them, 16 after a trim step) and is not filtered. After that, a window that is locked and within ±25 ps of the predicted phase is Vernier. A Vernier window that catches up at the first stage pair (a reading of one stage) or not within a lap is flagged: the filter and the LMS skip it, and the next window that can still be chosen is plain.
 
 In integer mode the Vernier gain cannot be measured at a constant modulus, so after band search the modulator runs at N + 1/256 until the Vernier gain is judged good (at most 4095 windows), and then returns to N at an edge with no modulus offset in flight. Lock is asserted only after that. A close command (CONTROL[0]) loads the gains as written and skips the plain gain measurement, the pull-in and this calibration window.
 

@@ -116,7 +116,11 @@ async def check_bit_exact(bench, windows=COMPARE_WINDOWS):
         logic_fixed.FilterState(first["filter_state"], first["integrator"], first["fine"], bool(first["clamped"])),
         previous=logic_fixed.ring_position(first["window_lap"], first["window_ph"]))
     differences = []
-    for row in bench.trace[1:]:
+    for before, row in zip(bench.trace, bench.trace[1:]):
+        # a flagged Vernier window leaves no residue, so the next one counts from its own reading
+        if row["cycle"] != before["cycle"] + 1:
+            model.previous = (logic_fixed.ring_position(row["window_lap"], row["window_ph"]) - row["window_sample"]) \
+                % logic_fixed.RING_POSITIONS
         out = model.window(0 if row["residue_negative"] else 1, row["window_lap"], row["window_ph"],
                            row["residue_mode"], row["residue_prediction"])
         got = (row["fine"], row["filter_state"], row["integrator"], row["residue"])

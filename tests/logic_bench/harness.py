@@ -308,8 +308,8 @@ class Bench:
         dut = self.dut
         if read(dut.residue_valid) != 1:
             return
-        names = ("residue_mode", "window_lap", "window_ph", "residue_negative", "fine", "filter_state",
-                 "integrator", "clamped")
+        names = ("residue_mode", "window_lap", "window_ph", "window_sample", "residue_negative", "fine",
+                 "filter_state", "integrator", "clamped")
         row = {name: read(getattr(dut, name)) for name in names}
         row["residue_prediction"] = dut.residue_prediction.value.signed_integer
         row["residue"] = dut.residue.value.signed_integer

@@ -1,6 +1,6 @@
 # watgro
 
-watgro is a fractional-N digital PLL for the fabric clock of a network-on-chip on SKY130. It multiplies a 50 MHz reference to 0.75 to 1.1 GHz at 1.8 V (±5%) from -40 to 125 °C. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade multi-modulus divider and compared with the reference by a time-to-digital converter made of two gated ring oscillators. The rings hold their node state between windows, so the TDC's quantisation error is first-order shaped. Each window is either plain (the slow ring counts it) or Vernier (a mutex at each stage pair stops both rings where the fast ring catches up). A MASH 1-1 modulator dithers the divider, and the logic subtracts the modulator's predicted phase from each TDC sample before a proportional-integral filter drives the DCO's fine word. The logic calibrates itself: band search measures the DCO's fine gain and loads the loop gains from it, and an LMS loop tracks the TDC's gains, offsets and trim.
+watgro is a fractional-N digital PLL for the fabric clock of a network-on-chip on SKY130. It multiplies a 50 MHz reference to 0.75 to 1.1 GHz at 1.8 V (±5%) from -40 to 125 °C. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade multi-modulus divider and compared with the reference by a time-to-digital converter made of two gated ring oscillators. The rings hold their node state between windows, so the TDC's quantisation error is first-order shaped. Each window is either plain (the slow ring counts it) or Vernier (``ref`` starts the slow ring and ``ckv``, a fixed delay of ring cells later, the fast ring, and a mutex at each stage pair stops both rings where the fast ring catches up). A MASH 1-1 modulator dithers the divider, and the logic subtracts the modulator's predicted phase from each TDC sample before a proportional-integral filter drives the DCO's fine word. The logic calibrates itself: band search measures the DCO's fine gain and loads the loop gains from it, and an LMS loop tracks the TDC's gains, offsets and trim.
 
 ```
            +--------------------------- logic (SystemVerilog, 50 MHz) ---------------------------+
