@@ -243,12 +243,12 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - The loop bench wrote CONTROL 12 (``lms_freeze`` and ``plain_only``), so no transistor run took a Vernier window or ran the LMS.
      - high
      - The run in lock is to use the logic as the product does, with the corner's Vernier gain, offset and trim preset, the LMS running and the mode chosen from the prediction, and the row ``loop_vernier`` counts the Vernier windows whose reading lies within 1.5 steps of the delay at the nodes.
-     - Not built yet. The run in lock still loads CONTROL 12, because the RTL's Vernier decode still follows the front end with a start decision (D3). ``loop_vernier`` is listed.
+     - Not built yet. The RTL's Vernier decode now follows the front end of D3, but the run in lock still loads CONTROL 12: it needs the corner's Vernier gain, zero and trim as presets, which the loop bench's TDC calibration deck does not yet measure. ``loop_vernier`` is listed.
    * - D3
      - At tt, Vernier windows at -40, -25, +25 and +40 ps gave ring start gaps of 13.4, 14.9, 50.1 and 68.1 ps and counts 12, 12, 15 and 17, because a mutex sat in the start path. The logic opens Vernier windows of ±40 ps.
      - high
      - In a Vernier window ``ref`` starts the slow ring and ``ckv`` the fast ring through a fixed ``t_v`` of ring cells, with the fast enable gated by the slow one and no decision in the start path. The Vernier window is ±25 ps.
-     - Built and held back. In ``tdc`` bench runs of its own at commit 93b0db7 the nine-delay sweep read 0.389 steps at tt and 0.278 at ss_hot, with no order error, but it moved the plain offsets (odd -68.9 ps against -41.8 ps at tt) and has not run at ff_cold or in the loop, so the netlist keeps the old front end and ``tdc_vernier_linearity`` is listed. ``t_v`` tracks the step only in part (34 of 47.7 ps from ring cells at tt).
+     - Built. The ``tdc`` bench's nine-delay sweep, four windows a delay at the code the trim walk picks, gives ``tdc.vernier_inl_steps`` 0.361, 0.278 and 0.381 steps at tt, ss_hot and ff_cold (runs of benches/tdc.tcl at the corners' settings, commit 4dec03d), with no order error; and the settling run reads 6.92 ps of drift at tt, but at ss_hot and ff_cold the whole-loop run with it started 8.9 and 2.9 ns from lock, so the loop rows are not yet measured on it there (doc/failures.rst). Decode takes the kill's ten stages and 4.375 stages of ``t_v`` off a Vernier window and ignores the sign. ``t_v`` tracks the step only in part (34 of 47.7 ps from ring cells at tt).
    * - D4
      - The loop's settle-open deck, rerun unchanged, read residue 10711 against 11097 in one window.
      - high
@@ -288,7 +288,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - ``vernier_step`` is read from free-running rings while the Vernier decks ran at trim code 4, which gives 12.5 ps inside the windows at ss_hot; the model bench typed the step as 12.0 ps.
      - medium
      - The Vernier sweep runs at the code that the bench's own trim ramp picks, and its input-referred step is to replace the model's typed 12.0 ps.
-     - Built with the front end of D3 and held back with it (codes 4 and 3 at tt and ss_hot, input-referred step 10.87 and 12.50 ps). The model still takes 12.0 ps.
+     - Built. The sweep runs at the code of the trim walk (4, 3 and 5 at tt, ss_hot and ff_cold) and gives the input-referred step (11.19, 12.50 and 9.74 ps), which scripts/tdc_corners.py writes with the sweep's zero into benches/tdc_corners.txt for the model bench.
    * - D12
      - At ff, 1.71 V, 125 °C killed ring nodes crept 13 to 15 mV/ns, and parked plain-mode nodes moved 0.4 to 0.9 V over a 20 ns gap.
      - medium
@@ -298,12 +298,12 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - One of four faults was in the configuration, the model's worst-case picks had no test that fails when a comparison is reversed, and a TDC test accepted half the right offset.
      - medium
      - The faults in the configuration as their rows are met, tests with unequal figures in both orders, and tolerances that catch a factor of two.
-     - Not built yet. ``fault_logic``, ``fault_circuit_model`` and ``fault_layout`` are listed.
+     - The logic fault is in the configuration as an own test: with its patch, tb_tdc_decode's negative Vernier window reads 1078 against -15 to -25 ps and ``make test-logic`` fails (25 passed, 2 failed). ``fault_circuit_model`` and ``fault_layout`` are listed; the tests of the worst-case picks come with the DCO noise repair.
    * - E1
      - The input of a Vernier window differs from the prediction by the loop's phase error, about 12 ps rms at ss_hot, so a window predicted at -25 ps could start the fast ring first.
      - high
      - ``t_v`` of ring cells (three cells after each gate), the fast enable gated by the slow one, and windows that catch up at no pair or past a lap flagged in decode.
-     - Built and held back with D3. Inputs at ±43 and ±61 ps gave no order error at tt or ss_hot; +43 and +61 ps were flagged past a lap, and -43 and -61 ps read one stage and were not flagged.
+     - Built. Inputs at ±43 and ±61 ps give no order error at any of the three corners. -43 and -61 ps read one stage, the first pair, so decode and the bench flag a reading of one stage or less; a window that catches up past a lap reads more than nine. Each such window in the sweep is followed by a plain one, as decode does. +43 ps read eight stages at every corner and was not flagged, and -61 ps read two at ff_cold, so a flag at one stage does not catch every window that starts with the rings together.
    * - E2
      - Relock still missed 2 µs at ff_cold after the re-release, because the first slope leaves ±0.33% and the integral zero removes it in about 2 µs.
      - high
@@ -323,4 +323,4 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - ``loop_vernier`` counted windows fixed by the word before the first edge, ``tdc_vernier_linearity`` on single readings passed a stuck front end, and ``bias_filter`` could time the bench's own stimulus.
      - high
      - ``loop.vernier_windows`` counts only windows whose reading lies within 1.5 steps of the delay at the nodes, the linearity figure takes the mean of at least four windows a delay, and a release by the logic is driven at the logic's own time.
-     - ``bias.filter_release_ns`` ends when the bypass device's gate-source voltage is below its threshold and the filtered reference is within 5% of final: 807, 875, 687 and 59,000 ns at tt, ss_hot, ff_cold and ss_cold (the bypass never lets go there). The linearity figure takes the mean of four windows a delay in the held-back sweep. ``loop.vernier_windows`` is not built.
+     - ``bias.filter_release_ns`` ends when the bypass device's gate-source voltage is below its threshold and the filtered reference is within 5% of final: 807, 875, 687 and 59,000 ns at tt, ss_hot, ff_cold and ss_cold (the bypass never lets go there). The linearity figure takes the mean of four windows a delay. ``loop.vernier_windows`` is not built.
