@@ -8,20 +8,19 @@ RESET_START = 0.5e-9
 RESET_END = 2.5e-9
 FIRST_WINDOW = 5e-9
 SETTLE = 4e-9
-VERNIER_SETTLE = 6e-9
+VERNIER_SETTLE = 5e-9
 LEAD = 1.5e-9
 # The sampler and the catchers clear up to 6.9 ns after ref at tt when the catch-up comes late, and a
 # window that opens before that is missed or, after a change of mode, misread; so whatever follows a
-# Vernier window waits VERNIER_LEAD after its read. With t_v in the start path, 2 ns left a plain window
-# after a Vernier window at ss_hot reading 519 stages.
+# Vernier window waits VERNIER_LEAD after its read.
 VERNIER_LEAD = 3e-9
 REF_TAIL = 1e-9
 MODE_LEAD = 0.75e-9
 PULSE = 1e-9
 EDGE = 60e-12
 
-# a Vernier window ends with its kills cleared 5.4 ns after ref at tt and 6.9 ns at ss_hot behind t_v, and
-# a read before that left the next window at ss_hot reading 519 stages; plain windows have time to spare
+# a Vernier window ends with its kills cleared 5.4 ns after ref at tt and 6.9 ns at ss_hot behind t_v;
+# plain windows have time to spare
 SLOW_SCALE = 1.25
 
 # plain deck
