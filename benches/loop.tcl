@@ -113,9 +113,21 @@ proc start_shift {error_ps {extra_ps 0.0}} {
 # the logic writes a window's record three ref edges after the window
 set record_lag 3
 
+# The divider's first cycle follows the state in which the whole circuit's operating point leaves its
+# cells, which the deck in place does not share: with the TDC's front end changed, its third output came
+# eleven DCO periods later at ss_hot and a whole divider cycle later at tt. A short run of the whole
+# loop times that output, and the dco starts earlier or later by the whole slip.
+proc whole_shift {shift_ns} {
+    global dir third
+    set values [run_deck start_probe [loop_deck [file join $dir logic_runs.vvp] [file join $dir probe.rec] 7 $shift_ns]]
+    set slip [expr {[lindex [need $values ckv_edge 3] 2] - ([enable_ns] + $shift_ns) * 1e-9 - $third}]
+    puts "divider_slip_ns = [format %.3f [expr {$slip * 1e9}]]"
+    return [expr {$shift_ns - $slip * 1e9}]
+}
+
 if {$mode eq "whole"} {
     set values [run_deck whole [loop_deck [file join $dir logic_runs.vvp] [file join $dir whole.rec] \
-        [expr {$open_first + $whole_cycles + $record_lag}] [start_shift $start_error_ps $extra_ps]]]
+        [expr {$open_first + $whole_cycles + $record_lag}] [whole_shift [start_shift $start_error_ps $extra_ps]]]]
     set record [loop_record $values [file join $dir whole.rec] 0 $whole_cycles \
         [file join $dir whole_record.txt] {}]
     set start [lindex [open_loop_fit $values [file join $dir whole.rec] $ratio] 0]
@@ -136,7 +148,7 @@ set settle_run [start_deck settle [settle_deck [file join $dir logic_settle.vvp]
     [expr {$open_first + $settle_cycles + $record_lag}] $pace_ps $coarse_step_ps]]
 
 set step_ps [expr {10.0 * ceil($step_lsb * 2 * $stage_ps / 10.0)}]
-set step_shift [start_shift 0.0 $extra_ps]
+set step_shift [whole_shift [start_shift 0.0 $extra_ps]]
 set step_edge [expr {$open_first + $step_lead}]
 set step_total [expr {$step_edge + $step_cycles + $record_lag - 1}]
 set step_run [start_deck step [loop_deck [file join $dir logic_runs.vvp] [file join $dir step.rec] \
