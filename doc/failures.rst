@@ -408,7 +408,7 @@ Loop back in the sign-off run
      - The front end was held back until the loop and ff_cold had run with it. It is now in the netlist: the loop bench fits the plain stage and fixed offset at each corner itself (fixed offsets 1995.1, 2054.5 and 1990.7 ps at tt, ss_hot and ff_cold, against 2022.0, 2069.3 and 2002.3 before), and decode's plain offsets are the LMS's.
    * - With the front end without a start decision in the netlist, the loop bench's whole-loop run started 8.9 ns from lock at ss_hot and 2.9 ns at ff_cold, and the bench stopped (tt: lock 3.44 ps, drift 6.92 ps, agreement 5.37%, all met).
      - Not found yet. The deck is the same to within 14 ps of its enables, and the settling run with the same TDC starts right. In the whole loop at ss_hot the divider's first output came 33.3 ns after its enable against 22.3 ns with the old front end, about eleven DCO periods later, and every output after it keeps that offset. The divider and its netlist are unchanged, and a run of the first 112 ns of both decks that saved the modulus lines showed the same modulus of 20 throughout, so the divider's state at the operating point, which the new TDC's nodes change, sets its first cycle: the enable only synchronises the clock and leaves the 2/3 cells as the operating point found them, while the deck in place that times the divider has no TDC.
-     - The bench times the divider inside the whole loop: a 162 ns run of the whole-loop deck reads its third output, and the dco starts earlier or later by the slip (19.97, 11.01 and -22.82 ns at tt, ss_hot and ff_cold). The step runs then started -23.2, -5.2 and -1.7 ps from lock, and every loop row was met at the three corners (``signoff sim loop``, commit named in the README's cost paragraph).
+     - The bench times the divider inside the whole loop: a 162 ns run of the whole-loop deck reads its third output, and the dco starts earlier or later by the slip (19.97, 11.01 and -22.82 ns at tt, ss_hot and ff_cold). The step runs then started -23.2, -5.2 and -1.7 ps from lock, and every loop row was met at the three corners (``signoff sim loop`` on the benches of commit 42d6629): phase error 3.44, 4.33 and 2.22 ps, drift 6.92, 1.52 and 10.63 ps, step mismatch 6.71, 8.34 and 2.04%.
    * - On the paced Vernier deck the new front end's windows failed the bench's own check: a ring node moved outside the fine steps.
      - In a Vernier window the rings start 1.6 ns after ``ref`` at tt, behind the ``t_v`` cells and the gating, and the race ends with its kills up to 3.07 ns after the later edge inside the window and 4.15 ns beyond it, where the fine steps ended at 2.8 ns.
      - The fine steps run 3.4 ns after the later edge inside the window and 4.5 ns beyond it (times 1.25 at the slow corners).
