@@ -413,7 +413,7 @@ Loop back in the sign-off run
      - In a Vernier window the rings start 1.6 ns after ``ref`` at tt, behind the ``t_v`` cells and the gating, and the race ends with its kills up to 3.07 ns after the later edge inside the window and 4.15 ns beyond it, where the fine steps ended at 2.8 ns.
      - The fine steps run 3.4 ns after the later edge inside the window and 4.5 ns beyond it (times 1.25 at the slow corners).
    * - At ss_hot a plain window of the modulator's sequence that followed a Vernier window read 519 stages (57 back), and the bench failed.
-     - Not found yet. In the Vernier window at +3 ps four kills fired (cells 4 to 7) and released 6.4 to 6.9 ns after ``ref``. Waiting 3 ns after the read instead of 2, and reading 6 ns after ``ref`` instead of 5, gave the same 519.
+     - Not found yet. In the Vernier window at +3 ps four kills fired (cells 4 to 7) and released 6.4 to 6.9 ns after ``ref``. Waiting 3 ns after the read instead of 2, and reading 6 ns after ``ref`` instead of 5, gave the same 519. The same deck at trim code 4 instead of the walk's code 3 read 15 stages there, as the modulus sequence asks, with four kills fired as well (cells 3 to 6), so the misread follows the code.
      - Open. Whatever follows a Vernier window waits 3 ns after its read (times 1.25 at the slow corners), which the runs above kept.
    * - In the sweep, after a window 61 ps late that caught up past a lap, the back-to-back pair at +3 ps read -10 and 5 stages at ss_hot, and 2 and 5 at tt.
      - The windows beyond the window ran back to back, so a window whose rings never stopped left the next one a wrong start. The product follows a flagged window with a plain one, and realigns the rings before the next Vernier window.
