@@ -16,23 +16,26 @@ set decks {trim tdc_trim threshold tdc_threshold plain tdc_plain sweep tdc_verni
 
 # each window plan runs in a folder of its own; a trim deck runs the codes given, and the Vernier
 # plans run at the code that the trim plan's walk picks
+proc kind_of {plan} {
+    return [expr {[string match trim* $plan] ? "trim" : $plan}]
+}
+
+proc deck_of {plan} {
+    global decks
+    return [dict get $decks [kind_of $plan]]
+}
+
 proc write_plan {plan {codes {}}} {
-    global dir vdd decks
+    global dir vdd
     set folder [file join $dir $plan]
-    set deck [dict get $decks [expr {[string match trim* $plan] ? "trim" : $plan}]]
-    write_deck $deck $folder
-    set arguments [list stimulus [expr {[string match trim* $plan] ? "trim" : $plan}] $vdd]
+    write_deck [deck_of $plan] $folder
+    set arguments [list stimulus [kind_of $plan] $vdd]
     if {$codes ne ""} {
         lappend arguments $codes
     }
     if {$plan ne "threshold" && [catch {exec python3 -m measure.tdc {*}$arguments > [file join $folder tdc_stimulus.sp]} message]} {
         error "no stimulus for $plan: $message"
     }
-}
-
-proc deck_of {plan} {
-    global decks
-    return [dict get $decks [expr {[string match trim* $plan] ? "trim" : $plan}]]
 }
 
 proc start_plan {plan} {

@@ -32,7 +32,7 @@ RANGE_DELAYS = (0.2e-9, 1e-9, 4e-9, 8e-9, 9e-9)
 PLAIN_REPEATS = 2
 
 # Vernier sweep: the window that the logic opens Vernier windows in, with inputs beyond it out to three
-# times the loop's phase error (12 ps rms at ss_hot), and one back-to-back pair at the end
+# times the loop's phase error (12 ps rms at ss_hot), and one back-to-back pair after the sweep
 VERNIER_WINDOW = 25e-12
 PHASE_SPREAD = 12e-12
 SWEEP_POINTS = 9
