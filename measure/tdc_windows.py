@@ -7,6 +7,8 @@ GRID = 0.25e-9
 RESET_START = 0.5e-9
 RESET_END = 2.5e-9
 FIRST_WINDOW = 5e-9
+# a plain window is read SETTLE after its later edge: at ss_hot the stop lands 1.4 ns after that edge and
+# the lap counter's carry ripples up to 2.6 ns after the ring's last edge, so slow corners stretch it too
 SETTLE = 4e-9
 VERNIER_SETTLE = 5e-9
 LEAD = 1.5e-9
@@ -48,9 +50,6 @@ MASH_FIRST = 4
 DCO_PERIOD = 1e-9
 MASH_RESIDUE = 3e-12
 LATE_PERIODS = 2
-# the plain deck keeps SETTLE, because a shorter gap between windows moves the ring's start by a few ps
-# and with it a third of its counts by one stage
-MASH_SETTLE = 3e-9
 
 # time steps: fine inside each window and coarse between them, where only the clears, reads and
 # realignment move. At tt the rings start 1.6 ns after ref in a Vernier window, and the race ends with
@@ -158,14 +157,13 @@ def time_scale(process, temperature):
     return SLOW_SCALE if process == "ss" or temperature > 85 else 1.0
 
 
-def schedule(groups, scale=1.0, settle=SETTLE):
+def schedule(groups, scale=1.0):
     windows = []
     read = None
     previous = "fixed"
     for mode, group, delays in groups:
         for delay in delays:
             vernier = mode == "vernier"
-            stretch = scale if vernier else 1.0
             if read is None:
                 start = FIRST_WINDOW
             elif previous == "vernier":
@@ -173,7 +171,7 @@ def schedule(groups, scale=1.0, settle=SETTLE):
             else:
                 start = read + LEAD
             start += max(-delay, 0.0)
-            read = on_grid(start + max(delay, 0.0) + stretch * (VERNIER_SETTLE if vernier else settle))
+            read = on_grid(start + max(delay, 0.0) + scale * (VERNIER_SETTLE if vernier else SETTLE))
             # a Vernier window after a plain one starts from realigned rings
             realign = vernier and previous != "vernier"
             windows.append(Window(start, delay, mode, group, read, realign))
@@ -184,7 +182,7 @@ def schedule(groups, scale=1.0, settle=SETTLE):
 def plan_windows(name, scale=1.0, trim=TRIM_RESET_CODE):
     if name not in PLANS:
         raise ValueError(f"no window plan {name}")
-    windows = schedule(PLANS[name](), scale, MASH_SETTLE if name == "order" else SETTLE)
+    windows = schedule(PLANS[name](), scale)
     return [window._replace(trim=trim) for window in windows]
 
 

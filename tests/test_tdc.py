@@ -507,12 +507,12 @@ def test_vernier_windows_follow_each_other_once_the_kills_clear():
 
 
 def test_each_plain_window_is_read_its_settle_after_the_later_edge():
-    for name, settle in (("plain", plan.SETTLE), ("order", plan.MASH_SETTLE)):
-        for window in plan.plan_windows(name):
-            if window.mode != "vernier":
-                later = window.start + max(window.delay, 0.0)
-                assert -1e-15 < window.read - later - settle < plan.GRID
-    assert plan.MASH_SETTLE < plan.SETTLE
+    for name in ("plain", "sweep", "order"):
+        for scale in (1.0, plan.SLOW_SCALE):
+            for window in plan.plan_windows(name, scale):
+                if window.mode != "vernier":
+                    later = window.start + max(window.delay, 0.0)
+                    assert -1e-15 < window.read - later - scale * plan.SETTLE < plan.GRID
     with pytest.raises(ValueError):
         plan.plan_windows("nothing")
 
@@ -543,7 +543,9 @@ def test_slow_corners_stretch_the_windows():
     slow = plan.schedule(vernier_only, plan.SLOW_SCALE)
     assert slow[-1].read - slow[0].start == pytest.approx(plan.SLOW_SCALE * (windows[-1].read - windows[0].start), rel=0.02)
     plain = plan.schedule(plan.plain_plan())
-    assert plan.schedule(plan.plain_plan(), plan.SLOW_SCALE) == plain
+    slow = plan.schedule(plan.plain_plan(), plan.SLOW_SCALE)
+    assert [(w.delay, w.mode) for w in slow] == [(w.delay, w.mode) for w in plain]
+    assert slow[-1].read > plain[-1].read
 
 
 def test_stimulus_covers_every_window():
