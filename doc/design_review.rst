@@ -248,7 +248,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - At tt, Vernier windows at -40, -25, +25 and +40 ps gave ring start gaps of 13.4, 14.9, 50.1 and 68.1 ps and counts 12, 12, 15 and 17, because a mutex sat in the start path. The logic opens Vernier windows of ±40 ps.
      - high
      - In a Vernier window ``ref`` starts the slow ring and ``ckv`` the fast ring through a fixed ``t_v`` of ring cells, with the fast enable gated by the slow one and no decision in the start path. The Vernier window is ±25 ps.
-     - Built. The ``tdc`` bench's nine-delay sweep, four windows a delay at the code the trim walk picks, gives ``tdc.vernier_inl_steps`` 0.361, 0.278 and 0.381 steps at tt, ss_hot and ff_cold (runs of benches/tdc.tcl at the corners' settings, commit 4dec03d), with no order error; and with it the loop bench meets every loop row at tt, ss_hot and ff_cold (drift 6.92, 1.52 and 10.63 ps, step mismatch 6.71, 8.34 and 2.04%, ``signoff sim loop`` on the benches of commit 42d6629), once the bench times the divider inside the whole loop (doc/failures.rst). At ss_hot the modulator-order plan still misreads the plain window after its Vernier window. Decode takes the kill's ten stages and 4.375 stages of ``t_v`` off a Vernier window and ignores the sign. ``t_v`` tracks the step only in part (34 of 47.7 ps from ring cells at tt).
+     - Built. The ``tdc`` bench's nine-delay sweep, four windows a delay at the code the trim walk picks, gives ``tdc.vernier_inl_steps`` 0.361, 0.278 and 0.381 steps at tt, ss_hot and ff_cold (``signoff sim tdc`` at commit e21416d), with no order error and every TDC row met at the three corners; and with it the loop bench meets every loop row at tt, ss_hot and ff_cold (drift 6.92, 1.52 and 10.63 ps, step mismatch 6.71, 8.34 and 2.04%, ``signoff sim loop`` on the benches of commit 42d6629), once the bench times the divider inside the whole loop (Design failures). Decode takes the kill's ten stages and 4.375 stages of ``t_v`` off a Vernier window and ignores the sign. ``t_v`` tracks the step only in part (34 of 47.7 ps from ring cells at tt).
    * - D4
      - The loop's settle-open deck, rerun unchanged, read residue 10711 against 11097 in one window.
      - high

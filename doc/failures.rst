@@ -413,8 +413,8 @@ Loop back in the sign-off run
      - In a Vernier window the rings start 1.6 ns after ``ref`` at tt, behind the ``t_v`` cells and the gating, and the race ends with its kills up to 3.07 ns after the later edge inside the window and 4.15 ns beyond it, where the fine steps ended at 2.8 ns.
      - The fine steps run 3.4 ns after the later edge inside the window and 4.5 ns beyond it (times 1.25 at the slow corners).
    * - At ss_hot a plain window of the modulator's sequence that followed a Vernier window read 519 stages (57 back), and the bench failed.
-     - Not found yet. In the Vernier window at +3 ps four kills fired (cells 4 to 7) and released 6.4 to 6.9 ns after ``ref``. Waiting 3 ns after the read instead of 2, and reading 6 ns after ``ref`` instead of 5, gave the same 519. The same deck at trim code 4 instead of the walk's code 3 read 15 stages there, as the modulus sequence asks, with four kills fired as well (cells 3 to 6), so the misread follows the code.
-     - Open. Whatever follows a Vernier window waits 3 ns after its read (times 1.25 at the slow corners), which the runs above kept.
+     - The lap counter had not settled when the bench read it. The counter ripples: at ss_hot its first bit turns 0.9 ns after the ring's last edge and each further bit 0.4 ns later, and the stop lands 1.4 ns after the later input edge. In that window the count went from 7 to 8 laps, a carry through four bits that ended 3.6 ns after the later edge, while the modulator-order plan read its plain windows 3 ns after it (a run of the order deck at code 3 that saved the arbiter and counter nodes). At code 4 the rings stood elsewhere and that window crossed no long carry, which is why the misread seemed to follow the code. Waiting longer after the Vernier window could not help.
+     - Every plain window is read 4 ns after its later edge, times 1.25 at the slow corners, as the Vernier windows are stretched. The product reads on the falling edge of ``ref``, 10 ns after the window opens.
    * - In the sweep, after a window 61 ps late that caught up past a lap, the back-to-back pair at +3 ps read -10 and 5 stages at ss_hot, and 2 and 5 at tt.
      - The windows beyond the window ran back to back, so a window whose rings never stopped left the next one a wrong start. The product follows a flagged window with a plain one, and realigns the rings before the next Vernier window.
      - The sweep follows each window beyond the window with a plain one, and the pair runs right after the nine delays.
