@@ -165,7 +165,7 @@ Findings of the review of the first loop
      - The lock row was judged on a loop that had not settled (a 35 ps ramp over 16 cycles scores 9.3 ps).
      - medium
      - The settling run lasts 80 cycles after its first window (80 until commit 8d1f6f7, then 120, cut again so that CI fits its time), and ``loop.drift_ps`` bounds what is left.
-     - ``loop`` bench, ``lock_settled``, in the sign-off run at every corner with a 80-cycle settling run: 4.77 ps at tt, 5.21 ps at ss_hot and 20.94 ps at ff_cold (the first 80 cycles of the 120-cycle runs of .ci/run at commit ccfbb57, which gave 13.87, 0.61 and 2.78 ps over their last 32). With 120 cycles, 4.04 ps at tt (``signoff sim`` at commit 960c22a). Before it, outside the sign-off run with an 80-cycle settling run: 6.82 ps at tt (commit b7b8ab0) and 9.68 ps at ss_hot (7f2683b), met, and 15.42 ps at ff_cold (a3e5b14), missed, while the residue still fell from about 58 to 37 ps on the integral path's tail. The settling run was lengthened to 120 cycles for that tail at commit 8d1f6f7. The earlier 31.7 ps at ss_hot (commit b706798) was on the DCO before its noise redesign.
+     - ``loop`` bench, ``lock_settled``, in the sign-off run at every corner with an 80-cycle settling run: 6.92 ps at tt, 1.52 ps at ss_hot and 10.63 ps at ff_cold, all met, in the run of .ci/run at commit 3fa39d4, with the front end without a start decision in the netlist. Before it, 4.77 ps at tt, 5.21 ps at ss_hot and 20.94 ps at ff_cold (the first 80 cycles of the 120-cycle runs of .ci/run at commit ccfbb57, which gave 13.87, 0.61 and 2.78 ps over their last 32). With 120 cycles, 4.04 ps at tt (``signoff sim`` at commit 960c22a). Before it, outside the sign-off run with an 80-cycle settling run: 6.82 ps at tt (commit b7b8ab0) and 9.68 ps at ss_hot (7f2683b), met, and 15.42 ps at ff_cold (a3e5b14), missed, while the residue still fell from about 58 to 37 ps on the integral path's tail. The settling run was lengthened to 120 cycles for that tail at commit 8d1f6f7. The earlier 31.7 ps at ss_hot (commit b706798) was on the DCO before its noise redesign.
    * - B10
      - CI cost 75 to 85 minutes, and the TDC deck's 0.1 ns step turned a 10 ps input into 5 ps.
      - medium
@@ -263,7 +263,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - The loop bench cost 183 CPU-minutes and about 96 minutes of wall time a corner at tt, and every deck ran at the 20 ps floor.
      - high
      - ``start_check`` is gone (the transistor runs are timed from the deck in place), the settling decks take fine steps only inside the TDC's windows, the runs end with their last needed window, and the fine fit measures one band unless a neighbour may be nearer. The four minutes of netlist expansion were a hand run without the sign-off's init file; under it a whole-loop deck takes 22 s to expand.
-     - Not met: 127 CPU-minutes and 65 minutes of wall time at tt (commit 960c22a), of which the settling run is 51 CPU-minutes, against 40 and 30. The settling run now lasts 80 cycles and one step run replaces the pair, which by those runs' pace leaves about 80 CPU-minutes at tt (not timed alone). In the run of .ci/run at commit c11d7cf each loop corner took 56 to 59 minutes of wall time. Listed under ``ci_time``.
+     - Not met: 127 CPU-minutes and 65 minutes of wall time at tt (commit 960c22a), of which the settling run is 51 CPU-minutes, against 40 and 30. The settling run now lasts 80 cycles and one step run replaces the pair, which by those runs' pace leaves about 80 CPU-minutes at tt (not timed alone). With the divider timed inside the whole loop, 96 to 106 CPU-minutes and 52 to 59 minutes of wall time a corner (commit 42d6629, three corners at once); in the run of .ci/run at commit 3fa39d4 each loop corner took 55 to 59 minutes of wall time. Listed under ``ci_time``.
    * - D7
      - The logic maps to 38,054 cells and misses ss_100C_1v60 by 10.85 ns and ss_n40C_1v60 by 15.41 ns with a 5% derate, because products of registers that change once a word are rebuilt every cycle.
      - high
@@ -313,7 +313,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - The listed bench targets came to 270 core-minutes before faults, the drawn rings and the flow.
      - high
      - CI is budgeted in CPU minutes over every configuration and fault, with an aim of 240, and .ci/run prints its wall time, core count and CPU minutes.
-     - .ci/run prints its wall time, core count and CPU minutes, also when a step fails. Not met: 692 CPU minutes and 6257 s on 8 cores for the run of .ci/run in a clean clone of commit c11d7cf, over 480, so costs come down before anything is added. Listed under ``ci_time``.
+     - .ci/run prints its wall time, core count and CPU minutes, also when a step fails. Not met: 626 CPU minutes and 6543 s on 8 cores for the run of .ci/run in a clean clone of commit 3fa39d4 (692 and 6257 s at commit c11d7cf), over 480, so costs come down before anything else is added. Listed under ``ci_time``.
    * - E4
      - A deeper window pipeline would cost 14° at 2 MHz a cycle, and a residue paired with the next window's prediction reverses the LMS gradient.
      - high
