@@ -113,10 +113,8 @@ proc start_shift {error_ps {extra_ps 0.0}} {
 # the logic writes a window's record three ref edges after the window
 set record_lag 3
 
-# The divider's first cycle follows the state in which the whole circuit's operating point leaves its
-# cells, which the deck in place does not share: with the TDC's front end changed, its third output came
-# eleven DCO periods later at ss_hot and a whole divider cycle later at tt. A short run of the whole
-# loop times that output, and the dco starts earlier or later by the whole slip.
+# the divider's first cycle follows the state that the whole circuit's operating point leaves in its
+# cells, which the deck in place lacks, so a short whole-loop run times its third output
 proc whole_shift {shift_ns} {
     global dir third
     set values [run_deck start_probe [loop_deck [file join $dir logic_runs.vvp] [file join $dir probe.rec] 7 $shift_ns]]
