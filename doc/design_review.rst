@@ -303,7 +303,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - The input of a Vernier window differs from the prediction by the loop's phase error, about 12 ps rms at ss_hot, so a window predicted at -25 ps could start the fast ring first.
      - high
      - ``t_v`` of ring cells (three cells after each gate), the fast enable gated by the slow one, and windows that catch up at no pair or past a lap flagged in decode.
-     - Built. Inputs at ±43 and ±61 ps give no order error at any of the three corners. -43 and -61 ps read one stage, the first pair, so decode and the bench flag a reading of one stage or less; a window that catches up past a lap reads more than nine. Each such window in the sweep is followed by a plain one, as decode does. +43 ps read eight stages at every corner and was not flagged, and -61 ps read two at ff_cold, so a flag at one stage does not catch every window that starts with the rings together.
+     - Built. Inputs at ±43 and ±61 ps give no order error at any of the three corners. -43 and -61 ps read one stage, the first pair, so decode and the bench flag a reading of one stage or less; a window that catches up past a lap reads more than nine. Each such window in the sweep is followed by a plain one, as decode does. +43 ps read eight stages at every corner and was not flagged, and -61 ps read two at ff_cold, so a flag at one stage does not catch every window that starts with the rings together. In a whole-loop run in lock (commit 9c87bff), a window whose ckv came more than ``t_v`` before ``ref`` read two pairs and was not flagged, so a 645 ps step read -21 ps in every window after it; listed as ``vernier_early_ckv``.
    * - E2
      - Relock still missed 2 µs at ff_cold after the re-release, because the first slope leaves ±0.33% and the integral zero removes it in about 2 µs.
      - high
