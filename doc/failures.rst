@@ -413,8 +413,11 @@ Loop back in the sign-off run
      - In a Vernier window the rings start 1.6 ns after ``ref`` at tt, behind the ``t_v`` cells and the gating, and the race ends with its kills up to 3.07 ns after the later edge inside the window and 4.15 ns beyond it, where the fine steps ended at 2.8 ns.
      - The fine steps run 3.4 ns after the later edge inside the window and 4.5 ns beyond it (times 1.25 at the slow corners).
    * - At ss_hot a plain window of the modulator's sequence that followed a Vernier window read 519 stages (57 back), and the bench failed.
-     - The lap counter had not settled when the bench read it. The counter ripples: at ss_hot its first bit turns 0.9 ns after the ring's last edge and each further bit 0.4 ns later, and the stop lands 1.4 ns after the later input edge. In that window the count went from 7 to 8 laps, a carry through four bits that ended 3.6 ns after the later edge, while the modulator-order plan read its plain windows 3 ns after it (a run of the order deck at code 3 that saved the arbiter and counter nodes). At code 4 the rings stood elsewhere and that window crossed no long carry, which is why the misread seemed to follow the code. Waiting longer after the Vernier window could not help.
+     - The lap counter had not settled when the bench read it. The counter ripples: at ss_hot its first bit turns 0.9 ns after the ring's last edge and each further bit 0.4 ns later, and the stop lands 1.4 ns after the later input edge. In that window the count went from 7 to 8 laps, a carry through four bits that ended 3.6 ns after the later edge, while the modulator-order plan read its plain windows 3 ns after it (a run of the order deck at code 3 that saved the arbiter and counter nodes, schematic, commit 195a6ed). At code 4 the rings stood elsewhere and that window crossed no long carry, which is why the misread seemed to follow the code. Waiting longer after the Vernier window could not help.
      - Every plain window is read 4 ns after its later edge, times 1.25 at the slow corners, as the Vernier windows are stretched. The product reads on the falling edge of ``ref``, 10 ns after the window opens.
+   * - In a whole-loop run in lock with Vernier windows at tt, a step that delayed ``ref`` by 660 ps read -21 ps against -645 ps at the nodes in all ten windows after it, and the fine word did not move (commit 9c87bff, schematic).
+     - Every window after the step was still predicted inside the Vernier window. With ``ckv`` more than ``t_v`` before ``ref`` the fast ring's enable waits for the slow ring's, so the rings start nearly together and catch up at the second pair, a reading that a window at -25 ps also gives; decode flags only the first pair. A ``ckv`` late by more than a lap reads nine pairs on its first window and is taken too.
+     - Open (``vernier_early_ckv``): the front end needs a flag of its own for a window beyond either edge, decided near ``-t_v``, far from the window's edge.
    * - In the sweep, after a window 61 ps late that caught up past a lap, the back-to-back pair at +3 ps read -10 and 5 stages at ss_hot, and 2 and 5 at tt.
      - The windows beyond the window ran back to back, so a window whose rings never stopped left the next one a wrong start. The product follows a flagged window with a plain one, and realigns the rings before the next Vernier window.
      - The sweep follows each window beyond the window with a plain one, and the pair runs right after the nine delays.

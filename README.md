@@ -51,7 +51,7 @@ The Makefile puts .venv/bin first on PATH, so the benches that `signoff` starts 
 | the loop's settle-open deck at tt run twice and at half its window pace | `make loop-repeat` | about an hour of CPU on three cores |
 | the synthesis and placement estimate of the logic at the slow corner | `make synth` | a few minutes |
 
-`make test` prints the open items of signoff/pending and runs `signoff run signoff/watgro.toml`, with the unit tests and the logic testbenches beside it. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment, runs `make test`, and prints its wall time, the core count and the CPU minutes of everything it ran. The specification's aim is 30 minutes on 8 cores, which is 240 CPU-minutes. The run of .ci/run in a clean clone of commit 3fa39d4 with an empty HOME took 6543 s (109 minutes) on 8 cores and 626 CPU minutes, over two and a half times the aim (at commit c11d7cf, before the Vernier front end and its sweep, 6257 s and 692). Measured with `signoff sim`, schematic: the TDC bench 48 to 52 CPU-minutes a corner with its sweep (commit e21416d, three corners at once) and about 1 a mismatch sample, the model 17 to 24 (1b7feaa), the loop 96 to 106 (42d6629), the divider 25.3 (3a0ee0a), the DCO 14.0 a corner and the power bench 13.8. In that sign-off run the TDC's corners took 41 to 45 minutes of wall time, and the loop's corners started 34 to 43 minutes in and took 55 to 59 minutes, so the rows ended at 101.5 minutes and the faults at 109; a machine about 10% slower than this one would miss CI's 120 minutes. This is listed in signoff/pending as ``ci_time``.
+`make test` prints the open items of signoff/pending and runs `signoff run signoff/watgro.toml`, with the unit tests and the logic testbenches beside it. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) makes the environment, runs `make test`, and prints its wall time, the core count and the CPU minutes of everything it ran. The specification's aim is 30 minutes on 8 cores, which is 240 CPU-minutes. The run of .ci/run in a clean clone of commit 3fa39d4 with an empty HOME took 6543 s (109 minutes) on 8 cores and 626 CPU minutes, over two and a half times the aim (at commit c11d7cf, before the Vernier front end and its sweep, 6257 s and 692). Measured with `signoff sim`, schematic: the TDC bench 48 to 52 CPU-minutes a corner with its sweep (commit e21416d, three corners at once) and about 1 a mismatch sample, the model 17 to 24 (6dbc15c), the loop 96 to 106 (42d6629), the divider 25.3 (3a0ee0a), the DCO 14.0 a corner and the power bench 13.8. In that sign-off run the TDC's corners took 41 to 45 minutes of wall time, and the loop's corners started 34 to 43 minutes in and took 55 to 59 minutes, so the rows ended at 101.5 minutes and the faults at 109; a machine about 10% slower than this one would miss CI's 120 minutes. This is listed in signoff/pending as ``ci_time``.
 
 ## Results
 
