@@ -12,15 +12,19 @@ set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
 set half [expr {$vdd / 2}]
 
-# the DCO is measured where the loop runs at N.f 20.1
+# band search runs on the corner's DCO at words across the output range; the noise, spur and relock
+# rows, judged at three corners, take the band that it finds at N.f 20.1
 set f_ref 50e6
+set words {15.0 16.3 18.5 20.1 22.0}
+set noise_word 20.1
+set noise_corners {tt ss_hot ff_cold}
 set int_word 20
 set frac_word 6554
 set ratio [expr {$int_word + (2 * $frac_word + 1) / 131072.0}]
 set f_target [expr {$ratio * $f_ref}]
 set fine_codes {256 384 512 640 768}
-# every point from here on lies within a band step and half the fine range of the target
-set period_bound [expr {1.2 / $f_target}]
+# no band runs slower than 0.35 GHz at mid code; near a word the period stays under 1.2 / (N.f f_ref)
+set period_bound [expr {1.0 / 0.35e9}]
 set drift_c 20.0
 
 proc fail {message} {
@@ -150,9 +154,9 @@ proc static_sources {} {
 }
 
 # the run stops once the 20th edge can have come at the slowest period expected
-proc period_lines {} {
-    global half period_bound
-    set stop [expr {3.0 + 20 * $period_bound * 1e9}]
+proc period_lines {bound} {
+    global half
+    set stop [expr {3.0 + 20 * $bound * 1e9}]
     return "tran 20p ${stop}n 0 20p
 meas tran early when v(dco_out)=$half rise=4
 meas tran late when v(dco_out)=$half rise=20
@@ -163,47 +167,30 @@ destroy all
 }
 
 # one period for each {band fine} point
-proc points_deck {points} {
+proc points_deck {points bound} {
     set deck [dco_deck "dco periods for the loop model"]
     append deck [static_sources] ".control\nset num_threads=1\n"
     foreach point $points {
-        append deck [set_codes {*}$point] [period_lines]
+        append deck [set_codes {*}$point] [period_lines $bound]
     }
-    return "$deck.endc\n.end\n"
-}
-
-# every band of the list in one run at mid code, a step each segment once the starve node has
-# settled; 4 periods from 2 ns into each step place the target among the bands
-proc sweep_deck {bands} {
-    global vdd half band_names fine_names
-    set deck [dco_deck "dco bands at mid code for the loop model"]
-    set settle 20.0
-    set segment 15.0
-    dict for {name wave} [band_steps $bands $settle $segment $vdd] {
-        append deck "v$name ${name}_drive 0 pwl($wave)\n"
-    }
-    foreach name $fine_names value [bits 512 10] {
-        append deck "v$name ${name}_drive 0 dc [expr {$value * $vdd}]\n"
-    }
-    append deck [band_step_periods [llength $bands] $settle $segment $half]
     return "$deck.endc\n.end\n"
 }
 
 # the same point at the corner's temperature and drift_c away, inside -40 to 125 C
-proc temperature_deck {band fine other} {
+proc temperature_deck {band fine other bound} {
     global temp
     set deck [dco_deck "dco temperature coefficient for the loop model"]
     append deck [static_sources] ".control\nset num_threads=1\n" [set_codes $band $fine]
     foreach degrees [list $temp $other] {
-        append deck "option temp=$degrees\n" [period_lines]
+        append deck "option temp=$degrees\n" [period_lines $bound]
     }
     return "$deck.endc\n.end\n"
 }
 
 # start from the enable, then a fine word step at step_ns; every rising edge is printed, and the
 # run stops once the last can have come at the slowest period expected
-proc step_deck {band low high step_ns edges} {
-    global vdd half band_names fine_names period_bound
+proc step_deck {band low high step_ns edges bound} {
+    global vdd half band_names fine_names
     set deck [dco_deck "dco start and fine word step for the loop model"]
     foreach name $band_names value [bits $band 6] {
         append deck "v$name ${name}_drive 0 dc [expr {$value * $vdd}]\n"
@@ -214,7 +201,7 @@ proc step_deck {band low high step_ns edges} {
         set b [expr {$after * $vdd}]
         append deck "v$name ${name}_drive 0 pwl(0 $a ${step_ns}n $a ${stop}n $b)\n"
     }
-    set end [expr {3.0 + $edges * $period_bound * 1e9}]
+    set end [expr {3.0 + $edges * $bound * 1e9}]
     append deck ".control\nset num_threads=1\ntran 20p ${end}n 0 20p\n"
     for {set k 1} {$k <= $edges} {incr k} {
         append deck "meas tran edge when v(dco_out)=$half rise=$k\n"
@@ -226,94 +213,83 @@ proc frequencies {periods} {
     return [lmap period $periods {expr {1.0 / $period}}]
 }
 
-# band that puts the target nearest mid code
-set coarse {0 8 16 24 32 40 48 56 63}
-set periods [need [run_deck dco_coarse [sweep_deck $coarse]] dco_period [llength $coarse]]
-set estimate ""
-foreach band [lrange $coarse 0 end-1] next [lrange $coarse 1 end] \
-        f [frequencies [lrange $periods 0 end-1]] g [frequencies [lrange $periods 1 end]] {
-    if {($f - $f_target) * ($g - $f_target) <= 0 && $f != $g} {
-        set estimate [expr {int(round($band + ($next - $band) * ($f_target - $f) / ($g - $f)))}]
+# band search on the DCO, a round of points for each step that it still has to take
+set points_file [file join $dir dco_points.txt]
+close [open $points_file w]
+set plan ""
+for {set round 1} {$round <= 16} {incr round} {
+    if {[catch {exec python3 -m model.band_search plan $points_file {*}$words 2>@1} plan]} {
+        fail "band search: $plan"
+    }
+    set needed {}
+    foreach line [split $plan \n] {
+        if {[regexp {^need (\d+) (\d+)$} $line -> band code]} {
+            lappend needed [list $band $code]
+        }
+    }
+    if {![llength $needed]} {
         break
     }
+    set periods [need [run_deck dco_search_$round [points_deck $needed $period_bound]] dco_period [llength $needed]]
+    set out [open $points_file a]
+    foreach point $needed period $periods {
+        puts $out "[lindex $point 0] [lindex $point 1] [expr {1.0 / $period}]"
+    }
+    close $out
 }
-if {$estimate eq ""} {
-    fail "no band reaches [expr {$f_target / 1e6}] MHz at mid code"
+if {[llength $needed]} {
+    fail "band search still needs points after 16 rounds"
 }
 
-# each band's ends first, one band more each way until the best band has a measured band beside it
-set ends [dict create]
-set bands {}
-for {set band [expr {max(0, $estimate - 1)}]} {$band <= min(63, $estimate + 1)} {incr band} {
-    lappend bands $band
-}
-set round 0
-while {[llength $bands]} {
-    incr round
-    set points {}
-    foreach band $bands {
-        lappend points [list $band 256] [list $band 768]
-    }
-    set found [frequencies [need [run_deck dco_ends_$round [points_deck $points]] dco_period [llength $points]]]
-    foreach band $bands {low high} $found {
-        if {$high <= $low} {
-            fail "the fine word does not raise the frequency in band $band"
-        }
-        dict set ends $band [list $low $high]
-    }
-    set best ""
-    dict for {band pair} $ends {
-        lassign $pair low high
-        set code [expr {256 + 512 * ($f_target - $low) / ($high - $low)}]
-        if {$best eq "" || abs($code - 512) < abs($best_code - 512)} {
-            set best $band
-            set best_code $code
-        }
-    }
-    set bands {}
-    foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
-        if {$neighbour >= 0 && $neighbour <= 63 && ![dict exists $ends $neighbour]} {
-            lappend bands $neighbour
-        }
-    }
-    if {$round > 4} {
-        fail "no band settles as nearest the target; the coarse estimate was $estimate"
+# the fine word's step response at each word's lock code
+set reached {}
+foreach line [split $plan \n] {
+    if {[regexp {^word (\S+) band (\d+) fine (\d+) step (\d+) (\d+)$} $line -> word band fine low high]} {
+        set bound [expr {1.2 / ($word * $f_ref)}]
+        set edges [need [run_deck dco_step_$word [step_deck $band $low $high 60.0 140 $bound]] edge 140]
+        set out [open [file join $dir step_${word}_edges.txt] w]
+        puts $out [join $edges \n]
+        close $out
+        dict set reached $word [list $band $fine]
+    } elseif {[regexp {^word (\S+) band (\d+) flag (\S+)$} $line -> word band flag]} {
+        puts "note: band search at N.f $word ends in band $band with the flag $flag"
+    } elseif {$line ne ""} {
+        fail "band search printed '$line'"
     }
 }
-if {$best_code < 102 || $best_code > 921} {
-    fail "no band puts the target inside the middle 80% of the fine range (band $best, code $best_code)"
+if {[catch {exec python3 -m model.band_search figures $points_file {*}$words --steps $dir 2>@1} figures]} {
+    fail "band search figures: $figures"
 }
-set lock_code [expr {int(round($best_code))}]
+puts $figures
+if {[lsearch $noise_corners $env(SIGNOFF_CORNER)] < 0} {
+    puts "note: the jitter, spur and relock rows are not judged at this corner, so their blocks are not run"
+    exit 0
+}
+if {![dict exists $reached $noise_word]} {
+    fail "band search does not reach N.f $noise_word"
+}
+lassign [dict get $reached $noise_word] best lock_code
 
-# the best band's middle codes, and its neighbours at mid code for the band step
-set points [list [list $best 384] [list $best 512] [list $best 640]]
+# the band's middle codes, and its neighbours at mid code for the band step
+set points [list [list $best 256] [list $best 384] [list $best 512] [list $best 640] [list $best 768]]
 foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
     if {$neighbour >= 0 && $neighbour <= 63} {
         lappend points [list $neighbour 512]
     }
 }
-set found [frequencies [need [run_deck dco_middle [points_deck $points]] dco_period [llength $points]]]
-lassign [dict get $ends $best] f_low f_high
-set curve [list $f_low {*}[lrange $found 0 2] $f_high]
-set steps [lmap f [lrange $found 3 end] {expr {abs($f - [lindex $found 1])}}]
+set found [frequencies [need [run_deck dco_middle [points_deck $points [expr {1.2 / $f_target}]]] dco_period [llength $points]]]
+set curve [lrange $found 0 4]
+set steps [lmap f [lrange $found 5 end] {expr {abs($f - [lindex $found 2])}}]
 set band_step [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
 
 # temperature coefficient at the held codes
 set other [expr {$temp + $drift_c <= 125 ? $temp + $drift_c : $temp - $drift_c}]
-set periods [need [run_deck dco_temperature [temperature_deck $best $lock_code $other]] dco_period 2]
+set periods [need [run_deck dco_temperature [temperature_deck $best $lock_code $other [expr {1.2 / $f_target}]]] dco_period 2]
 lassign [frequencies $periods] f_here f_there
 set ppm [expr {($f_there - $f_here) / $f_here / ($other - $temp) * 1e6}]
 
-# start from the enable and the fine word's step response, 192 codes about the lock code
-set low [expr {max(0, $lock_code - 96)}]
-set high [expr {min(1023, $lock_code + 96)}]
-set step_ns 60.0
-set edges [need [run_deck dco_step [step_deck $best $low $high $step_ns 140]] edge 140]
-set edge_file [file join $dir dco_step_edges.txt]
-set out [open $edge_file w]
-puts $out [join $edges \n]
-close $out
-if {[catch {exec python3 -m model.blocks step $edge_file 1.03 [expr {$step_ns + 0.03}] 2>@1} fitted]} {
+set edge_file [file join $dir step_${noise_word}_edges.txt]
+if {[catch {exec python3 -m model.blocks step $edge_file 1.03 60.03 2>@1} fitted]} {
     fail "model.blocks: $fitted"
 }
 set step_values [dict create]

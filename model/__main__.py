@@ -35,14 +35,10 @@ def corner_figures(path, table):
 
     corner = Corner(read_corner(path))
     print(f"fine_khz_per_lsb = {corner.kdco / 1e3:.3f}")
-    gains = corner.measured_gains()
-    print(f"fine_measured_low_khz = {gains.min() / 1e3:.3f}")
-    print(f"fine_measured_high_khz = {gains.max() / 1e3:.3f}")
+    counts = corner.measured_gains()
+    print(f"fine_gain_count_low = {counts.min()}")
+    print(f"fine_gain_count_high = {counts.max()}")
     print(f"lock_code = {corner.lock_code:.1f}")
-
-    bandwidth, peaking = corner.bandwidth_peaking()
-    print(f"bandwidth_mhz = {bandwidth:.4f}")
-    print(f"peaking_db = {peaking:.3f}")
 
     figures, case, run = corner.jitter()
     print("note: jitter is an estimate; the DCO line is from .noise and the ISF, the rest from "

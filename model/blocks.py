@@ -22,7 +22,8 @@ def fine_step(edges, enable_ns, step_ns):
 
     Each period gives the mean frequency over that period, placed at its
     middle; after the step it is fitted with f0 + df (1 - exp(-(t - t0 - lag) / tau)).
-    Returns the start delay in ps, tau and the lag in ns.
+    Returns the start delay in ps, tau and the lag in ns, and the settled
+    frequencies before and after the step in Hz.
     """
     times = np.asarray(edges, dtype=float) * 1e9
     start_delay_ps = (times[0] - enable_ns) * 1e3
@@ -46,7 +47,7 @@ def fine_step(edges, enable_ns, step_ns):
                                            p0=(5.0, 0.1), bounds=([0.01, 0.0], [100.0, 5.0]))
     except (RuntimeError, ValueError) as error:
         raise ValueError(f"no fit of the fine word's step response: {error}") from None
-    return start_delay_ps, tau, lag
+    return start_delay_ps, tau, lag, f0 * 1e9, (f0 + df) * 1e9
 
 
 def main(argv):
@@ -54,7 +55,7 @@ def main(argv):
         print("usage: python3 -m model.blocks step EDGES ENABLE_NS STEP_NS", file=sys.stderr)
         return 2
     try:
-        start, tau, lag = fine_step(read_edges(argv[1]), float(argv[2]), float(argv[3]))
+        start, tau, lag, _, _ = fine_step(read_edges(argv[1]), float(argv[2]), float(argv[3]))
     except (OSError, ValueError) as error:
         print(f"model.blocks: {error}", file=sys.stderr)
         return 1

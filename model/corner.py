@@ -3,8 +3,10 @@ from dataclasses import replace
 
 import numpy as np
 
-from .calibration import (LOGIC_DELAY, GainFormat, loaded_gains, logic_constants,
-                          measured_fine_gains, worst_bandwidth_peaking)
+from .band_search import GAIN_CODES
+from .calibration import (LOGIC_DELAY, count_differences, loaded_gains, logic_constants,
+                          worst_bandwidth_peaking)
+from .logic_fixed import FINE_GAIN_WINDOW
 from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
 from .relock import PARKED, WAKE_CYCLES, Wake, relock_time_ns, run_wake
@@ -59,9 +61,8 @@ def read_corner(path):
 class Corner:
     """The loop at one corner, from its block measurements."""
 
-    def __init__(self, values, form=GainFormat()):
+    def __init__(self, values):
         self.values = values
-        self.form = form
         self.f_ref = values["f_ref_hz"][0]
         self.ratio = values["ratio"][0]
         codes = np.array(values["fine_codes"])
@@ -76,8 +77,8 @@ class Corner:
             raise ValueError("the measured band does not reach the target inside the fine range")
         self.lock_code = min(real, key=lambda r: abs(r - 512))
         self.kdco = float(np.polyval(np.polyder(self.fit), self.lock_code))
-        self.f_low = float(np.polyval(self.fit, form.low_code))
-        self.f_high = float(np.polyval(self.fit, form.high_code))
+        self.gain_codes = GAIN_CODES
+        self.window = FINE_GAIN_WINDOW
         self.constants = logic_constants(self.f_ref)
         table = ()
         if "dco_l_offsets_hz" in values:
@@ -104,10 +105,11 @@ class Corner:
         return replace(base, **changes)
 
     def measured_gains(self, ratio=None):
+        """Fine gain counts that band search can read, the DCO scaled to the word."""
         ratio = self.ratio if ratio is None else ratio
         scale = ratio / self.ratio
-        return measured_fine_gains(self.f_low * scale, self.f_high * scale, math.floor(ratio),
-                                   self.f_ref, self.form)
+        low, high = (float(np.polyval(self.fit, code)) * scale for code in self.gain_codes)
+        return np.array(count_differences(low, high, math.floor(ratio), self.window, self.f_ref))
 
     def cases(self, ratio=None, gain_errors=(-LMS_GAIN_ERROR, LMS_GAIN_ERROR), extremes=True):
         """Loops with the gains the logic loads, over the calibration's error."""
@@ -117,7 +119,7 @@ class Corner:
             measured = np.array([measured.min(), measured.max()])
         cases = []
         for gain in measured:
-            kp, ki, a = loaded_gains(self.constants, gain, self.form)
+            kp, ki, a = loaded_gains(int(gain), self.f_ref)
             for error in gain_errors:
                 cases.append((gain, self.params(ratio, kp=kp, ki=ki, a=a, tdc_gain_error=error)))
         return cases

@@ -5,15 +5,12 @@ import math
 import sys
 from pathlib import Path
 
-from model.calibration import DESIGN_KDCO, DESIGN_LAG_NS, DESIGN_POLE_NS, GainConstants
+from model.calibration import DESIGN_KDCO, logic_constants, loop_registers
 from model.logic_fixed import FINE_GAIN_WINDOW, POLE, gain_code
 
 F_REF = 50e6
 RATIO = 20.1
 RATIO_WORD = round(RATIO * 2 ** 16)
-
-# the fine word follows the window's rising ref edge by 2.5 reference periods, and the DAC's lag
-LOGIC_DELAY = 2.5
 
 # typical-corner figures, used only until the logic's own calibration runs
 KDCO_HZ = DESIGN_KDCO
@@ -30,9 +27,8 @@ BAND_STEP_PCT = 2.2
 def defaults():
     t_dco_ps = 1e12 / (RATIO * F_REF)
     dco_gain = KDCO_HZ / F_REF
-    constants = GainConstants.design(DESIGN_KDCO, LOGIC_DELAY + DESIGN_LAG_NS * 1e-9 * F_REF, DESIGN_POLE_NS,
-                                     F_REF, pole=POLE)
-    kp0, ki0 = constants.dimensionless(F_REF)
+    kp0, ki0 = logic_constants(F_REF).dimensionless(F_REF)
+    loop_proportional, loop_integral = loop_registers(F_REF)
     kp, ki = kp0 / dco_gain, ki0 / dco_gain
     values = {
         "DEFAULT_BAND": (6, 32),
@@ -53,8 +49,8 @@ def defaults():
         "SCALE_OFFSET_PLAIN": (25, round(T_OFF_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
         "SCALE_OFFSET_VERNIER": (25, round(VERNIER_OFFSET_PS / t_dco_ps * 2 ** 12 * 2 ** 32 / RATIO_WORD)),
         # a * kp and ki times the dco gain, which band search divides by the measured gain
-        "LOOP_PROPORTIONAL": (24, round(POLE * kp0 * 2 ** 24)),
-        "LOOP_INTEGRAL": (24, round(ki0 * 2 ** 24)),
+        "LOOP_PROPORTIONAL": (24, loop_proportional),
+        "LOOP_INTEGRAL": (24, loop_integral),
         # 2^6 over ki times the dco gain, for the wake preload
         "LOOP_INVERSE_INTEGRAL": (16, round(2 ** 6 / ki0)),
     }

@@ -181,38 +181,41 @@ def test_factor_of_two_in_gain_is_detected(designed):
                                  loop.step_response_ps(wrong, 40)) > 20
 
 
-def test_mantissa_quantisation():
-    assert calibration.quantise_mantissa(1.0, 5) == 1.0
-    assert calibration.quantise_mantissa(0.634, 5) == pytest.approx(20 / 32)
-    assert calibration.quantise_mantissa(100.0, 5) == 100.0
-    assert calibration.quantise_mantissa(101.0, 5) == 100.0
-    assert calibration.quantise_mantissa(31.9, 5) == 32.0
-    values = np.geomspace(0.01, 500, 400)
-    quantised = np.array([calibration.quantise_mantissa(v, 5) for v in values])
-    assert np.max(np.abs(quantised / values - 1)) <= 1 / 32 + 1e-12
-    with pytest.raises(ValueError):
-        calibration.quantise_mantissa(-1.0, 5)
+def test_window_count_spans_one_period_more_than_the_window():
+    # 4097 periods of a ckv at exactly f_ref read 4097 edges, times N
+    assert calibration.window_cycles(20 * F_REF, 20, 4096, 0.5, F_REF) == 4097 * 20
+    assert calibration.window_cycles(20 * F_REF * 0.999, 20, 4096, 0.0, F_REF) == 4092 * 20
 
 
-def test_measured_fine_gain_is_off_by_a_count_at_most():
-    form = calibration.GainFormat()
+def test_fine_gain_count_is_off_by_two_edges_at_most():
     true = 85e3
     f_low = 1e9 - 256 * true
-    gains = calibration.measured_fine_gains(f_low, f_low + 512 * true, 20, F_REF, form)
-    count = 20 * F_REF / form.window_cycles / 512
-    assert gains.min() >= true - 2 * count and gains.max() <= true + 2 * count
-    assert gains.max() - gains.min() >= count
-    assert np.all(np.abs(gains / true - 1) < 0.05)
+    counts = calibration.count_differences(f_low, f_low + 512 * true, 20, 4096, F_REF)
+    exact = 512 * true * 4097 / F_REF
+    # each count is an edge short or over
+    assert min(counts) > exact - 40 and max(counts) < exact + 40
+    assert max(counts) - min(counts) == 40
+    assert all(count % 20 == 0 for count in counts)
 
 
-def test_loaded_gains_follow_the_inverse_of_the_measured_gain():
-    constants = calibration.logic_constants(F_REF)
-    kp, ki, a = calibration.loaded_gains(constants, KDCO)
-    kp2, ki2, a2 = calibration.loaded_gains(constants, KDCO / 2)
+def test_loaded_gains_follow_the_inverse_of_the_count():
+    count = round(KDCO / F_REF * 2 ** 21)
+    kp, ki, a = calibration.loaded_gains(count, F_REF)
+    kp2, ki2, a2 = calibration.loaded_gains(count // 2, F_REF)
     assert kp2 / kp == pytest.approx(2.0, rel=0.07) and ki2 / ki == pytest.approx(2.0, rel=0.07)
     assert a == a2 == pytest.approx(0.625)
-    kp0, ki0 = constants.dimensionless()
-    assert kp0 == pytest.approx(kp * KDCO / F_REF, rel=0.07)
+    kp0, ki0 = calibration.logic_constants(F_REF).dimensionless()
+    assert kp0 == pytest.approx(kp * KDCO / F_REF, rel=0.04)
+    assert ki0 == pytest.approx(ki * KDCO / F_REF, rel=0.04)
+    with pytest.raises(ValueError):
+        calibration.loaded_gains(0, F_REF)
+
+
+def test_loop_registers_are_the_logic_reset_values():
+    text = (ROOT / "logic" / "reset_defaults.svh").read_text()
+    proportional, integral = calibration.loop_registers(F_REF)
+    assert f"LOOP_PROPORTIONAL = 24'd{proportional};" in text
+    assert f"LOOP_INTEGRAL = 24'd{integral};" in text
 
 
 def test_worst_bandwidth_is_farthest_in_either_order(designed):
@@ -470,10 +473,12 @@ def synthetic_edges(start_ns=1.3, f0=1.0, df=0.02, tau=6.0, lag=0.3, step_ns=60.
 
 
 def test_fine_step_recovers_pole_lag_and_start():
-    start, tau, lag = blocks.fine_step(synthetic_edges(), 1.03, 60.0)
+    start, tau, lag, before, after = blocks.fine_step(synthetic_edges(), 1.03, 60.0)
     assert start == pytest.approx(270.0, abs=1)
     assert tau == pytest.approx(6.0, rel=0.05)
     assert lag == pytest.approx(0.3, abs=0.15)
+    assert before == pytest.approx(1.0e9, rel=1e-3)
+    assert after - before == pytest.approx(0.02e9, rel=0.02)
 
 
 def test_fine_step_refuses_garbled_and_flat_input(tmp_path):
