@@ -56,13 +56,6 @@ proc tdc_corner {corner} {
     }
     fail "benches/tdc_corners.txt has no line for $corner"
 }
-set sweep [tdc_corner $env(SIGNOFF_CORNER)]
-set vernier_step_ps [dict get $sweep vernier_step_input_ps]
-# the zero that decode takes off a Vernier window is a constant number of steps; the rest of the
-# measured zero is left to the LMS, and the model takes it uncalibrated
-set lead_steps [expr {[exec python3 -c "from model.logic_fixed import LEAD_SIXTEENTHS; print(LEAD_SIXTEENTHS)"] / 16.0}]
-set odd_vernier_ps [expr {([dict get $sweep vernier_zero_stages] - $lead_steps) * $vernier_step_ps}]
-
 source [file join $root benches spice_runs.tcl]
 
 proc scan_values {log name} {
@@ -269,6 +262,13 @@ if {![dict exists $reached $noise_word]} {
     fail "band search does not reach N.f $noise_word"
 }
 lassign [dict get $reached $noise_word] best lock_code
+
+set sweep [tdc_corner $env(SIGNOFF_CORNER)]
+set vernier_step_ps [dict get $sweep vernier_step_input_ps]
+# the zero that decode takes off a Vernier window is a constant number of steps; the rest of the
+# measured zero is left to the LMS, and the model takes it uncalibrated
+set lead_steps [expr {[exec python3 -c "from model.logic_fixed import LEAD_SIXTEENTHS; print(LEAD_SIXTEENTHS)"] / 16.0}]
+set odd_vernier_ps [expr {([dict get $sweep vernier_zero_stages] - $lead_steps) * $vernier_step_ps}]
 
 # the band's middle codes, and its neighbours at mid code for the band step
 set points [list [list $best 256] [list $best 384] [list $best 512] [list $best 640] [list $best 768]]
