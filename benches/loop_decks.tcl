@@ -643,11 +643,12 @@ xlate late_src ckv_late vdd 0 bench_driver
     return $deck
 }
 
-# the logic updates the fine word 2.5 reference periods after the window's ref edge,
-# plus the output delay of the logic
+# the logic's delay from the window's ref edge to its fine word, as the model holds it, plus the
+# output delay of the logic
 proc loop_delay {} {
-    global t_ref
-    return [expr {2.5 + 300e-12 / $t_ref}]
+    global t_ref root
+    set periods [exec python3 -c "import sys; sys.path.insert(0, '$root'); from model.calibration import LOGIC_DELAY; print(LOGIC_DELAY)"]
+    return [expr {$periods + 300e-12 / $t_ref}]
 }
 
 proc model_run {arguments} {

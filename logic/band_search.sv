@@ -37,6 +37,18 @@ module band_search (
   localparam int SETTLE         = 8;
   localparam int SEARCH_WINDOW  = 256;
   localparam int GAIN_WINDOW    = 4096;
+  localparam int LOCAL_WINDOW   = 8192;
+  localparam int LOCAL_SPAN     = 256;
+
+  // lower end of the local span about a fine word, kept inside the fine range
+  function automatic logic [9:0] centred(input logic [9:0] fine);
+    if (fine < 10'(LOCAL_SPAN / 2))
+      centred = '0;
+    else if (fine > 10'(1023 - LOCAL_SPAN / 2))
+      centred = 10'(1023 - LOCAL_SPAN);
+    else
+      centred = fine - 10'(LOCAL_SPAN / 2);
+  endfunction
 
   // ckv edges, counted in their own domain and read through a gray code
   logic [13:0] ckv_count, ckv_gray, gray_meta, gray_sync, edges_now;
@@ -65,11 +77,12 @@ module band_search (
 
   // steps
   typedef enum logic [3:0] {
-    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_P, DIVIDE_I, DIVIDE_STEP, DIVIDE_FINE, SCALE
+    IDLE, SEARCH, NEAR, NEXT, GAIN_LOW, GAIN_HIGH, DIVIDE_STEP, DIVIDE_FINE, LOCAL_LOW, LOCAL_HIGH,
+    DIVIDE_P, DIVIDE_I, DIVIDE_LOCAL, SCALE
   } step_t;
 
   step_t       step;
-  logic [12:0] timer;
+  logic [13:0] timer;
   logic        counting;
   logic [13:0] edges_start;
   logic [13:0] edges;
@@ -78,7 +91,8 @@ module band_search (
   logic [18:0] cycles, cycles_near, cycles_next, cycles_low;
   logic [5:0]  top, bits;
   logic [1:0]  encoded;
-  logic [12:0] window;
+  logic [13:0] window;
+  logic [9:0]  local_low;
 
   // DCO cycles in the window and its target, N.f times the window, both in 2^-16 cycles
   logic [34:0] target_search, measured;
@@ -110,12 +124,12 @@ module band_search (
       fast_enough <= 1'b0;
       near_better <= 1'b0;
     end else begin
-      ended       <= timer == 13'd1 && counting && !abort;
+      ended       <= timer == 14'd1 && counting && !abort;
       compared    <= ended && !abort;
       ready       <= compared && !abort;
       fast_enough <= measured >= target_search;
       near_better <= error_near <= error_next;
-      if (timer == 13'd1 && counting)
+      if (timer == 14'd1 && counting)
         edges_q <= edges;
       if (ended)
         cycles <= 19'(edges_q * int_word);
@@ -151,7 +165,6 @@ module band_search (
   assign gain_vernier_value   = scaled[1];
   assign offset_plain_value   = $signed(scaled[2]);
   assign offset_vernier_value = $signed(scaled[3]);
-  logic [18:0]        step_cycles;
   logic signed [26:0] fine_offset;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -163,6 +176,7 @@ module band_search (
       bit_index          <= '0;
       code               <= '0;
       window             <= '0;
+      local_low          <= '0;
       cycles_near        <= '0;
       cycles_next        <= '0;
       cycles_low         <= '0;
@@ -189,7 +203,6 @@ module band_search (
       for (int i = 0; i < 4; i++)
         scaled[i] <= '0;
       fine_gain          <= '0;
-      step_cycles        <= '0;
       fine_offset        <= '0;
       dividend           <= '0;
       quotient           <= '0;
@@ -211,12 +224,12 @@ module band_search (
 
       // a measurement: set the codes, let them settle, count over the window
       if (timer != '0) begin
-        timer <= timer - 13'd1;
-        if (timer == 13'd1 && !counting) begin
+        timer <= timer - 14'd1;
+        if (timer == 14'd1 && !counting) begin
           counting    <= 1'b1;
           edges_start <= edges_now;
-          timer       <= window + 13'd1;
-        end else if (timer == 13'd1)
+          timer       <= window + 14'd1;
+        end else if (timer == 14'd1)
           counting <= 1'b0;
       end
 
@@ -249,8 +262,8 @@ module band_search (
             band_value        <= 6'd32;
             fine_load         <= 1'b1;
             fine_value        <= 10'd512;
-            window            <= 13'(SEARCH_WINDOW);
-            timer             <= 13'(SETTLE);
+            window            <= 14'(SEARCH_WINDOW);
+            timer             <= 14'(SETTLE);
           end
 
         // successive approximation: keep a band bit when the band still runs at or above N.f
@@ -267,7 +280,7 @@ module band_search (
               band_load  <= 1'b1;
               band_value <= (fast_enough ? band_value : code) | (6'd1 << (bit_index - 3'd1));
             end
-            timer <= 13'(SETTLE);
+            timer <= 14'(SETTLE);
           end
 
         // the band found and the next slower one: take the one nearer N.f at mid-code
@@ -279,13 +292,13 @@ module band_search (
               step        <= GAIN_LOW;
               fine_load   <= 1'b1;
               fine_value  <= 10'd256;
-              window      <= 13'(GAIN_WINDOW);
+              window      <= 14'(GAIN_WINDOW);
             end else begin
               step       <= NEXT;
               band_load  <= 1'b1;
               band_value <= band_value + 6'd1;
             end
-            timer <= 13'(SETTLE);
+            timer <= 14'(SETTLE);
           end
 
         NEXT:
@@ -298,18 +311,18 @@ module band_search (
             step       <= GAIN_LOW;
             fine_load  <= 1'b1;
             fine_value <= 10'd256;
-            window     <= 13'(GAIN_WINDOW);
-            timer      <= 13'(SETTLE);
+            window     <= 14'(GAIN_WINDOW);
+            timer      <= 14'(SETTLE);
           end
 
-        // fine gain from codes 256 and 768
+        // secant from codes 256 and 768, for the band step and the first fine word
         GAIN_LOW:
           if (ready) begin
             cycles_low <= cycles;
             step       <= GAIN_HIGH;
             fine_load  <= 1'b1;
             fine_value <= 10'd768;
-            timer      <= 13'(SETTLE);
+            timer      <= 14'(SETTLE);
           end
 
         GAIN_HIGH:
@@ -321,11 +334,73 @@ module band_search (
               busy              <= 1'b0;
               step              <= IDLE;
             end else begin
+              fine_gain    <= 16'(cycles - cycles_low);
+              fine_offset  <= $signed({6'd0, ratio}) - $signed({4'd0, cycles_low, 4'd0});
+              dividend     <= 40'(cycles_near > cycles_next ? cycles_near - cycles_next : '0) << 13;
+              divisor      <= 16'(cycles - cycles_low);
+              remainder    <= '0;
+              quotient     <= '0;
+              division_bit <= 6'd40;
+              dividing     <= 1'b1;
+              step         <= DIVIDE_STEP;
+            end
+          end
+
+        DIVIDE_STEP:
+          if (!dividing) begin
+            if (cycles_next != '0) begin
+              band_step_load  <= 1'b1;
+              band_step_value <= quotient > 40'd1023 ? 10'd1023 : quotient[9:0];
+            end
+            dividend     <= 40'(fine_offset[26] ? -fine_offset : fine_offset) << 5;
+            remainder    <= '0;
+            quotient     <= '0;
+            division_bit <= 6'd40;
+            dividing     <= 1'b1;
+            step         <= DIVIDE_FINE;
+          end
+
+        // The DCO is concave in the fine word, so the secant misses the gain where the loop runs by up
+        // to a quarter. The gain is measured again over 256 codes about the first fine word.
+        DIVIDE_FINE:
+          if (!dividing) begin
+            if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767) begin
+              out_of_range <= 1'b1;
+              busy         <= 1'b0;
+              step         <= IDLE;
+            end else begin
+              local_low  <= centred(fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient));
+              fine_load  <= 1'b1;
+              fine_value <= centred(fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient));
+              window     <= 14'(LOCAL_WINDOW);
+              timer      <= 14'(SETTLE);
+              step       <= LOCAL_LOW;
+            end
+          end
+
+        LOCAL_LOW:
+          if (ready) begin
+            cycles_low <= cycles;
+            fine_load  <= 1'b1;
+            fine_value <= local_low + 10'(LOCAL_SPAN);
+            timer      <= 14'(SETTLE);
+            step       <= LOCAL_HIGH;
+          end
+
+        // over twice the window and half the span the count keeps the secant's scale
+        LOCAL_HIGH:
+          if (ready) begin
+            fine_load  <= 1'b1;
+            fine_value <= local_low + 10'(LOCAL_SPAN / 2);
+            if (cycles <= cycles_low || cycles - cycles_low < 19'd512 || cycles - cycles_low > 19'd65535) begin
+              gain_out_of_range <= 1'b1;
+              busy              <= 1'b0;
+              step              <= IDLE;
+            end else begin
               fine_gain       <= 16'(cycles - cycles_low);
               fine_gain_load  <= 1'b1;
               fine_gain_value <= 16'(cycles - cycles_low);
-              step_cycles     <= cycles_near > cycles_next ? cycles_near - cycles_next : '0;
-              fine_offset     <= $signed({6'd0, ratio}) - $signed({4'd0, cycles_low, 4'd0});
+              fine_offset     <= $signed({6'd0, ratio}) - $signed({5'd0, cycles_low, 3'd0});
               dividend        <= 40'(LOOP_PROPORTIONAL) << 16;
               divisor         <= 16'(cycles - cycles_low);
               remainder       <= '0;
@@ -336,8 +411,8 @@ module band_search (
             end
           end
 
-        // PROPORTIONAL and INTEGRAL are LOOP * 2^21 / FINE_GAIN, band step and fine preload follow
-        // a gain code in three steps: the top bit, the mantissa's bits, the rounding
+        // PROPORTIONAL and INTEGRAL are LOOP * 2^21 / FINE_GAIN, each a gain code in three steps:
+        // the top bit, the mantissa's bits, the rounding
         DIVIDE_P:
           if (!dividing && encoded == 2'd0) begin
             top     <= top_bit(quotient);
@@ -367,40 +442,26 @@ module band_search (
             encoded        <= 2'd0;
             integral_value <= gain_pack(top, bits, 6'd19);
             gains_load     <= 1'b1;
-            dividend       <= 40'(step_cycles) << 13;
+            dividend       <= 40'(fine_offset[26] ? -fine_offset : fine_offset) << 5;
             remainder      <= '0;
             quotient       <= '0;
             division_bit   <= 6'd40;
             dividing       <= 1'b1;
-            step           <= DIVIDE_STEP;
+            step           <= DIVIDE_LOCAL;
           end
 
-        DIVIDE_STEP:
-          if (!dividing) begin
-            if (cycles_next != '0) begin
-              band_step_load  <= 1'b1;
-              band_step_value <= quotient > 40'd1023 ? 10'd1023 : quotient[9:0];
-            end
-            dividend     <= 40'(fine_offset[26] ? -fine_offset : fine_offset) << 5;
-            remainder    <= '0;
-            quotient     <= '0;
-            division_bit <= 6'd40;
-            dividing     <= 1'b1;
-            step         <= DIVIDE_FINE;
-          end
-
-        // fine word that puts the chosen band on N.f
-        DIVIDE_FINE:
+        // fine word that puts the chosen band on N.f, from the local count
+        DIVIDE_LOCAL:
           if (!dividing) begin
             step <= IDLE;
             busy <= 1'b0;
-            if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767)
+            if (fine_offset[26] ? quotient > 40'(local_low) : quotient > 40'(10'd1023 - local_low))
               out_of_range <= 1'b1;
             else begin
-              fine_load  <= 1'b1;
-              fine_value <= fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient);
-              step       <= SCALE;
-              busy       <= 1'b1;
+              fine_load   <= 1'b1;
+              fine_value  <= fine_offset[26] ? local_low - 10'(quotient) : local_low + 10'(quotient);
+              step        <= SCALE;
+              busy        <= 1'b1;
               scale_index <= '0;
               scale_bit   <= '0;
               scale_sum   <= '0;

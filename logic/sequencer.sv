@@ -66,7 +66,7 @@ module sequencer (
 
   localparam int BIAS_CYCLES    = 50;
   localparam int CLOSE_CYCLES   = 6;
-  localparam int SEARCH_TIMEOUT = 16384;
+  localparam int SEARCH_TIMEOUT = 30000;
   localparam int LOCK_TIMEOUT   = 8192;
   localparam int WAKE_TIMEOUT   = 64;
   localparam int WIDE_WINDOWS   = 100;

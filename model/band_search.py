@@ -8,7 +8,7 @@ import numpy as np
 
 from . import blocks
 from .calibration import LOGIC_DELAY, loaded_codes, loaded_gains, window_cycles, worst_bandwidth_peaking
-from .logic_fixed import FINE_GAIN_WINDOW, FINE_MAX, SEARCH_WINDOW
+from .logic_fixed import FINE_GAIN_WINDOW, FINE_MAX, LOCAL_SPAN, LOCAL_WINDOW, SEARCH_WINDOW
 from .loop import LoopParams
 
 F_REF = 50e6
@@ -41,6 +41,7 @@ class Outcome:
     proportional: int = None
     integral: int = None
     band_step: int = None
+    local_low: int = None
 
 
 def word_of(ratio):
@@ -49,19 +50,34 @@ def word_of(ratio):
     return int_word, int(round((ratio - int_word) * 2 ** 16))
 
 
-def search(ratio, frequency, gain_phases=(0.5, 0.5), f_ref=F_REF):
-    """Band search as the logic runs it, on a DCO given as frequency(band, code) in Hz."""
+def counter(frequency, int_word, gain_phases=(0.5, 0.5), f_ref=F_REF):
+    """Counts of a DCO given as frequency(band, code) in Hz, the loop's gain pair at its own phases."""
+    def count(band, code, window, role="search"):
+        phase = {"low": gain_phases[0], "high": gain_phases[1]}.get(role, 0.5)
+        return window_cycles(frequency(band, code), int_word, window, phase, f_ref)
+    return count
+
+
+def centred(code):
+    """Lower end of the local span about a fine word, inside the fine range."""
+    return min(max(code - LOCAL_SPAN // 2, 0), FINE_MAX - LOCAL_SPAN)
+
+
+def search(ratio, count):
+    """Band search as the logic runs it, on counts given as count(band, code, window, role).
+
+    Each count is the DCO cycles that the logic reads from one window, ckv
+    edges times N; role is "low" or "high" for the pair that sets the loop's
+    gain and "search" for the rest.
+    """
     int_word, frac_word = word_of(ratio)
     ratio_word = (int_word << 16) | frac_word
     target = ratio_word << 8
 
-    def cycles(band, code, window, phase=0.5):
-        return window_cycles(frequency(band, code), int_word, window, phase, f_ref)
-
     # successive approximation: keep a band bit while the band runs at or above N.f
     band, kept = 32, 0
     for bit in range(5, -1, -1):
-        fast = cycles(band, MID_CODE, SEARCH_WINDOW) << 16 >= target
+        fast = count(band, MID_CODE, SEARCH_WINDOW) << 16 >= target
         if fast:
             kept = band
         band = band if fast else kept
@@ -69,29 +85,42 @@ def search(ratio, frequency, gain_phases=(0.5, 0.5), f_ref=F_REF):
             band |= 1 << (bit - 1)
 
     # the band found or the next slower one, whichever is nearer N.f at mid code
-    near = cycles(band, MID_CODE, SEARCH_WINDOW)
+    near = count(band, MID_CODE, SEARCH_WINDOW)
     following = 0
     if band != 63:
-        following = cycles(band + 1, MID_CODE, SEARCH_WINDOW)
+        following = count(band + 1, MID_CODE, SEARCH_WINDOW)
         if abs((near << 16) - target) > abs((following << 16) - target):
             band += 1
 
-    low = cycles(band, GAIN_CODES[0], FINE_GAIN_WINDOW, gain_phases[0])
-    high = cycles(band, GAIN_CODES[1], FINE_GAIN_WINDOW, gain_phases[1])
+    # secant from codes 256 and 768 for the band step and the first fine word
+    low = count(band, GAIN_CODES[0], FINE_GAIN_WINDOW)
+    high = count(band, GAIN_CODES[1], FINE_GAIN_WINDOW)
     difference = high - low
     if high <= low or not 512 <= difference <= 65535:
         return Outcome(band, "fine gain out of range")
-    proportional, integral = loaded_codes(difference, f_ref)
     band_step = None
     if following:
         band_step = min((max(near - following, 0) << 13) // difference, 1023)
-
     offset = ratio_word - (low << 4)
     quotient = (abs(offset) << 5) // difference
     if quotient > (GAIN_CODES[0] if offset < 0 else FINE_MAX - GAIN_CODES[0]):
-        return Outcome(band, "out of range", None, difference, proportional, integral, band_step)
-    fine = GAIN_CODES[0] - quotient if offset < 0 else GAIN_CODES[0] + quotient
-    return Outcome(band, "", fine, difference, proportional, integral, band_step)
+        return Outcome(band, "out of range", band_step=band_step)
+    first = GAIN_CODES[0] - quotient if offset < 0 else GAIN_CODES[0] + quotient
+
+    # the gain over the local span about the first fine word, which the loop gains follow
+    local_low = centred(first)
+    low = count(band, local_low, LOCAL_WINDOW, "low")
+    high = count(band, local_low + LOCAL_SPAN, LOCAL_WINDOW, "high")
+    difference = high - low
+    if high <= low or not 512 <= difference <= 65535:
+        return Outcome(band, "fine gain out of range", band_step=band_step, local_low=local_low)
+    proportional, integral = loaded_codes(difference, f_ref=F_REF)
+    offset = ratio_word - (low << 3)
+    quotient = (abs(offset) << 5) // difference
+    if quotient > (local_low if offset < 0 else FINE_MAX - local_low):
+        return Outcome(band, "out of range", None, difference, proportional, integral, band_step, local_low)
+    fine = local_low - quotient if offset < 0 else local_low + quotient
+    return Outcome(band, "", fine, difference, proportional, integral, band_step, local_low)
 
 
 # measured points, one "band code hz" line each
@@ -155,7 +184,7 @@ def plan(points, words):
     needed, found = [], []
     for ratio in words:
         try:
-            outcomes = [search(ratio, frequency, phases) for phases in GAIN_PHASES]
+            outcomes = [search(ratio, counter(frequency, word_of(ratio)[0], phases)) for phases in GAIN_PHASES]
         except Unmeasured as missing:
             needed.append(missing.point)
             continue

@@ -3,10 +3,10 @@ from dataclasses import replace
 
 import numpy as np
 
-from .band_search import GAIN_CODES
+from .band_search import centred
 from .calibration import (LOGIC_DELAY, count_differences, loaded_gains, logic_constants,
                           worst_bandwidth_peaking)
-from .logic_fixed import FINE_GAIN_WINDOW
+from .logic_fixed import LOCAL_SPAN, LOCAL_WINDOW
 from .loop import FINE_MAX, LoopParams, simulate
 from .noise import DcoNoise, jitter_by_source, output_psd_by_source, spur_dbc
 from .relock import PARKED, WAKE_CYCLES, Wake, relock_time_ns, run_wake
@@ -77,8 +77,10 @@ class Corner:
             raise ValueError("the measured band does not reach the target inside the fine range")
         self.lock_code = min(real, key=lambda r: abs(r - 512))
         self.kdco = float(np.polyval(np.polyder(self.fit), self.lock_code))
-        self.gain_codes = GAIN_CODES
-        self.window = FINE_GAIN_WINDOW
+        # band search measures the gain over the local span about the lock code
+        low = centred(int(round(self.lock_code)))
+        self.gain_codes = (low, low + LOCAL_SPAN)
+        self.window = LOCAL_WINDOW
         self.constants = logic_constants(self.f_ref)
         table = ()
         if "dco_l_offsets_hz" in values:

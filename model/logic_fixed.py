@@ -22,6 +22,8 @@ RESET_PATTERN = 0b010101010
 # band search
 SEARCH_WINDOW = 256
 FINE_GAIN_WINDOW = 4096
+LOCAL_WINDOW = 8192
+LOCAL_SPAN = 256
 GAIN_FRACTION = 19
 
 # middle 80% of the fine range, where the filter re-centres by a band step

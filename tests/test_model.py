@@ -218,6 +218,21 @@ def test_loop_registers_are_the_logic_reset_values():
     assert f"LOOP_INTEGRAL = 24'd{integral};" in text
 
 
+def test_corner_loads_the_gain_about_its_lock_code():
+    values = corner.read_corner(CASES / "model_corner.txt")
+    codes = np.array([256, 384, 512, 640, 768])
+    values["fine_codes"] = list(codes)
+    values["fine_hz"] = list(984.56e6 + 120e3 * (codes - 512) - 60 * (codes - 512) ** 2)
+    case = corner.Corner(values)
+    assert case.lock_code == pytest.approx(700, abs=2)
+    local = 120e3 - 120 * (case.lock_code - 512)
+    counts = case.measured_gains()
+    gains = counts * F_REF / (256 * 8193)
+    assert np.all(np.abs(gains / local - 1) < 0.02)
+    # the secant from 256 to 768 reads the slope at mid code, 23% over
+    assert 120e3 / local > 1.2
+
+
 def test_worst_bandwidth_is_farthest_in_either_order(designed):
     narrow = replace(designed, kp=designed.kp * 0.8, ki=designed.ki * 0.8)
     wide = replace(designed, kp=designed.kp * 1.1, ki=designed.ki * 1.1)

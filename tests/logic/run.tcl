@@ -25,6 +25,13 @@ set runs {
     tb_standby      standby_warm        {}
     tb_standby      standby_cool        {DRIFT_PPM=-2000}
     tb_standby      standby_new_word    {NEW_WORD=1}
+    tb_band_search  tb_band_search      {}
+    tb_band_search  band_search_15_0    {INT_WORD=15 FRAC_WORD=0}
+    tb_band_search  band_search_16_3    {INT_WORD=16 FRAC_WORD=19661}
+    tb_band_search  band_search_18_5    {INT_WORD=18 FRAC_WORD=32768}
+    tb_band_search  band_search_22_0    {INT_WORD=22 FRAC_WORD=0}
+    tb_band_search  band_search_lock_700 {TOP_HZ=1.3224e9}
+    tb_band_search  band_search_lock_300 {TOP_HZ=1.2511e9}
 }
 
 set misses [dict create]
