@@ -23,8 +23,6 @@ set frac_word 6554
 set ratio [expr {$int_word + (2 * $frac_word + 1) / 131072.0}]
 set f_target [expr {$ratio * $f_ref}]
 set fine_codes {256 384 512 640 768}
-# no band runs slower than 0.35 GHz at mid code; near a word the period stays under 1.2 / (N.f f_ref)
-set period_bound [expr {1.0 / 0.35e9}]
 set drift_c 20.0
 
 proc fail {message} {
@@ -65,17 +63,29 @@ proc scan_values {log name} {
     return $values
 }
 
-proc run_deck {name text} {
+# decks side by side, each {name text}; the values of each, in order
+proc run_decks {decks} {
     global dir
-    set path [file join $dir $name.sp]
-    set out [open $path w]
-    puts $out $text
-    close $out
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        fail "ngspice failed on $name.sp ($message); see $log"
+    set running {}
+    foreach deck $decks {
+        lassign $deck name text
+        set path [file join $dir $name.sp]
+        set out [open $path w]
+        puts $out $text
+        close $out
+        lappend running [list $name [open "|ngspice -b $path >& [file join $dir $name.log]" w]]
     }
-    return [scan_values $log $name.sp]
+    set failures {}
+    foreach entry $running {
+        lassign $entry name channel
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $name.sp ($message)"
+        }
+    }
+    if {[llength $failures]} {
+        fail [join $failures "; "]
+    }
+    return [lmap entry $running {scan_values [file join $dir [lindex $entry 0].log] [lindex $entry 0].sp}]
 }
 
 # another bench's script, run into a folder of its own below this run's
@@ -146,25 +156,27 @@ proc static_sources {} {
     return $lines
 }
 
-# the run stops once the 20th edge can have come at the slowest period expected
-proc period_lines {bound} {
+# The DCO runs up to 0.4% fast for its first 20 ns after the enable, which moves a count
+# difference by 3%, so the periods are taken from 30 ns on. The run stops once the last edge
+# can have come at the slowest period expected.
+proc period_lines {bound {periods 16}} {
     global half
-    set stop [expr {3.0 + 20 * $bound * 1e9}]
+    set stop [expr {33.0 + ($periods + 1) * $bound * 1e9}]
     return "tran 20p ${stop}n 0 20p
-meas tran early when v(dco_out)=$half rise=4
-meas tran late when v(dco_out)=$half rise=20
-let dco_period = (late - early) / 16
+meas tran early when v(dco_out)=$half rise=1 td=30n
+meas tran late when v(dco_out)=$half rise=[expr {$periods + 1}] td=30n
+let dco_period = (late - early) / $periods
 print dco_period
 destroy all
 "
 }
 
 # one period for each {band fine} point
-proc points_deck {points bound} {
+proc points_deck {points bound {periods 16}} {
     set deck [dco_deck "dco periods for the loop model"]
     append deck [static_sources] ".control\nset num_threads=1\n"
     foreach point $points {
-        append deck [set_codes {*}$point] [period_lines $bound]
+        append deck [set_codes {*}$point] [period_lines $bound $periods]
     }
     return "$deck.endc\n.end\n"
 }
@@ -215,18 +227,20 @@ for {set round 1} {$round <= 16} {incr round} {
         fail "band search: $plan"
     }
     set needed {}
+    set decks {}
     foreach line [split $plan \n] {
-        if {[regexp {^need (\d+) (\d+)$} $line -> band code]} {
-            lappend needed [list $band $code]
+        if {[regexp {^need (\d+) (\d+) (\d+) (\d+)$} $line -> band code periods bound_ps]} {
+            lappend needed [list $band $code $periods]
+            lappend decks [list dco_search_${round}_${band}_$code \
+                [points_deck [list [list $band $code]] [expr {$bound_ps * 1e-12}] $periods]]
         }
     }
     if {![llength $needed]} {
         break
     }
-    set periods [need [run_deck dco_search_$round [points_deck $needed $period_bound]] dco_period [llength $needed]]
     set out [open $points_file a]
-    foreach point $needed period $periods {
-        puts $out "[lindex $point 0] [lindex $point 1] [expr {1.0 / $period}]"
+    foreach point $needed values [run_decks $decks] {
+        puts $out "[join $point] [expr {1.0 / [need $values dco_period]}]"
     }
     close $out
 }
@@ -236,19 +250,22 @@ if {[llength $needed]} {
 
 # the fine word's step response at each word's lock code
 set reached {}
+set decks {}
 foreach line [split $plan \n] {
     if {[regexp {^word (\S+) band (\d+) fine (\d+) step (\d+) (\d+)$} $line -> word band fine low high]} {
         set bound [expr {1.2 / ($word * $f_ref)}]
-        set edges [need [run_deck dco_step_$word [step_deck $band $low $high 60.0 140 $bound]] edge 140]
-        set out [open [file join $dir step_${word}_edges.txt] w]
-        puts $out [join $edges \n]
-        close $out
+        lappend decks [list dco_step_$word [step_deck $band $low $high 60.0 140 $bound]]
         dict set reached $word [list $band $fine]
     } elseif {[regexp {^word (\S+) band (\d+) flag (\S+)$} $line -> word band flag]} {
         puts "note: band search at N.f $word ends in band $band with the flag $flag"
     } elseif {$line ne ""} {
         fail "band search printed '$line'"
     }
+}
+foreach word [dict keys $reached] values [run_decks $decks] {
+    set out [open [file join $dir step_${word}_edges.txt] w]
+    puts $out [join [need $values edge 140] \n]
+    close $out
 }
 if {[catch {exec python3 -m model.band_search figures $points_file {*}$words --steps $dir 2>@1} figures]} {
     fail "band search figures: $figures"
@@ -277,15 +294,17 @@ foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
         lappend points [list $neighbour 512]
     }
 }
-set found [frequencies [need [run_deck dco_middle [points_deck $points [expr {1.2 / $f_target}]]] dco_period [llength $points]]]
+
+# and the temperature coefficient at the held codes
+set other [expr {$temp + $drift_c <= 125 ? $temp + $drift_c : $temp - $drift_c}]
+set bound [expr {1.2 / $f_target}]
+lassign [run_decks [list [list dco_middle [points_deck $points $bound]] \
+                         [list dco_temperature [temperature_deck $best $lock_code $other $bound]]]] middle held
+set found [frequencies [need $middle dco_period [llength $points]]]
 set curve [lrange $found 0 4]
 set steps [lmap f [lrange $found 5 end] {expr {abs($f - [lindex $found 2])}}]
 set band_step [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
-
-# temperature coefficient at the held codes
-set other [expr {$temp + $drift_c <= 125 ? $temp + $drift_c : $temp - $drift_c}]
-set periods [need [run_deck dco_temperature [temperature_deck $best $lock_code $other [expr {1.2 / $f_target}]]] dco_period 2]
-lassign [frequencies $periods] f_here f_there
+lassign [frequencies [need $held dco_period 2]] f_here f_there
 set ppm [expr {($f_there - $f_here) / $f_here / ($other - $temp) * 1e6}]
 
 set edge_file [file join $dir step_${noise_word}_edges.txt]

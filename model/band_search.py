@@ -23,12 +23,21 @@ TDC_GAIN_ERROR = 0.03
 GAIN_PHASES = ((0.5, 0.5), (0.0, 0.999), (0.999, 0.0))
 
 
-class Unmeasured(Exception):
-    """Band search needs the DCO at a point that has no measurement yet."""
+# periods that a point is measured over, by the window whose count it gives; the local pair's
+# difference is 3% of the frequency and sets the loop gain
+PERIODS = {SEARCH_WINDOW: 4, FINE_GAIN_WINDOW: 8, LOCAL_WINDOW: 16}
+# no band runs slower than 0.35 GHz at mid code, and no fine code 15% below its band's mid code
+SLOWEST_HZ = 0.35e9
+FINE_SPREAD = 1.15
 
-    def __init__(self, band, code):
+
+class Unmeasured(Exception):
+    """Band search needs the DCO at a point that has no measurement yet, or none over enough periods."""
+
+    def __init__(self, band, code, periods=max(PERIODS.values())):
         super().__init__(f"band {band} code {code}")
         self.point = (band, code)
+        self.periods = periods
 
 
 @dataclass(frozen=True)
@@ -123,9 +132,9 @@ def search(ratio, count):
     return Outcome(band, "", fine, difference, proportional, integral, band_step, local_low)
 
 
-# measured points, one "band code hz" line each
+# measured points, one "band code periods hz" line each; a later line of a point replaces it
 
-def read_points(path):
+def read_points(path, with_periods=False):
     points = {}
     if not Path(path).exists():
         return points
@@ -135,12 +144,12 @@ def read_points(path):
             if not fields or fields[0].startswith("#"):
                 continue
             try:
-                band, code, hz = int(fields[0]), int(fields[1]), float(fields[2])
+                band, code, periods, hz = int(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
             except (ValueError, IndexError):
                 raise ValueError(f"{path}:{number}: not a point in '{line.strip()}'") from None
-            if len(fields) != 3 or not 0 <= band <= 63 or not 0 <= code <= FINE_MAX or not hz > 0:
+            if len(fields) != 4 or not 0 <= band <= 63 or not 0 <= code <= FINE_MAX or periods < 1 or not hz > 0:
                 raise ValueError(f"{path}:{number}: not a point in '{line.strip()}'")
-            points[band, code] = hz
+            points[band, code] = (hz, periods) if with_periods else hz
     return points
 
 
@@ -150,6 +159,31 @@ def lookup(points):
             raise Unmeasured(band, code)
         return points[band, code]
     return frequency
+
+
+def measured_counter(points, int_word, gain_phases):
+    """Counts from measured points, each over at least the periods that its window needs."""
+    def frequency(band, code):
+        return points[band, code][0]
+
+    count = counter(frequency, int_word, gain_phases)
+
+    def measured(band, code, window, role="search"):
+        periods = PERIODS[window]
+        if (band, code) not in points or points[band, code][1] < periods:
+            raise Unmeasured(band, code, periods)
+        return count(band, code, window, role)
+    return measured
+
+
+def period_bound(points, band, code):
+    """Longest DCO period, in s, that a point can have, from the points measured so far."""
+    if code != MID_CODE and (band, MID_CODE) in points:
+        return FINE_SPREAD / points[band, MID_CODE][0]
+    slower = [points[b, MID_CODE][0] for b in range(band + 1, 64) if (b, MID_CODE) in points]
+    if code == MID_CODE and slower:
+        return 1.02 / max(slower)
+    return 1 / SLOWEST_HZ
 
 
 def lock_code(points, band, ratio, f_ref=F_REF):
@@ -179,17 +213,20 @@ def step_span(code):
 
 
 def plan(points, words):
-    """Points still to measure, or each word's outcome, lock code and step span."""
-    frequency = lookup(points)
-    needed, found = [], []
+    """Points still to measure with their periods, or each word's outcome.
+
+    points maps (band, code) to (hz, periods).
+    """
+    needed, found = {}, []
     for ratio in words:
         try:
-            outcomes = [search(ratio, counter(frequency, word_of(ratio)[0], phases)) for phases in GAIN_PHASES]
+            outcomes = [search(ratio, measured_counter(points, word_of(ratio)[0], phases))
+                        for phases in GAIN_PHASES]
         except Unmeasured as missing:
-            needed.append(missing.point)
+            needed[missing.point] = max(needed.get(missing.point, 0), missing.periods)
             continue
         found.append((ratio, outcomes))
-    return list(dict.fromkeys(needed)), found
+    return needed, found
 
 
 def loop_cases(ratio, outcomes, step, f_ref=F_REF):
@@ -214,11 +251,13 @@ def main(argv=None):
     parser.add_argument("--steps", help="folder of step_WORD_edges.txt, for figures")
     args = parser.parse_args(argv)
     try:
-        points = read_points(args.points)
-        needed, found = plan(points, args.words)
+        measured = read_points(args.points, with_periods=True)
+        points = {point: hz for point, (hz, _) in measured.items()}
+        needed, found = plan(measured, args.words)
         if args.action == "plan":
-            for band, code in needed:
-                print(f"need {band} {code}")
+            for (band, code), periods in needed.items():
+                bound_ps = period_bound(measured, band, code) * 1e12
+                print(f"need {band} {code} {periods} {bound_ps:.0f}")
             if needed:
                 return 0
             for ratio, outcomes in found:

@@ -187,12 +187,41 @@ def test_missing_points_file_fails(tmp_path, capsys):
     assert "unmeasured" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("line", ["8 512", "8 x 1.0e9", "8 512 1.0e9 3", "64 512 1.0e9", "8 1024 1.0e9",
-                                  "8 512 -1.0e9", "8 512 nan"])
+@pytest.mark.parametrize("line", ["8 512 16", "8 x 16 1.0e9", "8 512 16 1.0e9 3", "64 512 16 1.0e9",
+                                  "8 1024 16 1.0e9", "8 512 16 -1.0e9", "8 512 16 nan", "8 512 0 1.0e9"])
 def test_garbled_points_file_fails(tmp_path, capsys, line):
     points = tmp_path / "points.txt"
-    points.write_text(f"# band code hz\n8 256 0.99e9\n{line}\n")
+    points.write_text(f"# band code periods hz\n8 256 16 0.99e9\n{line}\n")
     with pytest.raises(ValueError, match=r"points\.txt:3:"):
         band_search.read_points(points)
     assert band_search.main(["plan", str(points), "20.1"]) == 1
     assert "not a point" in capsys.readouterr().err
+
+
+def test_plan_asks_again_for_a_point_measured_over_too_few_periods():
+    frequency = concave()
+    points = {}
+    for _ in range(20):
+        needed, found = band_search.plan(points, [20.1])
+        if not needed:
+            break
+        for (band, code), periods in needed.items():
+            points[band, code] = (frequency(band, code), periods)
+    assert found and not found[0][1][0].flag
+    outcome = found[0][1][0]
+    low = outcome.local_low
+    assert points[outcome.band, low][1] == 16 and points[outcome.band, low + LOCAL_SPAN][1] == 16
+    assert points[outcome.band, 256][1] >= 8 and points[32, 512][1] == 4
+
+    # the local pair over four periods only is measured again
+    points[outcome.band, low] = (points[outcome.band, low][0], 4)
+    needed, _ = band_search.plan(points, [20.1])
+    assert needed == {(outcome.band, low): 16}
+
+
+def test_period_bound_from_the_points_measured():
+    points = {(40, 512): (0.8e9, 4), (20, 512): (1.0e9, 4)}
+    assert band_search.period_bound(points, 30, 512) == pytest.approx(1.02 / 0.8e9)
+    assert band_search.period_bound(points, 20, 256) == pytest.approx(1.15 / 1.0e9)
+    assert band_search.period_bound(points, 50, 512) == pytest.approx(1 / 0.35e9)
+    assert band_search.period_bound({}, 30, 256) == pytest.approx(1 / 0.35e9)

@@ -51,18 +51,11 @@ lappend sources [file join $root tests logic watgro_preset.sv]
 set passed 0
 set failed 0
 set listed 0
-foreach {bench name parameters} $runs {
-    set image [file join $build $name.vvp]
-    set defines {}
-    foreach parameter $parameters {
-        lappend defines -P$bench.$parameter
-    }
+
+proc judge {bench name output} {
+    global build misses passed failed listed
     set result failed
-    if {[catch {exec iverilog -g2012 -I [file join $root logic] -I [file join $root tests logic] \
-            -s $bench {*}$defines -o $image {*}$sources [file join $root tests logic $bench.sv] 2>@1} message]} {
-        puts "$name: iverilog: $message"
-    } else {
-        catch {exec vvp -n $image 2>@1} output
+    if {$output ne ""} {
         set log [open [file join $build $name.log] w]
         puts $log $output
         close $log
@@ -85,6 +78,39 @@ foreach {bench name parameters} $runs {
         puts "$name: FAILED"
     }
 }
+
+# four simulations at a time, judged in the order of the list
+proc drain {} {
+    global running
+    foreach entry $running {
+        lassign $entry bench name channel
+        set output [read $channel]
+        catch {close $channel}
+        judge $bench $name $output
+    }
+    set running {}
+}
+
+set running {}
+foreach {bench name parameters} $runs {
+    set image [file join $build $name.vvp]
+    set defines {}
+    foreach parameter $parameters {
+        lappend defines -P$bench.$parameter
+    }
+    if {[catch {exec iverilog -g2012 -I [file join $root logic] -I [file join $root tests logic] \
+            -s $bench {*}$defines -o $image {*}$sources [file join $root tests logic $bench.sv] 2>@1} message]} {
+        drain
+        puts "$name: iverilog: $message"
+        judge $bench $name ""
+        continue
+    }
+    lappend running [list $bench $name [open "|vvp -n $image 2>@1" r]]
+    if {[llength $running] == 4} {
+        drain
+    }
+}
+drain
 
 puts "logic: $passed passed, $failed failed"
 if {$listed > 0} {
