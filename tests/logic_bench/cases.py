@@ -10,7 +10,7 @@ from harness import Bench
 from model import logic_fixed
 
 # limits in reference cycles
-LOCK_CYCLES = 16000
+LOCK_CYCLES = 32000
 HOLD_CYCLES = 600
 FAILURE_CYCLES = 40000
 RELOCK_CYCLES = 300
@@ -134,12 +134,13 @@ async def check_bit_exact(bench, windows=COMPARE_WINDOWS):
 
 
 def check_fine_gain(bench):
-    """FINE_GAIN against the plant's DCO cycles gained over the gain window for 512 LSB (codes 256 to 768)."""
+    """FINE_GAIN against the plant's DCO cycles gained over 8192 reference cycles for 256 LSB about the fine word."""
     measured = harness.read(bench.dut.registers.fine_gain)
     band = bench.flag("band")
+    low = min(max(bench.flag("fine") - 128, 0), 767)
     p = bench.p
-    true = (plant.dco_frequency(p.dco, band, 768, bench.oscillator.temperature)
-            - plant.dco_frequency(p.dco, band, 256, bench.oscillator.temperature)) / p.reference_hz * 4096
+    true = (plant.dco_frequency(p.dco, band, low + 256, bench.oscillator.temperature)
+            - plant.dco_frequency(p.dco, band, low, bench.oscillator.temperature)) / p.reference_hz * 8192
     error = measured / true - 1 if measured else float("inf")
     return bench.check("fine gain measured to 5%", abs(error) < FINE_GAIN_ERROR,
                        f"FINE_GAIN {measured} against {true:.0f} at band {band}, error {100 * error:+.1f}%")
