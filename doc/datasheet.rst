@@ -3,7 +3,7 @@ watgro datasheet
 
 watgro is a fractional-N digital PLL on SKY130 that multiplies a 50 MHz reference to 0.75 to 1.1 GHz for the clock tree of a network-on-chip. A three-stage current-starved ring DCO with capacitor bands and a current-steering fine DAC is divided by a 2/3-cascade divider and compared with the reference by a time-to-digital converter of two gated ring oscillators. The rings keep their state between windows, so the quantisation error is first-order shaped. The TDC runs either plain (the slow ring counts the whole window) or Vernier (``ref`` starts the slow ring and ``ckv``, a fixed ``t_v`` of ring cells later, the fast ring, and a mutex at each stage pair stops both where the fast ring catches up; no decision is taken at the start). A MASH 1-1 modulator dithers the divider, and the logic subtracts its predicted phase from every TDC sample before a proportional-integral filter drives the fine word.
 
-No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run, the loop bench's two runs included, and the DCO and bias rows are judged at ss_cold (ss, 1.71 V, -40 °C) as well. The corners are not signed off while any row stands in signoff/pending.
+No block is drawn yet. Every figure is from the schematic, from the loop model fitted to schematic benches, or from the logic's RTL, and the README's results table names the run it came from. The corners tt, ss_hot and ff_cold are simulated in every sign-off run, the loop bench's two runs included, the DCO and bias rows are judged at ss_cold (ss, 1.71 V, -40 °C) as well, and bandwidth and peaking at ss_cold and ff_hot (ff, 1.89 V, 125 °C), after the logic's own band search on each corner's DCO. The corners are not signed off while any row stands in signoff/pending.
 
 Operating conditions
 --------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, and the first closed loop and the plan revised after it were reviewed once each, by reading and calculation against the specification and its limits and by short runs of the project's own decks. Each finding below has a failing case that was worked through step by step, its severity, the fix (or the reason for none) and the test or run that covers it. Findings 1 to 11 come from the first review of the plan and A1 to A5 from the second. B1 to B12 come from the review of the first closed loop, C1 to C5 from the review of the plan as revised after it, D1 to D13 from the review of the logic, model and corners work, and E1 to E5 from the review of the revision that followed. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/watgro.toml unless it says otherwise, and every figure is from the schematic.
+The plan was reviewed twice before and during the first build, and the first closed loop and the plan revised after it were reviewed once each, by reading and calculation against the specification and its limits and by short runs of the project's own decks. Each finding below has a failing case that was worked through step by step, its severity, the fix (or the reason for none) and the test or run that covers it. Findings 1 to 11 come from the first review of the plan and A1 to A5 from the second. B1 to B12 come from the review of the first closed loop, C1 to C5 from the review of the plan as revised after it, D1 to D13 from the review of the logic, model and corners work, E1 to E5 from the review of the revision that followed, and F1 from a run of band search on every corner's DCO. A run named here is a ``signoff sim`` or ``signoff run`` of signoff/watgro.toml unless it says otherwise, and every figure is from the schematic.
 
 Findings of the first review
 ----------------------------
@@ -324,3 +324,8 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - high
      - ``loop.vernier_windows`` counts only windows whose reading lies within 1.5 steps of the delay at the nodes, the linearity figure takes the mean of at least four windows a delay, and a release by the logic is driven at the logic's own time.
      - ``bias.filter_release_ns`` ends when the bypass device's gate-source voltage is below its threshold and the filtered reference is within 5% of final: 807, 875, 687 and 59,000 ns at tt, ss_hot, ff_cold and ss_cold (the bypass never lets go there). The linearity figure takes the mean of four windows a delay. ``loop.vernier_windows`` is not built.
+   * - F1
+     - Band search scaled the loop by the 256-to-768 secant of a concave DCO, so bandwidth was 1.52 MHz at ss_hot and 2.50 at ff_cold.
+     - medium
+     - Gain counted over 256 codes about the first fine word.
+     - Model bench at five words and five corners, 1.73 to 2.16 MHz.
