@@ -151,7 +151,7 @@ All registers are 16 bits wide and unused bits read zero. Reset values come from
 Operation
 ---------
 
-After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. Counts at codes 256 and 768 over 4096 cycles each give the band step and a first fine word. The DCO is concave in the fine word, so that secant differs from the gain where the loop runs by up to a quarter, and band search then counts at 128 codes either side of the first word over 8192 cycles each. The loop gains are the loop constants over this local gain, and the fine word is set from the same two counts, so the bandwidth follows the DCO at every corner and word. The whole sequence takes about 27,000 reference cycles (540 µs), against a search time-out of 30,000. The modulator then runs with the loop still open for 192 windows, in which the plain gain is measured from the change of residue between like windows, so that the phase still to be pulled in drops out. The loop closes on its proportional path alone for 24 windows, since band search has already set the frequency, and then runs at doubled bandwidth for 100 windows. The first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods). Once the loop has settled, every other window near zero is a signed plain window that measures the fixed offset (32 of them, 16 after a trim step) and is not filtered. After that, a window that is locked and within ±25 ps of the predicted phase is Vernier. A Vernier window that catches up at the first stage pair (a reading of one stage) or not within a lap is flagged: the filter and the LMS skip it, and the next window that can still be chosen is plain.
+After reset the sequencer waits 50 reference cycles for the bias, then band search holds the modulus at the integer word and finds by successive approximation the band that puts N.f nearest mid-code, counting ``ckv`` edges over 256 reference cycles a band. Counts at codes 256 and 768 over 4096 cycles each give the band step and a first fine word. The DCO is concave in the fine word, so that secant differs from the gain where the loop runs by up to a sixth, and band search then counts at 128 codes either side of the first word over 8192 cycles each. The loop gains are the loop constants over this local gain, and the fine word is set from the same two counts, so the bandwidth follows the DCO at every corner and word. The whole sequence takes about 27,000 reference cycles (540 µs), against a search time-out of 30,000. The modulator then runs with the loop still open for 192 windows, in which the plain gain is measured from the change of residue between like windows, so that the phase still to be pulled in drops out. The loop closes on its proportional path alone for 24 windows, since band search has already set the frequency, and then runs at doubled bandwidth for 100 windows. The first seven windows are signed plain windows, then each window is fixed plain (from ``ref`` to ``ckv`` retimed by two DCO periods). Once the loop has settled, every other window near zero is a signed plain window that measures the fixed offset (32 of them, 16 after a trim step) and is not filtered. After that, a window that is locked and within ±25 ps of the predicted phase is Vernier. A Vernier window that catches up at the first stage pair (a reading of one stage) or not within a lap is flagged: the filter and the LMS skip it, and the next window that can still be chosen is plain.
 
 In integer mode the Vernier gain cannot be measured at a constant modulus, so after band search the modulator runs at N + 1/256 until the Vernier gain is judged good (at most 4095 windows), and then returns to N at an edge with no modulus offset in flight. Lock is asserted only after that. A close command (CONTROL[0]) loads the gains as written and skips the plain gain measurement, the pull-in and this calibration window.
 

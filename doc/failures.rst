@@ -293,7 +293,7 @@ Second build: logic and model
      - The integral path's combined gain, truncated to 2^-10 LSB a count, was up to 2% short.
      - Combined gains and terms are kept at 2^-16 LSB and floored once with the pole.
    * - Bandwidth after band search was 1.516 MHz at ss_hot (N.f 22.0), 1.547 MHz at ss_cold (20.1), 1.571 MHz at ff_hot (16.3) and 2.499 MHz at ff_cold (15.0), against 1.6 to 2.4 MHz (model bench at commit 105e20c, and 62ea3e5 for ss_cold and ff_hot, band search modelled bit for bit on each corner's schematic DCO).
-     - Band search scaled the loop by the secant from fine codes 256 to 768. The DCO is concave in the fine word, and at the lock codes that band search leaves (373 to 688 in these runs) the local gain was 0.84 to 1.16 times the secant. The model bench had measured the DCO at N.f 20.1 alone, in a band of its own choice, and judged a loop with a delay of 1.5 periods and constants of its own, where the logic sets the fine word 2.5 periods after the window and holds other constants.
+     - Band search scaled the loop by the secant from fine codes 256 to 768. The DCO is concave in the fine word, and at the lock codes that band search leaves (373 to 688 in these runs) the local gain was 0.87 to 1.16 times the secant. The model bench had measured the DCO at N.f 20.1 alone, in a band of its own choice, and judged a loop with a delay of 1.5 periods and constants of its own, where the logic sets the fine word 2.5 periods after the window and holds other constants.
      - Band search counts again at 128 codes either side of its first fine word over 8192 cycles each and loads the gains from that count. The model takes the logic's delay and constants from one source and runs band search bit for bit at five words and five corners. With the DCO's points timed once it has settled, the worst bandwidth is 1.792, 1.727, 2.159, 1.841 and 1.777 MHz at tt, ss_hot, ff_cold, ss_cold and ff_hot, and peaking at most 1.225 dB (model bench at commit 0b9585e). The corrected model gives jitter of 13.52, 12.73 and 20.03 ps and relock of 1600, 1980 and 4160 ns at tt, ss_hot and ff_cold (12.42, 11.95 and 17.35 ps and 1520, 1660 and 3200 ns before). In the logic bench the more accurate fine word changes the calibration's phase path, and ckv_sweep_20_5 now opens 272 of 932 Vernier windows over 60 ps off against 1 before (listed under logic_bench).
    * - The window path missed the slow corner by about 13 ns in a synthesis estimate.
      - Yosys mapped multi-term sums and Booth multipliers to ripple carries.

@@ -145,7 +145,6 @@ module band_search (
 
   assign trial = {remainder[15:0], dividend[39]};
 
-  logic [15:0]        fine_gain;
   logic [1:0]         scale_index;
   logic [4:0]         scale_bit;
   logic [47:0]        scale_sum;
@@ -166,6 +165,12 @@ module band_search (
   assign offset_plain_value   = $signed(scaled[2]);
   assign offset_vernier_value = $signed(scaled[3]);
   logic signed [26:0] fine_offset;
+  logic [9:0]         first_fine;
+  logic               gain_counted;
+
+  // the fine word from the secant, and a count pair that rises by 512 to 65535 cycles
+  assign first_fine   = fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient);
+  assign gain_counted = cycles > cycles_low && cycles - cycles_low >= 19'd512 && cycles - cycles_low <= 19'd65535;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -202,7 +207,6 @@ module band_search (
       scale_term         <= '0;
       for (int i = 0; i < 4; i++)
         scaled[i] <= '0;
-      fine_gain          <= '0;
       fine_offset        <= '0;
       dividend           <= '0;
       quotient           <= '0;
@@ -329,12 +333,11 @@ module band_search (
           if (ready) begin
             fine_load  <= 1'b1;
             fine_value <= 10'd512;
-            if (cycles <= cycles_low || cycles - cycles_low < 19'd512 || cycles - cycles_low > 19'd65535) begin
+            if (!gain_counted) begin
               gain_out_of_range <= 1'b1;
               busy              <= 1'b0;
               step              <= IDLE;
             end else begin
-              fine_gain    <= 16'(cycles - cycles_low);
               fine_offset  <= $signed({6'd0, ratio}) - $signed({4'd0, cycles_low, 4'd0});
               dividend     <= 40'(cycles_near > cycles_next ? cycles_near - cycles_next : '0) << 13;
               divisor      <= 16'(cycles - cycles_low);
@@ -361,7 +364,7 @@ module band_search (
           end
 
         // The DCO is concave in the fine word, so the secant misses the gain where the loop runs by up
-        // to a quarter. The gain is measured again over 256 codes about the first fine word.
+        // to a sixth. The gain is measured again over 256 codes about the first fine word.
         DIVIDE_FINE:
           if (!dividing) begin
             if (fine_offset[26] ? quotient > 40'd256 : quotient > 40'd767) begin
@@ -369,9 +372,9 @@ module band_search (
               busy         <= 1'b0;
               step         <= IDLE;
             end else begin
-              local_low  <= centred(fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient));
+              local_low  <= centred(first_fine);
               fine_load  <= 1'b1;
-              fine_value <= centred(fine_offset[26] ? 10'(40'd256 - quotient) : 10'(40'd256 + quotient));
+              fine_value <= centred(first_fine);
               window     <= 14'(LOCAL_WINDOW);
               timer      <= 14'(SETTLE);
               step       <= LOCAL_LOW;
@@ -392,12 +395,11 @@ module band_search (
           if (ready) begin
             fine_load  <= 1'b1;
             fine_value <= local_low + 10'(LOCAL_SPAN / 2);
-            if (cycles <= cycles_low || cycles - cycles_low < 19'd512 || cycles - cycles_low > 19'd65535) begin
+            if (!gain_counted) begin
               gain_out_of_range <= 1'b1;
               busy              <= 1'b0;
               step              <= IDLE;
             end else begin
-              fine_gain       <= 16'(cycles - cycles_low);
               fine_gain_load  <= 1'b1;
               fine_gain_value <= 16'(cycles - cycles_low);
               fine_offset     <= $signed({6'd0, ratio}) - $signed({5'd0, cycles_low, 3'd0});
