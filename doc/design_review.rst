@@ -325,7 +325,7 @@ The fourth review read the landed netlists, decks, logic and model and ran short
      - ``loop.vernier_windows`` counts only windows whose reading lies within 1.5 steps of the delay at the nodes, the linearity figure takes the mean of at least four windows a delay, and a release by the logic is driven at the logic's own time.
      - ``bias.filter_release_ns`` ends when the bypass device's gate-source voltage is below its threshold and the filtered reference is within 5% of final: 807, 875, 687 and 59,000 ns at tt, ss_hot, ff_cold and ss_cold (the bypass never lets go there). The linearity figure takes the mean of four windows a delay. ``loop.vernier_windows`` is not built.
    * - F1
-     - Band search scaled the loop by the 256-to-768 secant of a concave DCO, so bandwidth was 1.52 MHz at ss_hot and 2.50 at ff_cold.
+     - Band search scaled the loop by the 256-to-768 secant of a concave DCO, so bandwidth was 1.52 MHz at ss_hot and 2.50 at ff_cold (model, commit 105e20c).
      - medium
      - Gain counted over 256 codes about the first fine word.
-     - Model bench at five words and five corners, 1.73 to 2.16 MHz.
+     - Model bench at five words and five corners, 1.73 to 2.16 MHz (commit 0b9585e).
